@@ -1,0 +1,59 @@
+SHELL := /bin/bash
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS := INV_X1 TAP
+SITE := cistack_12t
+CONFIGS := signoff/cistack.toml
+SOURCES := $(wildcard cistack/*.py cistack/cells/*.py)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
+
+.PHONY: all gds lef views check test signoff pending clean
+.DELETE_ON_ERROR:
+
+all: gds lef
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+gds: $(GDS)
+
+build/gds/%.gds: cells/%.spice $(SOURCES) $(VENV)/done
+	$(PY) -m cistack.build --out build/gds $*
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/%.spice cistack/lef.py $(VENV)/done
+	$(PY) -m cistack.lef --gds build/gds --out build/lef $*
+
+build/lef/$(SITE).lef: cistack/lef.py cistack/template.py $(VENV)/done
+	$(PY) -m cistack.lef --out build/lef --site
+
+# Copy the rebuilt views over the committed ones after a deliberate change
+views: lef
+	cp $(LEF) lef/
+
+test: $(VENV)/done
+	@TIMEFORMAT="stage test: %0R s"; time $(PY) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		TIMEFORMAT="stage signoff $$config: %0R s"; time signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: all
+	$(MAKE) --no-print-directory test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

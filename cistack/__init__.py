@@ -1,0 +1,1 @@
+"""Tall-row static CMOS cells for IHP SG13G2."""

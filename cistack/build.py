@@ -1,0 +1,33 @@
+import argparse
+import sys
+from pathlib import Path
+
+from cistack import schematic as schematics
+from cistack.cells import GENERATORS
+
+
+def gds(name, out="build/gds"):
+    source = schematics.read(Path("cells") / f"{name}.spice")
+    if source.name != name:
+        source.fail(f".subckt is named {source.name}, not {name}")
+    if name not in GENERATORS:
+        raise SystemExit(f"{name}: no generator")
+    return GENERATORS[name](source).write(Path(out) / f"{name}.gds")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cistack.build")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default="build/gds")
+    options = parser.parse_args(argv)
+    try:
+        for name in options.cells:
+            print(gds(name, options.out))
+    except (schematics.SchematicError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

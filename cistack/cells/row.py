@@ -1,0 +1,26 @@
+from cistack.tech import rule
+from cistack.template import TEMPLATE as T
+
+
+def frame(drawing, sites, psd=True):
+    """Outline, rails, NWell and, outside TAP, the upper pSD of a cell of the given number of sites."""
+    width = sites * T.site_width
+    half = T.rail_width // 2
+    drawing.outline = (0, 0, width, T.height)
+    drawing.pin("VSS", (0, -half, width, half))
+    drawing.pin("VDD", (0, T.height - half, width, T.height + half))
+    drawing.rect("NWell", (-T.nwell_overhang, T.nwell_bottom, width + T.nwell_overhang, T.height + T.nwell_overhang), "VDD")
+    if psd:
+        drawing.rect("pSD", (-T.psd_overhang, T.psd_bottom, width + T.psd_overhang, T.height))
+    return width
+
+
+def via_landing(x, y):
+    """Metal1 box that holds a Via1 at (x, y): V1.c at the sides, V1.c1 above and below."""
+    half = rule("V1.a") // 2
+    side, endcap = rule("V1.c"), rule("V1.c1")
+    return (x - half - side, y - half - endcap, x + half + side, y + half + endcap)
+
+
+def union(*boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))

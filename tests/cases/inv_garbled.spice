@@ -1,0 +1,6 @@
+* inverter schematic with a garbled line
+.subckt INV_X1 Y A VDD VSS
+*.PININFO Y:O A:I VDD:B VSS:B
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD w=1.12u
+.ends INV_X1

@@ -1,0 +1,5 @@
+* inverter schematic without port directions
+.subckt INV_X1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends INV_X1

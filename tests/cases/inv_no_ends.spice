@@ -1,0 +1,4 @@
+* inverter schematic cut short
+.subckt INV_X1 Y A VDD VSS
+*.PININFO Y:O A:I VDD:B VSS:B
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
