@@ -57,8 +57,7 @@ class Drawing:
         options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
         options.write_context_info = False
-        layout = self.export()
-        # A fixed library time stamp keeps rebuilds byte-equal.
+        # No time stamps, so a rebuild gives the same bytes
         options.gds2_write_timestamps = False
-        layout.write(str(path), options)
+        self.export().write(str(path), options)
         return path

@@ -83,7 +83,6 @@ def poly_contact(drawing, x, y, net):
 def tap(drawing, kind, box, net):
     """A ptap or ntap filling box with contacts; a ptap carries its own pSD. Returns the Metal1 box over the contacts."""
     left, bottom, right, top = box
-    size, space = rule("Cnt.a"), rule("Cnt.b")
     rows = contact_stack(bottom, top)
     columns = contact_stack(left, right)
     drawing.rect("Activ", box)

@@ -59,3 +59,20 @@ def test_signal_pins_hold_a_via1_on_a_track_crossing():
         landings = [kdb.Box(x - via - side, y - via - endcap, x + via + side, y + via + endcap)
                     for x in T.m2_tracks(1440) for y in T.m1_tracks]
         assert any((kdb.Region(box) - pin).is_empty() and (kdb.Region(box) - metal).is_empty() for box in landings), label.text.string
+
+
+def test_tap_ties_sit_in_their_implant_and_well():
+    layout = drawn("cells/TAP.spice", "TAP")
+    active, psd, nwell = region(layout, "Activ"), region(layout, "pSD"), region(layout, "NWell")
+    metal, contacts = region(layout, "Metal1").merged(), region(layout, "Cont")
+    ptap, ntap = active.outside(nwell), active.inside(nwell)
+    assert ptap.count() == 1 and ntap.count() == 1
+    assert (ptap - psd).is_empty()
+    assert (ntap & psd).is_empty()
+    half = T.rail_width // 2
+    for tie, rail in ((ptap, kdb.Box(0, -half, 960, half)), (ntap, kdb.Box(0, T.height - half, 960, T.height + half))):
+        held = contacts.inside(tie)
+        assert held.count() >= 5
+        strap = metal.interacting(kdb.Region(rail))
+        assert (held - strap).is_empty()
+    assert (psd.sized(tech.rule("pSD.j")) - kdb.Region(kdb.Box(0, -10000, 960, 10000))).is_empty()

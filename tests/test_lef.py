@@ -1,17 +1,17 @@
-import shutil
+import os
 
 import klayout.db as kdb
 import pytest
 
 from cistack import lef
 from cistack.build import gds
+from conftest import ROOT
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    import os
-    os.chdir(lef.Path(__file__).resolve().parent.parent)
+    os.chdir(ROOT)
     gds("INV_X1", folder)
     gds("TAP", folder)
     return folder

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The findings below come from the design review of the architecture, which looked for failures in ordinary operation, at limits and errors, and against the budgets. Each finding has the test or run that covers it in this project. Where the part that covers it is not built yet, the last column names that part, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - ABC can't map the 16-bit block onto INV, NAND3, NOR3 and AOI21 alone, and OpenROAD's resizer stops (RSZ-0022) without a buffer.
+     - high
+     - NOR2_X2 and BUF_X4 join the central set.
+     - The block flow run and signoff ``routed``, with the routed block. Pending (``cistack:routed``).
+   * - 2
+     - ``signoff/devices.toml`` of kind analog fails ``spec`` with no specification row, so every CI run ends in FAIL.
+     - high
+     - A drive-ratio bench over every extracted variant at tt, ss and ff.
+     - ``signoff run signoff/devices.toml``, with the device generator sweep. Pending (``config:devices``, ``row:drive_ratio``).
+   * - 3
+     - A request of w = 200 nm passes Act.a (150 nm), but a contact needs Cnt.a + 2 Cnt.c = 300 nm, so narrow sweep points fail Cnt.c.
+     - high
+     - The least width is 300 nm, and the refusal names Cnt.a and Cnt.c.
+     - ``tests/test_cells.py``: ``test_width_one_step_below_one_contact_is_refused`` (295 nm refused with that message) and ``test_least_width_is_drawn`` (300 nm drawn). The sweep point at exactly 300 nm comes with the device generator sweep.
+   * - 4
+     - Snapping l = 132 to 130 breaks the 1% LVS match or gives the l = 130 name to a second request.
+     - medium
+     - Off-grid requests are refused and nothing is snapped.
+     - ``tests/test_schematic.py``: an off-grid width in a schematic is refused with file and line (``inv_off_grid.spice``), and ``test_bad_values``. The generator's own refusal of off-grid lengths and widths comes with the device generators.
+   * - 5
+     - AOI21 pin B falling at 10 fF takes 83, 102 and 113 ps for A1A2 = 00, 01, 10 on the kit cell, so a table from 00 alone is 26% fast.
+     - high
+     - Every allowed side state is simulated and the slowest is written.
+     - Signoff ``arcs`` on AOI21_X1, and a test that the slowest state is kept in either order, with the characteriser. Pending (``cistack:arcs``).
+   * - 6
+     - Subtracting the load's CV² on both edges turns the kit inverter's 3.5 fJ per cycle at 10 fF into -10.9 fJ.
+     - high
+     - C·VDD·ΔV(out) is subtracted on the rising-output arc only, with leakage over the same window.
+     - Signoff ``arcs`` energy items and one hand calculation of the inverter's energy, with the characteriser. Pending (``cistack:arcs``).
+   * - 7
+     - At the slow corner the kit inverter switches at 0.545 V and the kit NOR3 at 0.528 to 0.538 V, so a threshold row at every corner fails.
+     - high
+     - The threshold rows name the typical corner only, and the crossing is taken at VDD/2 of the corner.
+     - Signoff ``spec`` at both corners with the slow values printed, with the sizing study. Pending (``cistack:spec:threshold_*``).
+   * - 8
+     - Stepping widths until the swept pin enters the window leaves the other NOR3 pins at 0.561 and 0.555 V.
+     - medium
+     - Step until the lowest and highest pin are both inside, and centre the range on 0.60 V.
+     - The sizing study's table of every pin, with the sizing study. Pending (``cistack:spec:threshold_NOR3_X1``).
+   * - 9
+     - A TAP with ties across the rail puts its ptap 0.15 um from the flipped row's NMOS and its ntap into the flipped row's pSD.
+     - medium
+     - TAP ties stay inside the device bands, and the ptap's pSD stays 0.30 um from the TAP's sides.
+     - ``signoff run signoff/cistack.toml``: ``drc`` on TAP and ``abutment`` with INV_X1 and TAP in every flip, both with no violation. ``tests/test_template.py`` moves the TAP's pSD margin one step below pSD.j. The routed block's DRC comes with the block.
+   * - 10
+     - 7,840 transients with a fixed 10 ps step take 16 to 28 min on 2 cores, and a fixed 1 ps step over 100 min.
+     - high
+     - A stop time and step for each table point, and a budget of 25 min on 2 cores.
+     - The stage times that CI prints, with the characteriser. Pending (``cistack:liberty``).
+   * - 11
+     - The CI budget left out signoff and the fault builds, and one Liberty per corner makes each swap fault characterise the library again.
+     - medium
+     - Liberty fragments for each cell, fault builds that remake their own cell, and every stage timed.
+     - The stage times that CI prints (``.ci/run`` times install, build, tests and each signoff run now), on 8 and on 2 cores once the faults and Liberty exist.
+   * - 12
+     - With no constant net in the block there is no TIE, and signoff ``routed`` fails for an unused row cell.
+     - medium
+     - The block has a constant output field.
+     - Signoff ``routed``, with TIE and the block. Pending (``cell:TIE``, ``cistack:routed``).
+   * - 13
+     - A swap planted in the layout alone fails LVS before the simulation against the Verilog model can run.
+     - medium
+     - The swap patches edit the schematic that layout and LVS follow.
+     - The two swap faults, failing ``logic``, with AOI21_X1 and OAI211_X1. Pending (``fault:aoi21_swap``, ``fault:oai211_swap``).
+   * - 14
+     - ``[[rebuilt]]`` compares Verilog as text, but its delays would follow a Liberty allowed to drift by 1%.
+     - medium
+     - ``specify`` delays come from the committed Liberty.
+     - Signoff ``rebuilt`` on Verilog, with the characteriser. ``rebuilt`` holds the LEF now.
+   * - 15
+     - LVS holds the LEF's pin order to the ``.subckt`` order, which a LEF writer reading only the GDS does not know.
+     - medium
+     - The LEF writer takes its pin order from the schematic.
+     - ``signoff run signoff/cistack.toml``: ``lvs`` items ``INV_X1/port_order`` and ``TAP/port_order`` pass, and ``lef`` passes. ``tests/test_lef.py``: ``test_pin_order_follows_the_schematic`` writes the LEF from a schematic with its ports in another order and gets that order.
+   * - 16
+     - pSD that ends at the cell edge encloses the PMOS active by 0.105 um against pSD.c 0.18, beside every TAP and at row ends.
+     - high
+     - pSD overhangs each side edge by 0.075 um, and the TAP's ntap stays 0.105 um from its edges (pSD.d1 0.03).
+     - ``signoff run signoff/cistack.toml``: ``abutment`` with INV_X1 and TAP in every flip and ``drc`` on both cells, with no violation. ``tests/test_template.py`` moves the overhang one step either way and gets pSD.c and pSD.d1 complaints. The routed block's DRC comes with the block.
+
+The design review did not look at the fast corner, L-shape geometry in detail, FILL abutment, the Metal2 track offset in the block's platform, or tap spacing under OpenROAD's checkerboard placement.

@@ -1,0 +1,51 @@
+Row template
+============
+
+Every cell of cistack is drawn on one row template, 12 tracks of 0.42 um tall. The rows are taller than the kit's 9-track rows, so our cells do not abut ``sg13g2_stdcell``. The numbers below are held once in ``cistack/template.py``, and ``cistack.template.problems()`` holds each of them against the rules that bound it. The unit tests move every number one grid step past its rule and expect a complaint. The template is also handed to c4m-flexcell's ``StdCellCanvas``, which checks it against the technology.
+
+Rows are flipped in pairs, so neighbouring rows share a rail and their NWells merge.
+
+Numbers
+-------
+
+=========================  =====================================  ==========================================================
+Item                       Value                                  Reason
+=========================  =====================================  ==========================================================
+Row height                 12 x 0.42 um = 5.04 um                 room for a band of 1.8 um for each device type
+SITE                       ``cistack_12t``, 0.48 x 5.04 um,       Metal2 pitch; Y symmetry so that cells flip within a row
+                           CLASS CORE, SYMMETRY Y
+Cell width                 a whole number of sites
+Metal1 rails               0.48 um wide, centred on y = 0 (VSS)   shared with the flipped neighbour row
+                           and y = 5.04 um (VDD), full width
+Metal1 pin tracks          y = 0.42 k um, k = 2 ... 10            a wire on track 1 or 11 lies 0.10 um from a rail, below M1.e
+Metal2 pin tracks          x = 0.24 + 0.48 k um                   site centres; cells hold no Metal2
+NMOS active band           y = 0.30 ... 2.10 um                   0.42 um below the NWell edge (NW.d, pSD.j)
+PMOS active band           y = 2.94 ... 4.74 um                   0.42 um inside NWell (NW.c) and 0.30 um below the top
+                                                                  edge (pSD.i)
+NWell                      y = 2.52 um to 5.35 um, 0.31 um        NW.c around any PMOS, at row ends too
+                           beyond each side
+pSD                        y = 2.52 um to the top edge,           encloses PMOS active by pSD.c (0.105 + 0.075 um)
+                           0.075 um beyond each side, not in TAP
+Side margins               Activ 0.105, GatPoly 0.09,             two abutting cells meet Act.b (0.21), Gat.b (0.18) and
+                           Metal1 signal 0.11 um                  M1.e (0.22)
+Tap distance               15 um (``tapcell -distance``)          with the TAP's width, within LU.a and LU.b (20 um)
+=========================  =====================================  ==========================================================
+
+A pin is a Metal1 shape that covers at least one crossing of a Metal1 and a Metal2 pin track, with room for a Via1 there (V1.c at the sides, V1.c1 above and below), so the router can drop a via from a Metal2 track.
+
+TAP
+---
+
+Logic cells carry no ties. TAP is placed by ``tapcell`` and as endcap at both row ends. It is two sites wide and keeps its ties inside the device bands, so nothing of it crosses a row edge into the flipped row.
+
+- The ptap lies in the NMOS band, 0.33 ... 0.63 um from the left edge. Its pSD grows pSD.c1 around it and stays 0.30 um from the TAP's sides, so a neighbour's NFET gate is at least pSD.j away.
+- The ntap fills the PMOS band to 0.105 um from the TAP's sides. A neighbour's pSD overhang of 0.075 um then leaves exactly pSD.d1 (0.03 um).
+- TAP draws no pSD in the PMOS band. The two neighbours' overhangs are 0.81 um apart across it, above pSD.b.
+- One site is too narrow: its ntap could not hold a contact, and its pSD would be narrower than pSD.a.
+
+The pSD overhang exists because PMOS active sits 0.105 um from the cell edge and pSD.c needs 0.18 um around it. A pSD that ends at the cell edge breaks pSD.c beside every TAP and at every row end.
+
+Checks
+------
+
+``signoff run signoff/cistack.toml`` runs the kit's DRC with its extra rules on every cell, and its ``abutment`` check places the row cells beside each other and themselves in every flip, in rows that share rails. In the run that brought in INV_X1 and TAP, both checks found no violation.
