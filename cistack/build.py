@@ -6,8 +6,8 @@ from cistack import schematic as schematics
 from cistack.cells import GENERATORS
 
 
-def gds(name, out="build/gds"):
-    source = schematics.read(Path("cells") / f"{name}.spice")
+def gds(name, out="build/gds", cells="cells"):
+    source = schematics.read(Path(cells) / f"{name}.spice")
     if source.name != name:
         source.fail(f".subckt is named {source.name}, not {name}")
     if name not in GENERATORS:

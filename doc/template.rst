@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every cell of cistack is drawn on one row template, 12 tracks of 0.42 um tall. The rows are taller than the kit's 9-track rows, so our cells do not abut ``sg13g2_stdcell``. The numbers below are held once in ``cistack/template.py``, and ``cistack.template.problems()`` holds each of them against the rules that bound it. The unit tests move every number one grid step past its rule and expect a complaint. The template is also handed to c4m-flexcell's ``StdCellCanvas``, which checks it against the technology.
+Every cell of cistack is drawn on one row template, 12 tracks of 0.42 um tall. The rows are taller than the kit's 9-track rows, so our cells do not abut ``sg13g2_stdcell``. The numbers below are held once in ``cistack/template.py``, and ``cistack.template.problems()`` holds each of them against the rules that bound it. The unit tests move each number that a rule bounds (margins, bands, wells, pSD, rail width, pin tracks, the TAP's numbers and the tap distance) one grid step past that rule and expect a complaint. The template is also handed to c4m-flexcell's ``StdCellCanvas``, which checks it against the technology.
 
 Rows are flipped in pairs, so neighbouring rows share a rail and their NWells merge.
 

@@ -11,6 +11,10 @@ def drawn(path, name="INV_X1"):
     return GENERATORS[name](cell).export()
 
 
+def width(layout):
+    return kdb.Region(layout.top_cell().shapes(layout.layer(*tech.outline_layer()))).bbox().width()
+
+
 def region(layout, name):
     return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.layer(name))))
 
@@ -57,7 +61,7 @@ def test_signal_pins_hold_a_via1_on_a_track_crossing():
         point = label.text.position()
         pin = pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
         landings = [kdb.Box(x - via - side, y - via - endcap, x + via + side, y + via + endcap)
-                    for x in T.m2_tracks(1440) for y in T.m1_tracks]
+                    for x in T.m2_tracks(width(layout)) for y in T.m1_tracks]
         assert any((kdb.Region(box) - pin).is_empty() and (kdb.Region(box) - metal).is_empty() for box in landings), label.text.string
 
 
@@ -69,10 +73,11 @@ def test_tap_ties_sit_in_their_implant_and_well():
     assert ptap.count() == 1 and ntap.count() == 1
     assert (ptap - psd).is_empty()
     assert (ntap & psd).is_empty()
-    half = T.rail_width // 2
-    for tie, rail in ((ptap, kdb.Box(0, -half, 960, half)), (ntap, kdb.Box(0, T.height - half, 960, T.height + half))):
+    half, right = T.rail_width // 2, width(layout)
+    assert right == T.tap_sites * T.site_width
+    for tie, rail in ((ptap, kdb.Box(0, -half, right, half)), (ntap, kdb.Box(0, T.height - half, right, T.height + half))):
         held = contacts.inside(tie)
         assert held.count() >= 5
         strap = metal.interacting(kdb.Region(rail))
         assert (held - strap).is_empty()
-    assert (psd.sized(tech.rule("pSD.j")) - kdb.Region(kdb.Box(0, -10000, 960, 10000))).is_empty()
+    assert psd.bbox().left >= tech.rule("pSD.j") and right - psd.bbox().right >= tech.rule("pSD.j")

@@ -1,5 +1,3 @@
-import os
-
 import klayout.db as kdb
 import pytest
 
@@ -11,9 +9,8 @@ from conftest import ROOT
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    os.chdir(ROOT)
-    gds("INV_X1", folder)
-    gds("TAP", folder)
+    gds("INV_X1", folder, ROOT / "cells")
+    gds("TAP", folder, ROOT / "cells")
     return folder
 
 

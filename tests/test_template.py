@@ -30,6 +30,8 @@ def test_flexcell_canvas_takes_the_template():
     ({"pmos_band": (2940, 4745)}, "less than pSD.i at the top edge"),
     ({"psd_bottom": 2395}, "closer than pSD.j"),
     ({"psd_bottom": 2645}, "less than pSD.i (300)"),
+    ({"nwell_overhang": 200}, "less than NW.c at a row end"),
+    ({"rail_width": 1090}, "closer than M1.e (220) to the VSS rail"),
     ({"tap_psd_margin": 295}, "closer than pSD.j to a neighbour"),
     ({"tap_distance": 19045}, "exceed LU.a or LU.b"),
     ({"m1_first_track": 1}, "closer than M1.e (220) to the VSS rail"),
