@@ -17,6 +17,7 @@ class Drawing:
         self.nets = {port: self.circuit.new_net(name=port, external=True) for port in ports}
         self.layout = layoutfab.new_layout()
         self.outline = None
+        self.devices = []                # requests drawn, for the naming test
 
     def net(self, name):
         if name is None:
@@ -52,12 +53,16 @@ class Drawing:
         return layout
 
     def write(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        options = kdb.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        # No time stamps, so a rebuild gives the same bytes
-        options.gds2_write_timestamps = False
-        self.export().write(str(path), options)
-        return path
+        return save(self.export(), path)
+
+
+def save(layout, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    # No time stamps, so a rebuild gives the same bytes
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return path

@@ -22,29 +22,30 @@ def draw(schematic):
 
     drawing = Drawing(schematic.name, schematic.ports)
     width = frame(drawing, 3)
-    finger = 2 * (rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")) + nmos.l
-    left = width - T.active_margin - finger
+    lower_request = mos.Mos("nmos", nmos.w, nmos.l)
+    upper_request = mos.Mos("pmos", pmos.w, pmos.l)
+    left = width - T.active_margin - mos.active_width(lower_request)
     nmos_bottom, nmos_top = T.nmos_band
     pmos_bottom, _ = T.pmos_band
 
     # DEVICES
-    lower = mos.mos(drawing, nmos.w, nmos.l, 1, left, nmos_top - nmos.w, nmos.source, nmos.drain, nmos.gate)
-    upper = mos.mos(drawing, pmos.w, pmos.l, 1, left, pmos_bottom, pmos.source, pmos.drain, pmos.gate)
+    lower = mos.draw(drawing, lower_request, left, nmos_top - nmos.w, [nmos.source, nmos.drain], nmos.gate)
+    upper = mos.draw(drawing, upper_request, left, pmos_bottom, [pmos.source, pmos.drain], pmos.gate)
     gate_left, gate_right = lower.gates[0]
     drawing.rect("GatPoly", (gate_left, nmos_top, gate_right, pmos_bottom), nmos.gate)
 
     # SOURCES TO RAILS
-    source_box, _ = lower.metal[0]
+    source_box = lower.metal_of(nmos.source)[0]
     drawing.rect("Metal1", (source_box[0], 0, source_box[2], source_box[3]), "VSS")
-    source_box, _ = upper.metal[0]
+    source_box = upper.metal_of(pmos.source)[0]
     drawing.rect("Metal1", (source_box[0], source_box[1], source_box[2], T.height), "VDD")
 
     # OUTPUT
     tracks = T.m2_tracks(width)
-    drain_left, drain_right, _ = lower.columns[1]
-    track = min(tracks, key=lambda x: abs(x - (drain_left + drain_right) // 2))
+    lower_drain, upper_drain = lower.metal_of(nmos.drain)[0], upper.metal_of(pmos.drain)[0]
+    track = min(tracks, key=lambda x: abs(x - (lower_drain[0] + lower_drain[2]) // 2))
     landing = via_landing(track, 0)
-    column = (min(landing[0], drain_left), lower.metal[1][0][1], max(landing[2], drain_right), upper.metal[1][0][3])
+    column = (min(landing[0], lower_drain[0]), lower_drain[1], max(landing[2], lower_drain[2]), upper_drain[3])
     drawing.pin(nmos.drain, column)
 
     # INPUT

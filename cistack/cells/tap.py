@@ -1,6 +1,7 @@
 from cistack import mos
 from cistack.cells.row import frame
 from cistack.drawing import Drawing
+from cistack.tech import rule
 from cistack.template import TEMPLATE as T
 
 
@@ -11,10 +12,13 @@ def draw(schematic):
         schematic.fail("TAP has the ports VDD and VSS only")
     drawing = Drawing(schematic.name, schematic.ports)
     width = frame(drawing, T.tap_sites, psd=False)
-    inset = T.tap_psd_margin + mos.rule("pSD.c1")
+    inset = T.tap_psd_margin + rule("pSD.c1")
+    nmos_bottom, nmos_top = T.nmos_band
+    pmos_bottom, pmos_top = T.pmos_band
 
-    ptap = mos.tap(drawing, "ptap", (inset, T.nmos_band[0], width - inset, T.nmos_band[1]), "VSS")
+    ptap = mos.draw_tap(drawing, mos.Tap("ptap", width - 2 * inset, nmos_top - nmos_bottom), inset, nmos_bottom, "VSS")
     drawing.rect("Metal1", (ptap[0], 0, ptap[2], ptap[3]), "VSS")
-    ntap = mos.tap(drawing, "ntap", (T.active_margin, T.pmos_band[0], width - T.active_margin, T.pmos_band[1]), "VDD")
+    ntap = mos.draw_tap(drawing, mos.Tap("ntap", width - 2 * T.active_margin, pmos_top - pmos_bottom),
+                        T.active_margin, pmos_bottom, "VDD")
     drawing.rect("Metal1", (ntap[0], ntap[1], ntap[2], T.height), "VDD")
     return drawing
