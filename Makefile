@@ -7,16 +7,18 @@ export PDK_ROOT
 
 CELLS := INV_X1 TAP
 SITE := cistack_12t
-CONFIGS := signoff/cistack.toml
+CONFIGS := signoff/devices.toml signoff/cistack.toml
 SOURCES := $(wildcard cistack/*.py cistack/cells/*.py)
+SWEEP := tests/cases/device_sweep.toml
+DEVICES := $(addprefix build/devices/,cistack_devices.gds cistack_devices.spice drive.sp)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all gds lef views check test signoff pending clean
+.PHONY: all gds lef devices views check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: gds lef
+all: gds lef devices
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +31,12 @@ build/gds/%.gds: cells/%.spice $(SOURCES) $(VENV)/done
 	$(PY) -m cistack.build --out build/gds $*
 
 lef: $(LEF)
+
+# The sweep's layout, its schematic and the drive bench, all from the parameter list
+devices: $(DEVICES)
+
+$(DEVICES) &: $(SWEEP) $(SOURCES) $(VENV)/done
+	$(PY) -m cistack.sweep --list $(SWEEP) --out build/devices
 
 build/lef/%.lef: build/gds/%.gds cells/%.spice cistack/lef.py $(VENV)/done
 	$(PY) -m cistack.lef --gds build/gds --out build/lef $*

@@ -21,17 +21,17 @@ The findings below come from the design review of the architecture, which looked
      - ``signoff/devices.toml`` of kind analog fails ``spec`` with no specification row, so every CI run ends in FAIL.
      - high
      - A drive-ratio bench over every extracted variant at tt, ss and ff.
-     - ``signoff run signoff/devices.toml``, with the device generator sweep. Pending (``config:devices``, ``row:drive_ratio``).
+     - ``signoff run signoff/devices.toml``: ``spec`` row ``drive_ratio`` on the bench ``drive`` at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, 66 ratios at each corner, all within 1e-7 of 1. ``tests/test_sweep.py``: ``test_bench_gives_one_on_the_schematic_and_half_for_a_lost_finger``.
    * - 3
      - A request of w = 200 nm passes Act.a (150 nm), but a contact needs Cnt.a + 2 Cnt.c = 300 nm, so narrow sweep points fail Cnt.c.
      - high
      - The least width is 300 nm, and the refusal names Cnt.a and Cnt.c.
-     - ``tests/test_cells.py``: ``test_width_one_step_below_one_contact_is_refused`` (295 nm refused with that message) and ``test_least_width_is_drawn`` (300 nm drawn). The sweep point at exactly 300 nm comes with the device generator sweep.
+     - ``tests/test_mos.py``: ``test_refusal`` (295 nm refused with that message, for a transistor, an L-arm and a tie) and ``test_limit_is_drawn`` (300 nm drawn). ``tests/test_cells.py`` does the same through an inverter schematic. The sweep holds 22 variants at exactly 300 nm, and ``signoff run signoff/devices.toml`` finds them clean in ``drc`` and matched in ``lvs``.
    * - 4
      - Snapping l = 132 to 130 breaks the 1% LVS match or gives the l = 130 name to a second request.
      - medium
      - Off-grid requests are refused and nothing is snapped.
-     - ``tests/test_schematic.py``: an off-grid width in a schematic is refused with file and line (``inv_off_grid.spice``), and ``test_bad_values``. The generator's own refusal of off-grid lengths and widths comes with the device generators.
+     - ``tests/test_mos.py``: ``test_refusal`` refuses width 302, length 132 and arm width 502 as off the 5 nm grid, ``test_grid_comes_before_any_rule`` names the grid for 297 nm, and ``test_nothing_is_snapped`` draws 305 by 135 nm exactly. ``tests/test_schematic.py`` refuses an off-grid width in a schematic with file and line (``inv_off_grid.spice``).
    * - 5
      - AOI21 pin B falling at 10 fF takes 83, 102 and 113 ps for A1A2 = 00, 01, 10 on the kit cell, so a table from 00 alone is 26% fast.
      - high
@@ -93,4 +93,35 @@ The findings below come from the design review of the architecture, which looked
      - pSD overhangs each side edge by 0.075 um, and the TAP's ntap stays 0.105 um from its edges (pSD.d1 0.03).
      - ``signoff run signoff/cistack.toml``: ``abutment`` with INV_X1 and TAP in every flip and ``drc`` on both cells, with no violation. ``tests/test_template.py`` moves the overhang one step either way and gets pSD.c and pSD.d1 complaints. The routed block's DRC comes with the block.
 
-The design review did not look at the fast corner, L-shape geometry in detail, FILL abutment, the Metal2 track offset in the block's platform, or tap spacing under OpenROAD's checkerboard placement.
+   * - 17
+     - Hold timing: AOI21_X1 with B falling is open for A1A2 = 00, 01 and 10, with a pull-up of about 1.5 R in 00 and 2 R in the others. A table of the slowest state alone hides a 30 ps path under a 40 ps table.
+     - high
+     - Each side state is its own arc with ``when`` and ``sdf_cond``, and a default arc holds the slowest state.
+     - Signoff ``arcs`` and ``liberty`` on AOI21_X1, OAI211_X1 and AOI22_X1, and a test that the fastest and the slowest state both reach the Liberty in either order, with the characteriser. Pending (``cistack:arcs``, ``cistack:liberty``).
+   * - 18
+     - Threshold side state: for pin B of AOI21_X1 a bench with the other pins at 0 prints the 00 state only, and can pass at 0.572 V while state 01 lies below 0.57 V.
+     - high
+     - Every pin is swept in every side state that lets it switch the output, each threshold is printed under the cell's name, and sizing holds the lowest and the highest.
+     - Signoff ``spec`` threshold rows and the sizing study's table of every state, with the sizing study. Pending (``cistack:spec:threshold_*``).
+   * - 19
+     - Series order: a placer that draws the NAND3_X1 pull-down as C-B-A against a schematic A-B-C fails LVS, because the kit's netgen set-up merges MOS in parallel only, and the stack position moves the threshold.
+     - high
+     - The schematic fixes the order of each series stack. The placer may mirror a stack, order parallel devices and choose fingers, and another order is another schematic.
+     - Signoff ``lvs`` on every cell and the sizing study's table of orders, with NAND3_X1 and the placer. Pending (``cell:NAND3_X1``). The MOS generator now gives each diffusion column its own net, so a stack is drawn in the order of its columns.
+   * - 20
+     - Stack names: a NAND3 pull-down with contacts on its end columns only and the sweep's fully contacted device of the same w, l and nf would both be ``nmos_w300_l130_nf3``.
+     - high
+     - The variant name holds the contact pattern (``nmos_w300_l130_nf3_c1001``), the naming test covers every device that a cell draws, and the sweep holds stack variants.
+     - ``tests/test_names.py`` over the sweep, its ties and every device of every cell generator, and the fault ``variant_name_clash`` (the pattern left out of the name), which that test catches in ``signoff run signoff/devices.toml``. The sweep's four stacks pass ``drc`` and ``lvs`` there.
+   * - 21
+     - Placement search cost: 60 stack orders at 27 to 50 s of kit DRC each is 14 to 25 minutes on 2 cores, and each swap fault would search again.
+     - medium
+     - Widths come from the geometry, the kit deck runs on the kept placement only, and the search is a study run recorded in ``doc/sizing.rst``.
+     - The stage times that CI prints, with the sizing study. Pending (``cistack:spec:threshold_*``).
+   * - 22
+     - NAND centring: with the PMOS held at 0.30 um and the NMOS stepped, NAND3_X1 can only keep 0.30 / 0.30 um, 15 mV below the centre.
+     - medium
+     - In X1 cells the NMOS is held at 0.30 um and the PMOS is stepped in every family.
+     - The sizing study's table, with the sizing study. Pending (``cistack:spec:threshold_NAND3_X1``).
+
+The design review did not look at the fast corner, L-shape geometry in detail, FILL abutment, the Metal2 track offset in the block's platform, or tap spacing under OpenROAD's checkerboard placement. Of these, the sweep now runs the fast corner in the drive bench and takes four L-shapes of each kind through DRC and LVS. ``tests/test_mos.py`` holds the arm's geometry (one active polygon, contacts on the arm only, the gate Gat.d from it).

@@ -1,0 +1,3 @@
+mos = [
+    {kind = "nmos", w = 300, l = 130
+]

@@ -1,0 +1,3 @@
+mos = [
+    {kind = "nmos", l = 130},
+]

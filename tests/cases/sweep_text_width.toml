@@ -1,0 +1,3 @@
+mos = [
+    {kind = "nmos", w = "0.3u", l = 130},
+]

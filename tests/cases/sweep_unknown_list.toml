@@ -1,0 +1,3 @@
+res = [
+    {w = 300, l = 1000},
+]
