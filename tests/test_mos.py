@@ -160,3 +160,44 @@ def test_wrong_number_of_column_nets_fails():
 def test_all_contacted_pattern_is_the_plain_device():
     assert mos.Mos("nmos", 300, 130, 2, "111") == mos.Mos("nmos", 300, 130, 2)
     assert mos.Mos("nmos", 300, 130, 2, "111").name == "nmos_w300_l130_nf2"
+
+
+# WIDTHS THAT TAKE THE LARGER OF TWO RULES, in both orders
+def with_rules(monkeypatch, **values):
+    real = mos.rule
+    monkeypatch.setattr(mos, "rule", lambda name, table=None: values.get(name.replace(".", "_"), real(name)))
+
+
+@pytest.mark.parametrize("act_c, end", [(230, 340), (400, 400)])
+def test_end_column_takes_the_larger_of_act_c_and_one_contact(monkeypatch, act_c, end):
+    with_rules(monkeypatch, Act_c=act_c)
+    drawing = Drawing("x", [])
+    drawn = mos.draw(drawing, mos.Mos("nmos", 300, 130), 0, 0, ["S", "D"], "G")
+    assert [right - left for left, right, _ in drawn.columns] == [end, end]
+    source, drain = drawn.metal_of("S")[0], drawn.metal_of("D")[0]
+    gate_left, gate_right = drawn.gates[0]
+    assert (gate_left - source[2], drain[0] - gate_right) == (tech.rule("Cnt.f"), tech.rule("Cnt.f"))
+
+
+@pytest.mark.parametrize("gat_b, inner", [(180, 380), (400, 400)])
+def test_inner_contacted_column_takes_the_larger_of_gat_b_and_one_contact(monkeypatch, gat_b, inner):
+    with_rules(monkeypatch, Gat_b=gat_b)
+    drawn = mos.draw(Drawing("x", []), mos.Mos("nmos", 300, 130, 2), 0, 0, ["S", "D", "S"], "G")
+    assert drawn.gates[1][0] - drawn.gates[0][1] == inner
+
+
+@pytest.mark.parametrize("act_c, first", [(230, 370), (400, 400)])
+def test_arm_column_takes_the_larger_of_act_c_and_the_arm(monkeypatch, act_c, first):
+    with_rules(monkeypatch, Act_c=act_c)
+    drawn = mos.draw(Drawing("x", []), mos.Mos("nmos", 1000, 130, 1, "", 300, 300), 0, 0, ["S", "D"], "G")
+    assert drawn.gates[0][0] == first
+
+
+@pytest.mark.parametrize("box, upright, grown", [
+    ((0, 0, 160, 260), True, (0, -155, 160, 415)),
+    ((0, 0, 260, 160), False, (-155, 0, 415, 160)),
+    ((0, 0, 300, 300), True, (0, 0, 300, 300)),
+    ((0, 0, 300, 295), True, (0, -5, 300, 300)),
+])
+def test_least_area_grows_the_chosen_side_to_the_limit(box, upright, grown):
+    assert mos.least_area(box, 0.09, upright) == grown
