@@ -121,14 +121,17 @@ class Tap:
 
 
 def parse(name):
-    """The request that a variant name stands for."""
+    """The request that a variant name stands for; a name that its request would spell otherwise is refused."""
+    request = None
     if match := MOS_NAME.fullmatch(name):
         kind, w, l, nf, contacts, lx, ly = match.groups()
-        return Mos(kind, int(w), int(l), int(nf), contacts or "", int(lx or 0), int(ly or 0))
-    if match := TAP_NAME.fullmatch(name):
+        request = Mos(kind, int(w), int(l), int(nf), contacts or "", int(lx or 0), int(ly or 0))
+    elif match := TAP_NAME.fullmatch(name):
         kind, w, h = match.groups()
-        return Tap(kind, int(w), int(h))
-    raise DeviceError(f"{name!r} is not a variant name")
+        request = Tap(kind, int(w), int(h))
+    if request is None or request.name != name:
+        raise DeviceError(f"{name!r} is not a variant name")
+    return request
 
 
 # DRAWING
@@ -248,7 +251,7 @@ def draw_tap(drawing, tap, x, y, net):
     box = (x, y, x + tap.w, y + tap.h)
     drawing.rect("Activ", box)
     if tap.kind == "ptap":
-        # A short ptap's pSD grows in height, away from the devices beside it, to reach pSD.k
+        # A short ptap's pSD grows in height to reach pSD.k, so its sides keep their spacing to a device beside it
         drawing.rect("pSD", least_area(grown(box, rule("pSD.c1")), tech.area("pSD.k"), upright=True))
     drawing.devices.append(tap)
     return _contact_array(drawing, box, net)

@@ -36,7 +36,8 @@ def test_sweep_holds_a_stack_beside_the_plain_device():
 
 
 @pytest.mark.parametrize("name", ["nmos_w300_l130", "nmos_w300_l130_nf3_c", "nmos_w300_l130_nf1_lx500", "xtap_w300_h300",
-                                  "nmos_w0.3_l130_nf1", "nmos_w300_l130_nf1_ly400_lx500", ""])
+                                  "nmos_w0.3_l130_nf1", "nmos_w300_l130_nf1_ly400_lx500", "",
+                                  "nmos_w300_l130_nf2_c111", "nmos_w0300_l130_nf1", "ptap_w1000_h0300"])
 def test_garbled_name_is_refused(name):
     with pytest.raises(mos.DeviceError, match="is not a variant name"):
         mos.parse(name)
