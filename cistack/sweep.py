@@ -102,7 +102,7 @@ class Cells:
     """Each variant cell drawn once, however many tiles place it."""
 
     def __init__(self):
-        self.layouts, self.geometry, self.requests, self.named = {}, {}, [], {}
+        self.layouts, self.geometry, self.named = {}, {}, {}
 
     def get(self, request):
         if self.named.setdefault(request.name, request) != request:
@@ -111,7 +111,6 @@ class Cells:
             drawing, geometry = mos.variant(request)
             self.layouts[request.name] = drawing.export()
             self.geometry[request.name] = geometry
-            self.requests.extend(drawing.devices)
         return self.geometry[request.name]
 
     def extent(self, request, x=0):
@@ -128,7 +127,7 @@ class Tile:
     pins: list = field(default_factory=list)        # (net, box)
     boxes: list = field(default_factory=list)
 
-    def add(self, layer, box, net=None):
+    def rect(self, layer, box, net=None):
         self.shapes.append((layer, box, net))
         self.boxes.append(box)
 
@@ -170,7 +169,7 @@ def tile(request, cells):
         boxes = drawn.metal_of(net)
         for box in boxes:
             if box[1] < drawn.active[3]:
-                piece.add("Metal1", (box[0], min(box[1], bottom), box[2], max(box[3], top)), port(request, net))
+                piece.rect("Metal1", (box[0], min(box[1], bottom), box[2], max(box[3], top)), port(request, net))
         piece.pin(port(request, net), (min(b[0] for b in boxes), bottom, max(b[2] for b in boxes), top))
 
     # GATES JOINED BELOW, ONE POLY CONTACT
@@ -178,26 +177,16 @@ def tile(request, cells):
     first_left, first_right = drawn.gates[0]
     strap_top = drawn.active[1] - rule("Gat.c")
     strap_bottom = strap_top - rule("Gat.a")
-    piece.add("GatPoly", (first_left, strap_bottom, drawn.gates[-1][1], strap_top), gate)
-    side = max(rule("Cnt.a") + 2 * rule("Cnt.d"), square_side(rule("M1.d")))
+    piece.rect("GatPoly", (first_left, strap_bottom, drawn.gates[-1][1], strap_top), gate)
+    half = rule("Cnt.a") // 2 + rule("Cnt.d")
+    metal = mos.least_area((-half, -half, half, half), tech.area("M1.d"), upright=True)
     centre_x = (first_left + first_right) // 2 // tech.GRID * tech.GRID
     # The pad is a wide Metal1 shape, so M1.e holds against the drain strap
-    centre_y = min(lower - wire - rule("M1.e"), strap_bottom - rule("Gat.b")) - side // 2
-    half = rule("Cnt.a") // 2
-    pad = (centre_x - side // 2, centre_y - side // 2, centre_x + side // 2, centre_y + side // 2)
-    piece.add("Cont", (centre_x - half, centre_y - half, centre_x + half, centre_y + half))
-    piece.add("GatPoly", pad, gate)
-    piece.add("GatPoly", (first_left, pad[3], first_right, strap_bottom), gate)
-    piece.pin(gate, pad)
+    centre_y = min(lower - wire - rule("M1.e") - metal[3], strap_bottom - rule("Gat.b") - half)
+    pad = mos.poly_contact(piece, centre_x, centre_y, gate)
+    piece.rect("GatPoly", (first_left, pad[3], first_right, strap_bottom), gate)
+    piece.pin(gate, shift(metal, centre_x, centre_y))
     return piece
-
-
-def square_side(area_um2):
-    """Least side on the grid of a square of at least this area."""
-    side = tech.GRID
-    while side * side < round(area_um2 / tech.DBU ** 2):
-        side += tech.GRID
-    return side
 
 
 # LAYOUT
@@ -229,7 +218,7 @@ def layout(requests):
         indices[name] = target.cell_index()
     for name, dx, dy in placed:
         cell.insert(kdb.CellInstArray(indices[name], kdb.Trans(dx, dy)))
-    return result, cells.requests + top.devices
+    return result
 
 
 def shift(box, dx, dy):
@@ -254,14 +243,20 @@ def fingers(request, node):
     return [(node(nets[n + 1]), node("G"), node(nets[n]), node("B")) for n in range(request.nf)]
 
 
+def cards(request, prefix, node):
+    """A device line for each finger of a request, named from the prefix."""
+    model = f"{MODELS[request.kind]} w={request.w}n l={request.l}n ng=1"
+    return [f"{prefix}_{index} {' '.join(nodes)} {model}" for index, nodes in enumerate(fingers(request, node))]
+
+
 def schematic(requests, source):
-    lines = [f"* Device sweep: every request of the parameter list, each beside its tie", HEADER.format(source=source)]
+    lines = ["* Device sweep: every request of the parameter list, each beside its tie", HEADER.format(source=source)]
     lines += _card([".subckt", TOP, *ports(requests)])
     for request in requests:
         if isinstance(request, mos.Tap):
             continue
-        for index, nodes in enumerate(fingers(request, lambda net: port(request, net) if net in ("D", "G", "S", "B") else f"{request.name}_{net}")):
-            lines.append(f"X{request.name}_{index} {' '.join(nodes)} {MODELS[request.kind]} w={request.w}n l={request.l}n ng=1")
+        lines += cards(request, f"X{request.name}",
+                       lambda net: port(request, net) if net in ("D", "G", "S", "B") else f"{request.name}_{net}")
     lines.append(f".ends {TOP}")
     return "\n".join(lines) + "\n"
 
@@ -287,8 +282,7 @@ def bench(requests, source):
         lines.append(f"Vd{number} d{number} 0 {drain[request.kind]}")
         lines.append(f"Vr{number} r{number} 0 {drain[request.kind]}")
         ends = dict(supply[request.kind], D=f"r{number}")
-        for index, finger in enumerate(fingers(request, lambda net: ends.get(net, f"r{number}_{net}"))):
-            lines.append(f"Xr{number}_{index} {' '.join(finger)} {MODELS[request.kind]} w={request.w}n l={request.l}n ng=1")
+        lines += cards(request, f"Xr{number}", lambda net: ends.get(net, f"r{number}_{net}"))
         control += [f"echo variant {request.name}", f"let ratio = i(vd{number}) / i(vr{number})", "print ratio"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
@@ -301,7 +295,7 @@ def main(argv=None):
     out = Path(options.out)
     try:
         requests = read(options.list)
-        result, _ = layout(requests)
+        result = layout(requests)
     except (SweepError, mos.DeviceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

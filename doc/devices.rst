@@ -104,10 +104,12 @@ From ``signoff run signoff/devices.toml`` in the working tree, on 8 cores (SIGNO
      - Result
    * - Variants
      - 66 transistors and 6 ties, with 66 more tie placements and 122 devices
+   * - Area of the top cell
+     - 1404 um2
    * - Kit DRC, main and extra rules
-     - no violation, 14 s
+     - no violation, 12 s
    * - LVS
-     - match, 3 s
+     - match, 2 s
    * - Drive ratio, typ_1p20V_25C
      - 1.0000000000 to 1.0000000313
    * - Drive ratio, slow_1p08V_125C
@@ -115,6 +117,8 @@ From ``signoff run signoff/devices.toml`` in the working tree, on 8 cores (SIGNO
    * - Drive ratio, fast_1p32V_m40C
      - 1.0000000000 to 1.0000000464
    * - Faults
-     - both caught, 16 s
+     - both caught (436 Cnt.f markers for the spacing fault), 23 s
 
 Each of the 122 devices in the extracted netlist of that run has exactly the W and L of its schematic line, compared for each variant by its gate net. At VGS = VDS = VDD the drain current does not depend on the junction areas that extraction adds, so the ratio stays within 1e-7 of 1. The bench still catches a finger that lost its contacts. ``tests/test_sweep.py`` runs it against the schematic with one of two fingers removed and reads 0.5, which is the hand figure for one of two equal parallel fingers.
+
+The bench sees W, L and connectivity only. Extraction here gives capacitance and no resistance, so the resistance of contacts and diffusion, such as the path through a long arm, does not move the ratio.

@@ -34,7 +34,7 @@ def test_the_sweep_builds_and_fails_on_a_bad_list(cases, tmp_path):
 
 def test_one_top_cell_holds_every_variant_beside_its_tie(cases):
     requests = sweep.read(cases / "sweep_small.toml")
-    layout, drawn = sweep.layout(requests)
+    layout = sweep.layout(requests)
     top = layout.cell(sweep.TOP)
     assert [cell.name for cell in layout.top_cells()] == [sweep.TOP]
     placed = {}
@@ -45,7 +45,6 @@ def test_one_top_cell_holds_every_variant_beside_its_tie(cases):
                       "ptap_w480_h300": 1}
     labels = {shape.text.string for shape in top.each_shape(layout.layer(*tech.text_layer("Metal1.pin"))) if shape.is_text()}
     assert labels == set(sweep.ports(requests))
-    assert set(drawn) >= set(requests)
 
 
 def test_two_requests_on_one_name_are_refused(monkeypatch):
@@ -98,3 +97,13 @@ def test_bench_gives_one_on_the_schematic_and_half_for_a_lost_finger(cases, tmp_
     # Two equal fingers in parallel carry twice the current of one, so a lost finger reads 0.5
     lost = "\n".join(line for line in schematic.splitlines() if not line.startswith("Xnmos_w1000_l130_nf2_1 "))
     assert simulate(deck(requests, lost), tmp_path) == pytest.approx([0.5, 1, 1], abs=1e-6)
+
+
+def test_gate_pad_is_the_least_that_holds_a_contact_and_m1_d(cases):
+    # One poly contact needs Cnt.a + 2 Cnt.d = 0.30 um, and 0.30 um square is exactly M1.d
+    cells = sweep.Cells()
+    for request in sweep.read(cases / "sweep_small.toml"):
+        if isinstance(request, mos.Mos):
+            pins = dict(sweep.tile(request, cells).pins)
+            left, bottom, right, top = pins[sweep.port(request, "G")]
+            assert (right - left, top - bottom) == (300, 300), request.name
