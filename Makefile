@@ -6,19 +6,25 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CELLS := INV_X1 TAP
+LOGIC := INV_X1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 SITE := cistack_12t
 CONFIGS := signoff/devices.toml signoff/cistack.toml
 SOURCES := $(wildcard cistack/*.py cistack/cells/*.py)
+CHARACTERISER := $(wildcard cistack/characterise/*.py) cistack/logic.py cistack/cells/__init__.py signoff/cistack.limits.toml
 SWEEP := tests/cases/device_sweep.toml
 DEVICES := $(addprefix build/devices/,cistack_devices.gds cistack_devices.spice drive.sp)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/cistack_%.lib)
+VERILOG := $(LOGIC:%=build/verilog/%.v)
 
-.PHONY: all gds lef devices views check test signoff pending clean
+.PHONY: all gds lef devices liberty verilog views check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: gds lef devices
+all: devices gds lef liberty verilog
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,9 +50,33 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice cistack/lef.py $(VENV)/done
 build/lef/$(SITE).lef: cistack/lef.py cistack/template.py $(VENV)/done
 	$(PY) -m cistack.lef --out build/lef --site
 
+# CHARACTERISATION
+# Liberty comes from the netlists that signoff extracts. Only the cells whose netlists changed are simulated
+# again, unless the characteriser itself changed.
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/cistack.toml $*
+
+liberty: $(LIBS)
+
+build/lib/characterised: $(EXTRACTED) $(CHARACTERISER) $(VENV)/done
+	$(PY) -m cistack.characterise $(if $(filter-out build/extracted/%,$?),$(CELLS),$(patsubst build/extracted/%.spice,%,$?))
+	touch $@
+
+build/lib/cistack_%.lib: build/lib/characterised
+	$(PY) -m cistack.characterise $(CELLS) --merge $*
+
+# Verilog delays are read from the committed Liberty, so the rebuilt text equals the committed one
+verilog: $(VERILOG)
+
+build/verilog/%.v: lib/cistack_typ_1p20V_25C.lib cells/%.spice cistack/verilog.py cistack/cells/__init__.py $(VENV)/done
+	$(PY) -m cistack.verilog $*
+
 # Copy the rebuilt views over the committed ones after a deliberate change
-views: lef
+views: lef liberty
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	$(MAKE) --no-print-directory verilog
+	cp $(VERILOG) verilog/
 
 test: $(VENV)/done
 	@TIMEFORMAT="stage test: %0R s"; time $(PY) -m pytest -q tests

@@ -35,13 +35,13 @@ The findings below come from the design review of the architecture, which looked
    * - 5
      - AOI21 pin B falling at 10 fF takes 83, 102 and 113 ps for A1A2 = 00, 01, 10 on the kit cell, so a table from 00 alone is 26% fast.
      - high
-     - Every allowed side state is simulated and the slowest is written.
-     - Signoff ``arcs`` on AOI21_X1, and a test that the slowest state is kept in either order, with the characteriser. Pending (``cistack:arcs``).
+     - Every allowed side state is simulated and written as its own arc, and the default arc holds the slowest state at each table point.
+     - ``tests/test_characterise.py``: ``test_slowest_state_is_kept_in_either_order`` (two states with unequal delays, each order, the slower kept at each point), ``test_equal_delays_go_to_the_first_state`` and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default``. Signoff ``arcs`` on AOI21_X1 comes with that cell (``cell:AOI21_X1``).
    * - 6
      - Subtracting the load's CV² on both edges turns the kit inverter's 3.5 fJ per cycle at 10 fF into -10.9 fJ.
      - high
      - C·VDD·ΔV(out) is subtracted on the rising-output arc only, with leakage over the same window.
-     - Signoff ``arcs`` energy items and one hand calculation of the inverter's energy, with the characteriser. Pending (``cistack:arcs``).
+     - ``signoff run signoff/cistack.toml``: ``arcs`` items ``INV_X1/*/energy/Y`` at both corners (3.086 fJ in Liberty against 3.077 fJ in signoff's run at tt). ``tests/test_characterise.py``: ``test_load_charge_comes_off_the_rising_output_only``. ``tests/test_hand_checks.py``: ``test_energy_per_cycle_matches_switched_capacitance`` (3.74 fJ against a hand estimate of 3.85 fJ at 18.6 ps and 23.4 fF).
    * - 7
      - At the slow corner the kit inverter switches at 0.545 V and the kit NOR3 at 0.528 to 0.538 V, so a threshold row at every corner fails.
      - high
@@ -61,12 +61,12 @@ The findings below come from the design review of the architecture, which looked
      - 7,840 transients with a fixed 10 ps step take 16 to 28 min on 2 cores, and a fixed 1 ps step over 100 min.
      - high
      - A stop time and step for each table point, and a budget of 25 min on 2 cores.
-     - The stage times that CI prints, with the characteriser. Pending (``cistack:liberty``).
+     - ``doc/characterisation.rst``: each point's step and stop time come from the first column's output edges, INV_X1 takes 3.3 s for both corners on 8 cores, and the complete core is estimated at 2.3 min on 8 cores and 9 min on 2. The stage times that CI prints. ``tests/test_characterise.py`` moves the step and the settling limit just past their bounds.
    * - 11
      - The CI budget left out signoff and the fault builds, and one Liberty per corner makes each swap fault characterise the library again.
      - medium
      - Liberty fragments for each cell, fault builds that remake their own cell, and every stage timed.
-     - The stage times that CI prints (``.ci/run`` times install, build, tests and each signoff run now), on 8 and on 2 cores once the faults and Liberty exist.
+     - The stage times that CI prints (``.ci/run`` times install, build, tests and each signoff run). Liberty is written per cell, and ``make`` characterises only the cells whose extracted netlists changed. The swap faults' build times come with those faults.
    * - 12
      - With no constant net in the block there is no TIE, and signoff ``routed`` fails for an unused row cell.
      - medium
@@ -81,7 +81,7 @@ The findings below come from the design review of the architecture, which looked
      - ``[[rebuilt]]`` compares Verilog as text, but its delays would follow a Liberty allowed to drift by 1%.
      - medium
      - ``specify`` delays come from the committed Liberty.
-     - Signoff ``rebuilt`` on Verilog, with the characteriser. ``rebuilt`` holds the LEF now.
+     - ``signoff run signoff/cistack.toml``: ``rebuilt`` compares ``verilog/*.v`` as text and ``lib/*.lib`` within 1 % or 0.5 ps, and ``liberty`` item ``INV_X1/specify`` holds each delay inside its tables. ``tests/test_liberty.py``: ``test_specify_delays_are_the_liberty_values_at_the_stated_point`` and ``test_committed_verilog_is_the_generated_text``.
    * - 15
      - LVS holds the LEF's pin order to the ``.subckt`` order, which a LEF writer reading only the GDS does not know.
      - medium
@@ -97,12 +97,12 @@ The findings below come from the design review of the architecture, which looked
      - Hold timing: AOI21_X1 with B falling is open for A1A2 = 00, 01 and 10, with a pull-up of about 1.5 R in 00 and 2 R in the others. A table of the slowest state alone hides a 30 ps path under a 40 ps table.
      - high
      - Each side state is its own arc with ``when`` and ``sdf_cond``, and a default arc holds the slowest state.
-     - Signoff ``arcs`` and ``liberty`` on AOI21_X1, OAI211_X1 and AOI22_X1, and a test that the fastest and the slowest state both reach the Liberty in either order, with the characteriser. Pending (``cistack:arcs``, ``cistack:liberty``).
+     - ``tests/test_characterise.py``: ``test_aoi21_pin_b_is_faster_with_both_parallel_pmos_on`` simulates B falling on an AOI21 schematic at one table point (134 ps in state 00 against 182 and 187 ps), and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default`` writes all three states and the default in either order. Signoff ``arcs`` and ``liberty`` on AOI21_X1, OAI211_X1 and AOI22_X1 come with those cells (``cell:AOI21_X1``, ``cell:OAI211_X1``, ``cell:AOI22_X1``).
    * - 18
      - Threshold side state: for pin B of AOI21_X1 a bench with the other pins at 0 prints the 00 state only, and can pass at 0.572 V while state 01 lies below 0.57 V.
      - high
      - Every pin is swept in every side state that lets it switch the output, each threshold is printed under the cell's name, and sizing holds the lowest and the highest.
-     - Signoff ``spec`` threshold rows and the sizing study's table of every state, with the sizing study. Pending (``cistack:spec:threshold_*``).
+     - Signoff ``spec`` threshold rows and the sizing study's table of every state, with the sizing study. Pending (``cistack:spec:threshold_*``), and the rows of AOI21_X1, OAI211_X1 and AOI22_X1 in ``signoff/pending`` name the side states that their bench must sweep.
    * - 19
      - Series order: a placer that draws the NAND3_X1 pull-down as C-B-A against a schematic A-B-C fails LVS, because the kit's netgen set-up merges MOS in parallel only, and the stack position moves the threshold.
      - high

@@ -1,6 +1,24 @@
+from dataclasses import dataclass, field
+from typing import Callable
+
 from cistack.cells import inv, tap
 
-GENERATORS = {
-    "INV_X1": inv.draw,
-    "TAP": tap.draw,
+
+@dataclass(frozen=True)
+class Cell:
+    draw: Callable
+    about: str
+    functions: dict = field(default_factory=dict)   # output: Liberty function
+
+    @property
+    def physical(self):
+        return not self.functions
+
+
+# CELL TABLE
+CELLS = {
+    "INV_X1": Cell(inv.draw, "Inverter with one unit of drive.", {"Y": "!A"}),
+    "TAP": Cell(tap.draw, "Well and substrate tie."),
 }
+
+GENERATORS = {name: cell.draw for name, cell in CELLS.items()}

@@ -1,0 +1,62 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# The kit's own index values: 20 % to 80 % input transition in ns, output load in pF
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+SLEW_SPAN = 0.6          # 20 % to 80 % of a straight ramp
+LIMITS = "signoff/cistack.limits.toml"
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def corners(path=LIMITS):
+    try:
+        entries = tomllib.loads(Path(path).read_text())["corner"]
+        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                       entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")) for entry in entries]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path}: no corners can be read ({error})") from None
+
+
+def corner(name, path=LIMITS):
+    for found in corners(path):
+        if found.name == name:
+            return found
+    raise CharacteriseError(f"{path}: no corner {name}")
+
+
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def models(corner):
+    """The kit's corner sections, as signoff loads them."""
+    folder = kit() / "models"
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
+                "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}", "DIO": f"dio_{diode}"}
+    lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
+    return lines + [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
+def spiceinit():
+    osdi = sorted((kit() / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise CharacteriseError(f"{kit() / 'osdi'}: no compiled device models")
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]) + "\n"

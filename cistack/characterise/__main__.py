@@ -1,0 +1,75 @@
+import argparse
+import multiprocessing
+import os
+import sys
+import time
+from pathlib import Path
+
+from cistack import logic
+from cistack import schematic as schematics
+from cistack.cells import CELLS
+from cistack.characterise import CharacteriseError, arc, corners, liberty
+from cistack.characterise.cell import area_of, assemble, jobs, pins, run
+
+
+def characterise(names, netlists, lef, work, out, cores):
+    started = time.monotonic()
+    everything = [(name, corner) for name in names for corner in corners()]
+    queue = [(name, corner.name, job) for name, corner in everything if not CELLS[name].physical
+             for job in jobs(name, corner, netlists, work)]
+    with multiprocessing.get_context("fork").Pool(cores) as pool:
+        done = pool.map(run, [job for _, _, job in queue], chunksize=1)
+    failed = [error for _, _, error, _ in done if error]
+    if failed:
+        raise CharacteriseError("\n".join(failed))
+
+    for name, corner in everything:
+        results = [(job, result) for (cell, corner_name, _), (job, result, _, _) in zip(queue, done)
+                   if cell == name and corner_name == corner.name]
+        data = assemble(name, pins(name)[1], CELLS[name].functions, corner, results, area_of(Path(lef) / f"{name}.lef", name))
+        path = Path(out) / corner.name / f"{name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.cell_group(data))
+        points = sum(result.points for job, result in results if isinstance(job, arc.Arc))
+        seconds = sum(took for (cell, corner_name, _), (_, _, _, took) in zip(queue, done) if cell == name and corner_name == corner.name)
+        print(f"{path}: {points} table points, {seconds:.1f} s of ngspice jobs")
+    print(f"characterised {' '.join(names)} on {cores} cores in {time.monotonic() - started:.1f} s")
+
+
+def merge(corner_name, names, out):
+    corner = next((found for found in corners() if found.name == corner_name), None)
+    if corner is None:
+        raise CharacteriseError(f"no corner {corner_name}")
+    library = f"cistack_{corner.name}"
+    text = liberty.merge(corner, [Path(out) / corner.name / f"{name}.lib" for name in names], library)
+    path = Path(out) / f"{library}.lib"
+    path.write_text(text)
+    print(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cistack.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--merge", metavar="CORNER", help="merge the per-cell files of this corner in the order given")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--cores", type=int, default=os.cpu_count())
+    options = parser.parse_args(argv)
+    try:
+        unknown = [name for name in options.cells if name not in CELLS]
+        if unknown:
+            raise CharacteriseError(f"not in the cell table: {' '.join(unknown)}")
+        if options.merge:
+            merge(options.merge, options.cells, options.out)
+        else:
+            characterise(options.cells, options.netlists, options.lef, options.work, options.out, options.cores)
+    except (CharacteriseError, schematics.SchematicError, logic.LogicError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

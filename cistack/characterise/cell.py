@@ -1,0 +1,109 @@
+import re
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from cistack import logic
+from cistack import schematic as schematics
+from cistack.cells import CELLS
+from cistack.characterise import CharacteriseError, arc, leakage, liberty
+from cistack.characterise.liberty import CellData, Output, Timing
+
+
+def ports_of(netlist, name):
+    try:
+        text = Path(netlist).read_text()
+    except OSError:
+        raise CharacteriseError(f"{netlist}: missing; run 'signoff extract signoff/cistack.toml {name}' first") from None
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text)
+    if not match:
+        raise CharacteriseError(f"{netlist}: no .subckt {name}")
+    return tuple(match.group(1).split())
+
+
+def area_of(lef, name):
+    try:
+        match = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text())
+    except OSError:
+        raise CharacteriseError(f"{lef}: missing; the cell's LEF gives its area") from None
+    if not match:
+        raise CharacteriseError(f"{lef}: no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def pins(name):
+    """(ports, inputs, outputs) in the schematic's order."""
+    source = schematics.read(Path("cells") / f"{name}.spice")
+    inputs = tuple(pin for pin in source.ports if source.directions.get(pin) == "INPUT")
+    outputs = tuple(pin for pin in source.ports if source.directions.get(pin) == "OUTPUT")
+    return tuple(source.ports), inputs, outputs
+
+
+def jobs(name, corner, netlists, work):
+    """The arcs and the leakage job of one cell at one corner, in a fixed order."""
+    table = CELLS[name]
+    schematic_ports, inputs, outputs = pins(name)
+    netlist = Path(netlists) / f"{name}.spice"
+    ports = ports_of(netlist, name)
+    if sorted(ports) != sorted(schematic_ports):
+        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} differ from the schematic's {' '.join(schematic_ports)}")
+    if sorted(outputs) != sorted(table.functions):
+        raise CharacteriseError(f"{name}: the schematic's outputs {' '.join(outputs)} are not the cell table's {' '.join(table.functions)}")
+    folder = Path(work) / corner.name / name
+    found = []
+    for output in outputs:
+        function = logic.Expression(table.functions[output])
+        for pin in (pin for pin in inputs if pin in function.names):
+            for side, _ in logic.side_states(function, list(inputs), pin):
+                for edge in (1, 0):
+                    rises = function.value(side | {pin: edge})
+                    job = arc.Arc(name, corner, pin, output, edge, rises, tuple(side.items()), ports, str(netlist), "")
+                    found.append(replace(job, folder=str(folder / f"{output}.{job.name}")))
+    if outputs:
+        found.append(leakage.Leakage(name, corner, inputs, tuple((output, table.functions[output]) for output in outputs),
+                                     ports, str(netlist), str(folder / "leakage")))
+    return found
+
+
+def run(job):
+    started = time.monotonic()
+    try:
+        result = arc.characterise(job) if isinstance(job, arc.Arc) else leakage.characterise(job)
+    except CharacteriseError as error:
+        return job, None, str(error), time.monotonic() - started
+    return job, result, None, time.monotonic() - started
+
+
+def assemble(name, inputs, functions, corner, results, area):
+    """The Liberty data of one cell at one corner from its finished jobs."""
+    data = CellData(name, area)
+    arcs = [(job, result) for job, result in results if isinstance(job, arc.Arc)]
+    inputs = list(inputs)
+    for output, text in functions.items():
+        function, entry = logic.Expression(text), Output(output, text)
+        for pin in (pin for pin in inputs if pin in function.names):
+            sides = logic.side_states(function, inputs, pin)
+            states = []
+            for side, sense in sides:
+                timing = Timing(pin, sense, side if len(sides) > 1 else None)
+                for job, result in arcs:
+                    if job.output == output and job.pin == pin and dict(job.side) == side:
+                        setattr(timing, "rise" if job.rises else "fall", result)
+                if timing.rise is None or timing.fall is None:
+                    raise CharacteriseError(f"{name}: no {'rise' if timing.rise is None else 'fall'} of {output} from {pin}"
+                                            f" when {logic.when(side)}")
+                states.append(timing)
+            if len(states) > 1:
+                states.append(liberty.default_timing(states))
+            entry.timings += states
+        data.outputs.append(entry)
+
+    for pin in inputs:
+        charges = {edge: [abs(result.charge[0][0]) for job, result in arcs if job.pin == pin and job.edge == edge] for edge in (1, 0)}
+        if not all(charges.values()):
+            raise CharacteriseError(f"{name}: no run of {pin} gives its capacitance")
+        data.inputs[pin] = tuple(sum(found) / len(found) / corner.vdd for found in charges.values())
+    for job, result in results:
+        if isinstance(job, leakage.Leakage):
+            data.leakage = result
+    return data

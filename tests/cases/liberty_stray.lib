@@ -1,0 +1,5 @@
+library (stray) {
+  cell (INV_X1) {
+    area = 7.2576;
+  }
+}

@@ -1,0 +1,271 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from cistack.characterise import corner, kit, models, spiceinit
+from cistack.characterise.liberty import grid, lookup, read
+
+LIBRARY = Path("lib/cistack_typ_1p20V_25C.lib")
+NETLIST = Path("build/extracted/INV_X1.spice")
+CELL = "INV_X1"
+CARDS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}   # rfmode=0
+EPSILON_0 = 8.8541878128e-12      # F/m
+MICRON = 1e-6                      # PSP reference length and width
+THRESHOLD = 0.4                    # V, a round figure for the lv devices
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
+@dataclass
+class Device:
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    values: dict          # instance parameters over the subcircuit defaults, SI units
+
+
+# READING
+def spice(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)[a-z]*", text.strip(), re.I)
+    assert match, f"'{text}' is not a SPICE number"
+    return float(match.group(1)) * PREFIXES[match.group(2).lower()]
+
+
+def unit(text, quantity):
+    match = re.fullmatch(rf"\s*(\d+(?:\.\d*)?)\s*,?\s*([fpnum]?){quantity}\s*", text, re.I)
+    assert match, f"{LIBRARY}: unit '{text}' is not in {quantity}"
+    return float(match.group(1)) * PREFIXES[match.group(2).lower()]
+
+
+def library():
+    top = read(LIBRARY)
+    conditions = corner(top.attributes["default_operating_conditions"])
+    assert (conditions.vdd, conditions.temp) == (float(top.attributes["nom_voltage"]), float(top.attributes["nom_temperature"])), \
+        f"{LIBRARY}: nominal conditions differ from corner {conditions.name}"
+    return top, top.one("cell", CELL), conditions
+
+
+def pins(cell):
+    """(input, output, power, ground) in lower case, as the netlist nodes are compared."""
+    directions = {pin.name.lower(): pin.attributes.get("direction") for pin in cell.all("pin")}
+    rails = {pin.attributes.get("pg_type"): pin.name.lower() for pin in cell.all("pg_pin")}
+    (driven,) = [name for name, direction in directions.items() if direction == "input"]
+    (output,) = [name for name, direction in directions.items() if direction == "output"]
+    return driven, output, rails["primary_power"], rails["primary_ground"]
+
+
+def table(group, kind):
+    (found,) = [child for child in group.groups if child.kind == kind]
+    return found
+
+
+def defaults(model):
+    path = kit() / "models" / "sg13g2_moslv_mod.lib"
+    match = re.search(rf"(?im)^\.subckt\s+{model}\s+d\s+g\s+s\s+b\s*\n\+([^\n]*)", path.read_text())
+    assert match, f"{path}: no subcircuit {model}"
+    return {key.lower(): spice(value) for key, value in re.findall(r"(\w+)=(\S+)", match.group(1))}
+
+
+def extracted():
+    """(ports, devices, wiring capacitors) of the cell, node names in lower case."""
+    text = re.sub(r"\n\+", " ", NETLIST.read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{CELL}\s+([^\n]*)\n(.*?)^\.ends", text)
+    assert body, f"{NETLIST}: no .subckt {CELL}"
+    devices, wiring = [], []
+    for line in body.group(2).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "xX":
+            nodes, model = [word.lower() for word in words[1:5]], words[5].lower()
+            assert model in CARDS, f"{NETLIST}: {words[0]} is a {model}, which the hand estimate does not cover"
+            given = {key.lower(): spice(value) for key, value in (word.split("=", 1) for word in words[6:])}
+            devices.append(Device(*nodes, model, {**defaults(model), **given}))
+        elif words[0][0] in "cC":
+            wiring.append((words[1].lower(), words[2].lower(), spice(words[3])))
+    assert devices, f"{NETLIST}: no devices in {CELL}"
+    return body.group(1).lower().split(), devices, wiring
+
+
+def corner_factors(process):
+    path = kit() / "models" / "cornerMOSlv.lib"
+    name = f"mos_{process}"
+    match = re.search(rf"(?ims)^\.lib\s+{name}\s*$(.*?)^\.endl\s+{name}\b", path.read_text())
+    assert match, f"{path}: no section {name}"
+    return {key.lower(): spice(value) for key, value in re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=\s*(\S+)", match.group(1))}
+
+
+def card(device, factors):
+    """A function giving one model parameter of the device, evaluated for its instance and corner."""
+    path = kit() / "models" / "sg13g2_moslv_parm.lib"
+    name = CARDS[device.model]
+    block = re.search(rf"(?im)^\.model\s+{name}\s+\S+([^\n]*(?:\n\+[^\n]*)*)", path.read_text())
+    assert block, f"{path}: no model {name}"
+    entries = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s']+)", block.group(1)))
+    names = {**factors, **device.values}
+
+    def value(key):
+        return float(eval(entries[key].strip("'"), {"__builtins__": {}}, names))
+    return value
+
+
+# HAND ESTIMATE
+def geometry(device, value):
+    """(LEcv, WEcv, Wcv, WE) of PSP 103.6 with its global geometry scaling."""
+    assert value("swgeo") == 1 and device.values["ng"] == 1, f"{CELL}: the hand estimate covers single-finger devices with SWGEO=1"
+    width, length = device.values["w"], device.values["l"]
+    length_shift = value("lvaro") * (1 + value("lvarl") * MICRON / length) * (1 + value("lvarw") * MICRON / width)
+    width_shift = value("wvaro") * (1 + value("wvarl") * MICRON / length) * (1 + value("wvarw") * MICRON / width)
+    effective = width + width_shift - 2 * value("wot")
+    return (length + length_shift - 2 * value("lap") + value("dlq"), effective + value("dwq"),
+            width + width_shift + value("dwq"), effective)
+
+
+def channel(device, factors):
+    # The card takes LAP and DLQ off the drawn length for charge, more so with pre_layout=0, so W L Cox on the
+    # drawn length would count the channel several times over.
+    value = card(device, factors)
+    length, width, _, _ = geometry(device, value)
+    return EPSILON_0 * value("epsroxo") / value("toxo") * width * length * device.values["m"]
+
+
+def junction(value, area, perimeter, gate_edge, vdd):
+    """Charge of one drain junction over a reverse swing from 0 to VDD, divided by VDD."""
+    total = 0.0
+    for size, zero_bias, built_in, grading in ((area, "cjorbot", "vbirbot", "pbot"),
+                                               (perimeter - gate_edge, "cjorsti", "vbirsti", "psti"),
+                                               (gate_edge, "cjorgat", "vbirgat", "pgat")):
+        volts, power = value(built_in), 1 - value(grading)
+        total += value(zero_bias) * size * volts / power * ((1 + vdd / volts) ** power - 1) / vdd
+    return total
+
+
+def capacitors(devices, wiring, factors, vdd):
+    """(node, node, farads): the wiring, the gate overlaps with their outer fringe, and the junctions."""
+    found = list(wiring)
+    for device in devices:
+        value = card(device, factors)
+        assert value("swjuncap") == 3, f"{CELL}: the junction perimeters below assume SWJUNCAP=3"
+        _, width, fringe_width, gate_edge = geometry(device, value)
+        overlap = (EPSILON_0 * value("epsroxo") * width * value("lov") / value("toxovo")
+                   + value("cfrw") * fringe_width / MICRON) * device.values["m"]
+        for terminal, area, perimeter in ((device.drain, "ad", "pd"), (device.source, "as", "ps")):
+            found.append((device.gate, terminal, overlap))
+            if terminal != device.bulk:
+                found.append((terminal, device.bulk, device.values["m"] * junction(
+                    value, device.values[area], device.values[perimeter], gate_edge, vdd)))
+    return found
+
+
+def plate_charge(capacitors, swing, nodes):
+    """Charge that flows onto the plates on these nodes when every node moves by its swing."""
+    total = 0.0
+    for first, second, farads in capacitors:
+        for node, other in ((first, second), (second, first)):
+            if node in nodes:
+                total += farads * (swing.get(node, 0.0) - swing.get(other, 0.0))
+    return total
+
+
+# TESTS
+def test_energy_per_cycle_matches_switched_capacitance():
+    top, cell, conditions = library()
+    vdd = conditions.vdd
+    farad = unit(top.attributes["capacitive_load_unit"], "F")
+    joule = farad * unit(top.attributes["voltage_unit"], "V") ** 2
+    driven, output, power, ground = pins(cell)
+    (internal,) = cell.one("pin", output.upper()).all("internal_power")
+    rising, falling = table(internal, "rise_power"), table(internal, "fall_power")
+
+    # The fastest edge keeps short-circuit energy out. The smallest load is passed over because the output
+    # overshoots the rail there and hands part of the Miller charge straight back to the supply.
+    slews, loads, _ = grid(rising)
+    slew, load = slews[0], loads[1]
+    rise, fall = lookup(rising, slew, load) * joule, lookup(falling, slew, load) * joule
+    load_farads = load * farad
+
+    # Supply charge per edge
+    # The pull-up charges every plate on the output as it rises. On both edges the supply also feeds its own
+    # plates, which is how the input's coupling to VDD makes the falling-output energy negative.
+    _, devices, wiring = extracted()
+    found = capacitors(devices, wiring, corner_factors(conditions.process), vdd)
+    rise_estimate = vdd * plate_charge(found, {output: vdd, driven: -vdd}, {power, output})
+    fall_estimate = vdd * plate_charge(found, {output: -vdd, driven: vdd}, {power})
+    own = (rise_estimate + fall_estimate) / vdd ** 2
+    at = f"at {slew:g} ns, {load:g} pF"
+
+    internal_energy = rise + fall
+    assert abs(internal_energy / (own * vdd ** 2) - 1) <= 0.25, \
+        f"rise_power + fall_power {internal_energy * 1e15:.3f} fJ, C_own VDD^2 {own * vdd ** 2 * 1e15:.3f} fJ (C_own {own * 1e15:.3f} fF) {at}"
+    total = internal_energy + load_farads * vdd ** 2
+    expected = (load_farads + own) * vdd ** 2
+    assert abs(total / expected - 1) <= 0.05, f"energy per cycle {total * 1e15:.3f} fJ, (C_load + C_own) VDD^2 {expected * 1e15:.3f} fJ {at}"
+
+    # Per arc
+    # The falling arc is a small difference of two similar terms, so both arcs are held to the margin of the sum.
+    margin = 0.25 * own * vdd ** 2
+    for name, measured, estimate in (("rise_power", rise, rise_estimate), ("fall_power", fall, fall_estimate)):
+        assert abs(measured - estimate) <= margin, f"{name} {measured * 1e15:.3f} fJ, estimate {estimate * 1e15:.3f} fJ {at}"
+    assert fall < rise, f"fall_power {fall * 1e15:.3f} fJ is not below rise_power {rise * 1e15:.3f} fJ {at}"
+
+
+def test_pin_capacitance_matches_gate_and_wiring():
+    top, cell, conditions = library()
+    vdd = conditions.vdd
+    farad = unit(top.attributes["capacitive_load_unit"], "F")
+    driven, output, _, _ = pins(cell)
+    _, devices, wiring = extracted()
+    factors = corner_factors(conditions.process)
+
+    # Wiring and overlaps, the output swinging the other way
+    coupled = plate_charge(capacitors(devices, wiring, factors, vdd), {driven: vdd, output: -vdd}, {driven}) / vdd
+
+    # Between the settled states one device goes from off to fully on at zero drain voltage and the other the
+    # reverse, so the input fills or empties both whole channels (not 2/3 of one, as in saturation), less the part
+    # of the swing below threshold.
+    gates = sum(channel(device, factors) for device in devices if device.gate == driven) * (vdd - THRESHOLD) / vdd
+
+    estimate = coupled + gates
+    pin = cell.one("pin", driven.upper())
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        measured = float(pin.attributes[name]) * farad
+        assert abs(measured / estimate - 1) <= 0.25, \
+            f"{name} {measured * 1e15:.3f} fF, estimate {estimate * 1e15:.3f} fF (wiring and overlap {coupled * 1e15:.3f} fF, channels {gates * 1e15:.3f} fF)"
+
+
+def test_leakage_matches_operating_point(tmp_path):
+    top, cell, conditions = library()
+    vdd = conditions.vdd
+    watt = unit(top.attributes["leakage_power_unit"], "W")
+    driven, _, power, ground = pins(cell)
+    ports, _, _ = extracted()
+
+    states = {}
+    for group in cell.all("leakage_power"):
+        level = {driven: 1, f"!{driven}": 0}[group.attributes["when"].replace(" ", "").lower()]
+        states[level] = float(group.attributes["value"]) * watt
+    assert sorted(states) == [0, 1], f"{LIBRARY}: {CELL} leakage states {sorted(states)}"
+
+    # Operating points
+    sources = {power: vdd, ground: 0.0, driven: 0.0}
+    lines = [f"* {CELL} leakage hand check", *models(conditions), f".include {NETLIST.resolve()}",
+             f"xcell {' '.join(ports)} {CELL}", *(f"v{node} {node} 0 {volts:g}" for node, volts in sources.items()), ".control"]
+    for level in (0, 1):
+        sources[driven] = vdd * level
+        lines += [f"alter v{driven} = {vdd * level:g}", "op",
+                  f"let power{level} = -({' + '.join(f'{volts:g} * i(v{node})' for node, volts in sources.items())})",
+                  f"print power{level}"]
+    (tmp_path / ".spiceinit").write_text(spiceinit())
+    (tmp_path / "leakage.sp").write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(tmp_path), "OMP_NUM_THREADS": "1"})
+    assert done.returncode == 0, f"ngspice stopped with status {done.returncode}: {done.stderr[-1000:]}"
+    simulated = {int(level): float(value) for level, value in re.findall(r"(?m)^power(\d) = (\S+)", done.stdout)}
+
+    for level, watts in states.items():
+        assert level in simulated, f"{tmp_path}/leakage.sp gave no power with {driven} at {level}"
+        assert abs(watts / simulated[level] - 1) <= 0.02, \
+            f"leakage with {driven}={level}: Liberty {watts * 1e12:.4g} pW, operating point {simulated[level] * 1e12:.4g} pW"

@@ -1,0 +1,70 @@
+import re
+
+import pytest
+
+from cistack import logic
+from cistack.cells import CELLS
+
+AOI21 = "!((A1&A2)|B)"
+AOI22 = "!((A1&A2)|(B1&B2))"
+
+
+def test_function_gives_the_truth_table():
+    function = logic.Expression(AOI21)
+    table = [function.value(state) for state in logic.states(["A1", "A2", "B"])]
+    assert table == [1, 0, 1, 0, 1, 0, 0, 0]
+    assert logic.Expression("A^B").value({"A": 1, "B": 1}) == 0
+    assert logic.Expression("!A & 1 | 0").value({"A": 0}) == 1
+
+
+@pytest.mark.parametrize("text, words", [
+    ("A &", "ends too soon"),
+    ("(A", "ends too soon"),
+    ("A B", "'B' is left over"),
+    ("A + B", "'+' is not an operator"),
+    ("", "empty"),
+    ("& A", "nothing before it"),
+])
+def test_garbled_function_fails(text, words):
+    with pytest.raises(logic.LogicError, match=re.escape(words)):
+        logic.Expression(text)
+
+
+def test_aoi22_pin_has_three_side_states():
+    found = logic.side_states(logic.Expression(AOI22), ["A1", "A2", "B1", "B2"], "A1")
+    assert [side for side, _ in found] == [{"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1}, {"A2": 1, "B1": 1, "B2": 0}]
+    assert {sense for _, sense in found} == {"negative_unate"}
+
+
+def test_inverter_pin_has_one_side_state():
+    assert logic.side_states(logic.Expression("!A"), ["A"], "A") == [({}, "negative_unate")]
+
+
+def test_exclusive_or_has_both_senses():
+    found = logic.side_states(logic.Expression("A^B"), ["A", "B"], "A")
+    assert found == [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")]
+
+
+@pytest.mark.parametrize("text, pin, words", [
+    ("A | !A", "A", "A never switches the output"),
+    ("A & !A", "A", "A never switches the output"),
+    ("!A", "B", "B never switches the output"),
+    ("!A", "C", "C is not an input"),
+    ("!(A&C)", "A", "C is not an input"),
+])
+def test_function_without_a_side_state_fails(text, pin, words):
+    with pytest.raises(logic.LogicError, match=words):
+        logic.side_states(logic.Expression(text), ["A", "B"], pin)
+
+
+def test_conditions_name_every_side_input():
+    side = {"A1": 0, "A2": 1}
+    assert logic.when(side) == "!A1&A2"
+    assert logic.sdf_cond(side) == "A1 == 1'b0 && A2 == 1'b1"
+    assert logic.Expression(logic.when(side)).value(side) == 1
+
+
+def test_cell_table_functions_read():
+    for name, cell in CELLS.items():
+        for output, text in cell.functions.items():
+            assert logic.Expression(text).names, f"{name} {output}"

@@ -8,10 +8,10 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 
 | Cell | Sites | Size (um) | Views |
 |---|---|---|---|
-| INV_X1 | 3 | 1.44 x 5.04 | schematic, GDS, LEF, Verilog |
-| TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF |
+| INV_X1 | 3 | 1.44 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
+| TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` both cells pass the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction and the LEF check, and INV_X1 passes the logic check at the typical and the slow corner. Liberty, the sizing study, the routed block and the other cells are not built yet. `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` both cells pass the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. INV_X1 passes `logic`, `liberty` and `arcs` at the typical and the slow corner, and TAP's bench (`benches/tap.sp`) stands in for its logic. The sizing study, the routed block and the other cells are not built yet. `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 66 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
@@ -19,8 +19,9 @@ The device generators are signed off on their own sweep of 66 transistors and 6 
 
 | Tool | Used for |
 |---|---|
-| `signoff` | sign-off: DRC, LVS, extraction, LEF, logic, the device sweep's drive bench and planted faults, and later Liberty and the routed block |
-| KLayout, Magic, Netgen, ngspice | run by `signoff`; ngspice also runs in the drive bench's unit test |
+| `signoff` | sign-off: DRC, LVS, extraction, LEF, logic, Liberty against fresh simulations, the benches and planted faults, and later the routed block; `signoff extract` also writes the netlists that we characterise |
+| KLayout, Magic, Netgen | run by `signoff` |
+| ngspice | our characteriser (`cistack.characterise`), and the benches that `signoff` runs |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule table, layer map, models and decks (`PDK_ROOT` defaults to `/opt/pdk`) |
 | Python 3.11 or newer with `venv`, GNU make | the generators |
 
@@ -29,11 +30,13 @@ The device generators are signed off on their own sweep of 66 transistors and 6 
 On a fresh machine, from the project's root:
 
 ```
-make          # makes .venv with the pinned packages and builds every cell, view and the device sweep into build/
+make          # makes .venv with the pinned packages and builds the device sweep, every cell and view, and the Liberty into build/
 make check    # unit tests, then signoff run on every configuration, then prints signoff/pending
 ```
 
-`make views` copies the rebuilt LEF over the committed files in `lef/`, after a deliberate change. The committed LEF is compared with the rebuilt one by signoff's `rebuilt` check, so a change that moves a pin and is not committed fails.
+`make views` copies the rebuilt LEF and Liberty over the committed files in `lef/` and `lib/`, after a deliberate change, and then writes the Verilog into `verilog/` from the new Liberty. Signoff's `rebuilt` check compares each committed view with the rebuilt one (Liberty within 1 % or 0.5 ps), so a change that moves a pin or a delay and is not committed fails.
+
+Liberty is characterised on the netlists that `signoff extract` writes into `build/extracted/` (`doc/characterisation.rst`). Only cells whose netlists changed are simulated again, unless the characteriser changed. The Verilog `specify` delays are the committed typical Liberty's values at 18.6 ps input transition and 10 fF load.
 
 ## Packages
 
@@ -59,10 +62,15 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `cistack/sweep.py` | the device sweep: its layout, its schematic and the drive bench, from a parameter list |
 | `cistack/cells/` | one generator per cell |
 | `cistack/lef.py` | the LEF writer; pin order comes from the schematic |
+| `cistack/logic.py` | Liberty functions, input states and side states |
+| `cistack/characterise/` | the characteriser: ngspice decks, tables, leakage, the Liberty writer and reader |
+| `cistack/verilog.py` | the Verilog writer, with `specify` delays from the committed Liberty |
 | `lef/` | committed LEF of each cell and of the site, generated |
-| `verilog/` | functional models |
+| `lib/` | committed Liberty, one file per corner, generated |
+| `verilog/` | Verilog models, generated |
+| `benches/` | our own benches that `signoff` runs, such as TAP's |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
-| `doc/` | the row template, the device generators and the design review table |
+| `doc/` | the row template, the device generators, characterisation and the design review table |
 | `tests/cases/device_sweep.toml` | the device sweep's parameter list |
 | `tests/faults/` | the planted faults that signoff must catch, one patch each |
 
