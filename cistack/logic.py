@@ -44,25 +44,14 @@ class Expression:
         return token
 
     # GRAMMAR
-    def _either(self):
-        tree = self._exclusive()
-        while self._peek() == "|":
+    def _either(self, operators="|^&"):
+        """Binary operators from the loosest: | then ^ then &."""
+        if not operators:
+            return self._unary()
+        tree = self._either(operators[1:])
+        while self._peek() == operators[0]:
             self._take()
-            tree = ("|", tree, self._exclusive())
-        return tree
-
-    def _exclusive(self):
-        tree = self._both()
-        while self._peek() == "^":
-            self._take()
-            tree = ("^", tree, self._both())
-        return tree
-
-    def _both(self):
-        tree = self._unary()
-        while self._peek() == "&":
-            self._take()
-            tree = ("&", tree, self._unary())
+            tree = (operators[0], tree, self._either(operators[1:]))
         return tree
 
     def _unary(self):
