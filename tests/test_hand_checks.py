@@ -1,10 +1,9 @@
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from cistack.characterise import corner, kit, models, spiceinit
+from cistack.characterise import corner, kit, models
+from cistack.characterise.spice import run as simulate
 from cistack.characterise.liberty import grid, lookup, read
 
 LIBRARY = Path("lib/cistack_typ_1p20V_25C.lib")
@@ -258,12 +257,8 @@ def test_leakage_matches_operating_point(tmp_path):
         lines += [f"alter v{driven} = {vdd * level:g}", "op",
                   f"let power{level} = -({' + '.join(f'{volts:g} * i(v{node})' for node, volts in sources.items())})",
                   f"print power{level}"]
-    (tmp_path / ".spiceinit").write_text(spiceinit())
-    (tmp_path / "leakage.sp").write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(tmp_path), "OMP_NUM_THREADS": "1"})
-    assert done.returncode == 0, f"ngspice stopped with status {done.returncode}: {done.stderr[-1000:]}"
-    simulated = {int(level): float(value) for level, value in re.findall(r"(?m)^power(\d) = (\S+)", done.stdout)}
+    text = simulate(tmp_path, "leakage", "\n".join(lines + ["quit", ".endc", ".end", ""]))
+    simulated = {int(level): float(value) for level, value in re.findall(r"(?m)^power(\d) = (\S+)", text)}
 
     for level, watts in states.items():
         assert level in simulated, f"{tmp_path}/leakage.sp gave no power with {driven} at {level}"

@@ -1,11 +1,11 @@
 import os
 import re
-import subprocess
 
 import klayout.db as kdb
 import pytest
 
 from cistack import mos, sweep, tech
+from cistack.characterise import spice
 
 
 @pytest.mark.parametrize("case, words", [
@@ -72,15 +72,8 @@ def test_schematic_is_written_from_the_list(cases):
 
 # DRIVE BENCH against a hand calculation
 def simulate(deck, folder):
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    init = ["set num_threads=1", "set numdgt=10"]
-    init += [f"osdi {kit}/osdi/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "bench.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return [float(value) for value in re.findall(r"(?m)^ratio = (\S+)", done.stdout)]
+    text = spice.run(folder, "bench", deck)
+    return [float(value) for value in re.findall(r"(?m)^ratio = (\S+)", text)]
 
 
 def deck(requests, dut):
