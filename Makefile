@@ -5,8 +5,8 @@ PY := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := INV_X1 TAP
-LOGIC := INV_X1
+CELLS := INV_X1 NAND3_X1 NOR3_X1 TAP
+LOGIC := INV_X1 NAND3_X1 NOR3_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SITE := cistack_12t
 CONFIGS := signoff/devices.toml signoff/cistack.toml
@@ -21,7 +21,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/cistack_%.lib)
 VERILOG := $(LOGIC:%=build/verilog/%.v)
 
-.PHONY: all gds lef devices liberty verilog views check test signoff pending clean
+.PHONY: all gds lef devices liberty verilog views bench check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: devices gds lef liberty verilog
@@ -77,6 +77,10 @@ views: lef liberty
 	cp $(LIBS) lib/
 	$(MAKE) --no-print-directory verilog
 	cp $(VERILOG) verilog/
+
+# The threshold bench covers every logic cell of the library; it is committed, so it is written on request
+bench: $(VENV)/done
+	$(PY) -m cistack.threshold --deck
 
 test: $(VENV)/done
 	@TIMEFORMAT="stage test: %0R s"; time $(PY) -m pytest -q tests

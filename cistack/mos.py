@@ -7,7 +7,7 @@ from cistack.tech import rule
 
 MOS_KINDS = ("nmos", "pmos")
 TAP_KINDS = ("ptap", "ntap")
-MOS_NAME = re.compile(r"(nmos|pmos)_w(\d+)_l(\d+)_nf(\d+)(?:_c([01]+))?(?:_lx(\d+)_ly(\d+))?")
+MOS_NAME = re.compile(r"(nmos|pmos)_w(\d+)_l(\d+)_nf(\d+)(?:_c([01]+))?(?:_g(\d+))?(?:_lx(\d+)_ly(\d+))?")
 TAP_NAME = re.compile(r"(ptap|ntap)_w(\d+)_h(\d+)")
 
 
@@ -42,17 +42,22 @@ class Mos:
     lx: int = 0             # L-shaped arm on the first column, holding its source contact
     ly: int = 0
     gate: str = "straight"
+    gap: int = 0            # width of each uncontacted column; 0 for the least, Gat.b
 
     def __post_init__(self):
         # Every column contacted is the plain device, so it has one name only
         if isinstance(self.nf, int) and self.contacts == "1" * (self.nf + 1):
             object.__setattr__(self, "contacts", "")
+        if self.gap == rule("Gat.b"):
+            object.__setattr__(self, "gap", 0)
 
     @property
     def name(self):
         text = f"{self.kind}_w{self.w}_l{self.l}_nf{self.nf}"
         if self.contacts:
             text += f"_c{self.contacts}"
+        if self.gap:
+            text += f"_g{self.gap}"
         if self.lx or self.ly:
             text += f"_lx{self.lx}_ly{self.ly}"
         return text
@@ -66,7 +71,7 @@ class Mos:
             raise DeviceError(f"unknown device kind {self.kind!r} (cistack draws {', '.join(MOS_KINDS)})")
         if isinstance(self.nf, bool) or not isinstance(self.nf, int):
             raise DeviceError(f"fingers {self.nf!r} is not a whole number")
-        for what, value in (("width", self.w), ("length", self.l), ("arm width lx", self.lx), ("arm height ly", self.ly)):
+        for what, value in (("width", self.w), ("length", self.l), ("gap", self.gap), ("arm width lx", self.lx), ("arm height ly", self.ly)):
             _on_grid(what, value)
         if self.gate != "straight":
             raise DeviceError(f"gate shape {self.gate!r} is refused: every gate is a straight rectangle across the active (Gat.f)")
@@ -79,6 +84,10 @@ class Mos:
             raise DeviceError(f"contact pattern {self.contacts} has {len(self.contacts)} columns, but {self.nf} fingers have {self.nf + 1}")
         if self.pattern[0] != "1" or self.pattern[-1] != "1":
             raise DeviceError(f"contact pattern {self.contacts} leaves an end column without a contact, so its diffusion joins nothing")
+        if self.gap:
+            _at_least("gap", self.gap, rule("Gat.b"), "Gat.b")
+            if "0" not in self.pattern:
+                raise DeviceError(f"gap {self.gap} widens uncontacted columns, but every column of {self.name} is contacted")
         if bool(self.lx) != bool(self.ly):
             raise DeviceError(f"an L-shaped arm needs both lx and ly (lx {self.lx}, ly {self.ly})")
         if self.lx:
@@ -124,8 +133,8 @@ def parse(name):
     """The request that a variant name stands for; a name that its request would spell otherwise is refused."""
     request = None
     if match := MOS_NAME.fullmatch(name):
-        kind, w, l, nf, contacts, lx, ly = match.groups()
-        request = Mos(kind, int(w), int(l), int(nf), contacts or "", int(lx or 0), int(ly or 0))
+        kind, w, l, nf, contacts, gap, lx, ly = match.groups()
+        request = Mos(kind, int(w), int(l), int(nf), contacts or "", int(lx or 0), int(ly or 0), gap=int(gap or 0))
     elif match := TAP_NAME.fullmatch(name):
         kind, w, h = match.groups()
         request = Tap(kind, int(w), int(h))
@@ -190,7 +199,7 @@ def _edges(device, x):
     """Left and right edge of each diffusion column, which alternate with the gates."""
     size, spacing = rule("Cnt.a"), rule("Cnt.f")
     end = max(rule("Act.c"), rule("Cnt.c") + size + spacing)
-    inner = {"1": max(2 * spacing + size, rule("Gat.b")), "0": rule("Gat.b")}
+    inner = {"1": max(2 * spacing + size, rule("Gat.b")), "0": device.gap or rule("Gat.b")}
     first = max(device.lx + rule("Gat.d"), rule("Act.c")) if device.lx else end
     edges = [x, x + first]
     for index in range(1, device.nf):

@@ -16,7 +16,7 @@ TIE_WIDTH = 480
 TILE_SPACE = 2000
 ROW_LENGTH = 80000
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-KEYS = {"mos": {"kind", "w", "l", "nf", "contacts", "lx", "ly", "gate"}, "tap": {"kind", "w", "h"}}
+KEYS = {"mos": {"kind", "w", "l", "nf", "contacts", "lx", "ly", "gate", "gap"}, "tap": {"kind", "w", "h"}}
 REQUIRED = {"mos": {"kind", "w", "l"}, "tap": {"kind", "w", "h"}}
 HEADER = "* Written by cistack.sweep from {source}; remake it with 'make devices', never edit it."
 

@@ -40,10 +40,10 @@ Every side state that lets a pin switch the output is simulated, and each is wri
 
 Timing analysis therefore sees both the shortest and the longest delay of a pin. On an AOI21 schematic with 0.30 um NMOS and 0.90 um PMOS at the typical corner (18.6 ps input, 23.4 fF load), B falling raises Y in 134 ps with A1 A2 = 00, where both parallel PMOS feed the pull-up, against 182 and 187 ps in 01 and 10. A table of the slowest state alone would give a hold check 50 ps of false margin. ``tests/test_characterise.py`` holds both the simulation and the assembly of such states into Liberty.
 
-INV_X1
-------
+Central cells beside the kit
+----------------------------
 
-INV_X1 still has the kit inverter's widths (0.74 / 1.12 um) until the sizing study sets them. The table compares it with ``sg13g2_inv_1`` of the kit's Liberty at the ``specify`` point (18.6 ps input transition, 10 fF load). Both are read from the committed files by ``cistack.characterise.liberty``. The kit's figures come from its own characterisation and extraction, so they are context only.
+INV_X1, NAND3_X1 and NOR3_X1 carry the widths of the sizing study (``doc/sizing.rst``): 0.30 um NMOS and 0.425, 0.365 and 0.525 um PMOS. The tables compare them with the kit's cells of the same function at the ``specify`` point (18.6 ps input transition, 10 fF load), read from the committed Liberty of both libraries with ``cistack.characterise.liberty``. A range spans the input pins. The kit's figures come from its own characterisation and extraction, so they are context only.
 
 .. list-table::
    :header-rows: 1
@@ -55,39 +55,39 @@ INV_X1 still has the kit inverter's widths (0.74 / 1.12 um) until the sizing stu
      - INV_X1 ss
      - inv_1 ss
    * - Rise delay (ps)
-     - 44.1
+     - 89.9
      - 46.4
-     - 65.3
+     - 138.5
      - 68.4
    * - Fall delay (ps)
-     - 37.6
+     - 71.4
      - 40.9
-     - 57.5
+     - 116.3
      - 61.8
    * - Rise transition (ps)
-     - 47.3
+     - 110.6
      - 48.1
-     - 73.1
+     - 173.8
      - 73.5
    * - Fall transition (ps)
-     - 35.3
+     - 81.3
      - 36.4
-     - 58.2
+     - 138.2
      - 58.8
    * - Rise plus fall energy (fJ)
-     - 3.35
+     - 1.53
      - 3.42
-     - 2.86
+     - 1.29
      - 2.92
-   * - Pin A capacitance (fF)
-     - 3.09
+   * - Pin capacitance (fF)
+     - 1.44
      - 2.87
-     - 2.97
+     - 1.39
      - 2.70
    * - Mean leakage (pW)
-     - 58.0
+     - 21.0
      - 63.0
-     - 303.5
+     - 104.3
      - 306.5
    * - Area (um2)
      - 7.26
@@ -95,7 +95,111 @@ INV_X1 still has the kit inverter's widths (0.74 / 1.12 um) until the sizing stu
      - 7.26
      - 5.44
 
-In ``signoff run signoff/cistack.toml`` on the commit that added the characteriser, the checks ``liberty`` and ``arcs`` pass for INV_X1 at both corners. Signoff's own simulations agree with the tables within 1 % on delay and transition and within 0.3 % on energy, capacitance and leakage.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 14
+
+   * - Figure
+     - NAND3_X1 tt
+     - nand3_1 tt
+     - NAND3_X1 ss
+     - nand3_1 ss
+   * - Rise delay (ps)
+     - 107.5 to 113.6
+     - 51.2 to 57.3
+     - 167.5 to 176.9
+     - 75.7 to 84.7
+   * - Fall delay (ps)
+     - 186.8 to 197.4
+     - 98.7 to 111.5
+     - 318.9 to 335.5
+     - 158.9 to 178.8
+   * - Rise transition (ps)
+     - 133.9 to 141.0
+     - 53.2 to 60.0
+     - 212.1 to 222.3
+     - 82.0 to 92.0
+   * - Fall transition (ps)
+     - 228.7
+     - 104.9 to 105.0
+     - 392.3
+     - 173.1 to 173.2
+   * - Rise plus fall energy (fJ)
+     - 2.33 to 3.22
+     - 5.74 to 9.28
+     - 1.93 to 2.59
+     - 4.83 to 7.56
+   * - Pin capacitance (fF)
+     - 1.35 to 1.38
+     - 2.88 to 3.01
+     - 1.30 to 1.34
+     - 2.72 to 2.82
+   * - Mean leakage (pW)
+     - 22.9
+     - 87.2
+     - 73.2
+     - 251.5
+   * - Area (um2)
+     - 12.10
+     - 9.07
+     - 12.10
+     - 9.07
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 14
+
+   * - Figure
+     - NOR3_X1 tt
+     - nor3_1 tt
+     - NOR3_X1 ss
+     - nor3_1 ss
+   * - Rise delay (ps)
+     - 227.3 to 241.9
+     - 135.7 to 156.7
+     - 359.9 to 380.9
+     - 211.9 to 241.6
+   * - Fall delay (ps)
+     - 75.9 to 80.2
+     - 43.7 to 48.3
+     - 124.0 to 131.7
+     - 65.8 to 73.2
+   * - Rise transition (ps)
+     - 289.9
+     - 161.8
+     - 455.6
+     - 251.1 to 251.3
+   * - Fall transition (ps)
+     - 86.2 to 92.2
+     - 38.4 to 44.7
+     - 146.9 to 156.6
+     - 62.4 to 72.7
+   * - Rise plus fall energy (fJ)
+     - 2.35 to 3.74
+     - 5.65 to 10.17
+     - 2.16 to 3.24
+     - 4.71 to 8.23
+   * - Pin capacitance (fF)
+     - 1.52 to 1.55
+     - 2.90 to 3.02
+     - 1.46 to 1.50
+     - 2.74 to 2.83
+   * - Mean leakage (pW)
+     - 31.7
+     - 95.1
+     - 191.1
+     - 471.5
+   * - Area (um2)
+     - 12.10
+     - 9.07
+     - 12.10
+     - 9.07
+
+- Our X1 cells spend 0.35 to 0.45 times the kit cells' switching energy and load their drivers with about half the pin capacitance. Their delays are 1.5 to 2.2 times the kit's, because the kit cells have 2.5 times our NMOS width. That is the trade the architecture makes for low-activity logic.
+- Mean leakage is 0.26 to 0.41 times the kit's, from the narrower devices.
+- The cells are 5.04 um tall against 3.78 um, so the same width gives a third more area.
+
+In ``signoff run signoff/cistack.toml`` on the commit that added NAND3_X1 and NOR3_X1, the checks ``liberty`` (47 items) and ``arcs`` (127 items) pass for the three cells at both corners.
 
 Hand checks
 -----------
@@ -111,30 +215,30 @@ Hand checks
      - Estimate
      - Bound
    * - Energy per cycle less the load's, 18.6 ps and 23.4 fF (fJ)
-     - 3.74
-     - 3.85
+     - 1.67
+     - 1.68
      - 25 %
    * - Energy per cycle with the load's (fJ)
-     - 37.44
-     - 37.55
+     - 35.36
+     - 35.37
      - 5 %
    * - Pin A capacitance (fF)
-     - 3.09
-     - 3.48
+     - 1.44
+     - 1.59
      - 25 %
    * - Leakage with A low and high, against an operating point of the test's own (pW)
-     - 37.48, 78.51
-     - 37.48, 78.51
+     - 11.80, 30.22
+     - 11.80, 30.22
      - 2 %
 
-- The own capacitance of the output is its wiring, both drain junctions over a swing from 0 to VDD, and each gate-to-drain overlap with its outer fringe counted twice for the Miller effect (2.68 fF).
-- The pin capacitance is the wiring on A with the A-Y coupling counted twice, the overlaps, and both channels at PSP's charge length scaled by (VDD - 0.4 V) / VDD. The drawn length would give 5.5 fF, because the model card takes its overlap and charge offsets off the drawn 0.13 um.
+- The own capacitance of the output is its wiring, both drain junctions over a swing from 0 to VDD, and each gate-to-drain overlap with its outer fringe counted twice for the Miller effect (1.17 fF).
+- The pin capacitance is the wiring on A with the A-Y coupling counted twice, the overlaps, and both channels at PSP's charge length scaled by (VDD - 0.4 V) / VDD. The drawn length gave 5.5 fF against 3.48 fF at the kit inverter's widths, because the model card takes its overlap and charge offsets off the drawn 0.13 um.
 - The leakage check runs the same models and netlist, so it checks states, units and sign rather than the device physics.
-- At the 1 fF column the energy per cycle is 3.09 fJ against 3.74 to 3.82 fJ at the larger loads. The output overshoots the rails by 70 to 90 mV on a fast edge there and hands part of the Miller charge back to the supplies, so the check uses the 23.4 fF column.
+- At the 1 fF column the energy per cycle is 1.43 fJ against 1.67 fJ at 23.4 fF. At the kit inverter's widths the output overshot the rails by 70 to 90 mV on a fast edge there and handed part of the Miller charge back to the supplies, so the check uses the 23.4 fF column.
 
 Run time
 --------
 
-``python -m cistack.characterise INV_X1 TAP`` on this machine runs 196 table points in four jobs and two leakage jobs, in 3.3 s on 8 cores and 7.4 s on 2 cores (``taskset -c 0,1``, ``--cores 2``), with about 7 s of ngspice time for each corner. That is 73 ms of one core for each table point, model loading included. One job of an AOI21 schematic takes 6.7 s.
+``python -m cistack.characterise INV_X1 NAND3_X1 NOR3_X1 TAP`` on this machine runs 1,372 table points in 28 jobs and eight leakage jobs, in 48.5 s on 8 cores and 164 s on 2 cores (``taskset -c 0,1``, ``--cores 2``). The jobs take 125 s of ngspice time at the typical corner and 171 s at the slow one. An INV_X1 point takes 75 to 80 ms of one core, model loading included, and a NAND3_X1 or NOR3_X1 point 190 to 290 ms, so one job of those cells takes 9 to 14 s. One job of an AOI21 schematic took 6.7 s.
 
-The complete core has 80 jobs a corner with its side states (INV_X1 2, NAND3_X1 6, NOR3_X1 6, AOI21_X1 10, NOR2_X2 4, BUF_X4 2, INV_X4 2, NAND4_X1 8, OAI211_X1 16, AOI22_X1 24). At the AOI21's 6.7 s a job, the two corners take about 18 minutes of one core, so about 2.3 minutes on 8 cores and 9 minutes on 2, against budgets of 7 and 25 minutes.
+The complete core has 80 jobs a corner with its side states (INV_X1 2, NAND3_X1 6, NOR3_X1 6, AOI21_X1 10, NOR2_X2 4, BUF_X4 2, INV_X4 2, NAND4_X1 8, OAI211_X1 16, AOI22_X1 24). At 11 s a job, the mean of the NAND3_X1 and NOR3_X1 jobs over both corners, the two corners take about 29 minutes of one core, so about 3.7 minutes on 8 cores and 15 minutes on 2, against budgets of 7 and 25 minutes. This is an estimate from the three cells that exist.

@@ -26,7 +26,7 @@ The findings below come from the design review of the architecture, which looked
      - A request of w = 200 nm passes Act.a (150 nm), but a contact needs Cnt.a + 2 Cnt.c = 300 nm, so narrow sweep points fail Cnt.c.
      - high
      - The least width is 300 nm, and the refusal names Cnt.a and Cnt.c.
-     - ``tests/test_mos.py``: ``test_refusal`` (295 nm refused with that message, for a transistor, an L-arm and a tie) and ``test_limit_is_drawn`` (300 nm drawn). ``tests/test_cells.py`` does the same through an inverter schematic. The sweep holds 22 variants at exactly 300 nm, and ``signoff run signoff/devices.toml`` finds them clean in ``drc`` and matched in ``lvs``.
+     - ``tests/test_mos.py``: ``test_refusal`` (295 nm refused with that message, for a transistor, an L-arm and a tie) and ``test_limit_is_drawn`` (300 nm drawn). ``tests/test_cells.py`` does the same through an inverter schematic. The sweep holds 23 variants at exactly 300 nm, and ``signoff run signoff/devices.toml`` finds them clean in ``drc`` and matched in ``lvs``.
    * - 4
      - Snapping l = 132 to 130 breaks the 1% LVS match or gives the l = 130 name to a second request.
      - medium
@@ -41,22 +41,22 @@ The findings below come from the design review of the architecture, which looked
      - Subtracting the load's CV² on both edges turns the kit inverter's 3.5 fJ per cycle at 10 fF into -10.9 fJ.
      - high
      - C·VDD·ΔV(out) is subtracted on the rising-output arc only, with leakage over the same window.
-     - ``signoff run signoff/cistack.toml``: ``arcs`` items ``INV_X1/*/energy/Y`` at both corners (3.086 fJ in Liberty against 3.077 fJ in signoff's run at tt). ``tests/test_characterise.py``: ``test_load_charge_comes_off_the_rising_output_only``. ``tests/test_hand_checks.py``: ``test_energy_per_cycle_matches_switched_capacitance`` (3.74 fJ against a hand estimate of 3.85 fJ at 18.6 ps and 23.4 fF).
+     - ``signoff run signoff/cistack.toml``: ``arcs`` items ``CELL/*/energy/Y`` of INV_X1, NAND3_X1 and NOR3_X1 at both corners (INV_X1 at tt: 1.434 fJ in Liberty against 1.424 fJ in signoff's run). ``tests/test_characterise.py``: ``test_load_charge_comes_off_the_rising_output_only``. ``tests/test_hand_checks.py``: ``test_energy_per_cycle_matches_switched_capacitance`` (INV_X1, 1.67 fJ against a hand estimate of 1.68 fJ at 18.6 ps and 23.4 fF).
    * - 7
      - At the slow corner the kit inverter switches at 0.545 V and the kit NOR3 at 0.528 to 0.538 V, so a threshold row at every corner fails.
      - high
      - The threshold rows name the typical corner only, and the crossing is taken at VDD/2 of the corner.
-     - Signoff ``spec`` at both corners with the slow values printed, with the sizing study. Pending (``cistack:spec:threshold_*``).
+     - ``signoff run signoff/cistack.toml``: rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1`` pass at the typical corner and bind nowhere else. ``doc/sizing.rst`` reports every pin at the slow corner from ``python -m cistack.threshold --extracted`` (0.542 to 0.552 V), where VDD/2 is 0.54 V. ``tests/test_threshold.py``: ``test_the_corner_supply_overrides_the_default`` holds the deck to the corner's VDD. The rows of the cells not drawn yet stay pending.
    * - 8
      - Stepping widths until the swept pin enters the window leaves the other NOR3 pins at 0.561 and 0.555 V.
      - medium
      - Step until the lowest and highest pin are both inside, and centre the range on 0.60 V.
-     - The sizing study's table of every pin, with the sizing study. Pending (``cistack:spec:threshold_NOR3_X1``).
+     - ``doc/sizing.rst``: the study keeps a width only when the lowest and highest pin both lie in the window, and NOR3_X1 at 0.30 / 0.525 um holds A, B and C at 0.6068, 0.5991 and 0.5934 V. ``tests/test_threshold.py``: ``test_width_just_past_the_window_is_rejected`` and ``test_lowest_and_highest_pins_in_any_order``.
    * - 9
      - A TAP with ties across the rail puts its ptap 0.15 um from the flipped row's NMOS and its ntap into the flipped row's pSD.
      - medium
      - TAP ties stay inside the device bands, and the ptap's pSD stays 0.30 um from the TAP's sides.
-     - ``signoff run signoff/cistack.toml``: ``drc`` on TAP and ``abutment`` with INV_X1 and TAP in every flip, both with no violation. ``tests/test_template.py`` moves the TAP's pSD margin one step below pSD.j. The routed block's DRC comes with the block.
+     - ``signoff run signoff/cistack.toml``: ``drc`` on TAP and ``abutment`` with INV_X1, NAND3_X1, NOR3_X1 and TAP in every flip, both with no violation. ``tests/test_template.py`` moves the TAP's pSD margin one step below pSD.j. The routed block's DRC comes with the block.
    * - 10
      - 7,840 transients with a fixed 10 ps step take 16 to 28 min on 2 cores, and a fixed 1 ps step over 100 min.
      - high
@@ -86,12 +86,12 @@ The findings below come from the design review of the architecture, which looked
      - LVS holds the LEF's pin order to the ``.subckt`` order, which a LEF writer reading only the GDS does not know.
      - medium
      - The LEF writer takes its pin order from the schematic.
-     - ``signoff run signoff/cistack.toml``: ``lvs`` items ``INV_X1/port_order`` and ``TAP/port_order`` pass, and ``lef`` passes. ``tests/test_lef.py``: ``test_pin_order_follows_the_schematic`` writes the LEF from a schematic with its ports in another order and gets that order.
+     - ``signoff run signoff/cistack.toml``: ``lvs`` items ``CELL/port_order`` pass for INV_X1, NAND3_X1, NOR3_X1 and TAP, and ``lef`` passes. ``tests/test_lef.py``: ``test_pin_order_follows_the_schematic`` writes the LEF from a schematic with its ports in another order and gets that order.
    * - 16
      - pSD that ends at the cell edge encloses the PMOS active by 0.105 um against pSD.c 0.18, beside every TAP and at row ends.
      - high
      - pSD overhangs each side edge by 0.075 um, and the TAP's ntap stays 0.105 um from its edges (pSD.d1 0.03).
-     - ``signoff run signoff/cistack.toml``: ``abutment`` with INV_X1 and TAP in every flip and ``drc`` on both cells, with no violation. ``tests/test_template.py`` moves the overhang one step either way and gets pSD.c and pSD.d1 complaints. The routed block's DRC comes with the block.
+     - ``signoff run signoff/cistack.toml``: ``abutment`` with INV_X1, NAND3_X1, NOR3_X1 and TAP in every flip and ``drc`` on every cell, with no violation. ``tests/test_template.py`` moves the overhang one step either way and gets pSD.c and pSD.d1 complaints. The routed block's DRC comes with the block.
 
    * - 17
      - Hold timing: AOI21_X1 with B falling is open for A1A2 = 00, 01 and 10, with a pull-up of about 1.5 R in 00 and 2 R in the others. A table of the slowest state alone hides a 30 ps path under a 40 ps table.
@@ -102,26 +102,26 @@ The findings below come from the design review of the architecture, which looked
      - Threshold side state: for pin B of AOI21_X1 a bench with the other pins at 0 prints the 00 state only, and can pass at 0.572 V while state 01 lies below 0.57 V.
      - high
      - Every pin is swept in every side state that lets it switch the output, each threshold is printed under the cell's name, and sizing holds the lowest and the highest.
-     - Signoff ``spec`` threshold rows and the sizing study's table of every state, with the sizing study. Pending (``cistack:spec:threshold_*``), and the rows of AOI21_X1, OAI211_X1 and AOI22_X1 in ``signoff/pending`` name the side states that their bench must sweep.
+     - ``benches/threshold.sp`` is written from the side states of each cell's function (``cistack.logic.side_states``), sweeps each pin in each of them and prints every value under the cell's name, and ``signoff run signoff/cistack.toml`` judges each. The NAND and NOR pins have one state each. The AOI and OAI cells join the bench when they are drawn, and their pending rows (``cistack:spec:threshold_AOI21_X1``, ``..._OAI211_X1``, ``..._AOI22_X1``) name the states that it must sweep.
    * - 19
      - Series order: a placer that draws the NAND3_X1 pull-down as C-B-A against a schematic A-B-C fails LVS, because the kit's netgen set-up merges MOS in parallel only, and the stack position moves the threshold.
      - high
      - The schematic fixes the order of each series stack. The placer may mirror a stack, order parallel devices and choose fingers, and another order is another schematic.
-     - Signoff ``lvs`` on every cell and the sizing study's table of orders, with NAND3_X1 and the placer. Pending (``cell:NAND3_X1``). The MOS generator now gives each diffusion column its own net, so a stack is drawn in the order of its columns.
+     - ``signoff run signoff/cistack.toml``: ``lvs`` passes on NAND3_X1 and NOR3_X1, drawn by ``cistack.cells.gate`` with the schematic's stack order. ``doc/sizing.rst``: the two placements of each cell (the schematic's order and its mirror) and their ``drc`` and ``lvs`` results from ``signoff run signoff/placement.toml``. ``tests/test_cells.py``: ``test_series_stack_keeps_the_schematic_order_with_its_rail_on_the_left``.
    * - 20
      - Stack names: a NAND3 pull-down with contacts on its end columns only and the sweep's fully contacted device of the same w, l and nf would both be ``nmos_w300_l130_nf3``.
      - high
      - The variant name holds the contact pattern (``nmos_w300_l130_nf3_c1001``), the naming test covers every device that a cell draws, and the sweep holds stack variants.
-     - ``tests/test_names.py`` over the sweep, its ties and every device of every cell generator, and the fault ``variant_name_clash`` (the pattern left out of the name), which that test catches in ``signoff run signoff/devices.toml``. The sweep's four stacks pass ``drc`` and ``lvs`` there.
+     - ``tests/test_names.py`` over the sweep, its ties and every device of every cell generator (NAND3_X1 draws ``nmos_w300_l130_nf3_c1001_g380``), and the fault ``variant_name_clash`` (the pattern left out of the name), which that test catches in ``signoff run signoff/devices.toml``. The sweep's five stacks of each kind pass ``drc`` and ``lvs`` there.
    * - 21
      - Placement search cost: 60 stack orders at 27 to 50 s of kit DRC each is 14 to 25 minutes on 2 cores, and each swap fault would search again.
      - medium
      - Widths come from the geometry, the kit deck runs on the kept placement only, and the search is a study run recorded in ``doc/sizing.rst``.
-     - The stage times that CI prints, with the sizing study. Pending (``cistack:spec:threshold_*``).
+     - ``doc/sizing.rst``: the placements are a study run, judged once by ``signoff run signoff/placement.toml --only drc,lvs`` (four candidates in 11 s of DRC), and CI builds and signs off the kept placement only. The stage times that CI prints.
    * - 22
      - NAND centring: with the PMOS held at 0.30 um and the NMOS stepped, NAND3_X1 can only keep 0.30 / 0.30 um, 15 mV below the centre.
      - medium
      - In X1 cells the NMOS is held at 0.30 um and the PMOS is stepped in every family.
-     - The sizing study's table, with the sizing study. Pending (``cistack:spec:threshold_NAND3_X1``).
+     - ``doc/sizing.rst``: NAND3_X1 is stepped on its PMOS with the NMOS at 0.30 um and keeps 0.30 / 0.365 um, at 0.5970 to 0.6037 V after extraction.
 
 The design review did not look at the fast corner, L-shape geometry in detail, FILL abutment, the Metal2 track offset in the block's platform, or tap spacing under OpenROAD's checkerboard placement. Of these, the sweep now runs the fast corner in the drive bench and takes four L-shapes of each kind through DRC and LVS. ``tests/test_mos.py`` holds the arm's geometry (one active polygon, contacts on the arm only, the gate Gat.d from it).

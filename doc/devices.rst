@@ -14,19 +14,19 @@ Requests and names
      - Parameters
      - Variant name
    * - ``Mos``
-     - kind (``nmos``, ``pmos``), w per finger, l, nf, contact pattern, L-shaped arm lx and ly
-     - ``nmos_w1000_l130_nf2``, ``nmos_w300_l130_nf3_c1001``, ``nmos_w1000_l130_nf1_lx500_ly400``
+     - kind (``nmos``, ``pmos``), w per finger, l, nf, contact pattern, width of the uncontacted columns, L-shaped arm lx and ly
+     - ``nmos_w1000_l130_nf2``, ``nmos_w300_l130_nf3_c1001``, ``nmos_w300_l130_nf3_c1001_g380``, ``nmos_w1000_l130_nf1_lx500_ly400``
    * - ``Tap``
      - kind (``ptap``, ``ntap``), w, h
      - ``ptap_w1000_h300``
 
-The name holds every parameter that changes the geometry. The contact pattern has one digit for each diffusion column, 1 where the column is contacted, and is left out of the name only when every column is contacted. A request whose pattern is all ones is the plain device, so two requests never share a name. ``mos.parse`` gives back the request of a name.
+The name holds every parameter that changes the geometry. The contact pattern has one digit for each diffusion column, 1 where the column is contacted, and is left out of the name only when every column is contacted. A request whose pattern is all ones is the plain device, and a gap of Gat.b is the least one and is left out too, so two requests never share a name. A gap needs an uncontacted column to widen. ``mos.parse`` gives back the request of a name.
 
 Geometry
 --------
 
 - Fingers alternate with diffusion columns. Contacted columns take S and D in turn, and an uncontacted column is an inner node of a series stack (``c1001`` is three devices in series).
-- Contacts on the active keep exactly Cnt.f from the gate. An end column reaches Cnt.c + Cnt.a + Cnt.f beyond its gate, or Act.c if that were larger. An inner contacted column is 2 Cnt.f + Cnt.a wide, and an uncontacted one Gat.b.
+- Contacts on the active keep exactly Cnt.f from the gate. An end column reaches Cnt.c + Cnt.a + Cnt.f beyond its gate, or Act.c if that were larger. An inner contacted column is 2 Cnt.f + Cnt.a wide, and an uncontacted one Gat.b or the request's gap. The NAND and NOR cells draw their stacks with a gap of 0.38 um, as wide as a contacted column, so that the gates of the stack line up with those of the parallel devices.
 - Every gate is one straight rectangle across the active, extended by Gat.c on both sides (Gat.f).
 - An L-shaped arm of lx by ly rises from the top of the first column and holds that column's contacts. The main part of the column carries no contact, and the first gate lies Gat.d from the arm.
 - A tie fills its box with contacts. Its Metal1 is grown along its longer side to M1.d, and a ptap's pSD, which encloses it by pSD.c1, is grown in height to pSD.k.
@@ -65,7 +65,7 @@ Act.a (0.15 um) never binds, because one contact needs Cnt.a + 2 Cnt.c = 0.30 um
 The sweep
 ---------
 
-``tests/cases/device_sweep.toml`` lists 66 transistors and 6 ties. It covers widths of 0.30, 0.305, 1 and 1.8 um (the height of a device band) against lengths of 0.13, 0.135, 0.5 and 1 um, two to four fingers, four stacks and four L-shapes, for both kinds. ``make devices`` runs ``cistack.sweep``, which writes three files into ``build/devices/``.
+``tests/cases/device_sweep.toml`` lists 68 transistors and 6 ties. It covers widths of 0.30, 0.305, 1 and 1.8 um (the height of a device band) against lengths of 0.13, 0.135, 0.5 and 1 um, two to four fingers, five stacks (one with the 0.38 um gap of the NAND and NOR cells) and four L-shapes, for both kinds. ``make devices`` runs ``cistack.sweep``, which writes three files into ``build/devices/``.
 
 - ``cistack_devices.gds`` has one top cell. Each request is placed as its variant cell with its tie 0.21 um (NMOS) or 0.33 um (PMOS) to its left. Straps bring its terminals out (S above, D below, the gates joined under the active to one poly contact), and each terminal is labelled. Every NMOS body is the substrate, labelled ``sub``. Each PMOS has its own NWell and body port.
 - ``cistack_devices.spice`` is the schematic, written from the parameter list and never from the layout. Each finger is one device line.
@@ -95,7 +95,7 @@ Faults
 Results
 -------
 
-From ``signoff run signoff/devices.toml`` in the working tree, on 8 cores (SIGNOFF PASS):
+From ``signoff run signoff/devices.toml`` in the working tree of the commit that added the NAND and NOR cells, on 8 cores (SIGNOFF PASS):
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +103,13 @@ From ``signoff run signoff/devices.toml`` in the working tree, on 8 cores (SIGNO
    * - Item
      - Result
    * - Variants
-     - 66 transistors and 6 ties, with 66 more tie placements and 122 devices
+     - 68 transistors and 6 ties, with 68 more tie placements and 128 devices
    * - Area of the top cell
-     - 1404 um2
+     - 1422 um2
    * - Kit DRC, main and extra rules
-     - no violation, 12 s
+     - no violation, 14 s
    * - LVS
-     - match, 2 s
+     - match, 3 s
    * - Drive ratio, typ_1p20V_25C
      - 1.0000000000 to 1.0000000313
    * - Drive ratio, slow_1p08V_125C
@@ -117,8 +117,8 @@ From ``signoff run signoff/devices.toml`` in the working tree, on 8 cores (SIGNO
    * - Drive ratio, fast_1p32V_m40C
      - 1.0000000000 to 1.0000000464
    * - Faults
-     - both caught (436 Cnt.f markers for the spacing fault), 23 s
+     - both caught (440 Cnt.f markers for the spacing fault), 24 s
 
-Each of the 122 devices in the extracted netlist of that run has exactly the W and L of its schematic line, compared for each variant by its gate net. At VGS = VDS = VDD the drain current does not depend on the junction areas that extraction adds, so the ratio stays within 1e-7 of 1. The bench still catches a finger that lost its contacts. ``tests/test_sweep.py`` runs it against the schematic with one of two fingers removed and reads 0.5, which is the hand figure for one of two equal parallel fingers.
+Each of the 128 devices in the extracted netlist of that run has exactly the W and L of its schematic line, compared for each variant by its gate net. At VGS = VDS = VDD the drain current does not depend on the junction areas that extraction adds, so the ratio stays within 1e-7 of 1. The bench still catches a finger that lost its contacts. ``tests/test_sweep.py`` runs it against the schematic with one of two fingers removed and reads 0.5, which is the hand figure for one of two equal parallel fingers.
 
 The bench sees W, L and connectivity only. Extraction here gives capacitance and no resistance, so the resistance of contacts and diffusion, such as the path through a long arm, does not move the ratio.

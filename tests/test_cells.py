@@ -19,12 +19,13 @@ def region(layout, name):
     return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.layer(name))))
 
 
-def test_contacts_keep_exactly_cnt_f_from_the_gate():
-    layout = drawn("cells/INV_X1.spice")
+@pytest.mark.parametrize("name, contacted", [("INV_X1", 4), ("NAND3_X1", 6), ("NOR3_X1", 6)])
+def test_contacts_keep_exactly_cnt_f_from_the_gate(name, contacted):
+    layout = drawn(f"cells/{name}.spice", name)
     active, poly, contacts = region(layout, "Activ"), region(layout, "GatPoly"), region(layout, "Cont")
     gates = poly & active
     on_active = contacts.inside(active)
-    assert on_active.count() == 10
+    assert on_active.count() == contacted
     spacing = tech.rule("Cnt.f")
     assert on_active.space_check(spacing + 1, False, kdb.Metrics.Projection).count() == 0
     assert (on_active.sized(spacing) & gates).is_empty()
@@ -43,14 +44,15 @@ def test_least_width_is_drawn(cases):
 
 
 def test_cells_fill_whole_sites():
-    for name, sites in (("INV_X1", 3), ("TAP", 2)):
+    for name, sites in (("INV_X1", 3), ("NAND3_X1", 5), ("NOR3_X1", 5), ("TAP", 2)):
         layout = drawn(f"cells/{name}.spice", name)
         outline = kdb.Region(layout.top_cell().shapes(layout.layer(*tech.outline_layer())))
         assert outline.bbox() == kdb.Box(0, 0, sites * T.site_width, T.height)
 
 
-def test_signal_pins_hold_a_via1_on_a_track_crossing():
-    layout = drawn("cells/INV_X1.spice")
+@pytest.mark.parametrize("name", ["INV_X1", "NAND3_X1", "NOR3_X1"])
+def test_signal_pins_hold_a_via1_on_a_track_crossing(name):
+    layout = drawn(f"cells/{name}.spice", name)
     metal = region(layout, "Metal1").merged()
     pins = region(layout, "Metal1.pin")
     via = tech.rule("V1.a") // 2
@@ -81,3 +83,33 @@ def test_tap_ties_sit_in_their_implant_and_well():
         strap = metal.interacting(kdb.Region(rail))
         assert (held - strap).is_empty()
     assert psd.bbox().left >= tech.rule("pSD.j") and right - psd.bbox().right >= tech.rule("pSD.j")
+
+
+# NAND AND NOR
+def pin_places(layout):
+    return {label.text.string: label.text.position().x
+            for label in layout.top_cell().each_shape(layout.layer(*tech.text_layer("Metal1.pin")))}
+
+
+@pytest.mark.parametrize("name, order", [("NAND3_X1", "CBA"), ("NOR3_X1", "ABC")])
+def test_series_stack_keeps_the_schematic_order_with_its_rail_on_the_left(name, order):
+    places = pin_places(drawn(f"cells/{name}.spice", name))
+    assert sorted("ABC", key=places.get) == list(order)
+
+
+def test_mirrored_placement_puts_the_rail_on_the_right():
+    from cistack.cells import gate
+
+    layout = gate.draw(schematic.read("cells/NAND3_X1.spice"), "nand", mirror=True).export()
+    places = pin_places(layout)
+    assert sorted("ABC", key=places.get) == list("ABC")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("nand3_broken_chain.spice", "does not run as one chain from Y to VSS"),
+    ("nand3_unequal.spice", "widths must be equal"),
+    ("nand3_fingers.spice", ":9: P2: the nand generator draws one finger a device"),
+])
+def test_gate_generator_refuses(cases, case, words):
+    with pytest.raises(schematic.SchematicError, match=words):
+        drawn(cases / case, "NAND3_X1")

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cistack.characterise import corner, kit, models
-from cistack.characterise.spice import run as simulate
+from cistack.characterise.spice import blocks, run as simulate
 from cistack.characterise.liberty import grid, lookup, read
 
 LIBRARY = Path("lib/cistack_typ_1p20V_25C.lib")
@@ -264,3 +264,26 @@ def test_leakage_matches_operating_point(tmp_path):
         assert level in simulated, f"{tmp_path}/leakage.sp gave no power with {driven} at {level}"
         assert abs(watts / simulated[level] - 1) <= 0.02, \
             f"leakage with {driven}={level}: Liberty {watts * 1e12:.4g} pW, operating point {simulated[level] * 1e12:.4g} pW"
+
+
+# SWITCHING THRESHOLD
+def test_threshold_agrees_with_a_slow_ramp(tmp_path):
+    """NAND3_X1 pin B by the DC bench and by a 1 us ramp on the same extracted netlist."""
+    from cistack import threshold
+
+    ports, found = threshold.sweeps("NAND3_X1")
+    sweep = found[1]
+    output = f"out_{sweep.measure[2:]}"
+    netlist = [f".include {Path('build/extracted/NAND3_X1.spice').resolve()}", *models(corner("typ_1p20V_25C"))]
+    dc = threshold.deck([("NAND3_X1", ports, [sweep])], netlist)
+    held = threshold.read(simulate(tmp_path / "dc", "dc", dc), [sweep], "dc")[sweep]
+
+    ramp = "\n".join(["* NAND3_X1 pin B under a slow ramp", *netlist, "vsupply vdd 0 {vdd}",
+                      "vsweep sweep 0 pwl(0 0 1u {vdd})", threshold.instance(ports, sweep), ".tran 0.5n 1u",
+                      ".control", "run", "let half = v(vdd)[0] / 2",
+                      f"meas tran crossing find v(sweep) when v({output})=half",
+                      f"let start = v({output})[0]", f"let end = v({output})[length(v({output})) - 1]",
+                      "echo @ramp", "print crossing start end", "quit", ".endc", ".end", ""])
+    printed = blocks(simulate(tmp_path / "ramp", "ramp", ramp), "ramp")["ramp"]
+    assert printed["start"] > 1.1 and printed["end"] < 0.1
+    assert abs(printed["crossing"] - held) < 0.002

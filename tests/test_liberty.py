@@ -17,7 +17,7 @@ def inverter_rise():
 def test_committed_library_reads():
     library = liberty.read(TYPICAL)
     assert library.name == "cistack_typ_1p20V_25C"
-    assert [cell.name for cell in library.all("cell")] == ["INV_X1", "TAP"]
+    assert [cell.name for cell in library.all("cell")] == ["INV_X1", "NAND3_X1", "NOR3_X1", "TAP"]
     assert library.one("cell", "INV_X1").one("pin", "Y").attributes["function"] == "!A"
 
 

@@ -32,12 +32,14 @@ def test_each_name_gives_back_its_parameters():
 
 def test_sweep_holds_a_stack_beside_the_plain_device():
     names = {request.name for request in sweep.read(SWEEP)}
-    assert {"nmos_w300_l130_nf3", "nmos_w300_l130_nf3_c1001", "nmos_w1000_l130_nf1_lx500_ly400", "ptap_w1000_h300"} <= names
+    assert {"nmos_w300_l130_nf3", "nmos_w300_l130_nf3_c1001", "nmos_w300_l130_nf3_c1001_g380",
+            "nmos_w1000_l130_nf1_lx500_ly400", "ptap_w1000_h300"} <= names
 
 
 @pytest.mark.parametrize("name", ["nmos_w300_l130", "nmos_w300_l130_nf3_c", "nmos_w300_l130_nf1_lx500", "xtap_w300_h300",
                                   "nmos_w0.3_l130_nf1", "nmos_w300_l130_nf1_ly400_lx500", "",
-                                  "nmos_w300_l130_nf2_c111", "nmos_w0300_l130_nf1", "ptap_w1000_h0300"])
+                                  "nmos_w300_l130_nf2_c111", "nmos_w0300_l130_nf1", "ptap_w1000_h0300",
+                                  "nmos_w300_l130_nf3_c1001_g180", "nmos_w300_l130_nf3_g380_c1001"])
 def test_garbled_name_is_refused(name):
     with pytest.raises(mos.DeviceError, match="is not a variant name"):
         mos.parse(name)

@@ -9,8 +9,8 @@ def test_inverter_reads():
     assert cell.ports == ["Y", "A", "VDD", "VSS"]
     assert cell.directions == {"Y": "OUTPUT", "A": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
     nmos, pmos = cell.of_kind("nmos")[0], cell.of_kind("pmos")[0]
-    assert (nmos.w, nmos.l, nmos.nf, nmos.drain, nmos.gate, nmos.source) == (740, 130, 1, "Y", "A", "VSS")
-    assert (pmos.w, pmos.l, pmos.source, pmos.line) == (1120, 130, "VDD", 5)
+    assert (nmos.w, nmos.l, nmos.nf, nmos.drain, nmos.gate, nmos.source) == (300, 130, 1, "Y", "A", "VSS")
+    assert (pmos.w, pmos.l, pmos.source, pmos.line) == (425, 130, "VDD", 5)
 
 
 @pytest.mark.parametrize("case, line, words", [

@@ -9,6 +9,6 @@ module INV_X1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0441, 0.0376);
+    (A => Y) = (0.0899, 0.0714);
   endspecify
 endmodule

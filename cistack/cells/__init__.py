@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 from typing import Callable
 
-from cistack.cells import inv, tap
+from cistack.cells import gate, inv, tap
 
 
 @dataclass(frozen=True)
@@ -18,6 +18,8 @@ class Cell:
 # CELL TABLE
 CELLS = {
     "INV_X1": Cell(inv.draw, "Inverter with one unit of drive.", {"Y": "!A"}),
+    "NAND3_X1": Cell(gate.nand, "Three-input NAND with one unit of drive.", {"Y": "!(A&B&C)"}),
+    "NOR3_X1": Cell(gate.nor, "Three-input NOR with one unit of drive.", {"Y": "!(A|B|C)"}),
     "TAP": Cell(tap.draw, "Well and substrate tie."),
 }
 

@@ -29,6 +29,7 @@ mos = [
     {kind = "nmos", w = 1800, l = 135, nf = 4},
     {kind = "nmos", w = 300, l = 130, nf = 2, contacts = "101"},
     {kind = "nmos", w = 300, l = 130, nf = 3, contacts = "1001"},
+    {kind = "nmos", w = 300, l = 130, nf = 3, contacts = "1001", gap = 380},
     {kind = "nmos", w = 300, l = 130, nf = 4, contacts = "10001"},
     {kind = "nmos", w = 1000, l = 130, nf = 4, contacts = "10101"},
     {kind = "nmos", w = 300, l = 130, nf = 1, lx = 300, ly = 300},
@@ -62,6 +63,7 @@ mos = [
     {kind = "pmos", w = 1800, l = 135, nf = 4},
     {kind = "pmos", w = 300, l = 130, nf = 2, contacts = "101"},
     {kind = "pmos", w = 300, l = 130, nf = 3, contacts = "1001"},
+    {kind = "pmos", w = 525, l = 130, nf = 3, contacts = "1001", gap = 380},
     {kind = "pmos", w = 300, l = 130, nf = 4, contacts = "10001"},
     {kind = "pmos", w = 1000, l = 130, nf = 4, contacts = "10101"},
     {kind = "pmos", w = 300, l = 130, nf = 1, lx = 300, ly = 300},

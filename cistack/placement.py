@@ -1,0 +1,60 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from cistack import lef, mos
+from cistack import schematic as schematics
+from cistack.cells import gate
+from cistack.template import TEMPLATE as T
+
+FAMILIES = {"NAND3_X1": "nand", "NOR3_X1": "nor"}
+OUT = Path("build/placement")
+
+
+def candidates(name):
+    """(label, mirror) of every placement that the gate generator can draw for the cell.
+
+    The series stack keeps the schematic's order, so a placement is that order or its mirror. Every device
+    fits its band in one finger at the study's widths, and the generator draws one finger a device.
+    """
+    return [(f"{name}_P1", False), (f"{name}_P2", True)]
+
+
+def renamed(path, name, label):
+    text = Path(path).read_text()
+    text = re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\g<1>{label}", text)
+    return re.sub(rf"(?im)^(\.ends\s+){name}\b", rf"\g<1>{label}", text)
+
+
+def build(name, out=OUT, cells="cells"):
+    """Each candidate's schematic, GDS and LEF under out; returns (label, mirror, sites)."""
+    out.mkdir(parents=True, exist_ok=True)
+    found = []
+    for label, mirror in candidates(name):
+        spice = out / f"{label}.spice"
+        spice.write_text(renamed(Path(cells) / f"{name}.spice", name, label))
+        drawing = gate.draw(schematics.read(spice), FAMILIES[name], mirror)
+        gds = drawing.write(out / f"{label}.gds")
+        (out / f"{label}.lef").write_text(lef.macro(gds, spice))
+        sites = (drawing.outline[2] - drawing.outline[0]) // T.site_width
+        found.append((label, mirror, sites))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cistack.placement")
+    parser.add_argument("cells", nargs="+", choices=sorted(FAMILIES))
+    options = parser.parse_args(argv)
+    try:
+        for name in options.cells:
+            for label, mirror, sites in build(name):
+                print(f"{label}: {'mirrored' if mirror else 'schematic order'}, {sites} sites, {sites * T.site_width / 1000:.2f} um")
+    except (schematics.SchematicError, mos.DeviceError, lef.LefError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

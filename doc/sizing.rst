@@ -1,0 +1,155 @@
+Sizing
+======
+
+The X1 cells are sized for low switching energy with a switching threshold at mid-supply. We repeat the threshold sweep of the logic gate notes (sections [2NOR], [3NAND] and [3NOR]) for SG13G2 at 1.2 V. The notes' widths come from another process and are used as context only.
+
+In every X1 cell the NMOS is held at 0.30 um, the least contacted width, and the PMOS width is stepped. A wider NMOS in a NAND would only lower its threshold.
+
+Method
+------
+
+- One input is swept from 0 to VDD in 0.01 V steps by a DC analysis, with each other input at the level that lets the swept pin switch the output. The switching threshold is the input voltage at which the output crosses VDD/2 of the corner.
+- Every pin is swept in every such side state. A NAND or NOR has one state a pin, with the other inputs high for a NAND and low for a NOR.
+- ``python -m cistack.threshold --size CELL`` copies the schematic once for each PMOS width from 300 to 1800 nm on the 5 nm grid (301 widths) and runs all copies in one ngspice deck at the typical corner. A width is kept when the lowest and the highest threshold of the cell both lie in the window of the row ``threshold_CELL`` (0.57 V to 0.63 V). Of the kept widths the one whose range is centred nearest to 0.60 V is chosen, and of two equally centred widths the narrower.
+- The schematic takes the chosen width, and ``python -m cistack.threshold --extracted INV_X1 NAND3_X1 NOR3_X1`` repeats the sweep on ``build/extracted/CELL.spice`` at both corners.
+- ``benches/threshold.sp`` is the same bench for signoff. It is written by ``python -m cistack.threshold --deck`` from the cell table and the schematics, for every logic cell of ``signoff/cistack.toml``, and prints each threshold under its cell's name (``NAND3_X1 = 0.601169``). The rows ``threshold_CELL`` bind at the typical corner only. At the slow corner (1.08 V, 125 °C) the kit's own inverter switches at 0.545 V, so those values are reported here without a bound.
+
+Widths
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 14 14 26
+
+   * - Cell
+     - NMOS (um)
+     - PMOS (um)
+     - Widths in the window (nm)
+     - Area (um2)
+     - Kit cell, NMOS / PMOS (um), area (um2)
+   * - INV_X1
+     - 0.30
+     - 0.425
+     - 300 to 720
+     - 7.26
+     - sg13g2_inv_1, 0.74 / 1.12, 5.44
+   * - NAND3_X1
+     - 0.30, three in series
+     - 0.365, three in parallel
+     - 300 to 555
+     - 12.10
+     - sg13g2_nand3_1, 0.74 / 1.12, 9.07
+   * - NOR3_X1
+     - 0.30, three in parallel
+     - 0.525, three in series
+     - 355 to 785
+     - 12.10
+     - sg13g2_nor3_1, 0.77 / 1.12, 9.07
+
+Our cells are 5.04 um tall against the kit's 3.78 um. NAND3_X1 and NOR3_X1 have the kit cells' width (five sites, 2.40 um), and INV_X1 is three sites (1.44 um) against the kit inverter's 1.44 um.
+
+Thresholds
+----------
+
+The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 18 16 16 16
+
+   * - Cell
+     - Pin
+     - Side state
+     - Schematic, tt (V)
+     - Extracted, tt (V)
+     - Extracted, ss (V)
+   * - INV_X1
+     - A
+     - none
+     - 0.6001
+     - 0.6001
+     - 0.5449
+   * - NAND3_X1
+     - A
+     - B = C = 1
+     - 0.6037
+     - 0.6037
+     - 0.5451
+   * - NAND3_X1
+     - B
+     - A = C = 1
+     - 0.6012
+     - 0.6012
+     - 0.5450
+   * - NAND3_X1
+     - C
+     - A = B = 1
+     - 0.5970
+     - 0.5970
+     - 0.5424
+   * - NOR3_X1
+     - A
+     - B = C = 0
+     - 0.6068
+     - 0.6068
+     - 0.5518
+   * - NOR3_X1
+     - B
+     - A = C = 0
+     - 0.5991
+     - 0.5991
+     - 0.5466
+   * - NOR3_X1
+     - C
+     - A = B = 0
+     - 0.5934
+     - 0.5934
+     - 0.5435
+
+- In both cells the swept device at the rail end of the series stack has its source on the rail and drives hardest. That pulls the threshold of NAND3_X1 down at C (0.5970 V) and that of NOR3_X1 up at A (0.6068 V). The device at the output end has the other two between its source and the rail and moves the threshold furthest the other way.
+- The spread between pins is 6.7 mV for NAND3_X1 and 13.4 mV for NOR3_X1, so every pin can lie inside the window with room on both sides. Neighbouring widths move the range by 0.5 to 0.7 mV for each 5 nm step.
+- ``tests/test_hand_checks.py`` runs NAND3_X1 pin B again with a 1 us ramp in a transient on the same extracted netlist. The output starts high and ends low, and the crossing lies at 0.6016 V against 0.6012 V from the DC sweep.
+
+Placement
+---------
+
+``cistack.cells.gate`` draws a NAND or a NOR as one strip of series devices and one of parallel devices, with the gates of both strips in line. The series stack keeps the schematic's order, because netgen matches a series stack only in the order in which it is drawn. Its rail end sits on the left, the input pads lie on one Metal1 track between that strip and its rail, and each pin runs right to the nearest free Metal2 track. The parallel strip sits beside the gap between the bands, with its outputs joined on the Metal1 track in the gap, which also carries the output pin. A NOR is the NAND's picture turned upside down. Uncontacted stack columns are drawn as wide as contacted ones (``_g380`` in the variant name), so that both strips keep one gate pitch.
+
+The candidates are the schematic's order and its mirror. At the study's widths every device fits its 1.80 um band in one finger, and a second finger would add a diffusion column to each strip, so no finger count above one is a candidate. ``python -m cistack.placement NAND3_X1 NOR3_X1`` writes the candidates under ``build/placement/``, and ``signoff run signoff/placement.toml --only drc,lvs`` judged them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 10 10 12 32
+
+   * - Candidate
+     - Series order, left to right
+     - Sites
+     - Width (um)
+     - drc
+     - lvs
+   * - NAND3_X1_P1
+     - VSS, C, B, A, Y
+     - 5
+     - 2.40
+     - pass
+     - pass
+   * - NAND3_X1_P2
+     - Y, A, B, C, VSS
+     - 5
+     - 2.40
+     - pass
+     - fail, C and VSS shorted
+   * - NOR3_X1_P1
+     - VDD, A, B, C, Y
+     - 5
+     - 2.40
+     - pass
+     - pass
+   * - NOR3_X1_P2
+     - Y, C, B, A, VDD
+     - 5
+     - 2.40
+     - pass
+     - fail, A and VDD shorted
+
+In the mirrored placements the last input pin runs into the rail's Metal1 on the right, which LVS reports as a short. Both cells keep the first candidate, which ``cistack.cells.gate`` draws by default. The strip sets the width, 1.83 um of active plus the two side margins, so five sites is the least for three contacted parallel devices in one strip.
