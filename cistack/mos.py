@@ -195,11 +195,16 @@ def least_area(box, area_um2, upright):
     return (left, bottom - grow, right, top + grow) if upright else (left - grow, bottom, right + grow, top)
 
 
+def contacted_column():
+    """Width of an inner diffusion column that holds a contact between two gates."""
+    return max(2 * rule("Cnt.f") + rule("Cnt.a"), rule("Gat.b"))
+
+
 def _edges(device, x):
     """Left and right edge of each diffusion column, which alternate with the gates."""
     size, spacing = rule("Cnt.a"), rule("Cnt.f")
     end = max(rule("Act.c"), rule("Cnt.c") + size + spacing)
-    inner = {"1": max(2 * spacing + size, rule("Gat.b")), "0": device.gap or rule("Gat.b")}
+    inner = {"1": contacted_column(), "0": device.gap or rule("Gat.b")}
     first = max(device.lx + rule("Gat.d"), rule("Act.c")) if device.lx else end
     edges = [x, x + first]
     for index in range(1, device.nf):

@@ -5,11 +5,17 @@ from pathlib import Path
 
 from cistack import lef, mos
 from cistack import schematic as schematics
-from cistack.cells import gate
+from cistack.cells import CELLS, gate
 from cistack.template import TEMPLATE as T
 
-FAMILIES = {"NAND3_X1": "nand", "NOR3_X1": "nor"}
+FAMILIES = {gate.nand: "nand", gate.nor: "nor"}
 OUT = Path("build/placement")
+
+
+def family(name):
+    if name not in CELLS or CELLS[name].draw not in FAMILIES:
+        raise ValueError(f"{name} is not a NAND or NOR of the cell table")
+    return FAMILIES[CELLS[name].draw]
 
 
 def candidates(name):
@@ -34,7 +40,7 @@ def build(name, out=OUT, cells="cells"):
     for label, mirror in candidates(name):
         spice = out / f"{label}.spice"
         spice.write_text(renamed(Path(cells) / f"{name}.spice", name, label))
-        drawing = gate.draw(schematics.read(spice), FAMILIES[name], mirror)
+        drawing = gate.draw(schematics.read(spice), family(name), mirror)
         gds = drawing.write(out / f"{label}.gds")
         (out / f"{label}.lef").write_text(lef.macro(gds, spice))
         sites = (drawing.outline[2] - drawing.outline[0]) // T.site_width
@@ -44,7 +50,7 @@ def build(name, out=OUT, cells="cells"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cistack.placement")
-    parser.add_argument("cells", nargs="+", choices=sorted(FAMILIES))
+    parser.add_argument("cells", nargs="+")
     options = parser.parse_args(argv)
     try:
         for name in options.cells:

@@ -6,11 +6,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from cistack import logic
+from cistack import logic, mos, tech
 from cistack import schematic as schematics
 from cistack.cells import CELLS
 from cistack.characterise import CharacteriseError, LIMITS, corner, models
 from cistack.characterise.spice import run as simulate
+from cistack.template import TEMPLATE as T
 
 DECK = Path("benches/threshold.sp")
 HEADER = "* Switching threshold of every input pin in every side state that lets it switch the output"
@@ -37,7 +38,7 @@ class Sweep:
 
     @property
     def state(self):
-        return logic.when(dict(self.side))
+        return logic.when(dict(self.side)) if self.side else "no other input"
 
 
 # WINDOW
@@ -236,9 +237,10 @@ def logic_cells(config="signoff/cistack.toml"):
 
 
 # REPORTS
-def report_study(name, work, least=300, most=1800):
+def report_study(name, work):
+    """Every PMOS width on the grid from the least contacted one to the height of the band."""
     limits = window(name)
-    widths = list(range(least, most + 1, 5))
+    widths = list(range(mos.least_width(), T.pmos_band[1] - T.pmos_band[0] + 1, tech.GRID))
     found = study(name, widths, "typ_1p20V_25C", work)
     candidates = {width: extremes(values.values()) for width, values in found.items()}
     chosen = choose(candidates, limits)

@@ -85,19 +85,15 @@ def draw(schematic, family, mirror=False):
     series_width, parallel_width = one_width(schematic, series, "series"), one_width(schematic, parallel, "parallel")
     length = series[0].l
     # Uncontacted stack columns are as wide as contacted ones, so the two strips keep one gate pitch
-    contacted = mos.active_width(mos.Mos(series_kind, series_width, length, count))
-    narrow = mos.active_width(mos.Mos(series_kind, series_width, length, count, pattern))
-    inner = pattern.count("0")
-    gap = rule("Gat.b") + (contacted - narrow) // inner if inner else 0
-    series_request = mos.Mos(series_kind, series_width, length, count, pattern, gap=gap)
+    series_request = mos.Mos(series_kind, series_width, length, count, pattern, gap=mos.contacted_column())
     parallel_request = mos.Mos(parallel_kind, parallel_width, length, count)
     strip = mos.active_width(parallel_request)
     if mos.active_width(series_request) != strip:
         schematic.fail("the two strips differ in length, so their gates can't run in line")
 
     # OUTLINE
-    tracks_needed = count + 1
-    sites = max(-(-(strip + 2 * T.active_margin) // T.site_width), tracks_needed + 1)
+    # The first Metal2 track lies left of every pad, the inputs take the next ones and the output the one after
+    sites = max(-(-(strip + 2 * T.active_margin) // T.site_width), count + 2)
     drawing = Drawing(schematic.name, schematic.ports)
     width = frame(drawing, sites)
     flipped = family == "nor"
