@@ -115,7 +115,9 @@ Placement
 
 ``cistack.cells.gate`` draws a NAND or a NOR as one strip of series devices and one of parallel devices, with the gates of both strips in line. The series stack keeps the schematic's order, because netgen matches a series stack only in the order in which it is drawn. Its rail end sits on the left, the input pads lie on one Metal1 track between that strip and its rail, and each pin runs right to the nearest free Metal2 track. The parallel strip sits beside the gap between the bands, with its outputs joined on the Metal1 track in the gap, which also carries the output pin. A NOR is the NAND's picture turned upside down. Uncontacted stack columns are drawn as wide as contacted ones (``_g380`` in the variant name), so that both strips keep one gate pitch.
 
-The candidates are the schematic's order and its mirror. At the study's widths every device fits its 1.80 um band in one finger, and a second finger would add a diffusion column to each strip, so no finger count above one is a candidate. ``python -m cistack.placement NAND3_X1 NOR3_X1`` writes the candidates under ``build/placement/``, and ``signoff run signoff/placement.toml --only drc,lvs`` judged them.
+The schematics keep the kit's stack orders, with A at the output end of the NAND3_X1 pull-down and C at the output end of the NOR3_X1 pull-up. NAND and NOR are symmetric in their inputs, so another order of a stack is the same cell with its pins renamed. It has the same widths and the same set of thresholds, and only moves the fastest arc to another pin. The input at the output end switches fastest (A falling in 186.8 ps against C in 197.4 ps on NAND3_X1 at 10 fF), because the stack's inner nodes have settled when it arrives, so it should take the latest signal.
+
+The placement candidates are the schematic's order and its mirror. At the study's widths every device fits its 1.80 um band in one finger, and a second finger would add a diffusion column to each strip, so no finger count above one is a candidate. ``python -m cistack.placement NAND3_X1 NOR3_X1`` writes the candidates under ``build/placement/``, and ``signoff run signoff/placement.toml --only drc,lvs`` judged them.
 
 .. list-table::
    :header-rows: 1
