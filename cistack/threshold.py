@@ -9,7 +9,7 @@ from pathlib import Path
 from cistack import logic, mos, tech
 from cistack import schematic as schematics
 from cistack.cells import CELLS
-from cistack.characterise import CharacteriseError, LIMITS, corner, models
+from cistack.characterise import CharacteriseError, LIMITS, corner, corners, models
 from cistack.characterise.spice import run as simulate
 from cistack.template import TEMPLATE as T
 
@@ -42,18 +42,31 @@ class Sweep:
 
 
 # WINDOW
-def window(cell, limits=LIMITS):
-    """(min, max) of the cell's threshold row, read from the specification's limits."""
+def row(cell, limits=LIMITS):
     try:
         rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ThresholdError(f"{limits}: can't be read ({error})") from None
-    for row in rows:
-        if row.get("name") == f"threshold_{cell}":
-            if "min" not in row or "max" not in row:
-                raise ThresholdError(f"{limits}: threshold_{cell} lacks min or max")
-            return float(row["min"]), float(row["max"])
+    for found in rows:
+        if found.get("name") == f"threshold_{cell}":
+            return found
     raise ThresholdError(f"{limits}: no row threshold_{cell}")
+
+
+def window(cell, limits=LIMITS):
+    """(min, max) of the cell's threshold row, read from the specification's limits."""
+    found = row(cell, limits)
+    if "min" not in found or "max" not in found:
+        raise ThresholdError(f"{limits}: threshold_{cell} lacks min or max")
+    return float(found["min"]), float(found["max"])
+
+
+def sizing_corner(cell, limits=LIMITS):
+    """The one corner at which the row binds, where the widths are chosen."""
+    names = row(cell, limits).get("corners", [])
+    if len(names) != 1:
+        raise ThresholdError(f"{limits}: threshold_{cell} binds at {len(names)} corners, not one")
+    return names[0]
 
 
 # BENCH
@@ -91,16 +104,15 @@ def instance(ports, sweep, cell=None):
     return f"x{sweep.measure[2:]} {' '.join(nodes)} {cell or sweep.cell}"
 
 
-def deck(cells, netlists=(), tail=()):
+def deck(cells, netlists=()):
     """The DC bench over the given cells; cells is a list of (subcircuit, ports, sweeps)."""
     # A later .param vdd, from the corner's models or from signoff, overrides the default for a run by hand
     lines = [HEADER, GENERATED, ".param vdd=1.2", *netlists, "", "vsupply vdd 0 {vdd}", "vsweep sweep 0 0"]
     for subcircuit, ports, found in cells:
         lines += [instance(ports, sweep, subcircuit) for sweep in found]
-    lines += [*tail, f".dc vsweep 0 {{vdd}} {STEP}", "", ".control", "run", "let half = v(vdd)[0] / 2"]
-    for subcircuit, _, found in cells:
-        for sweep in found:
-            lines.append(f"meas dc {sweep.measure} find v(sweep) when v(out_{sweep.measure[2:]})=half")
+    lines += [f".dc vsweep 0 {{vdd}} {STEP}", "", ".control", "run", "let half = v(vdd)[0] / 2"]
+    for _, _, found in cells:
+        lines += [f"meas dc {sweep.measure} find v(sweep) when v(out_{sweep.measure[2:]})=half" for sweep in found]
     for subcircuit, _, found in cells:
         lines += [f'echo "{subcircuit} = $&{sweep.measure}"' for sweep in found]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
@@ -153,25 +165,25 @@ def choose(candidates, limits):
     return min(kept)[1]
 
 
-def resized(source, width, stepped="pmos"):
-    """The schematic text with every device of the stepped kind at the width, per finger."""
+def resized(source, width):
+    """The schematic text with every PMOS at the width, per finger."""
     lines = Path(source.path).read_text().splitlines()
-    for device in source.of_kind(stepped):
+    for device in source.of_kind("pmos"):
         line = lines[device.line - 1]
         lines[device.line - 1] = re.sub(r"\bw=\S+", f"w={width * device.nf / 1000:g}u", line)
     return "\n".join(lines) + "\n"
 
 
-def variant(source, width, stepped="pmos"):
+def variant(source, width):
     """A copy of the schematic under its own name, for one deck that holds every width."""
     name = f"{source.name}_w{width}"
-    text = resized(source, width, stepped)
+    text = resized(source, width)
     text = re.sub(rf"(?im)^(\.subckt\s+){source.name}\b", rf"\g<1>{name}", text)
     text = re.sub(rf"(?im)^(\.ends\s+){source.name}\b", rf"\g<1>{name}", text)
     return name, text
 
 
-def study(name, widths, corner_name, work, cells="cells", stepped="pmos"):
+def study(name, widths, corner_name, work, cells="cells"):
     """{width: {sweep: threshold}} of the schematic at every width, from one ngspice run."""
     source = schematics.read(Path(cells) / f"{name}.spice")
     ports, found = sweeps(name, cells)
@@ -179,7 +191,7 @@ def study(name, widths, corner_name, work, cells="cells", stepped="pmos"):
     folder.mkdir(parents=True, exist_ok=True)
     entries, includes = [], []
     for width in widths:
-        subcircuit, text = variant(source, width, stepped)
+        subcircuit, text = variant(source, width)
         (folder / f"{subcircuit}.spice").write_text(text)
         includes.append(f".include {subcircuit}.spice")
         entries.append((subcircuit, ports, [Sweep(subcircuit, s.pin, s.side, s.output, s.index) for s in found]))
@@ -241,12 +253,12 @@ def report_study(name, work):
     """Every PMOS width on the grid from the least contacted one to the height of the band."""
     limits = window(name)
     widths = list(range(mos.least_width(), T.pmos_band[1] - T.pmos_band[0] + 1, tech.GRID))
-    found = study(name, widths, "typ_1p20V_25C", work)
+    found = study(name, widths, sizing_corner(name), work)
     candidates = {width: extremes(values.values()) for width, values in found.items()}
     chosen = choose(candidates, limits)
     passing = [width for width, (low, high) in candidates.items() if inside(low, high, limits)]
     print(f"{name}: {len(passing)} of {len(widths)} widths hold the window, {passing[0] if passing else '-'} to {passing[-1] if passing else '-'} nm")
-    for width in sorted({chosen, *(w for w in (chosen - 5, chosen + 5) if w in found)}):
+    for width in sorted({chosen, *(w for w in (chosen - tech.GRID, chosen + tech.GRID) if w in found)}):
         low, high = candidates[width]
         print(f"  w {width} nm: {low:.4f} to {high:.4f} V" + ("  chosen" if width == chosen else ""))
         for sweep, value in found[width].items():
@@ -254,7 +266,7 @@ def report_study(name, work):
 
 
 def report_extracted(names, work):
-    for corner_name in ("typ_1p20V_25C", "slow_1p08V_125C"):
+    for corner_name in (found.name for found in corners()):
         values = measure(names, lambda name: f"build/extracted/{name}.spice", corner_name, Path(work) / "extracted")
         for sweep, value in values.items():
             print(f"{corner_name} {sweep.cell} {sweep.pin} ({sweep.state}): {value:.4f} V")

@@ -10,11 +10,9 @@ def test_window_is_the_specification_row():
     assert WINDOW == (0.57, 0.63)
 
 
-def test_missing_row_fails(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[spec]]\nname = "threshold_INV_X1"\nmin = 0.57\nmax = 0.63\n')
+def test_missing_row_fails(cases):
     with pytest.raises(ThresholdError, match="no row threshold_NAND3_X1"):
-        threshold.window("NAND3_X1", limits)
+        threshold.window("NAND3_X1", cases / "limits_inv_row_only.toml")
 
 
 # CHOICE OF WIDTH
@@ -114,3 +112,15 @@ def test_the_corner_supply_overrides_the_default():
 
     text = threshold.deck([("INV_X1", *threshold.sweeps("INV_X1"))], models(corner("slow_1p08V_125C")))
     assert [line for line in text.splitlines() if line.startswith(".param vdd")][-1] == ".param vdd=1.08"
+
+
+def test_widths_are_chosen_at_the_one_binding_corner(cases):
+    assert threshold.sizing_corner("NOR3_X1") == "typ_1p20V_25C"
+    with pytest.raises(ThresholdError, match="binds at 0 corners, not one"):
+        threshold.sizing_corner("NOR3_X1", cases / "limits_no_corner.toml")
+
+
+@pytest.mark.parametrize("case", ["limits_garbled.toml", "limits_absent.toml"])
+def test_unreadable_limits_fail(cases, case):
+    with pytest.raises(ThresholdError, match="can't be read"):
+        threshold.window("NAND3_X1", cases / case)

@@ -1,0 +1,2 @@
+[[spec]
+name = "threshold_NAND3_X1"
