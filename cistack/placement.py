@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -27,19 +26,13 @@ def candidates(name):
     return [(f"{name}_P1", False), (f"{name}_P2", True)]
 
 
-def renamed(path, name, label):
-    text = Path(path).read_text()
-    text = re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\g<1>{label}", text)
-    return re.sub(rf"(?im)^(\.ends\s+){name}\b", rf"\g<1>{label}", text)
-
-
 def build(name, out=OUT, cells="cells"):
     """Each candidate's schematic, GDS and LEF under out; returns (label, mirror, sites)."""
     out.mkdir(parents=True, exist_ok=True)
     found = []
     for label, mirror in candidates(name):
         spice = out / f"{label}.spice"
-        spice.write_text(renamed(Path(cells) / f"{name}.spice", name, label))
+        spice.write_text(schematics.renamed((Path(cells) / f"{name}.spice").read_text(), name, label))
         drawing = gate.draw(schematics.read(spice), family(name), mirror)
         gds = drawing.write(out / f"{label}.gds")
         (out / f"{label}.lef").write_text(lef.macro(gds, spice))

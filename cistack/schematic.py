@@ -53,6 +53,16 @@ class Schematic:
     def of_kind(self, kind):
         return [device for device in self.devices if device.kind == kind]
 
+    def pins(self, direction):
+        """Ports of one direction (INPUT, OUTPUT), in the .subckt order."""
+        return [port for port in self.ports if self.directions.get(port) == direction]
+
+
+def renamed(text, name, new):
+    """A netlist's text with the .subckt and .ends of name under a new name."""
+    text = re.sub(rf"(?im)^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{new}", text)
+    return re.sub(rf"(?im)^(\.ends\s+){re.escape(name)}\b", rf"\g<1>{new}", text)
+
 
 def value_nm(text, where):
     match = NUMBER.match(text)

@@ -73,7 +73,7 @@ def sizing_corner(cell, limits=LIMITS):
 def sweeps(name, cells="cells"):
     """One DC sweep for each input pin in each side state that lets it switch each output."""
     source = schematics.read(Path(cells) / f"{name}.spice")
-    inputs = [pin for pin in source.ports if source.directions.get(pin) == "INPUT"]
+    inputs = source.pins("INPUT")
     found = []
     for output, text in CELLS[name].functions.items():
         function = logic.Expression(text)
@@ -177,10 +177,7 @@ def resized(source, width):
 def variant(source, width):
     """A copy of the schematic under its own name, for one deck that holds every width."""
     name = f"{source.name}_w{width}"
-    text = resized(source, width)
-    text = re.sub(rf"(?im)^(\.subckt\s+){source.name}\b", rf"\g<1>{name}", text)
-    text = re.sub(rf"(?im)^(\.ends\s+){source.name}\b", rf"\g<1>{name}", text)
-    return name, text
+    return name, schematics.renamed(resized(source, width), source.name, name)
 
 
 def study(name, widths, corner_name, work, cells="cells"):

@@ -32,8 +32,7 @@ def delays(library, name):
 def module(name, library, cells="cells"):
     source = schematics.read(Path(cells) / f"{name}.spice")
     table = CELLS[name]
-    outputs = [pin for pin in source.ports if source.directions.get(pin) == "OUTPUT"]
-    inputs = [pin for pin in source.ports if source.directions.get(pin) == "INPUT"]
+    outputs, inputs = source.pins("OUTPUT"), source.pins("INPUT")
     paths = delays(library, name)
     lines = [HEADER, f"// {table.about}", "`timescale 1ns / 1ps", "", f"module {name} ({', '.join(outputs + inputs)});"]
     lines += [f"  output {pin};" for pin in outputs] + [f"  input {pin};" for pin in inputs] + [""]

@@ -58,3 +58,14 @@ def test_values(text, nm):
 def test_bad_values(text):
     with pytest.raises(schematic.SchematicError):
         schematic.value_nm(text, "here")
+
+
+def test_pins_of_a_direction_keep_the_subckt_order():
+    cell = schematic.read("cells/NAND3_X1.spice")
+    assert (cell.pins("OUTPUT"), cell.pins("INPUT")) == (["Y"], ["A", "B", "C"])
+
+
+def test_renamed_touches_only_subckt_and_ends():
+    text = ".subckt NAND3_X1 Y A B C VDD VSS\nXN0 Y A n1 VSS sg13_lv_nmos w=0.30u l=0.13u\n.ends NAND3_X1\n"
+    assert schematic.renamed(text, "NAND3_X1", "NAND3_X1_P2") == text.replace(".subckt NAND3_X1", ".subckt NAND3_X1_P2").replace(".ends NAND3_X1", ".ends NAND3_X1_P2")
+    assert schematic.renamed(text, "NAND3", "X") == text

@@ -48,7 +48,7 @@ def draw(schematic, family, mirror=False):
     leave room for the rail's Metal1; mirror puts it on the right.
     """
     series_kind, series_rail, parallel_kind, parallel_rail = FAMILIES[family]
-    outputs = [port for port in schematic.ports if schematic.directions[port] == "OUTPUT"]
+    outputs = schematic.pins("OUTPUT")
     if len(outputs) != 1:
         schematic.fail(f"a {family} gate has one output")
     output = outputs[0]

@@ -9,6 +9,7 @@ from cistack import logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS
 from cistack.characterise import CharacteriseError, arc, corners, liberty
+from cistack.characterise import corner as find_corner
 from cistack.characterise.cell import area_of, assemble, jobs, pins, run
 
 
@@ -37,9 +38,7 @@ def characterise(names, netlists, lef, work, out, cores):
 
 
 def merge(corner_name, names, out):
-    corner = next((found for found in corners() if found.name == corner_name), None)
-    if corner is None:
-        raise CharacteriseError(f"no corner {corner_name}")
+    corner = find_corner(corner_name)
     library = f"cistack_{corner.name}"
     text = liberty.merge(corner, [Path(out) / corner.name / f"{name}.lib" for name in names], library)
     path = Path(out) / f"{library}.lib"

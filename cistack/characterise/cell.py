@@ -34,9 +34,7 @@ def area_of(lef, name):
 def pins(name):
     """(ports, inputs, outputs) in the schematic's order."""
     source = schematics.read(Path("cells") / f"{name}.spice")
-    inputs = tuple(pin for pin in source.ports if source.directions.get(pin) == "INPUT")
-    outputs = tuple(pin for pin in source.ports if source.directions.get(pin) == "OUTPUT")
-    return tuple(source.ports), inputs, outputs
+    return tuple(source.ports), tuple(source.pins("INPUT")), tuple(source.pins("OUTPUT"))
 
 
 def jobs(name, corner, netlists, work):
