@@ -35,7 +35,7 @@ def build(name, out=OUT, cells="cells"):
         spice.write_text(schematics.renamed((Path(cells) / f"{name}.spice").read_text(), name, label))
         drawing = gate.draw(schematics.read(spice), family(name), mirror)
         gds = drawing.write(out / f"{label}.gds")
-        (out / f"{label}.lef").write_text(lef.macro(gds, spice))
+        (out / f"{label}.lef").write_text(lef.macro(gds, spice, CELLS[name].lef_class))
         sites = (drawing.outline[2] - drawing.outline[0]) // T.site_width
         found.append((label, mirror, sites))
     return found

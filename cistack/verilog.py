@@ -14,36 +14,61 @@ LOAD_PF = 0.010           # and output load
 
 
 def delays(library, name):
-    """{(pin, output): (rise ns, fall ns)} of the arcs without a side state, at the specify point."""
+    """{(pin, output): {condition: (rise ns, fall ns)}} at the specify point.
+
+    The condition is a side state's sdf_cond, or None for the arc without a side state (the default arc).
+    """
     cell = library.one("cell", name)
     found = {}
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
-            if "when" in timing.attributes:
-                continue
             related = timing.attributes.get("related_pin", "").strip('"')
+            condition = None
+            if "when" in timing.attributes:
+                condition = timing.attributes.get("sdf_cond")
+                if not condition:
+                    raise CharacteriseError(f"{name}: the arc from {related} to {pin.name} when {timing.attributes['when']} has no sdf_cond")
             edges = [liberty.lookup(timing.one(kind, liberty.DELAY_TEMPLATE), SLEW_NS, LOAD_PF) for kind in ("cell_rise", "cell_fall")]
-            if (related, pin.name) in found:
-                raise CharacteriseError(f"{name}: two arcs from {related} to {pin.name} without a side state")
-            found[related, pin.name] = tuple(edges)
+            paths = found.setdefault((related, pin.name), {})
+            if condition in paths:
+                raise CharacteriseError(f"{name}: two arcs from {related} to {pin.name} " + (f"when {condition}" if condition else "without a side state"))
+            paths[condition] = tuple(edges)
     return found
 
 
-def module(name, library, cells="cells"):
-    source = schematics.read(Path(cells) / f"{name}.spice")
-    table = CELLS[name]
+def paths(pin, output, found):
+    """The specify lines of one pin: a plain path, or a path for each side state and the default for the others.
+
+    Yosys's read_verilog has no ifnone, so it reads the default under the negation of every state instead.
+    """
+    plain = found.pop(None, None)
+    if plain is None:
+        raise CharacteriseError(f"no arc from {pin} to {output} without a side state")
+    if not found:
+        return [f"    ({pin} => {output}) = ({plain[0]:.4f}, {plain[1]:.4f});"]
+    lines = [f"    if ({condition}) ({pin} => {output}) = ({rise:.4f}, {fall:.4f});" for condition, (rise, fall) in found.items()]
+    otherwise = " && ".join(f"!({condition})" for condition in found)
+    return lines + ["`ifdef YOSYS", f"    if ({otherwise}) ({pin} => {output}) = ({plain[0]:.4f}, {plain[1]:.4f});",
+                    "`else", f"    ifnone ({pin} => {output}) = ({plain[0]:.4f}, {plain[1]:.4f});", "`endif"]
+
+
+def module(name, library, schematic=None, cell=None):
+    source = schematics.read(schematic or Path("cells") / f"{name}.spice")
+    table = cell or CELLS[name]
     outputs, inputs = source.pins("OUTPUT"), source.pins("INPUT")
-    paths = delays(library, name)
+    found = delays(library, name)
     lines = [HEADER, f"// {table.about}", "`timescale 1ns / 1ps", "", f"module {name} ({', '.join(outputs + inputs)});"]
     lines += [f"  output {pin};" for pin in outputs] + [f"  input {pin};" for pin in inputs] + [""]
     lines += [f"  assign {pin} = {logic.Expression(table.functions[pin]).verilog()};" for pin in outputs]
     lines += ["", "  specify"]
     for output in outputs:
         for pin in inputs:
-            if (pin, output) not in paths:
+            if (pin, output) not in found:
                 raise CharacteriseError(f"{name}: no arc from {pin} to {output} in the Liberty")
-            rise, fall = paths[pin, output]
-            lines.append(f"    ({pin} => {output}) = ({rise:.4f}, {fall:.4f});")
+            try:
+                lines += paths(pin, output, dict(found[pin, output]))
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{name}: {error}") from None
     return "\n".join(lines + ["  endspecify", "endmodule", ""])
 
 

@@ -15,7 +15,7 @@ Method
    * - Corners
      - ``typ_1p20V_25C`` (tt) and ``slow_1p08V_125C`` (ss, wcs passives), read from ``signoff/cistack.limits.toml``
    * - Tables
-     - 7 by 7 on the kit's index values: input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF
+     - 7 by 7 on the kit's index values: input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF for X1 cells, scaled with the drive of the cell table for X2 (to 0.6 pF) and X4 (to 1.2 pF) as the kit's ``sg13g2_inv_2`` and ``sg13g2_inv_4``, with the least load kept at 0.001 pF
    * - Input
      - a straight ramp, rail to rail in transition / 0.6, after 10 ps at the starting level
    * - Delay and transition
@@ -26,6 +26,8 @@ Method
      - an operating point in every input state, power from every source, the held output checked against the function
    * - Pin capacitance
      - input charge over VDD at the first table point, the mean over the pin's side states for each edge
+   * - Output limit
+     - ``max_capacitance`` where the slowest output transition at the largest input transition reaches 2.5074 ns, the least over both corners, in both corners' files
 
 - A job is one input edge of one pin in one side state, and one process runs its whole table. Each ngspice run has its own folder under ``build/characterise/CORNER/CELL/`` and one thread, and a pool over all cores takes the jobs in a fixed order, so a rebuild gives the same numbers.
 - The first column (the fastest input) runs first with short steps and long stop times. Its output transitions then set the step (a fifth of the faster of the input and output edges) and the stop time (the ramp, eight output transitions and 50 ps) of every other point.
@@ -39,6 +41,45 @@ Side states
 Every side state that lets a pin switch the output is simulated, and each is written as its own ``timing`` and ``internal_power`` group with ``when`` and ``sdf_cond``. A default group without ``when`` follows them and holds, at every table point, the values of the state with the longest delay there. Ties go to the first state in counting order, so the order in which the jobs finish does not matter. A pin with one side state (every pin of INV, NAND and NOR) gets one group without ``when``.
 
 Timing analysis therefore sees both the shortest and the longest delay of a pin. On an AOI21 schematic with 0.30 um NMOS and 0.90 um PMOS at the typical corner (18.6 ps input, 23.4 fF load), B falling raises Y in 134 ps with A1 A2 = 00, where both parallel PMOS feed the pull-up, against 182 and 187 ps in 01 and 10. A table of the slowest state alone would give a hold check 50 ps of false margin. ``tests/test_characterise.py`` holds both the simulation and the assembly of such states into Liberty.
+
+Output limits
+-------------
+
+The kit writes ``max_capacitance`` 0.3 pF on every X1 output, but our X1 cells at the least NMOS width reach 3.1 to 7.6 ns of output transition there at tt and up to 11.8 ns at ss, far past the largest input transition of any table. Timing analysis and the resizer would then time such a net by extrapolation. Each output's limit is therefore read from its own tables.
+
+- For every arc of the output (each pin, side state and edge), the row at the largest input transition is followed along the load index to the first point at or past 2.5074 ns, and the load is interpolated linearly between that point and the one before, as timing analysis reads the table.
+- A row that stays below 2.5074 ns up to its last load gives the last load. Nothing is extrapolated, and a row that already starts past the bound fails the run.
+- The least load over every arc and both corners is rounded down to 1 aF and written into both corners' files, so a net sized at one corner stays inside the tables at the other.
+- An output without an arc (TIE) gets no ``max_capacitance``. Every input carries ``max_transition`` 2.5074 ns.
+
+``python -m cistack.characterise`` prints each limit with the corner and arc that set it. In the run for the commit that brought these limits in, the slow corner set all three:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Cell
+     - Limit at tt (pF)
+     - Limit at ss (pF)
+     - Written (pF)
+     - Set by
+   * - INV_X1
+     - 0.234344
+     - 0.150879
+     - 0.150879
+     - Y rising from A, ss
+   * - NAND3_X1
+     - 0.117765
+     - 0.068653
+     - 0.068653
+     - Y falling from A, ss
+   * - NOR3_X1
+     - 0.093403
+     - 0.059448
+     - 0.059448
+     - Y rising from C, ss
+
+``tests/test_hand_checks.py`` checks one limit by a second simulation. NOR3_X1 at ss, driven on C by a 2.5074 ns ramp (4.179 ns rail to rail) with A and B low and 0.059448 pF on Y, rises in 2.458 ns from 20 % to 80 %, 2.0 % under the bound and within the test's 5 %. ``tests/test_limits.py`` holds the rule itself with cases just at and below the bound, unequal corners and arcs in both orders, and missing or garbled rows. It also recomputes every committed limit from the committed tables of both corners, and reads each table 1 fF past the limit to see it leave the range.
 
 Central cells beside the kit
 ----------------------------

@@ -97,7 +97,7 @@ The findings below come from the design review of the architecture, which looked
      - Hold timing: AOI21_X1 with B falling is open for A1A2 = 00, 01 and 10, with a pull-up of about 1.5 R in 00 and 2 R in the others. A table of the slowest state alone hides a 30 ps path under a 40 ps table.
      - high
      - Each side state is its own arc with ``when`` and ``sdf_cond``, and a default arc holds the slowest state.
-     - ``tests/test_characterise.py``: ``test_aoi21_pin_b_is_faster_with_both_parallel_pmos_on`` simulates B falling on an AOI21 schematic at one table point (134 ps in state 00 against 182 and 187 ps), and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default`` writes all three states and the default in either order. Signoff ``arcs`` and ``liberty`` on AOI21_X1, OAI211_X1 and AOI22_X1 come with those cells (``cell:AOI21_X1``, ``cell:OAI211_X1``, ``cell:AOI22_X1``).
+     - ``tests/test_characterise.py``: ``test_aoi21_pin_b_is_faster_with_both_parallel_pmos_on`` simulates B falling on an AOI21 schematic at one table point (134 ps in state 00 against 182 and 187 ps), and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default`` writes all three states and the default in either order. The Verilog model carries the states too: ``tests/test_liberty.py`` writes an ``if`` path for each state and an ``ifnone`` path with the default arc's delays, and reads them with Yosys and Icarus Verilog, where a bench sees state 00's shorter delay. Signoff ``arcs`` and ``liberty`` on AOI21_X1, OAI211_X1 and AOI22_X1 come with those cells (``cell:AOI21_X1``, ``cell:OAI211_X1``, ``cell:AOI22_X1``).
    * - 18
      - Threshold side state: for pin B of AOI21_X1 a bench with the other pins at 0 prints the 00 state only, and can pass at 0.572 V while state 01 lies below 0.57 V.
      - high
@@ -123,5 +123,35 @@ The findings below come from the design review of the architecture, which looked
      - medium
      - In X1 cells the NMOS is held at 0.30 um and the PMOS is stepped in every family.
      - ``doc/sizing.rst``: NAND3_X1 is stepped on its PMOS with the NMOS at 0.30 um and keeps 0.30 / 0.365 um, at 0.5970 to 0.6037 V after extraction.
+   * - 23
+     - Output limits: INV_X4 at 300 fF reaches only 1.15 ns (tt) and 1.44 ns (ss) of output transition, so "the load at which the table reaches 2.5074 ns" has no value. An error fails the build, extrapolation gives 0.68 pF and 2.79 ns at ss, and leaving the limit out sets none. A fast corner may never reach it either, and TIE has no table.
+     - high
+     - X2 and X4 cells take the kit's drive-scaled load index (to 0.6 and 1.2 pF). A corner whose rows never reach 2.5074 ns takes its last load, nothing is extrapolated, the least over the corners goes into every corner's file, and an output without an arc has no limit.
+     - ``tests/test_limits.py``: ``test_row_that_never_reaches_gives_the_last_load``, ``test_crossing_between_two_points_is_interpolated``, ``test_row_just_at_and_just_below_the_bound_at_its_last_load``, ``test_table_read_just_past_the_written_limit_leaves_the_tables``, the least of two corners and of two arcs in both orders, ``test_missing_or_garbled_row_fails``, ``test_output_without_arcs_has_no_limit``, ``test_drive_scales_the_load_index_as_the_kit_does`` and the two tests on the committed library. ``tests/test_hand_checks.py``: ``test_nor3_at_its_written_limit_reaches_the_largest_input_transition`` (2.458 ns at 0.059448 pF, ss). ``signoff run signoff/cistack.toml``: ``liberty``, ``arcs`` and ``rebuilt`` on the new limits. INV_X4 itself comes with the complete core (``cell:INV_X4``).
+   * - 24
+     - Low-leakage target: splitting every NMOS into a series pair gains 3.7 times only where a lone NMOS is off. NAND3 with every input low already has three off NMOS in series, so its variant leaks 68.6 against 81.1 pA there, 1.18 times less.
+     - high
+     - The target is the mean over input states at 125 °C, with the worst state reported. An NMOS already in a stack is not split, the study picks the PMOS length and width by least mean leakage among the sizes that pass the window, and a variant short of three times is a listed miss.
+     - The option set's study table and its leakage rows at ss come with the option set. Pending (``option:low_leakage``).
+   * - 25
+     - Hold near zero: a transmission-gate flip-flop holds within 4 ps of zero at every corner, so signoff's test that the cell is disturbed 30 % short of the constraint moves the data edge by about 1 ps and cannot pass except by noise.
+     - high
+     - The constraint bench runs at signoff's grid point before the topology is fixed. A constraint that still cannot be judged so stays open as a 'tool:' row with what was seen, and our own tested bench stands in.
+     - Signoff ``arcs`` on DFF_X1 and DFFR_X1 and the own constraint bench come with the flip-flops. Pending (``cell:DFF_X1``, ``cell:DFFR_X1``).
+   * - 26
+     - Budget after the later work: with the fast corner, the option set and the flip-flops, about 375 tables over three corners take 37 min on 2 cores at 11.7 core-seconds a table, before DRC, two routed blocks and signoff's own runs.
+     - high
+     - Constraint tables use the kit's 4 by 4 index, and each issue that adds cells or a corner times a clean-clone CI pinned to 2 cores.
+     - The stage times that CI prints. The fast corner, the option set and the flip-flops are pending (``corner:fast_1p32V_m40C``, ``option:low_leakage``, ``cell:DFF_X1``, ``cell:DFFR_X1``), so no 2-core timing of the later work exists yet.
+   * - 27
+     - Low-leakage cells in the block: the variants are 1.9 to 3.3 times slower and no smaller, so Yosys never maps onto them and ``routed`` fails for unused row cells.
+     - medium
+     - The block holds an idle part that instantiates each ``_LL`` cell by name, and a block of the option set alone puts the standard cells in ``DONT_USE_CELLS``.
+     - Signoff ``routed``, with the option set and the block. Pending (``option:low_leakage``, ``cistack:routed``).
+   * - 28
+     - Flip-flop threshold: a DC sweep of D leaves Q at a rail at either clock level, so a threshold row for a flip-flop has no figure and fails.
+     - low
+     - The threshold window binds on combinational cells only, and the flip-flops get no threshold row.
+     - ``cistack.threshold.logic_cells`` builds the bench from the cells with a function, and the locked limits hold threshold rows for combinational cells only. The flip-flops' absence from the bench is checked when they are drawn (``cell:DFF_X1``, ``cell:DFFR_X1``).
 
 The design review did not look at the fast corner, L-shape geometry in detail, FILL abutment, the Metal2 track offset in the block's platform, or tap spacing under OpenROAD's checkerboard placement. Of these, the sweep now runs the fast corner in the drive bench and takes four L-shapes of each kind through DRC and LVS. ``tests/test_mos.py`` holds the arm's geometry (one active polygon, contacts on the arm only, the gate Gat.d from it).

@@ -49,3 +49,5 @@ Checks
 ------
 
 ``signoff run signoff/cistack.toml`` runs the kit's DRC with its extra rules on every cell, and its ``abutment`` check places the row cells beside each other and themselves in every flip, in rows that share rails. In the run that brought in INV_X1 and TAP, both checks found no violation.
+
+No rule sees an NWell or pSD edge that moves by 5 nm inside its margins, but cells drawn later abut on these edges. ``cistack.edges`` therefore holds every built cell's GDS to the template. It computes each box from the numbers above, without reading the generators, and compares the merged NWell and pSD of the cell with them. The rails must be exactly their boxes up to the edge that faces the cell, and end at that edge. TAP's only pSD is its ptap's, which must sit 0.30 um from both sides and pSD.c1 around the NMOS band. ``tests/test_edges.py`` runs the check on each cell in ``build/gds``. On copies with the NWell moved right or cut 5 nm lower, the pSD moved up or sideways, the Metal1 moved up, or the VSS rail 5 nm thicker, it reports the edge that moved. A missing or unreadable GDS fails the test.

@@ -287,3 +287,43 @@ def test_threshold_agrees_with_a_slow_ramp(tmp_path):
     printed = blocks(simulate(tmp_path / "ramp", "ramp", ramp), "ramp")["ramp"]
     assert printed["start"] > 1.1 and printed["end"] < 0.1
     assert abs(printed["crossing"] - held) < 0.002
+
+
+# OUTPUT LIMIT
+def test_nor3_at_its_written_limit_reaches_the_largest_input_transition(tmp_path):
+    """A transient of NOR3_X1 at the corner and on the arc that set its max_capacitance, with that load."""
+    from cistack import logic
+    from cistack.cells import CELLS
+    from cistack.characterise.liberty import BOUND, output_limit, read_curves
+
+    name = "NOR3_X1"
+    libraries = {found: read(f"lib/cistack_{found}.lib") for found in ("typ_1p20V_25C", "slow_1p08V_125C")}
+    curves = [curve for found, library in libraries.items() for curve in read_curves(library.one("cell", name), found)]
+    limit = output_limit(curves)
+    assert limit.reached and limit.corner == "slow_1p08V_125C", limit
+    output, edge, _, pin = limit.arc.split()[:4]
+    load = float(libraries[limit.corner].one("cell", name).one("pin", output).attributes["max_capacitance"])
+
+    conditions = corner(limit.corner)
+    vdd = conditions.vdd
+    function = logic.Expression(CELLS[name].functions[output])
+    inputs = ["A", "B", "C"]
+    (side, sense), = logic.side_states(function, inputs, pin)
+    rises = edge == "rise"
+    falls_in = rises == (sense == "negative_unate")
+    start, end = (vdd, 0) if falls_in else (0, vdd)
+    ramp = BOUND * 1e-9 / 0.6
+    netlist = Path(f"build/extracted/{name}.spice")
+    (ports,) = re.findall(rf"(?im)^\.subckt\s+{name}\s+(.*)$", netlist.read_text())
+    low, high = (0.2, 0.8) if rises else (0.8, 0.2)
+    direction = "rise" if rises else "fall"
+    lines = [f"* {name} {limit.arc} at {limit.corner}, {load} pF", *models(conditions), f".include {netlist.resolve()}",
+             f"xcell {ports.lower()} {name}", f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
+             f"v{pin.lower()} {pin.lower()} 0 pwl(0 {start:g} 1n {start:g} {1e-9 + ramp:.6g} {end:g})",
+             *(f"v{other.lower()} {other.lower()} 0 {vdd * level:g}" for other, level in side.items()),
+             f"cload {output.lower()} 0 {load}p", ".tran 5p 25n", ".control", "run",
+             f"meas tran first when v({output.lower()})={low * vdd:g} {direction}=1",
+             f"meas tran second when v({output.lower()})={high * vdd:g} {direction}=1",
+             "let transition = second - first", "echo @limit", "print transition", "quit", ".endc", ".end", ""]
+    printed = blocks(simulate(tmp_path, "limit", "\n".join(lines)), "limit")["limit"]
+    assert abs(printed["transition"] / (BOUND * 1e-9) - 1) <= 0.05, f"{printed['transition'] * 1e9:.4f} ns at {load} pF"

@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -62,7 +63,7 @@ def test_merge_refuses_a_part_without_a_cell(tmp_path):
 # VERILOG
 def test_specify_delays_are_the_liberty_values_at_the_stated_point():
     library = liberty.read(TYPICAL)
-    rise, fall = verilog.delays(library, "INV_X1")["A", "Y"]
+    rise, fall = verilog.delays(library, "INV_X1")["A", "Y"][None]
     pin = library.one("cell", "INV_X1").one("pin", "Y").all("timing")[0]
     assert rise == pytest.approx(liberty.lookup(pin.one("cell_rise", "delay_7x7"), 0.0186, 0.010))
     assert fall == pytest.approx(liberty.lookup(pin.one("cell_fall", "delay_7x7"), 0.0186, 0.010))
@@ -76,3 +77,84 @@ def test_committed_verilog_is_the_generated_text():
 def test_verilog_without_an_arc_fails(cases):
     with pytest.raises(CharacteriseError, match="no arc from A to Y"):
         verilog.module("INV_X1", liberty.read(cases / "liberty_no_arc.lib"))
+
+
+# CONDITIONAL PATHS
+def aoi21_verilog(tmp_path):
+    """AOI21 Verilog from a Liberty with pin B in its three side states, assembled from flat tables."""
+    from cistack.cells import Cell
+    from cistack.characterise import cell
+    from test_characterise import AOI21, TYPICAL, aoi21_results
+
+    data = cell.assemble("AOI21_X1", ["A1", "A2", "B"], AOI21, TYPICAL, aoi21_results(False), 10.0)
+    part = tmp_path / "AOI21_X1.lib"
+    part.write_text(liberty.cell_group(data))
+    library = tmp_path / "aoi21.lib"
+    library.write_text(liberty.merge(TYPICAL, [part], "aoi21"))
+    table = Cell(None, "AND-OR-invert for the side-state case.", AOI21)
+    text = verilog.module("AOI21_X1", liberty.read(library), Path("tests/cases/aoi21_schematic.spice"), table)
+    path = tmp_path / "AOI21_X1.v"
+    path.write_text(text)
+    return path, text
+
+
+def test_each_side_state_gets_its_own_path_and_the_default_the_rest(tmp_path):
+    _, text = aoi21_verilog(tmp_path)
+    lines = [line.strip() for line in text.splitlines()]
+    assert "(A1 => Y) = (0.0500, 0.0500);" in lines and "(A2 => Y) = (0.0500, 0.0500);" in lines
+    assert "if (A1 == 1'b0 && A2 == 1'b0) (B => Y) = (0.0300, 0.0310);" in lines
+    assert "if (A1 == 1'b0 && A2 == 1'b1) (B => Y) = (0.0410, 0.0420);" in lines
+    assert "if (A1 == 1'b1 && A2 == 1'b0) (B => Y) = (0.0400, 0.0410);" in lines
+    assert "ifnone (B => Y) = (0.0410, 0.0420);" in lines
+    assert ("if (!(A1 == 1'b0 && A2 == 1'b0) && !(A1 == 1'b0 && A2 == 1'b1) && !(A1 == 1'b1 && A2 == 1'b0))"
+            " (B => Y) = (0.0410, 0.0420);") in lines
+
+
+def test_yosys_reads_the_conditional_paths(tmp_path):
+    path, _ = aoi21_verilog(tmp_path)
+    script = f"read_verilog -specify {path}; hierarchy -top AOI21_X1; select -assert-count 6 t:$specify2"
+    done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_iverilog_reads_the_conditional_paths(tmp_path):
+    path, _ = aoi21_verilog(tmp_path)
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module bench;
+  reg a1 = 0, a2 = 0, b = 1;
+  wire y;
+  AOI21_X1 dut (y, a1, a2, b);
+  initial begin
+    #1 b = 0;
+    #0.025 if (y !== 1'b0) $display("early");
+    #0.010 if (y !== 1'b1) $display("late");
+    $display("done");
+    $finish;
+  end
+endmodule
+""")
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(path), str(bench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    # State 00 rises in 30 ps against the default's 41 ps, so Y is still low 25 ps after B falls and high 35 ps after
+    assert "done" in run.stdout.split() and "early" not in run.stdout and "late" not in run.stdout, run.stdout
+
+
+def test_side_state_without_sdf_cond_fails(tmp_path):
+    path = tmp_path / "aoi21.lib"
+    aoi21_verilog(tmp_path)
+    text = (tmp_path / "aoi21.lib").read_text().replace("sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";", "", 1)
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match="when !A1&A2 has no sdf_cond"):
+        verilog.delays(liberty.read(path), "AOI21_X1")
+
+
+def test_two_arcs_of_one_state_fail(tmp_path):
+    aoi21_verilog(tmp_path)
+    path = tmp_path / "aoi21.lib"
+    text = path.read_text().replace("sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";", "sdf_cond : \"A1 == 1'b0 && A2 == 1'b0\";", 1)
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match="two arcs from B to Y when A1 == 1'b0 && A2 == 1'b0"):
+        verilog.delays(liberty.read(path), "AOI21_X1")

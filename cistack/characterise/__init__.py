@@ -14,6 +14,13 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+def loads(drive=1):
+    """The load index for a cell of this drive: the X1 index scaled, with the least load kept, as the kit's inv_2 and inv_4."""
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise CharacteriseError(f"drive {drive!r} is not a whole number of at least 1")
+    return (LOADS[0],) + tuple(round(load * drive, 6) for load in LOADS[1:])
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str

@@ -10,7 +10,7 @@ from cistack import schematic as schematics
 from cistack.cells import CELLS
 from cistack.characterise import CharacteriseError, arc, corners, liberty
 from cistack.characterise import corner as find_corner
-from cistack.characterise.cell import area_of, assemble, jobs, pins, run
+from cistack.characterise.cell import area_of, assemble, jobs, pins, run, share_limits
 
 
 def characterise(names, netlists, lef, work, out, cores):
@@ -24,16 +24,26 @@ def characterise(names, netlists, lef, work, out, cores):
     if failed:
         raise CharacteriseError("\n".join(failed))
 
-    for name, corner in everything:
-        results = [(job, result) for (cell, corner_name, _), (job, result, _, _) in zip(queue, done)
-                   if cell == name and corner_name == corner.name]
-        data = assemble(name, pins(name)[1], CELLS[name].functions, corner, results, area_of(Path(lef) / f"{name}.lef", name))
-        path = Path(out) / corner.name / f"{name}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(liberty.cell_group(data))
-        points = sum(result.points for job, result in results if isinstance(job, arc.Arc))
-        seconds = sum(took for (cell, corner_name, _), (_, _, _, took) in zip(queue, done) if cell == name and corner_name == corner.name)
-        print(f"{path}: {points} table points, {seconds:.1f} s of ngspice jobs")
+    for name in names:
+        assembled = []
+        for corner in corners():
+            results = [(job, result) for (cell, corner_name, _), (job, result, _, _) in zip(queue, done)
+                       if cell == name and corner_name == corner.name]
+            assembled.append((corner, results, assemble(name, pins(name)[1], CELLS[name].functions, corner, results,
+                                                        area_of(Path(lef) / f"{name}.lef", name))))
+        share_limits([data for _, _, data in assembled])
+        for corner, results, data in assembled:
+            path = Path(out) / corner.name / f"{name}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(liberty.cell_group(data))
+            points = sum(result.points for job, result in results if isinstance(job, arc.Arc))
+            seconds = sum(took for (cell, corner_name, _), (_, _, _, took) in zip(queue, done) if cell == name and corner_name == corner.name)
+            print(f"{path}: {points} table points, {seconds:.1f} s of ngspice jobs")
+        for output in assembled[0][2].outputs:
+            if output.limit:
+                limit = output.limit
+                how = f"set at {limit.corner} by {limit.arc}" if limit.reached else "the last load, since no arc reaches the bound at any corner"
+                print(f"{name} {output.name} max_capacitance {liberty.number(limit.load)} pF, {how}")
     print(f"characterised {' '.join(names)} on {cores} cores in {time.monotonic() - started:.1f} s")
 
 

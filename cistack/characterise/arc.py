@@ -25,6 +25,7 @@ class Arc:
     ports: tuple
     netlist: str
     folder: str
+    loads: tuple = LOADS     # pF, scaled with the cell's drive
 
     @property
     def name(self):
@@ -47,6 +48,7 @@ class Table:
     transition: list = field(default_factory=lambda: empty())
     energy: list = field(default_factory=lambda: empty())
     charge: list = field(default_factory=lambda: empty())
+    loads: tuple = LOADS
     points: int = 0
     runs: int = 0
 
@@ -71,7 +73,7 @@ def deck(arc, plans):
              f".include {Path(arc.netlist).resolve()}", f"xdut {' '.join(node(port) for port in arc.ports)} {arc.cell}",
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"v{pin} {pin} 0 pwl(0 {start:g} {LEAD:g} {start:g} {LEAD + ramp(0):g} {end:g})"]
     lines += [f"v{node(name)} {node(name)} 0 {vdd * level:g}" for name, level in arc.side]
-    lines += [f"cload {out} 0 {LOADS[0]}p", OPTIONS, ".control"]
+    lines += [f"cload {out} 0 {arc.loads[0]}p", OPTIONS, ".control"]
 
     direction = "rise" if arc.rises else "fall"
     first, second = (0.2, 0.8) if arc.rises else (0.8, 0.2)
@@ -79,7 +81,7 @@ def deck(arc, plans):
         stop, last = plan.stop, plan.stop - plan.step / 2
         lines += [
             f"alter @v{pin}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + ramp(plan.slew):.6g} {end:g} ]",
-            f"alter cload = {LOADS[plan.load] * 1e-12:g}",
+            f"alter cload = {arc.loads[plan.load] * 1e-12:g}",
             f"tran {plan.step:.4g} {stop:.6g} 0 {plan.step:.4g}",
             f"meas tran out50 when v({out})={0.5 * vdd:.6g} {direction}=1",
             f"meas tran outa when v({out})={first * vdd:.6g} {direction}=1",
@@ -99,7 +101,7 @@ def deck(arc, plans):
 
 def judge(arc, plan, values):
     """(delay, transition, energy, charge) of one point, or the plan to run it again."""
-    vdd, load = arc.corner.vdd, LOADS[plan.load] * 1e-12
+    vdd, load = arc.corner.vdd, arc.loads[plan.load] * 1e-12
     names = ("out50", "outa", "outb", "qvdd", "qpin", "ibefore", "iafter", "vbefore", "vafter")
     target = vdd if arc.rises else 0.0
     longer = Plan(plan.slew, plan.load, plan.step, LEAD + 2 * (plan.stop - LEAD))
@@ -123,8 +125,8 @@ def judge(arc, plan, values):
 def first_column(arc):
     """Slew index 0 at every load, with short steps and long stop times, to measure the cell's own edges."""
     plans = []
-    for load in range(len(LOADS)):
-        farads = LOADS[load] * 1e-12
+    for load in range(len(arc.loads)):
+        farads = arc.loads[load] * 1e-12
         guess = 1e-12 + farads * FIRST_GUESS_OHMS
         step = min(SLEWS[0] * 1e-9, guess) / STEPS_PER_EDGE
         plans.append(Plan(0, load, step, LEAD + ramp(0) + 1e-9 + farads * SLOW_OHMS))
@@ -135,7 +137,7 @@ def other_columns(table):
     """The other slews, with steps and stop times from the first column's output edges."""
     plans = []
     for slew in range(1, len(SLEWS)):
-        for load in range(len(LOADS)):
+        for load in range(len(table.loads)):
             edge = table.transition[0][load]
             step = min(SLEWS[slew] * 1e-9, edge) / STEPS_PER_EDGE
             plans.append(Plan(slew, load, step, LEAD + ramp(slew) + 8 * edge + 50e-12))
@@ -164,14 +166,14 @@ def stage(arc, plans, table, name):
         plans, text = simulate(arc, plans, table, f"{name}{attempt}")
         if not plans:
             return
-    missed = ", ".join(f"slew {SLEWS[plan.slew]} ns load {LOADS[plan.load]} pF" for plan in plans[:3])
+    missed = ", ".join(f"slew {SLEWS[plan.slew]} ns load {arc.loads[plan.load]} pF" for plan in plans[:3])
     said = "; ".join(spice.errors(text)[:2])
     raise CharacteriseError(f"{arc.folder}: {arc.cell} {arc.name} still missed after {ROUNDS} reruns at {missed}"
                             + (f" ({said})" if said else ""))
 
 
 def characterise(arc):
-    table = Table()
+    table = Table(loads=arc.loads)
     stage(arc, first_column(arc), table, "first")
     stage(arc, other_columns(table), table, "rest")
     return table

@@ -6,7 +6,7 @@ from pathlib import Path
 from cistack import logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS
-from cistack.characterise import CharacteriseError, arc, leakage, liberty
+from cistack.characterise import CharacteriseError, arc, leakage, liberty, loads
 from cistack.characterise.liberty import CellData, Output, Timing
 
 
@@ -48,6 +48,7 @@ def jobs(name, corner, netlists, work):
     if sorted(outputs) != sorted(table.functions):
         raise CharacteriseError(f"{name}: the schematic's outputs {' '.join(outputs)} are not the cell table's {' '.join(table.functions)}")
     folder = Path(work) / corner.name / name
+    index = loads(table.drive)
     found = []
     for output in outputs:
         function = logic.Expression(table.functions[output])
@@ -55,7 +56,7 @@ def jobs(name, corner, netlists, work):
             for side, _ in logic.side_states(function, list(inputs), pin):
                 for edge in (1, 0):
                     rises = function.value(side | {pin: edge})
-                    job = arc.Arc(name, corner, pin, output, edge, rises, tuple(side.items()), ports, str(netlist), "")
+                    job = arc.Arc(name, corner, pin, output, edge, rises, tuple(side.items()), ports, str(netlist), "", index)
                     found.append(replace(job, folder=str(folder / f"{output}.{job.name}")))
     if outputs:
         found.append(leakage.Leakage(name, corner, inputs, tuple((output, table.functions[output]) for output in outputs),
@@ -94,6 +95,8 @@ def assemble(name, inputs, functions, corner, results, area):
             if len(states) > 1:
                 states.append(liberty.default_timing(states))
             entry.timings += states
+        if entry.timings:
+            entry.limit = liberty.output_limit(liberty.curves(entry, corner.name))
         data.outputs.append(entry)
 
     for pin in inputs:
@@ -105,3 +108,16 @@ def assemble(name, inputs, functions, corner, results, area):
         if isinstance(job, leakage.Leakage):
             data.leakage = result
     return data
+
+
+def share_limits(corners):
+    """Each output's least limit over the corners, written into every corner's data; corners are CellData of one cell."""
+    names = {output.name for data in corners for output in data.outputs if output.limit}
+    for name in sorted(names):
+        outputs = [output for data in corners for output in data.outputs if output.name == name]
+        if any(output.limit is None for output in outputs):
+            raise CharacteriseError(f"{corners[0].name} {name}: a corner has no limit for this output")
+        least = min((output.limit for output in outputs), key=lambda limit: limit.load)
+        for output in outputs:
+            output.limit = least
+    return corners

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,11 +21,21 @@ class Timing:
     fall: Table = None
 
 
+@dataclass(frozen=True)
+class Limit:
+    """An output's max_capacitance and the arc that set it."""
+    load: float                               # pF
+    corner: str
+    arc: str                                  # "Y rise from B when !A1&A2", or why the last load was taken
+    reached: bool                             # False: no table reached the bound before its last load
+
+
 @dataclass
 class Output:
     name: str
     function: str
     timings: list = field(default_factory=list)
+    limit: Limit = None                       # None where the output has no arc
 
 
 @dataclass
@@ -41,12 +52,14 @@ def slowest(candidates):
     ordered = [table for _, table in sorted(candidates, key=lambda pair: tuple(pair[0].values()))]
     if not ordered:
         raise CharacteriseError("no side state to choose from")
-    chosen = Table()
+    if len({table.loads for table in ordered}) != 1:
+        raise CharacteriseError("the side states were simulated on different load indices")
+    chosen = Table(loads=ordered[0].loads)
     for slew in range(len(SLEWS)):
-        for load in range(len(LOADS)):
+        for load in range(len(chosen.loads)):
             delays = [table.delay[slew][load] for table in ordered]
             if None in delays:
-                raise CharacteriseError(f"a side state has no delay at slew {SLEWS[slew]} ns, load {LOADS[load]} pF")
+                raise CharacteriseError(f"a side state has no delay at slew {SLEWS[slew]} ns, load {chosen.loads[load]} pF")
             table = ordered[delays.index(max(delays))]
             for name in ("delay", "transition", "energy", "charge"):
                 getattr(chosen, name)[slew][load] = getattr(table, name)[slew][load]
@@ -59,6 +72,81 @@ def default_timing(timings):
     merged.rise = slowest([(timing.side, timing.rise) for timing in timings])
     merged.fall = slowest([(timing.side, timing.fall) for timing in timings])
     return merged
+
+
+# OUTPUT LIMITS
+# An output may drive a load up to where its slowest transition at the largest input transition reaches that
+# input transition, so that every net stays inside the tables that timing analysis reads.
+BOUND = SLEWS[-1]          # ns
+RESOLUTION = 1e-6          # pF; a limit is rounded down to it, so the table at the written limit stays within the bound
+
+
+def crossing(loads, transitions, bound=BOUND):
+    """The load at which a row of transitions first reaches the bound, interpolated between two points.
+
+    None where the row stays below the bound up to its last load. Nothing is extrapolated.
+    """
+    if len(loads) < 2 or len(loads) != len(transitions):
+        raise CharacteriseError(f"a transition row of {len(transitions)} values for {len(loads)} loads")
+    if any(value is None or not math.isfinite(value) for value in transitions):
+        raise CharacteriseError(f"a transition row holds an empty or unreadable value: {transitions}")
+    if transitions[0] >= bound:
+        raise CharacteriseError(f"the transition at the least load {loads[0]} pF already reaches {bound} ns")
+    for at in range(1, len(loads)):
+        if transitions[at] >= bound:
+            low, high = transitions[at - 1], transitions[at]
+            return loads[at - 1] + (bound - low) * (loads[at] - loads[at - 1]) / (high - low)
+    return None
+
+
+def output_limit(curves, bound=BOUND):
+    """The least limit over every arc and corner; curves are (corner, arc, loads, transitions in ns).
+
+    A corner whose rows all stay below the bound gives its last load. Of equal limits the first is kept.
+    """
+    found = None
+    for corner, arc, loads, transitions in curves:
+        load = crossing(loads, transitions, bound)
+        candidate = Limit(load, corner, arc, True) if load is not None else Limit(loads[-1], corner, "no arc reaches the bound", False)
+        if found is None or candidate.load < found.load:
+            found = candidate
+    if found is None:
+        raise CharacteriseError("no transition table to take a limit from")
+    return Limit(math.floor(found.load / RESOLUTION + 1e-6) * RESOLUTION, found.corner, found.arc, found.reached)
+
+
+def arc_label(output, edge, timing):
+    state = f" when {logic.when(timing.side)}" if timing.side else ""
+    return f"{output} {edge} from {timing.pin}{state}"
+
+
+def curves(output, corner):
+    """The rows of every arc of an assembled output at the largest input transition, in ns."""
+    found = []
+    for timing in output.timings:
+        for edge, table in (("rise", timing.rise), ("fall", timing.fall)):
+            row = table.transition[-1]
+            found.append((corner, arc_label(output.name, edge, timing),
+                          table.loads, [None if value is None else value * 1e9 for value in row]))
+    return found
+
+
+def read_curves(cell, corner):
+    """The same rows, read back from a cell group of a Liberty file."""
+    found = []
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            side = timing.attributes.get("when")
+            for edge in ("rise", "fall"):
+                tables = [group for group in timing.groups if group.kind == f"{edge}_transition"]
+                if len(tables) != 1:
+                    raise CharacteriseError(f"{cell.name} {pin.name}: {len(tables)} {edge}_transition tables in one timing group")
+                index_1, index_2, rows = grid(tables[0])
+                if index_1[-1] != BOUND:
+                    raise CharacteriseError(f"{cell.name} {pin.name}: the largest input transition is {index_1[-1]} ns, not {BOUND} ns")
+                label = f"{pin.name} {edge} from {timing.attributes.get('related_pin', '?')}" + (f" when {side}" if side else "")
+                found.append((corner, label, index_2, rows[-1]))
+    return found
 
 
 # WRITING
@@ -76,7 +164,7 @@ def values(table, name, scale):
 
 
 def table_group(kind, template, table, name, scale):
-    index_1, index_2 = (", ".join(number(value) for value in axis) for axis in (SLEWS, LOADS))
+    index_1, index_2 = (", ".join(number(value) for value in axis) for axis in (SLEWS, table.loads))
     return [f"        {kind} ({template}) {{", f'          index_1 ("{index_1}");', f'          index_2 ("{index_2}");',
             values(table, name, scale), "        }"]
 
@@ -115,7 +203,11 @@ def cell_group(cell):
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
     for output in cell.outputs:
         lines += [f"    pin ({output.name}) {{", "      direction : output;", f'      function : "{output.function}";',
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;", f"      max_capacitance : {number(LOADS[-1])};"]
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        if output.timings:
+            if output.limit is None:
+                raise CharacteriseError(f"{cell.name} {output.name}: no max_capacitance")
+            lines.append(f"      max_capacitance : {number(output.limit.load)};")
         for timing in output.timings:
             lines += timing_group(timing)
         for timing in output.timings:

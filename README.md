@@ -13,7 +13,7 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | NOR3_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. INV_X1, NAND3_X1 and NOR3_X1 pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and their switching thresholds (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. TAP's bench (`benches/tap.sp`) stands in for its logic. The widths come from the sizing study (`doc/sizing.rst`). The routed block and the other cells are not built yet, and `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. INV_X1, NAND3_X1 and NOR3_X1 pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and their switching thresholds (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. TAP's bench (`benches/tap.sp`) stands in for its logic. The widths come from the sizing study (`doc/sizing.rst`). The routed block, the other cells, the datasheets, the energy table, the low-leakage option set, the flip-flops and the fast corner are not built yet, and `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 68 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
@@ -24,6 +24,7 @@ The device generators are signed off on their own sweep of 68 transistors and 6 
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, logic, Liberty against fresh simulations, the benches and planted faults, and later the routed block; `signoff extract` also writes the netlists that we characterise |
 | KLayout, Magic, Netgen | run by `signoff` |
 | ngspice | our characteriser (`cistack.characterise`), and the benches that `signoff` runs |
+| Yosys, Icarus Verilog | the unit tests read the Verilog models' conditional `specify` paths with both |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule table, layer map, models and decks (`PDK_ROOT` defaults to `/opt/pdk`) |
 | Python 3.11 or newer with `venv`, GNU make | the generators |
 
@@ -40,7 +41,7 @@ make check    # unit tests, then signoff run on every configuration, then prints
 
 `make bench` writes `benches/threshold.sp` again from the cell table and the schematics after a cell is added, and a unit test holds the committed deck to the generated one.
 
-Liberty is characterised on the netlists that `signoff extract` writes into `build/extracted/` (`doc/characterisation.rst`). Only cells whose netlists changed are simulated again, unless the characteriser changed. The Verilog `specify` delays are the committed typical Liberty's values at 18.6 ps input transition and 10 fF load.
+Liberty is characterised on the netlists that `signoff extract` writes into `build/extracted/` (`doc/characterisation.rst`). Only cells whose netlists changed are simulated again, unless the characteriser changed. X2 and X4 cells take the kit's load index scaled with their drive. Each output's `max_capacitance` is the load at which its slowest output transition reaches the tables' largest input transition, 2.5074 ns, the least over both corners. The Verilog `specify` delays are the committed typical Liberty's values at 18.6 ps input transition and 10 fF load. A pin with several side states gets a conditional path for each state and an `ifnone` path with the default arc's delays. Yosys has no `ifnone`, so under `` `ifdef YOSYS`` the default path is conditioned on none of the states instead.
 
 ## Packages
 
@@ -68,6 +69,7 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `cistack/threshold.py` | the threshold bench and the sizing study |
 | `cistack/placement.py` | the candidate placements of the sizing study |
 | `cistack/lef.py` | the LEF writer; pin order comes from the schematic |
+| `cistack/edges.py` | holds each built cell's NWell, pSD and rails to the row template |
 | `cistack/logic.py` | Liberty functions, input states and side states |
 | `cistack/characterise/` | the characteriser: ngspice decks, tables, leakage, the Liberty writer and reader |
 | `cistack/verilog.py` | the Verilog writer, with `specify` delays from the committed Liberty |
