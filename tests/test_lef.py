@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from cistack import lef
+from cistack import lef, schematic
 from cistack.build import gds
 from conftest import ROOT
 
@@ -70,3 +70,10 @@ def test_outline_off_the_site_grid_fails(built, tmp_path):
 
 def test_numbers():
     assert [lef.um(v) for v in (0, 1440, 135, -240, 5040)] == ["0", "1.44", "0.135", "-0.24", "5.04"]
+
+
+def test_cell_outside_the_table_needs_its_class_given(built, tmp_path):
+    spice = tmp_path / "INV_X9.spice"
+    spice.write_text(schematic.renamed(open("cells/INV_X1.spice").read(), "INV_X1", "INV_X9"))
+    with pytest.raises(lef.LefError, match="INV_X9 is not in the cell table, so its LEF class is unknown"):
+        lef.macro(built / "INV_X1.gds", spice)
