@@ -292,7 +292,7 @@ def test_threshold_agrees_with_a_slow_ramp(tmp_path):
 # OUTPUT LIMIT
 def test_nor3_at_its_written_limit_reaches_the_largest_input_transition(tmp_path):
     """A transient of NOR3_X1 at the corner and on the arc that set its max_capacitance, with that load."""
-    from cistack import logic
+    from cistack import logic, schematic
     from cistack.cells import CELLS
     from cistack.characterise.liberty import BOUND, output_limit, read_curves
 
@@ -307,7 +307,7 @@ def test_nor3_at_its_written_limit_reaches_the_largest_input_transition(tmp_path
     conditions = corner(limit.corner)
     vdd = conditions.vdd
     function = logic.Expression(CELLS[name].functions[output])
-    inputs = ["A", "B", "C"]
+    inputs = schematic.read(f"cells/{name}.spice").pins("INPUT")
     (side, sense), = logic.side_states(function, inputs, pin)
     rises = edge == "rise"
     falls_in = rises == (sense == "negative_unate")

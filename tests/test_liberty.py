@@ -143,9 +143,9 @@ endmodule
 
 
 def test_side_state_without_sdf_cond_fails(tmp_path):
-    path = tmp_path / "aoi21.lib"
     aoi21_verilog(tmp_path)
-    text = (tmp_path / "aoi21.lib").read_text().replace("sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";", "", 1)
+    path = tmp_path / "aoi21.lib"
+    text = path.read_text().replace("sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";", "", 1)
     path.write_text(text)
     with pytest.raises(CharacteriseError, match="when !A1&A2 has no sdf_cond"):
         verilog.delays(liberty.read(path), "AOI21_X1")

@@ -115,9 +115,8 @@ def output_limit(curves, bound=BOUND):
     return Limit(math.floor(found.load / RESOLUTION + 1e-6) * RESOLUTION, found.corner, found.arc, found.reached)
 
 
-def arc_label(output, edge, timing):
-    state = f" when {logic.when(timing.side)}" if timing.side else ""
-    return f"{output} {edge} from {timing.pin}{state}"
+def arc_label(output, edge, pin, when=None):
+    return f"{output} {edge} from {pin}" + (f" when {when}" if when else "")
 
 
 def curves(output, corner):
@@ -126,7 +125,8 @@ def curves(output, corner):
     for timing in output.timings:
         for edge, table in (("rise", timing.rise), ("fall", timing.fall)):
             row = table.transition[-1]
-            found.append((corner, arc_label(output.name, edge, timing),
+            when = logic.when(timing.side) if timing.side else None
+            found.append((corner, arc_label(output.name, edge, timing.pin, when),
                           table.loads, [None if value is None else value * 1e9 for value in row]))
     return found
 
@@ -136,7 +136,7 @@ def read_curves(cell, corner):
     found = []
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
-            side = timing.attributes.get("when")
+            when = timing.attributes.get("when")
             for edge in ("rise", "fall"):
                 tables = [group for group in timing.groups if group.kind == f"{edge}_transition"]
                 if len(tables) != 1:
@@ -144,8 +144,7 @@ def read_curves(cell, corner):
                 index_1, index_2, rows = grid(tables[0])
                 if index_1[-1] != BOUND:
                     raise CharacteriseError(f"{cell.name} {pin.name}: the largest input transition is {index_1[-1]} ns, not {BOUND} ns")
-                label = f"{pin.name} {edge} from {timing.attributes.get('related_pin', '?')}" + (f" when {side}" if side else "")
-                found.append((corner, label, index_2, rows[-1]))
+                found.append((corner, arc_label(pin.name, edge, timing.attributes.get("related_pin", "?"), when), index_2, rows[-1]))
     return found
 
 
