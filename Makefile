@@ -5,8 +5,8 @@ PY := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := INV_X1 NAND3_X1 NOR3_X1 TAP
-LOGIC := INV_X1 NAND3_X1 NOR3_X1
+CELLS := INV_X1 NAND3_X1 NOR3_X1 AOI21_X1 NOR2_X2 BUF_X4 TIE TAP FILL_X1 FILL_X2 FILL_X4
+LOGIC := INV_X1 NAND3_X1 NOR3_X1 AOI21_X1 NOR2_X2 BUF_X4 TIE
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SITE := cistack_12t
 CONFIGS := signoff/devices.toml signoff/cistack.toml
@@ -24,7 +24,7 @@ VERILOG := $(LOGIC:%=build/verilog/%.v)
 .PHONY: all gds lef devices liberty verilog views bench check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: devices gds lef liberty verilog
+all: devices gds lef liberty verilog block
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -99,3 +99,5 @@ check: all
 
 clean:
 	rm -rf build
+
+include block/block.mk

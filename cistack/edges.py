@@ -18,9 +18,10 @@ def expected(name, width, template=T):
     t = template
     boxes = {"NWell": (-t.nwell_overhang, t.nwell_bottom, width + t.nwell_overhang, t.height + t.nwell_overhang)}
     if CELLS[name].welltap:
-        # TAP's only pSD is its ptap's, which stays off the side edges and inside the NMOS band's enclosure
+        # TAP's pSD is its ptap's, off the side edges and inside the NMOS band's enclosure, and a strip along the top
         grow = tech.rule("pSD.c1")
-        boxes["pSD"] = (t.tap_psd_margin, t.nmos_band[0] - grow, width - t.tap_psd_margin, t.nmos_band[1] + grow)
+        boxes["pSD"] = [(t.tap_psd_margin, t.nmos_band[0] - grow, width - t.tap_psd_margin, t.nmos_band[1] + grow),
+                        (0, t.tap_psd_strip_bottom, width, t.height)]
     else:
         boxes["pSD"] = (-t.psd_overhang, t.psd_bottom, width + t.psd_overhang, t.height)
     return boxes
@@ -37,8 +38,12 @@ def shown(region):
     return "nothing" if not boxes else ", ".join(boxes)
 
 
-def same(region, box):
-    return (region ^ kdb.Region(kdb.Box(*box))).is_empty()
+def same(region, boxes):
+    """The region is exactly the box, or the union of the list of boxes."""
+    wanted = kdb.Region()
+    for box in boxes if isinstance(boxes, list) else [boxes]:
+        wanted.insert(kdb.Box(*box))
+    return (region ^ wanted.merged()).is_empty()
 
 
 def problems(gds, name, template=T):

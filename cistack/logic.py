@@ -91,7 +91,7 @@ class Expression:
         return {"&": left & right, "|": left | right, "^": left ^ right}[tree[0]]
 
     def verilog(self):
-        return re.sub(r"!", "~", self.text)
+        return re.sub(r"\b([01])\b", r"1'b\1", self.text.replace("!", "~"))
 
 
 def states(inputs):

@@ -30,6 +30,11 @@ class Template:
         return self.tracks * self.track
 
     @property
+    def tap_psd_strip_bottom(self):
+        """Bottom of the TAP's pSD strip along its top edge, as narrow as pSD.a allows."""
+        return self.height - tech.rule("pSD.a")
+
+    @property
     def m1_tracks(self):
         return [self.track * k for k in range(self.m1_first_track, self.m1_last_track + 1)]
 
@@ -93,6 +98,8 @@ def problems(template=TEMPLATE):
     need(tap_width - 2 * t.tap_psd_margin - 2 * rule("pSD.c1") >= contacted_width,
          "the TAP's ptap can't hold a contact inside its pSD")
     need(tap_width - 2 * t.active_margin >= contacted_width, "the TAP's ntap can't hold a contact")
+    need(t.tap_psd_strip_bottom - rule("pSD.d1") - pmos_bottom >= contacted_width,
+         "below the pSD strip at the TAP's top edge the ntap can't hold a contact")
     need(tap_width - 2 * t.psd_overhang >= rule("pSD.b"),
          f"pSD of the TAP's two neighbours lies closer than pSD.b ({rule('pSD.b')}) across it")
     need(t.tap_distance + tap_width <= rule("LU.a") and t.tap_distance + tap_width <= rule("LU.b"),

@@ -234,7 +234,7 @@ def main(argv=None):
 
 
 def logic_cells(config="signoff/cistack.toml"):
-    """The library's cells that have a function, in the configuration's order."""
+    """The library's cells whose outputs follow an input, in the configuration's order."""
     try:
         names = tomllib.loads(Path(config).read_text())["library"]["cells"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
@@ -242,7 +242,7 @@ def logic_cells(config="signoff/cistack.toml"):
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise ThresholdError(f"{config}: {' '.join(unknown)} is not in the cell table")
-    return [name for name in names if not CELLS[name].physical]
+    return [name for name in names if any(logic.Expression(text).names for text in CELLS[name].functions.values())]
 
 
 # REPORTS

@@ -60,6 +60,8 @@ def module(name, library, schematic=None, cell=None):
     lines = [HEADER, f"// {table.about}", "`timescale 1ns / 1ps", "", f"module {name} ({', '.join(outputs + inputs)});"]
     lines += [f"  output {pin};" for pin in outputs] + [f"  input {pin};" for pin in inputs] + [""]
     lines += [f"  assign {pin} = {logic.Expression(table.functions[pin]).verilog()};" for pin in outputs]
+    if not inputs:
+        return "\n".join(lines + ["endmodule", ""])
     lines += ["", "  specify"]
     for output in outputs:
         for pin in inputs:

@@ -52,7 +52,7 @@ The kit writes ``max_capacitance`` 0.3 pF on every X1 output, but our X1 cells a
 - The least load over every arc and both corners is rounded down to 1 aF and written into both corners' files, so a net sized at one corner stays inside the tables at the other.
 - An output without an arc (TIE) gets no ``max_capacitance``. Every input carries ``max_transition`` 2.5074 ns.
 
-``python -m cistack.characterise`` prints each limit with the corner and arc that set it. In the run for the commit that brought these limits in, the slow corner set all three:
+``python -m cistack.characterise`` prints each limit with the corner and arc that set it. The X1 rows come from the run for the commit that brought these limits in, and the rows of AOI21_X1, NOR2_X2 and BUF_X4 from the run that brought those cells in (NOR2_X2 and BUF_X4 on the load index scaled to 0.6 and 1.2 pF). The crossing is taken on the table values as they are written, rounded to six digits, so the written tables stay inside the bound at the limit.
 
 .. list-table::
    :header-rows: 1
@@ -78,6 +78,21 @@ The kit writes ``max_capacitance`` 0.3 pF on every X1 output, but our X1 cells a
      - 0.059448
      - 0.059448
      - Y rising from C, ss
+   * - AOI21_X1
+     - 0.122338
+     - 0.077293
+     - 0.077293
+     - Y rising from B with A1 = 1, A2 = 0, ss
+   * - NOR2_X2
+     - 0.6, the last load
+     - 0.395524
+     - 0.395524
+     - Y rising from B, ss
+   * - BUF_X4
+     - 1.2, the last load
+     - 1.2, the last load
+     - 1.2
+     - no arc reaches 2.5074 ns at either corner
 
 ``tests/test_hand_checks.py`` checks one limit by a second simulation. NOR3_X1 at ss, driven on C by a 2.5074 ns ramp (4.179 ns rail to rail) with A and B low and 0.059448 pF on Y, rises in 2.458 ns from 20 % to 80 %, 2.0 % under the bound and within the test's 5 %. ``tests/test_limits.py`` holds the rule itself with cases just at and below the bound, unequal corners and arcs in both orders, and missing or garbled rows. It also recomputes every committed limit from the committed tables of both corners, and reads each table 1 fF past the limit to see it leave the range.
 

@@ -45,13 +45,35 @@ Widths
      - 355 to 785
      - 12.10
      - sg13g2_nor3_1, 0.77 / 1.12, 9.07
+   * - AOI21_X1
+     - 0.30, A1 and A2 in series, B alone
+     - 0.45, A1 and A2 in parallel, B in series
+     - 300 to 655
+     - 12.10
+     - sg13g2_a21oi_1, 0.74 / 1.12, 9.07
+   * - NOR2_X2
+     - 0.74 a finger, two fingers an input
+     - 1.165, two chains of A and B in series
+     - 735 to 1800
+     - 14.52
+     - sg13g2_nor2_2, 1.48 / 2.24 an input, 10.89
+   * - BUF_X4
+     - 0.985 a finger, one finger and three
+     - 1.385 a finger, one finger and three
+     - 770 to 1800
+     - 14.52
+     - sg13g2_buf_4, 0.74 and 2.96 / 1.68 and 4.48, 14.52
 
-Our cells are 5.04 um tall against the kit's 3.78 um. NAND3_X1 and NOR3_X1 have the kit cells' width (five sites, 2.40 um), and INV_X1 is three sites (1.44 um) against the kit inverter's 1.44 um.
+Our cells are 5.04 um tall against the kit's 3.78 um. NAND3_X1, NOR3_X1 and AOI21_X1 have the kit cells' width (five sites, 2.40 um), and INV_X1 is three sites (1.44 um) against the kit inverter's 1.44 um. NOR2_X2 is six sites as the kit's, and BUF_X4 is six sites against the kit's eight, so it has the kit buffer's area.
+
+The X2 and X4 cells keep the kit's total NMOS width for their drive (1.48 um an input for NOR2_X2, 2.96 um in the output stage of BUF_X4) and step the PMOS like the X1 cells. Our 1.80 um bands hold fingers about twice as long as the kit's, so BUF_X4 needs three output fingers where the kit has four. Its three NMOS fingers of 0.985 um give 2.955 um, the nearest width on the grid. Both stages of BUF_X4 use one finger width a strip, so the PMOS of both is stepped together. The first stage has 2.37 um of gate against 2.42 um in sg13g2_buf_4. In NOR2_X2 each input has two fingers, because one NMOS finger of 1.48 um would fit but its PMOS of about 2.3 um would not.
+
+Pin B of AOI21_X1 switches in three side states. With A1 = A2 = 0 both parallel PMOS feed the pull-up and B's threshold is 5 mV higher than in the states 01 and 10, where one PMOS does. The study sizes on the lowest and the highest of all five sweeps.
 
 Thresholds
 ----------
 
-The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV.
+The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV. The rows of AOI21_X1, NOR2_X2 and BUF_X4 come from the study at their chosen widths and from ``python -m cistack.threshold --extracted AOI21_X1 NOR2_X2 BUF_X4``.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +127,54 @@ The schematic column comes from the study runs. The extracted columns come from 
      - 0.5934
      - 0.5934
      - 0.5435
+   * - AOI21_X1
+     - A1
+     - A2 = 1, B = 0
+     - 0.6068
+     - 0.6068
+     - 0.5500
+   * - AOI21_X1
+     - A2
+     - A1 = 1, B = 0
+     - 0.6042
+     - 0.6042
+     - 0.5484
+   * - AOI21_X1
+     - B
+     - A1 = A2 = 0
+     - 0.5979
+     - 0.5979
+     - 0.5444
+   * - AOI21_X1
+     - B
+     - A1 = 0, A2 = 1
+     - 0.5930
+     - 0.5930
+     - 0.5411
+   * - AOI21_X1
+     - B
+     - A1 = 1, A2 = 0
+     - 0.5930
+     - 0.5930
+     - 0.5411
+   * - NOR2_X2
+     - A
+     - B = 0
+     - 0.6040
+     - 0.6040
+     - 0.5439
+   * - NOR2_X2
+     - B
+     - A = 0
+     - 0.5961
+     - 0.5961
+     - 0.5390
+   * - BUF_X4
+     - A
+     - none
+     - 0.5998
+     - 0.5998
+     - 0.5374
 
 - In both cells the swept device at the rail end of the series stack has its source on the rail and drives hardest. That pulls the threshold of NAND3_X1 down at C (0.5970 V) and that of NOR3_X1 up at A (0.6068 V). The device at the output end has the other two between its source and the rail and moves the threshold furthest the other way.
 - The spread between pins is 6.7 mV for NAND3_X1 and 13.4 mV for NOR3_X1, so every pin can lie inside the window with room on both sides. Neighbouring widths move the range by 0.5 to 0.7 mV for each 5 nm step.
@@ -155,3 +225,12 @@ The placement candidates are the schematic's order and its mirror. At the study'
      - fail, A and VDD shorted
 
 In the mirrored placements the last input pin runs into the rail's Metal1 on the right, which LVS reports as a short. Both cells keep the first candidate, which ``cistack.cells.gate`` draws by default. The strip sets the width, 1.83 um of active plus the two side margins, so five sites is the least for three contacted parallel devices in one strip.
+
+The other central cells have generators of their own, and each reads its devices, nets and sizes from the schematic.
+
+- ``cistack.cells.aoi`` draws AOI21_X1 in five sites. The NMOS strip holds VSS, the A2 and A1 pair in the schematic's order, the output and B, with VSS at both ends. The PMOS strip holds the parallel pair around VDD and B from their common node to the output, so the common node appears in two columns. It is strapped on Metal1 between the strips, below the output lane. The pads of A2 and A1 lie under the NMOS, and the pad of B lies above the PMOS, because the right VSS column crosses the row under the NMOS next to B's gate.
+- ``cistack.cells.wide`` draws NOR2_X2 and BUF_X4 in six sites each. NOR2_X2 has four gates (B, A, A, B) over an NMOS strip of parallel fingers and two PMOS chains that share VDD in the middle. The two A gates are joined by a poly bar under the NMOS and the two B gates by Metal1 above the output lane. BUF_X4 has the first stage's gate and the three output fingers in one strip, with the inner node in the end column and a poly bar joining the output gates between the strips.
+- In every new cell a contact column that is not on a rail keeps M1.b from the rail, so strips are moved inwards from the band edges where the rails would come too near.
+- TIE (``cistack.cells.tie``, three sites) holds one NMOS and one PMOS whose gates are held by each other's drains, so no gate meets a rail. FILL_X1, FILL_X2 and FILL_X4 (``cistack.cells.fill``) hold the rails, NWell and pSD over one, two and four sites, and nothing else.
+
+The kit's DRC, LVS, abutment and LEF checks judged each generator in ``signoff run signoff/cistack.toml``. No alternative placements were drawn for these cells. AOI21_X1 is as wide as its kit counterpart, and NOR2_X2 and BUF_X4 are set by their fingers.

@@ -19,7 +19,8 @@ def region(layout, name):
     return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.layer(name))))
 
 
-@pytest.mark.parametrize("name, contacted", [("INV_X1", 4), ("NAND3_X1", 6), ("NOR3_X1", 6)])
+@pytest.mark.parametrize("name, contacted", [("INV_X1", 4), ("NAND3_X1", 6), ("NOR3_X1", 6), ("AOI21_X1", 7),
+                                             ("NOR2_X2", 5 * 2 + 3 * 3), ("BUF_X4", 5 * 3 + 5 * 4)])
 def test_contacts_keep_exactly_cnt_f_from_the_gate(name, contacted):
     layout = drawn(f"cells/{name}.spice", name)
     active, poly, contacts = region(layout, "Activ"), region(layout, "GatPoly"), region(layout, "Cont")
@@ -44,13 +45,14 @@ def test_least_width_is_drawn(cases):
 
 
 def test_cells_fill_whole_sites():
-    for name, sites in (("INV_X1", 3), ("NAND3_X1", 5), ("NOR3_X1", 5), ("TAP", 2)):
+    for name, sites in (("INV_X1", 3), ("NAND3_X1", 5), ("NOR3_X1", 5), ("AOI21_X1", 5), ("NOR2_X2", 6), ("BUF_X4", 6),
+                        ("TAP", 2), ("FILL_X1", 1), ("FILL_X2", 2), ("FILL_X4", 4)):
         layout = drawn(f"cells/{name}.spice", name)
         outline = kdb.Region(layout.top_cell().shapes(layout.layer(*tech.outline_layer())))
         assert outline.bbox() == kdb.Box(0, 0, sites * T.site_width, T.height)
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "NAND3_X1", "NOR3_X1"])
+@pytest.mark.parametrize("name", ["INV_X1", "NAND3_X1", "NOR3_X1", "AOI21_X1", "NOR2_X2", "BUF_X4"])
 def test_signal_pins_hold_a_via1_on_a_track_crossing(name):
     layout = drawn(f"cells/{name}.spice", name)
     metal = region(layout, "Metal1").merged()
@@ -82,7 +84,12 @@ def test_tap_ties_sit_in_their_implant_and_well():
         assert held.count() >= 5
         strap = metal.interacting(kdb.Region(rail))
         assert (held - strap).is_empty()
-    assert psd.bbox().left >= tech.rule("pSD.j") and right - psd.bbox().right >= tech.rule("pSD.j")
+    tie_implant = psd.merged().interacting(ptap).bbox()
+    assert tie_implant.left >= tech.rule("pSD.j") and right - tie_implant.right >= tech.rule("pSD.j")
+    strip = psd.merged().not_interacting(ptap)
+    assert strip.bbox() == kdb.Box(0, T.height - tech.rule("pSD.a"), right, T.height)
+    assert ntap.separation_check(strip, tech.rule("pSD.d1")).is_empty()
+    assert not ntap.separation_check(strip, tech.rule("pSD.d1") + tech.GRID).is_empty()
 
 
 # NAND AND NOR
@@ -113,3 +120,27 @@ def test_mirrored_placement_puts_the_rail_on_the_right():
 def test_gate_generator_refuses(cases, case, words):
     with pytest.raises(schematic.SchematicError, match=words):
         drawn(cases / case, "NAND3_X1")
+
+
+# AOI21, WIDE NOR AND BUFFER
+def test_aoi21_pair_keeps_the_schematic_order_and_the_lone_input_comes_last():
+    places = pin_places(drawn("cells/AOI21_X1.spice", "AOI21_X1"))
+    assert sorted(["A1", "A2", "B"], key=places.get) == ["A2", "A1", "B"]
+
+
+def test_wide_nor_puts_the_inputs_at_vdd_in_the_middle():
+    layout = drawn("cells/NOR2_X2.spice", "NOR2_X2")
+    places = pin_places(layout)
+    assert places["B"] < places["A"] < width(layout)
+
+
+@pytest.mark.parametrize("case, name, words", [
+    ("aoi21_fingers.spice", "AOI21_X1", ":8: P1: the AOI21 generator draws one finger a device"),
+    ("aoi21_no_lone_nmos.spice", "AOI21_X1", "exactly one device from Y to VSS"),
+    ("aoi21_wide_nmos.spice", "AOI21_X1", "NMOS width 1400 leaves no room for the pads under it"),
+    ("nor2_crossed_chains.spice", "NOR2_X2", "the two chains differ in their order of gates"),
+    ("buf_unequal_fingers.spice", "BUF_X4", "the second stage is one NMOS and one PMOS of equal fingers"),
+])
+def test_new_generators_refuse(cases, case, name, words):
+    with pytest.raises(schematic.SchematicError, match=words):
+        drawn(cases / case, name)

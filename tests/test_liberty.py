@@ -18,7 +18,8 @@ def inverter_rise():
 def test_committed_library_reads():
     library = liberty.read(TYPICAL)
     assert library.name == "cistack_typ_1p20V_25C"
-    assert [cell.name for cell in library.all("cell")] == ["INV_X1", "NAND3_X1", "NOR3_X1", "TAP"]
+    assert [cell.name for cell in library.all("cell")] == ["INV_X1", "NAND3_X1", "NOR3_X1", "AOI21_X1", "NOR2_X2", "BUF_X4",
+                                                           "TIE", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"]
     assert library.one("cell", "INV_X1").one("pin", "Y").attributes["function"] == "!A"
 
 
@@ -158,3 +159,24 @@ def test_two_arcs_of_one_state_fail(tmp_path):
     path.write_text(text)
     with pytest.raises(CharacteriseError, match="two arcs from B to Y when A1 == 1'b0 && A2 == 1'b0"):
         verilog.delays(liberty.read(path), "AOI21_X1")
+
+
+# CELLS WITHOUT INPUTS
+def test_tie_has_constant_outputs_without_arcs_or_limits():
+    cell = liberty.read(TYPICAL).one("cell", "TIE")
+    assert [(pin.name, pin.attributes["function"]) for pin in cell.all("pin")] == [("HI", "1"), ("LO", "0")]
+    assert not any(pin.all("timing") or "max_capacitance" in pin.attributes for pin in cell.all("pin"))
+    assert not cell.all("leakage_power") and "cell_leakage_power" in cell.attributes
+
+
+def test_leakage_of_a_cell_without_inputs_has_no_state_group():
+    data = liberty.CellData("TIE", 7.2576)
+    data.leakage = [({}, 9.5e-12)]
+    text = liberty.cell_group(data)
+    assert "cell_leakage_power : 9.5;" in text and "leakage_power ()" not in text
+
+
+def test_verilog_of_a_constant_cell_has_no_specify_block():
+    text = verilog.module("TIE", liberty.read(TYPICAL))
+    assert "assign HI = 1'b1;" in text and "assign LO = 1'b0;" in text
+    assert "specify" not in text

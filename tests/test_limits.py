@@ -175,7 +175,7 @@ def committed():
 def test_committed_limits_come_from_their_own_tables_at_both_corners():
     libraries = committed()
     for found in libraries["typ_1p20V_25C"].all("cell"):
-        outputs = [pin for pin in found.all("pin") if pin.attributes.get("direction") == "output"]
+        outputs = [pin for pin in found.all("pin") if pin.attributes.get("direction") == "output" and pin.all("timing")]
         for pin in outputs:
             curves = [curve for name, library in libraries.items()
                       for curve in liberty.read_curves(library.one("cell", found.name), name) if curve[1].startswith(f"{pin.name} ")]
@@ -187,13 +187,16 @@ def test_committed_limits_come_from_their_own_tables_at_both_corners():
 def test_committed_tables_leave_their_range_just_past_the_limit():
     libraries = committed()
     for found in libraries["typ_1p20V_25C"].all("cell"):
-        for pin in (pin for pin in found.all("pin") if pin.attributes.get("direction") == "output"):
+        for pin in (pin for pin in found.all("pin") if pin.attributes.get("direction") == "output" and pin.all("timing")):
             limit = float(pin.attributes["max_capacitance"])
+            last = max(liberty.grid(timing.one("rise_transition", liberty.DELAY_TEMPLATE))[1][-1] for timing in pin.all("timing"))
             reached = []
             for library in libraries.values():
                 for timing in library.one("cell", found.name).one("pin", pin.name).all("timing"):
                     for kind in ("rise_transition", "fall_transition"):
                         table = timing.one(kind, liberty.DELAY_TEMPLATE)
                         assert liberty.lookup(table, BOUND, limit) <= BOUND + 1e-6
-                        reached.append(liberty.lookup(table, BOUND, limit + 0.001) > BOUND)
-            assert any(reached), f"{found.name} {pin.name}: no table passes {BOUND} ns 1 fF past {limit} pF"
+                        if limit < last:
+                            reached.append(liberty.lookup(table, BOUND, limit + 0.001) > BOUND)
+            # A limit at the last load is one that no table reaches, so nothing lies past it
+            assert limit == last or any(reached), f"{found.name} {pin.name}: no table passes {BOUND} ns 1 fF past {limit} pF"

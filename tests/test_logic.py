@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from cistack import logic
+from cistack import logic, schematic
 from cistack.cells import CELLS
 
 AOI21 = "!((A1&A2)|B)"
@@ -64,7 +64,13 @@ def test_conditions_name_every_side_input():
     assert logic.Expression(logic.when(side)).value(side) == 1
 
 
-def test_cell_table_functions_read():
+def test_cell_table_functions_name_only_schematic_inputs():
     for name, cell in CELLS.items():
+        inputs = schematic.read(f"cells/{name}.spice").pins("INPUT")
         for output, text in cell.functions.items():
-            assert logic.Expression(text).names, f"{name} {output}"
+            assert set(logic.Expression(text).names) <= set(inputs), f"{name} {output}"
+
+
+def test_constants_become_verilog_literals_and_names_keep_their_digits():
+    assert logic.Expression("1").verilog() == "1'b1"
+    assert logic.Expression("!(A1&0)|B2").verilog() == "~(A1&1'b0)|B2"

@@ -39,10 +39,16 @@ def test_flexcell_canvas_takes_the_template():
     ({"m1_first_track": 3}, "should be a pin track"),
     ({"nmos_band": (300, 595)}, "can't hold one contacted finger"),
     ({"tap_sites": 1}, "can't hold a contact"),
+    ({"pmos_band": (4405, 4740)}, "below the pSD strip"),
 ])
 def test_one_step_past_a_rule_fails(changes, words):
     found = template.problems(template.with_values(**changes))
     assert any(words in text for text in found), found
+
+
+def test_tap_strip_leaves_a_contact_just_inside_its_limit():
+    found = template.problems(template.with_values(pmos_band=(4400, 4740)))
+    assert not any("below the pSD strip" in text for text in found), found
 
 
 def test_check_raises():

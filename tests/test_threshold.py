@@ -68,6 +68,18 @@ def test_nor3_holds_the_others_low():
     assert threshold.instance(ports, found[2]) == "xnor3_x1_c_2 out_nor3_x1_c_2 0 0 sweep vdd 0 NOR3_X1"
 
 
+def test_cells_without_inputs_are_left_out_of_the_bench():
+    names = threshold.logic_cells()
+    assert "TIE" not in names and "TAP" not in names and "FILL_X1" not in names
+    assert names[:6] == ["INV_X1", "NAND3_X1", "NOR3_X1", "AOI21_X1", "NOR2_X2", "BUF_X4"]
+
+
+def test_aoi21_pin_b_is_swept_in_three_side_states():
+    _, found = threshold.sweeps("AOI21_X1")
+    states = [dict(sweep.side) for sweep in found if sweep.pin == "B"]
+    assert states == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+
+
 def test_committed_bench_is_the_generated_one():
     assert threshold.DECK.read_text() == threshold.bench(threshold.logic_cells())
 

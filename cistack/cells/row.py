@@ -24,3 +24,19 @@ def via_landing(x, y):
 
 def union(*boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def rails(drawing, lower, upper):
+    for box, net in lower.metal:
+        if net == "VSS":
+            drawing.rect("Metal1", (box[0], 0, box[2], box[3]), net)
+    for box, net in upper.metal:
+        if net == "VDD":
+            drawing.rect("Metal1", (box[0], box[1], box[2], T.height), net)
+
+
+def lane_pin(drawing, net, wire, track_x, y):
+    """The lane as the pin, widened to the Via1 landing on track_x, which stands taller than the wire."""
+    landing = via_landing(track_x, y)
+    drawing.pin(net, (min(wire[0], landing[0]), wire[1], max(wire[2], landing[2]), wire[3]))
+    drawing.pin(net, landing)

@@ -120,14 +120,17 @@ def arc_label(output, edge, pin, when=None):
 
 
 def curves(output, corner):
-    """The rows of every arc of an assembled output at the largest input transition, in ns."""
+    """The rows of every arc of an assembled output at the largest input transition, in ns.
+
+    The values are rounded as the Liberty writes them, so the limit holds in the written tables too.
+    """
     found = []
     for timing in output.timings:
         for edge, table in (("rise", timing.rise), ("fall", timing.fall)):
             row = table.transition[-1]
             when = logic.when(timing.side) if timing.side else None
-            found.append((corner, arc_label(output.name, edge, timing.pin, when),
-                          table.loads, [None if value is None else value * 1e9 for value in row]))
+            found.append((corner, arc_label(output.name, edge, timing.pin, when), table.loads,
+                          [None if value is None else float(number(value * 1e9)) for value in row]))
     return found
 
 
@@ -196,7 +199,8 @@ def cell_group(cell):
     if cell.leakage:
         mean = sum(watts for _, watts in cell.leakage) / len(cell.leakage)
         lines.append(f"    cell_leakage_power : {number(mean * 1e12)};")
-        for state, watts in cell.leakage:
+        # A cell without inputs has one state, which cell_leakage_power already gives
+        for state, watts in (entry for entry in cell.leakage if entry[0]):
             lines += ["    leakage_power () {", f'      when : "{logic.when(state)}";', f"      value : {number(watts * 1e12)};", "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]

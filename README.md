@@ -11,9 +11,14 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | INV_X1 | 3 | 1.44 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | NAND3_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | NOR3_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
+| AOI21_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty with an arc for each side state, Verilog with conditional `specify` paths |
+| NOR2_X2 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
+| BUF_X4 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
+| TIE | 3 | 1.44 x 5.04 | schematic, GDS, LEF, Liberty, Verilog (outputs HI and LO) |
 | TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
+| FILL_X1, FILL_X2, FILL_X4 | 1, 2, 4 | 0.48, 0.96, 1.92 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. INV_X1, NAND3_X1 and NOR3_X1 pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and their switching thresholds (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. TAP's bench (`benches/tap.sp`) stands in for its logic. The widths come from the sizing study (`doc/sizing.rst`). The routed block, the other cells, the datasheets, the energy table, the low-leakage option set, the flip-flops and the fast corner are not built yet, and `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swap of A1 and B in the AOI21_X1 schematic fails `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. The complete core, the datasheets, the energy table, the low-leakage option set, the flip-flops and the fast corner are not built yet, and `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 68 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
@@ -24,7 +29,8 @@ The device generators are signed off on their own sweep of 68 transistors and 6 
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, logic, Liberty against fresh simulations, the benches and planted faults, and later the routed block; `signoff extract` also writes the netlists that we characterise |
 | KLayout, Magic, Netgen | run by `signoff` |
 | ngspice | our characteriser (`cistack.characterise`), and the benches that `signoff` runs |
-| Yosys, Icarus Verilog | the unit tests read the Verilog models' conditional `specify` paths with both |
+| Yosys, Icarus Verilog | the unit tests read the Verilog models' conditional `specify` paths with both; Yosys maps the routed block |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`), OpenROAD | place and route the block on our own platform under `build/platform/` |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule table, layer map, models and decks (`PDK_ROOT` defaults to `/opt/pdk`) |
 | Python 3.11 or newer with `venv`, GNU make | the generators |
 
@@ -65,7 +71,7 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `cistack/template.py` | the row template's numbers and the rules that bound each of them |
 | `cistack/mos.py` | the MOS and tie generators: requests, variant names, refusals and drawing |
 | `cistack/sweep.py` | the device sweep: its layout, its schematic and the drive bench, from a parameter list |
-| `cistack/cells/` | the cell table and the generators: the inverter, NAND and NOR (`gate.py`) and TAP |
+| `cistack/cells/` | the cell table and the generators: the inverter, NAND and NOR (`gate.py`), AOI21 (`aoi.py`), the wide NOR and the buffer (`wide.py`), TIE, TAP and the fillers |
 | `cistack/threshold.py` | the threshold bench and the sizing study |
 | `cistack/placement.py` | the candidate placements of the sizing study |
 | `cistack/lef.py` | the LEF writer; pin order comes from the schematic |
@@ -76,7 +82,8 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `lef/` | committed LEF of each cell and of the site, generated |
 | `lib/` | committed Liberty, one file per corner, generated |
 | `verilog/` | Verilog models, generated |
-| `benches/` | our own benches that `signoff` runs: the switching threshold (generated by `python -m cistack.threshold --deck`) and TAP's rail current |
+| `benches/` | our own benches that `signoff` runs: the switching threshold (generated by `python -m cistack.threshold --deck`) and the rail current of TAP and of the fillers |
+| `block/` | the routed block: its SystemVerilog, constraints, flow configuration and the scripts of our own platform |
 | `signoff/` | signoff configurations, the locked limits and the pending list; `placement.toml` judges the study's candidate placements |
 | `doc/` | the row template, the device generators, sizing, characterisation and the design review table |
 | `tests/cases/device_sweep.toml` | the device sweep's parameter list |
