@@ -159,6 +159,8 @@ The figures below come from ``make block`` and ``make block-timing`` on 8 cores,
    * - FILL_X1
      - 58
 
+``python -m cistack.block`` counts the cells of the final DEF and sums their LEF areas. Its cell area, core area and utilisation equal ORFS's own report (``6_report.json``) to 0.01 um², which ``tests/test_block.py`` checks on every build of the block.
+
 All 38 BUF_X4 are port buffers, because ORFS removed the five that ABC had placed before it buffered the ports. ``repair_tie_fanout`` gives each constant output its own TIE.
 
 Checks

@@ -16,7 +16,7 @@ The findings below come from the design review of the architecture, which looked
      - ABC can't map the 16-bit block onto INV, NAND3, NOR3 and AOI21 alone, and OpenROAD's resizer stops (RSZ-0022) without a buffer.
      - high
      - NOR2_X2 and BUF_X4 join the central set.
-     - The block flow run and signoff ``routed``, with the routed block. Pending (``cistack:routed``).
+     - The block flow (``make block``, in ``make all``): Yosys and ABC map ``block/cistack_ctrl.sv`` onto our Liberty alone, 140 cells after synthesis, and the resizer puts BUF_X4 on the ports (38 in the final netlist). ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the routed block as now drawn, with the kit's DRC clean and LVS matching 786 devices. ``doc/block.rst`` gives the run's figures.
    * - 2
      - ``signoff/devices.toml`` of kind analog fails ``spec`` with no specification row, so every CI run ends in FAIL.
      - high
@@ -36,7 +36,7 @@ The findings below come from the design review of the architecture, which looked
      - AOI21 pin B falling at 10 fF takes 83, 102 and 113 ps for A1A2 = 00, 01, 10 on the kit cell, so a table from 00 alone is 26% fast.
      - high
      - Every allowed side state is simulated and written as its own arc, and the default arc holds the slowest state at each table point.
-     - ``tests/test_characterise.py``: ``test_slowest_state_is_kept_in_either_order`` (two states with unequal delays, each order, the slower kept at each point), ``test_equal_delays_go_to_the_first_state`` and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default``. Signoff ``arcs`` on AOI21_X1 comes with that cell (``cell:AOI21_X1``).
+     - ``tests/test_characterise.py``: ``test_slowest_state_is_kept_in_either_order`` (two states with unequal delays, each order, the slower kept at each point), ``test_equal_delays_go_to_the_first_state`` and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default``. ``signoff run signoff/cistack.toml``: ``arcs`` on AOI21_X1 at both corners, with pin B in each of its three side states and the default arc, among 293 items that pass.
    * - 6
      - Subtracting the load's CV² on both edges turns the kit inverter's 3.5 fJ per cycle at 10 fF into -10.9 fJ.
      - high
@@ -56,7 +56,7 @@ The findings below come from the design review of the architecture, which looked
      - A TAP with ties across the rail puts its ptap 0.15 um from the flipped row's NMOS and its ntap into the flipped row's pSD.
      - medium
      - TAP ties stay inside the device bands, and the ptap's pSD stays 0.30 um from the TAP's sides.
-     - ``signoff run signoff/cistack.toml``: ``drc`` on TAP and ``abutment`` with INV_X1, NAND3_X1, NOR3_X1 and TAP in every flip, both with no violation. ``tests/test_template.py`` moves the TAP's pSD margin one step below pSD.j. The routed block's DRC comes with the block.
+     - ``signoff run signoff/cistack.toml``: ``drc`` on TAP and ``abutment`` with every row cell and TAP in every flip, both with no violation, and ``routed``, whose kit DRC of the block with 52 TAPs as taps and endcaps finds no violation. ``tests/test_template.py`` moves the TAP's pSD margin one step below pSD.j. The abutment check also found a fault that the review did not: two TAPs diagonal across a VDD rail left a 0.15 um neck of pSD (pSD.a) between their neighbours, so TAP gained a pSD strip along its top edge (``doc/template.rst``, section TAP).
    * - 10
      - 7,840 transients with a fixed 10 ps step take 16 to 28 min on 2 cores, and a fixed 1 ps step over 100 min.
      - high
@@ -66,17 +66,17 @@ The findings below come from the design review of the architecture, which looked
      - The CI budget left out signoff and the fault builds, and one Liberty per corner makes each swap fault characterise the library again.
      - medium
      - Liberty fragments for each cell, fault builds that remake their own cell, and every stage timed.
-     - The stage times that CI prints (``.ci/run`` times install, build, tests and each signoff run). Liberty is written per cell, and ``make`` characterises only the cells whose extracted netlists changed. The swap faults' build times come with those faults.
+     - The stage times that CI prints (``.ci/run`` times install, build, tests, the block flow and each signoff run), on 8 cores and on 2 (``taskset -c 0,1``) for the commit that brought the central set and the block in. Liberty is written per cell, and ``make`` characterises only the cells whose extracted netlists changed. The AOI21 swap fault's build is ``make build/gds/AOI21_X1.gds``, one cell, and ``signoff``'s ``faults`` check took 12 s with it.
    * - 12
      - With no constant net in the block there is no TIE, and signoff ``routed`` fails for an unused row cell.
      - medium
      - The block has a constant output field.
-     - Signoff ``routed``, with TIE and the block. Pending (``cell:TIE``, ``cistack:routed``).
+     - ``block/cistack_ctrl.sv`` has a constant field (``identity``, 0110), which Yosys maps onto TIE (4 in the final netlist). ``signoff run signoff/cistack.toml``: ``routed`` item ``uses/TIE`` passes with the other ten row cells.
    * - 13
      - A swap planted in the layout alone fails LVS before the simulation against the Verilog model can run.
      - medium
      - The swap patches edit the schematic that layout and LVS follow.
-     - The two swap faults, failing ``logic``, with AOI21_X1 and OAI211_X1. Pending (``fault:aoi21_swap``, ``fault:oai211_swap``).
+     - ``signoff run signoff/cistack.toml``: the fault ``aoi21_swap`` (``tests/faults/aoi21_swap.patch`` swaps A1 and B in ``cells/AOI21_X1.spice``, and its build remakes that cell's GDS) passes LVS and is caught by ``logic`` (8 of 26 steps differ at the typical corner). ``tests/test_cells.py`` holds the pair's order to the schematic. The OAI211_X1 fault comes with that cell (``fault:oai211_swap``).
    * - 14
      - ``[[rebuilt]]`` compares Verilog as text, but its delays would follow a Liberty allowed to drift by 1%.
      - medium
@@ -91,18 +91,18 @@ The findings below come from the design review of the architecture, which looked
      - pSD that ends at the cell edge encloses the PMOS active by 0.105 um against pSD.c 0.18, beside every TAP and at row ends.
      - high
      - pSD overhangs each side edge by 0.075 um, and the TAP's ntap stays 0.105 um from its edges (pSD.d1 0.03).
-     - ``signoff run signoff/cistack.toml``: ``abutment`` with INV_X1, NAND3_X1, NOR3_X1 and TAP in every flip and ``drc`` on every cell, with no violation. ``tests/test_template.py`` moves the overhang one step either way and gets pSD.c and pSD.d1 complaints. The routed block's DRC comes with the block.
+     - ``signoff run signoff/cistack.toml``: ``abutment`` with every row cell and TAP in every flip, ``drc`` on every cell and the kit DRC of the routed block, with no violation. ``tests/test_template.py`` moves the overhang one step either way and gets pSD.c and pSD.d1 complaints.
 
    * - 17
      - Hold timing: AOI21_X1 with B falling is open for A1A2 = 00, 01 and 10, with a pull-up of about 1.5 R in 00 and 2 R in the others. A table of the slowest state alone hides a 30 ps path under a 40 ps table.
      - high
      - Each side state is its own arc with ``when`` and ``sdf_cond``, and a default arc holds the slowest state.
-     - ``tests/test_characterise.py``: ``test_aoi21_pin_b_is_faster_with_both_parallel_pmos_on`` simulates B falling on an AOI21 schematic at one table point (134 ps in state 00 against 182 and 187 ps), and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default`` writes all three states and the default in either order. The Verilog model carries the states too: ``tests/test_liberty.py`` writes an ``if`` path for each state and an ``ifnone`` path with the default arc's delays, and reads them with Yosys and Icarus Verilog, where a bench sees state 00's shorter delay. Signoff ``arcs`` and ``liberty`` on AOI21_X1, OAI211_X1 and AOI22_X1 come with those cells (``cell:AOI21_X1``, ``cell:OAI211_X1``, ``cell:AOI22_X1``).
+     - ``tests/test_characterise.py``: ``test_aoi21_pin_b_is_faster_with_both_parallel_pmos_on`` simulates B falling on an AOI21 schematic at one table point (134 ps in state 00 against 182 and 187 ps), and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default`` writes all three states and the default in either order. The Verilog model carries the states too: ``tests/test_liberty.py`` writes an ``if`` path for each state and an ``ifnone`` path with the default arc's delays, and reads them with Yosys and Icarus Verilog, where a bench sees state 00's shorter delay. ``signoff run signoff/cistack.toml``: ``liberty`` (where OpenSTA and Yosys read the Liberty) and ``arcs`` pass on AOI21_X1 with an arc for each state of B and the default, and ``logic`` passes on AOI21_X1 against its Verilog model, which holds a conditional path for each state and the default under ```ifdef YOSYS`` and ``ifnone``. OAI211_X1 and AOI22_X1 come with the complete core (``cell:OAI211_X1``, ``cell:AOI22_X1``).
    * - 18
      - Threshold side state: for pin B of AOI21_X1 a bench with the other pins at 0 prints the 00 state only, and can pass at 0.572 V while state 01 lies below 0.57 V.
      - high
      - Every pin is swept in every side state that lets it switch the output, each threshold is printed under the cell's name, and sizing holds the lowest and the highest.
-     - ``benches/threshold.sp`` is written from the side states of each cell's function (``cistack.logic.side_states``), sweeps each pin in each of them and prints every value under the cell's name, and ``signoff run signoff/cistack.toml`` judges each. The NAND and NOR pins have one state each. The AOI and OAI cells join the bench when they are drawn, and their pending rows (``cistack:spec:threshold_AOI21_X1``, ``..._OAI211_X1``, ``..._AOI22_X1``) name the states that it must sweep.
+     - ``benches/threshold.sp`` is written from the side states of each cell's function (``cistack.logic.side_states``), sweeps each pin in each of them and prints every value under the cell's name, and ``signoff run signoff/cistack.toml`` judges each. The NAND and NOR pins have one state each. AOI21_X1's pin B is swept with A1A2 = 00, 01 and 10 (0.5979, 0.5930 and 0.5930 V after extraction), and the study sized the cell on all five sweeps (``doc/sizing.rst``). ``tests/test_threshold.py``: ``test_aoi21_pin_b_is_swept_in_three_side_states``. OAI211_X1 and AOI22_X1 join the bench when they are drawn, and their pending rows (``cistack:spec:threshold_OAI211_X1``, ``..._AOI22_X1``) name the states that it must sweep.
    * - 19
      - Series order: a placer that draws the NAND3_X1 pull-down as C-B-A against a schematic A-B-C fails LVS, because the kit's netgen set-up merges MOS in parallel only, and the stack position moves the threshold.
      - high

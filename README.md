@@ -39,11 +39,13 @@ The device generators are signed off on their own sweep of 68 transistors and 6 
 On a fresh machine, from the project's root:
 
 ```
-make          # makes .venv with the pinned packages and builds the device sweep, every cell and view, and the Liberty into build/
+make          # makes .venv with the pinned packages and builds the device sweep, every cell and view, the Liberty and the routed block into build/
 make check    # unit tests, then signoff run on every configuration, then prints signoff/pending
 ```
 
 `make views` copies the rebuilt LEF and Liberty over the committed files in `lef/` and `lib/`, after a deliberate change, and then writes the Verilog into `verilog/` from the new Liberty. Signoff's `rebuilt` check compares each committed view with the rebuilt one (Liberty within 1 % or 0.5 ps), so a change that moves a pin or a delay and is not committed fails.
+
+`make block` builds our platform under `build/platform/` and places and routes the block in `block/` with OpenROAD-flow-scripts (`doc/block.rst`), and `python -m cistack.block` prints its cell count by cell and its utilisation.
 
 `make bench` writes `benches/threshold.sp` again from the cell table and the schematics after a cell is added, and a unit test holds the committed deck to the generated one.
 
@@ -78,6 +80,7 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `cistack/edges.py` | holds each built cell's NWell, pSD and rails to the row template |
 | `cistack/logic.py` | Liberty functions, input states and side states |
 | `cistack/characterise/` | the characteriser: ngspice decks, tables, leakage, the Liberty writer and reader |
+| `cistack/block.py` | the routed block's cell count by cell, cell area and utilisation, from its final DEF and our LEF |
 | `cistack/verilog.py` | the Verilog writer, with `specify` delays from the committed Liberty |
 | `lef/` | committed LEF of each cell and of the site, generated |
 | `lib/` | committed Liberty, one file per corner, generated |
