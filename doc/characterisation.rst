@@ -29,7 +29,7 @@ Method
    * - Output limit
      - ``max_capacitance`` where the slowest output transition at the largest input transition reaches 2.5074 ns, the least over both corners, in both corners' files
 
-- A job is one input edge of one pin in one side state, and one process runs its whole table. Each ngspice run has its own folder under ``build/characterise/CORNER/CELL/`` and one thread, and a pool over all cores takes the jobs in a fixed order, so a rebuild gives the same numbers.
+- A job is one input edge of one pin in one side state, and one process runs its whole table. Each ngspice run has its own folder under ``build/characterise/CORNER/CELL/`` and one thread, and a pool over every core that the process may run on takes the jobs in a fixed order, so a rebuild gives the same numbers.
 - The first column (the fastest input) runs first with short steps and long stop times. Its output transitions then set the step (a fifth of the faster of the input and output edges) and the stop time (the ramp, eight output transitions and 50 ps) of every other point.
 - A point runs again when its output has not settled within 1 % of VDD by the stop time (with twice the window), when a crossing is missing (likewise), or when its step turns out longer than a fifth of the measured output transition (with that step). After four reruns a point that still misses fails the run, and so do an ngspice error, a missing value and an unreadable number. No point is ever written as zero.
 - Leakage is taken off the supply charge as the starting state's current up to the output's 50 % crossing and the final state's current after it.

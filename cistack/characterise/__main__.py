@@ -64,7 +64,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--work", default="build/characterise")
     parser.add_argument("--out", default="build/lib")
-    parser.add_argument("--cores", type=int, default=os.cpu_count())
+    parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(argv)
     try:
         unknown = [name for name in options.cells if name not in CELLS]
