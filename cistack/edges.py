@@ -14,16 +14,16 @@ class EdgeError(ValueError):
 
 
 def expected(name, width, template=T):
-    """{layer: box} of the well and implant that the row template fixes for a cell of this width."""
+    """{layer: [box]} of the well and implant that the row template fixes for a cell of this width."""
     t = template
-    boxes = {"NWell": (-t.nwell_overhang, t.nwell_bottom, width + t.nwell_overhang, t.height + t.nwell_overhang)}
+    boxes = {"NWell": [(-t.nwell_overhang, t.nwell_bottom, width + t.nwell_overhang, t.height + t.nwell_overhang)]}
     if CELLS[name].welltap:
         # TAP's pSD is its ptap's, off the side edges and inside the NMOS band's enclosure, and a strip along the top
         grow = tech.rule("pSD.c1")
         boxes["pSD"] = [(t.tap_psd_margin, t.nmos_band[0] - grow, width - t.tap_psd_margin, t.nmos_band[1] + grow),
                         (0, t.tap_psd_strip_bottom, width, t.height)]
     else:
-        boxes["pSD"] = (-t.psd_overhang, t.psd_bottom, width + t.psd_overhang, t.height)
+        boxes["pSD"] = [(-t.psd_overhang, t.psd_bottom, width + t.psd_overhang, t.height)]
     return boxes
 
 
@@ -39,9 +39,9 @@ def shown(region):
 
 
 def same(region, boxes):
-    """The region is exactly the box, or the union of the list of boxes."""
+    """The region is exactly the union of the boxes."""
     wanted = kdb.Region()
-    for box in boxes if isinstance(boxes, list) else [boxes]:
+    for box in boxes:
         wanted.insert(kdb.Box(*box))
     return (region ^ wanted.merged()).is_empty()
 
@@ -87,7 +87,7 @@ def problems(gds, name, template=T):
         else:
             beyond, strip = kdb.Box(-FAR, bottom, FAR, FAR), kdb.Box(left, bottom - tech.GRID, right, bottom)
         drawn = metal & kdb.Region(beyond)
-        if not same(drawn, wanted):
+        if not same(drawn, [wanted]):
             found.append(f"{name}: the {net} rail is {shown(drawn)}, the template puts it at {wanted}")
         elif (kdb.Region(strip) - metal).is_empty():
             found.append(f"{name}: the {net} rail's Metal1 runs past its {inner} edge at {top if inner == 'top' else bottom}")

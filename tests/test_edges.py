@@ -10,7 +10,7 @@ BUILT = "build/gds"
 
 def test_expected_edges_come_from_the_template_numbers():
     inverter = edges.expected("INV_X1", 1440)
-    assert inverter == {"NWell": (-310, 2520, 1750, 5350), "pSD": (-75, 2520, 1515, 5040)}
+    assert inverter == {"NWell": [(-310, 2520, 1750, 5350)], "pSD": [(-75, 2520, 1515, 5040)]}
     assert edges.expected("TAP", 960)["pSD"] == [(300, 270, 660, 2130), (0, 4730, 960, 5040)]
     assert edges.rails(1440) == [("VSS", (0, -240, 1440, 240), "top"), ("VDD", (0, 4800, 1440, 5280), "bottom")]
 

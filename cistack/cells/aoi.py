@@ -1,6 +1,6 @@
 from cistack import mos, tech
 from cistack.cells.gate import chain, one_width
-from cistack.cells.row import frame, lane_pin, rails, union, via_landing
+from cistack.cells.row import frame, input_pin, lane_pin, next_track, pad_half, pad_rows, rails, track
 from cistack.drawing import Drawing
 from cistack.tech import rule
 from cistack.template import TEMPLATE as T
@@ -58,7 +58,7 @@ def aoi21(schematic):
     # ROWS
     half_wire = rule("M1.a") // 2
     metal_to_active = rule("M1.c1") - rule("Cnt.c")           # contact metal past a one-contact active
-    lane, strap, upper_pad_row = T.m1_tracks[3], T.m1_tracks[4], T.m1_tracks[-1]
+    lane, strap, upper_pad_row = track(5), track(6), track(T.m1_last_track)
     lower_top = (lane - half_wire - rule("M1.b") - metal_to_active) // tech.GRID * tech.GRID
     lower_bottom = lower_top - nmos_width
     upper_bottom = T.pmos_band[0]
@@ -90,32 +90,26 @@ def aoi21(schematic):
 
     # INPUTS
     tracks = T.m2_tracks(width)
-    pad_half = rule("Cnt.a") // 2 + rule("Cnt.d")
     landing_half = rule("V1.a") // 2 + rule("V1.c1")
-    lower_metal_bottom = min(box[1] for box, _ in lower.metal)
-    rows = [y for y in T.m1_tracks if y + landing_half + rule("M1.b") <= lower_metal_bottom
-            and y + pad_half + rule("Gat.d") <= lower_bottom and y + rule("Cnt.a") // 2 + rule("Cnt.e") <= lower_bottom]
+    rows = pad_rows(min(box[1] for box, _ in lower.metal), lower_bottom)
     if not rows:
         schematic.fail(f"NMOS width {nmos_width} leaves no room for the pads under it")
     lower_pad_row = max(rows)
     upper_metal_top = max(box[3] for box, _ in upper.metal)
-    if upper_pad_row - landing_half - rule("M1.b") < upper_metal_top or upper_pad_row - pad_half - rule("Gat.d") < upper_top:
+    if upper_pad_row - landing_half - rule("M1.b") < upper_metal_top or upper_pad_row - pad_half() - rule("Gat.d") < upper_top:
         schematic.fail(f"PMOS width {pmos_width} leaves no room for the pad of {gates[2]} under the VDD rail")
     used = []
     for index, ((gate_left, gate_right), net) in enumerate(zip(lower.gates, gates)):
-        centre = gate_left + pad_half
+        centre = gate_left + pad_half()
         if index < 2:
             row = lower_pad_row
-            drawing.rect("GatPoly", (gate_left, row - pad_half, gate_right, upper_top + rule("Gat.c")), net)
+            drawing.rect("GatPoly", (gate_left, row - pad_half(), gate_right, upper_top + rule("Gat.c")), net)
         else:
             row = upper_pad_row
-            drawing.rect("GatPoly", (gate_left, lower_bottom - rule("Gat.c"), gate_right, row + pad_half), net)
+            drawing.rect("GatPoly", (gate_left, lower_bottom - rule("Gat.c"), gate_right, row + pad_half()), net)
         mos.poly_contact(drawing, centre, row, net)
-        track = min((x for x in tracks if x not in used), key=lambda x: (x < centre - rule("Cnt.a") // 2, abs(x - centre)))
-        used.append(track)
-        contact = (centre - rule("Cnt.a") // 2, row - rule("Cnt.a") // 2 - rule("M1.c1"),
-                   centre + rule("Cnt.a") // 2, row + rule("Cnt.a") // 2 + rule("M1.c1"))
-        drawing.pin(net, mos.least_area(union(contact, via_landing(track, row)), tech.area("M1.d"), upright=True))
+        used.append(next_track(tracks, used, centre))
+        drawing.pin(net, input_pin(centre, row, used[-1]))
 
     # OUTPUT PIN
     free = [x for x in tracks if x not in used and x > max(used)]

@@ -1,5 +1,5 @@
-from cistack import mos, tech
-from cistack.cells.row import frame, union, via_landing
+from cistack import mos
+from cistack.cells.row import frame, input_pin, next_track, pad_half, pad_rows, union, via_landing
 from cistack.drawing import Drawing
 from cistack.tech import rule
 from cistack.template import TEMPLATE as T
@@ -138,24 +138,18 @@ def draw(schematic, family, mirror=False):
     # INPUTS
     # Each pad starts at its gate's left edge and its pin runs right to the nearest free Metal2 track.
     tracks = T.m2_tracks(width)
-    pad_half = rule("Cnt.a") // 2 + rule("Cnt.d")
-    landing_half = rule("V1.a") // 2 + rule("V1.c1")
-    lower_metal_bottom = min(box[1] for box, _ in lower_metal)
-    lower_active = real(lower.active)[1]
-    row = max(y for y in T.m1_tracks if y + landing_half + rule("M1.b") <= lower_metal_bottom
-              and y + pad_half + rule("Gat.d") <= lower_active
-              and y + rule("Cnt.a") // 2 + rule("Cnt.e") <= lower_active)
+    rows = pad_rows(min(box[1] for box, _ in lower_metal), real(lower.active)[1])
+    if not rows:
+        schematic.fail(f"the {series_kind} width {series_width} leaves no room for the pads beside it")
+    row = max(rows)
     upper_active_top = real(upper.active)[3]
     used = []
     for (gate_left, gate_right), net in zip(lower.gates, inputs):
-        centre = gate_left + pad_half
-        put("GatPoly", (gate_left, row - pad_half, gate_right, upper_active_top + rule("Gat.c")), net)
+        centre = gate_left + pad_half()
+        put("GatPoly", (gate_left, row - pad_half(), gate_right, upper_active_top + rule("Gat.c")), net)
         mos.poly_contact(drawing, centre, real((0, row, 1, row))[1], net)
-        track = min((x for x in tracks if x not in used), key=lambda x: (x < centre - rule("Cnt.a") // 2, abs(x - centre)))
-        used.append(track)
-        contact = (centre - rule("Cnt.a") // 2, row - rule("Cnt.a") // 2 - rule("M1.c1"),
-                   centre + rule("Cnt.a") // 2, row + rule("Cnt.a") // 2 + rule("M1.c1"))
-        pin(net, mos.least_area(union(contact, via_landing(track, row)), tech.area("M1.d"), upright=True))
+        used.append(next_track(tracks, used, centre))
+        pin(net, input_pin(centre, row, used[-1]))
 
     # OUTPUT PIN
     free = [x for x in tracks if x not in used and x > max(used)]

@@ -1,3 +1,4 @@
+from cistack import mos, tech
 from cistack.tech import rule
 from cistack.template import TEMPLATE as T
 
@@ -40,3 +41,37 @@ def lane_pin(drawing, net, wire, track_x, y):
     landing = via_landing(track_x, y)
     drawing.pin(net, (min(wire[0], landing[0]), wire[1], max(wire[2], landing[2]), wire[3]))
     drawing.pin(net, landing)
+
+
+def track(k):
+    """y of Metal1 pin track k of the template."""
+    if not T.m1_first_track <= k <= T.m1_last_track:
+        raise ValueError(f"Metal1 track {k} is not a pin track")
+    return T.track * k
+
+
+def pad_half():
+    """Half the width of a poly pad around one contact."""
+    return rule("Cnt.a") // 2 + rule("Cnt.d")
+
+
+def contact_metal(x, y):
+    half = rule("Cnt.a") // 2
+    return (x - half, y - half - rule("M1.c1"), x + half, y + half + rule("M1.c1"))
+
+
+def input_pin(x, y, track_x):
+    """Metal1 over a poly contact at (x, y) and the Via1 landing on track_x in the same row, grown to M1.d."""
+    return mos.least_area(union(contact_metal(x, y), via_landing(track_x, y)), tech.area("M1.d"), upright=True)
+
+
+def pad_rows(metal_bottom, active_bottom):
+    """Metal1 tracks under a strip where a pad and its landing keep clear of the strip's metal and active."""
+    landing_half = rule("V1.a") // 2 + rule("V1.c1")
+    return [y for y in T.m1_tracks if y + landing_half + rule("M1.b") <= metal_bottom
+            and y + pad_half() + rule("Gat.d") <= active_bottom and y + rule("Cnt.a") // 2 + rule("Cnt.e") <= active_bottom]
+
+
+def next_track(tracks, used, centre):
+    """The free Metal2 track nearest a pad, taking one to its right before one to its left."""
+    return min((x for x in tracks if x not in used), key=lambda x: (x < centre - rule("Cnt.a") // 2, abs(x - centre)))

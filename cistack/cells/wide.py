@@ -1,30 +1,9 @@
 from cistack import mos, tech
-from cistack.cells.gate import chain, one_width
-from cistack.cells.row import frame, lane_pin, rails, union, via_landing
+from cistack.cells.gate import chain
+from cistack.cells.row import contact_metal, frame, input_pin, lane_pin, pad_half, rails, track, union
 from cistack.drawing import Drawing
 from cistack.tech import rule
 from cistack.template import TEMPLATE as T
-
-# Metal1 tracks by index into T.m1_tracks (y = 0.84 um upwards)
-ROW = {0.84: 0, 1.68: 2, 2.10: 3, 2.52: 4, 2.94: 5}
-
-
-def track(y_um):
-    return T.m1_tracks[ROW[y_um]]
-
-
-def pad_half():
-    return rule("Cnt.a") // 2 + rule("Cnt.d")
-
-
-def contact_metal(x, y):
-    half = rule("Cnt.a") // 2
-    return (x - half, y - half - rule("M1.c1"), x + half, y + half + rule("M1.c1"))
-
-
-def input_pin(drawing, net, x, y, track_x):
-    drawing.pin(net, mos.least_area(union(contact_metal(x, y), via_landing(track_x, y)), tech.area("M1.d"), upright=True))
-
 
 def inner_band(kind):
     """The band narrowed so that a contact column off the rail keeps M1.b from the rail."""
@@ -122,7 +101,7 @@ def nor(schematic):
     upper_request = mos.Mos("pmos", pmos_width, length, 4, "10101", gap=mos.contacted_column())
 
     # ROWS
-    output_row, outer_row, inner_row = track(2.52), track(2.94), track(0.84)
+    output_row, outer_row, inner_row = track(6), track(7), track(2)
     lower_bottom = T.nmos_band[1] - nmos_width
     upper_bottom = inner_band("pmos")[1] - pmos_width
     if inner_row + rule("Cnt.a") // 2 + rule("Cnt.e") > lower_bottom:
@@ -135,7 +114,7 @@ def nor(schematic):
 
     # GATES
     extension = rule("Gat.c")
-    (first, _), (second, _), (_, third), (last_left, last) = lower.gates
+    (first, _), (second, _), (_, third), (_, last) = lower.gates
     for (left, right), net in zip(lower.gates, gates):
         bottom = inner_row - pad_half() if net == inner_gate else lower_bottom - extension
         drawing.rect("GatPoly", (left, bottom, right, upper_bottom + pmos_width + extension), net)
@@ -146,7 +125,7 @@ def nor(schematic):
     middle = (second + third) // 2 // tech.GRID * tech.GRID
     mos.poly_contact(drawing, middle, inner_row, inner_gate)
     inner_track = min(tracks, key=lambda x: abs(x - middle))
-    input_pin(drawing, inner_gate, middle, inner_row, inner_track)
+    drawing.pin(inner_gate, input_pin(middle, inner_row, inner_track))
 
     # OUTER INPUT
     # The pads face inwards, so each keeps M1.b from the output column beside it
@@ -197,15 +176,13 @@ def buffer(schematic):
     pmos_width = check_devices(schematic, pmos_list, "PMOS")
 
     gates = [driven] + [inner] * fingers
-    stage_nets = [output if index % 2 else "{rail}" for index in range(fingers + 1)]
-    lower_nets = [inner] + [net.format(rail="VSS") for net in stage_nets]
-    upper_nets = [inner] + [net.format(rail="VDD") for net in stage_nets]
+    lower_nets, upper_nets = ([inner] + [output if index % 2 else rail for index in range(fingers + 1)] for rail in ("VSS", "VDD"))
     length = nmos_list[0].l
     lower_request = mos.Mos("nmos", nmos_width, length, fingers + 1)
     upper_request = mos.Mos("pmos", pmos_width, length, fingers + 1)
 
     # ROWS
-    input_row, output_row, inner_row = track(2.10), track(2.52), track(2.94)
+    input_row, output_row, inner_row = track(5), track(6), track(7)
     lower_bottom, upper_bottom = inner_band("nmos")[0], inner_band("pmos")[1] - pmos_width
     lower_top = lower_bottom + nmos_width
     if input_row - rule("Cnt.a") // 2 - rule("Cnt.e") < lower_top:
@@ -228,7 +205,7 @@ def buffer(schematic):
     input_pad = first_left + pad_half()
     mos.poly_contact(drawing, input_pad, input_row, driven)
     input_track = min((x for x in tracks if x >= input_pad - rule("Cnt.a") // 2), key=lambda x: abs(x - input_pad))
-    input_pin(drawing, driven, input_pad, input_row, input_track)
+    drawing.pin(driven, input_pin(input_pad, input_row, input_track))
 
     # INNER NODE
     # The pad sits left of the first second-stage gate, away from the output column on its right
