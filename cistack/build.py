@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from cistack import kit
 from cistack import schematic as schematics
 from cistack.cells import GENERATORS
 
@@ -11,7 +12,7 @@ def gds(name, out="build/gds", cells="cells"):
     if source.name != name:
         source.fail(f".subckt is named {source.name}, not {name}")
     if name not in GENERATORS:
-        raise SystemExit(f"{name}: no generator")
+        raise ValueError(f"{name}: no generator")
     return GENERATORS[name](source).write(Path(out) / f"{name}.gds")
 
 
@@ -21,9 +22,10 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     options = parser.parse_args(argv)
     try:
+        kit.require(*kit.LAYOUT)
         for name in options.cells:
             print(gds(name, options.out))
-    except (schematics.SchematicError, ValueError) as error:
+    except (kit.KitError, schematics.SchematicError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from cistack import kit, tech
 from cistack import schematic as schematics
-from cistack import tech
 from cistack.cells import CELLS
 from cistack.template import TEMPLATE as T
 
@@ -115,12 +115,14 @@ def main(argv=None):
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
+        if options.cells:
+            kit.require(kit.LAYER_MAP)
         if options.site:
             (out / f"{T.site_name}.lef").write_text(site())
         for name in options.cells:
             text = macro(Path(options.gds) / f"{name}.gds", Path("cells") / f"{name}.spice")
             (out / f"{name}.lef").write_text(text)
-    except (LefError, schematics.SchematicError) as error:
+    except (kit.KitError, LefError, schematics.SchematicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,7 @@
 import itertools
 import re
 
+SYNONYMS = {"*": "&", "+": "|"}    # Liberty's other AND and OR, as the kit writes them
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
 
@@ -26,6 +27,7 @@ class Expression:
     def _tokens(self, text):
         tokens = []
         for name, constant, mark in TOKEN.findall(text):
+            mark = SYNONYMS.get(mark, mark)
             if mark and mark not in "!&|^()":
                 self.fail(f"'{mark}' is not an operator")
             tokens.append(name or constant or mark)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from cistack import mos, tech
+from cistack import kit, mos, tech
 from cistack.drawing import Drawing, save
 from cistack.tech import rule
 
@@ -294,9 +294,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
     out = Path(options.out)
     try:
+        kit.require(*kit.LAYOUT)
         requests = read(options.list)
         result = layout(requests)
-    except (SweepError, mos.DeviceError) as error:
+    except (kit.KitError, SweepError, mos.DeviceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)

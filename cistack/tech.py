@@ -1,19 +1,19 @@
 import json
-import os
 from functools import lru_cache
 from pathlib import Path
 
 from c4m.pdk import ihpsg13g2 as _kit
+
+from cistack import kit
+from cistack.kit import RULE_TABLE
 
 technology = _kit.tech
 primitives = technology.primitives
 DBU = 0.001
 GRID = round(technology.grid / DBU)
 
-RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
-
-class MissingRule(KeyError):
+class MissingRule(kit.KitError, KeyError):
     def __str__(self):
         return self.args[0]
 
@@ -81,10 +81,10 @@ _LAYER_NAMES = {
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MissingRule("PDK_ROOT is not set, so the kit's DRC rule table can't be read")
-    return Path(root) / "ihp-sg13g2"
+    try:
+        return kit.root()
+    except kit.KitError as error:
+        raise MissingRule(str(error)) from None
 
 
 @lru_cache(maxsize=None)
@@ -136,7 +136,7 @@ def text_layer(name):
 @lru_cache(maxsize=None)
 def outline_layer():
     """The cell outline layer, which PDKMaster lacks; read from the kit's LEF/DEF layer map (DIEAREA)."""
-    layer_map = pdk_root() / "libs.tech/klayout/tech/sg13g2.map"
+    layer_map = pdk_root() / kit.LAYER_MAP
     try:
         for line in layer_map.read_text().splitlines():
             words = line.split()

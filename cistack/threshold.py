@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from cistack import logic, mos, tech
+from cistack import kit, logic, mos, tech
 from cistack import schematic as schematics
 from cistack.cells import CELLS
 from cistack.characterise import CharacteriseError, LIMITS, corner, corners, models
@@ -219,6 +219,8 @@ def main(argv=None):
     parser.add_argument("--work", default="build/threshold")
     options = parser.parse_args(argv)
     try:
+        if options.size or options.extracted:
+            kit.require(*kit.SIMULATION)
         if options.deck:
             DECK.write_text(bench(logic_cells()))
             print(DECK)
@@ -227,7 +229,7 @@ def main(argv=None):
                 report_study(name, options.work)
         if options.extracted:
             report_extracted(options.cells, options.work)
-    except (ThresholdError, CharacteriseError, schematics.SchematicError, logic.LogicError) as error:
+    except (kit.KitError, ThresholdError, CharacteriseError, schematics.SchematicError, logic.LogicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

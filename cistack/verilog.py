@@ -18,20 +18,21 @@ def delays(library, name):
 
     The condition is a side state's sdf_cond, or None for the arc without a side state (the default arc).
     """
-    cell = library.one("cell", name)
+    cell = liberty.cell(library, name)
     found = {}
-    for pin in cell.all("pin"):
-        for timing in pin.all("timing"):
-            related = timing.attributes.get("related_pin", "").strip('"')
+    for output, *_ in liberty.pins(cell):
+        for timing in liberty.timings(liberty.pin(cell, output)):
+            related = liberty.attribute(timing, "related_pin", "")
+            when = liberty.attribute(timing, "when")
             condition = None
-            if "when" in timing.attributes:
-                condition = timing.attributes.get("sdf_cond")
+            if when is not None:
+                condition = liberty.attribute(timing, "sdf_cond")
                 if not condition:
-                    raise CharacteriseError(f"{name}: the arc from {related} to {pin.name} when {timing.attributes['when']} has no sdf_cond")
-            edges = [liberty.lookup(timing.one(kind, liberty.DELAY_TEMPLATE), SLEW_NS, LOAD_PF) for kind in ("cell_rise", "cell_fall")]
-            paths = found.setdefault((related, pin.name), {})
+                    raise CharacteriseError(f"{name}: the arc from {related} to {output} when {when} has no sdf_cond")
+            edges = [liberty.lookup(liberty.table(timing, kind), SLEW_NS, LOAD_PF) for kind in ("cell_rise", "cell_fall")]
+            paths = found.setdefault((related, output), {})
             if condition in paths:
-                raise CharacteriseError(f"{name}: two arcs from {related} to {pin.name} " + (f"when {condition}" if condition else "without a side state"))
+                raise CharacteriseError(f"{name}: two arcs from {related} to {output} " + (f"when {condition}" if condition else "without a side state"))
             paths[condition] = tuple(edges)
     return found
 

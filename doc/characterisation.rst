@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Liberty for cistack comes only from our own ngspice runs on the netlist that ``signoff extract signoff/cistack.toml CELL`` writes to ``build/extracted/CELL.spice``. The decks load the kit's PSP models through the same corner sections that signoff uses (``cornerMOSlv.lib`` ``mos_tt`` or ``mos_ss``, and the passive, bipolar and diode sections of the corner), so the tables and signoff's own runs simulate the same transistors. ``make liberty`` runs ``python -m cistack.characterise`` and merges the per-cell files into ``build/lib/cistack_CORNER.lib``. ``make views`` copies them to ``lib/``, where they are committed.
+Liberty for cistack comes only from our own ngspice runs on the netlist that ``signoff extract signoff/cistack.toml CELL`` writes to ``build/extracted/CELL.spice``. The decks load the kit's PSP models through the same corner sections that signoff uses (``cornerMOSlv.lib`` ``mos_tt`` or ``mos_ss``, and the passive, bipolar and diode sections of the corner), so the tables and signoff's own runs simulate the same transistors. Liberty is read back, ours and the kit's, with liberty-parser from PyPI behind the few functions of ``cistack.characterise.liberty``. ``make liberty`` runs ``python -m cistack.characterise`` and merges the per-cell files into ``build/lib/cistack_CORNER.lib``. ``make views`` copies them to ``lib/``, where they are committed.
 
 Method
 ------
@@ -99,7 +99,7 @@ The kit writes ``max_capacitance`` 0.3 pF on every X1 output, but our X1 cells a
 Central cells beside the kit
 ----------------------------
 
-INV_X1, NAND3_X1 and NOR3_X1 carry the widths of the sizing study (``doc/sizing.rst``): 0.30 um NMOS and 0.425, 0.365 and 0.525 um PMOS. The tables compare them with the kit's cells of the same function at the ``specify`` point (18.6 ps input transition, 10 fF load), read from the committed Liberty of both libraries with ``cistack.characterise.liberty``. A range spans the input pins. The kit's figures come from its own characterisation and extraction, so they are context only.
+INV_X1, NAND3_X1 and NOR3_X1 carry the widths of the sizing study (``doc/sizing.rst``): 0.30 um NMOS and 0.425, 0.365 and 0.525 um PMOS. The tables compare them with the kit's cells of the same function at the ``specify`` point (18.6 ps input transition, 10 fF load), read from the committed Liberty of both libraries with ``cistack.characterise.liberty``. A range spans the input pins. The kit's figures come from its own characterisation and extraction, so they are context only. The datasheets (``doc/datasheets/``) measure both libraries' cells on ``signoff extract`` netlists with the same benches instead, so their ratios compare like with like.
 
 .. list-table::
    :header-rows: 1

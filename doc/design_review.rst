@@ -102,12 +102,12 @@ The findings below come from the design review of the architecture, which looked
      - Threshold side state: for pin B of AOI21_X1 a bench with the other pins at 0 prints the 00 state only, and can pass at 0.572 V while state 01 lies below 0.57 V.
      - high
      - Every pin is swept in every side state that lets it switch the output, each threshold is printed under the cell's name, and sizing holds the lowest and the highest.
-     - ``benches/threshold.sp`` is written from the side states of each cell's function (``cistack.logic.side_states``), sweeps each pin in each of them and prints every value under the cell's name, and ``signoff run signoff/cistack.toml`` judges each. The NAND and NOR pins have one state each. AOI21_X1's pin B is swept with A1A2 = 00, 01 and 10 (0.5979, 0.5930 and 0.5930 V after extraction), and the study sized the cell on all five sweeps (``doc/sizing.rst``). ``tests/test_threshold.py``: ``test_aoi21_pin_b_is_swept_in_three_side_states``. OAI211_X1 and AOI22_X1 join the bench when they are drawn, and their pending rows (``cistack:spec:threshold_OAI211_X1``, ``..._AOI22_X1``) name the states that it must sweep.
+     - ``benches/threshold.sp`` is written from the side states of each cell's function (``cistack.logic.side_states``), sweeps each pin in each of them and prints every value under the cell's name, and ``signoff run signoff/cistack.toml`` judges each. The NAND and NOR pins have one state each. AOI21_X1's pin B is swept with A1A2 = 00, 01 and 10 (0.5979, 0.5930 and 0.5930 V after extraction), and the study sized the cell on all five sweeps (``doc/sizing.rst``). ``tests/test_threshold.py``: ``test_aoi21_pin_b_is_swept_in_three_side_states``. ``make datasheets`` sweeps every pin in every side state again, ours and the kit's, and ``doc/datasheets/AOI21_X1.rst`` lists all five with the lowest and the highest named at each corner; ``tests/test_datasheet.py`` picks the lowest and highest in both orders and refuses a side state that can't switch the output (``test_side_state_that_cannot_switch_is_refused``). OAI211_X1 and AOI22_X1 join the bench when they are drawn, and their pending rows (``cistack:spec:threshold_OAI211_X1``, ``..._AOI22_X1``) name the states that it must sweep.
    * - 19
      - Series order: a placer that draws the NAND3_X1 pull-down as C-B-A against a schematic A-B-C fails LVS, because the kit's netgen set-up merges MOS in parallel only, and the stack position moves the threshold.
      - high
      - The schematic fixes the order of each series stack. The placer may mirror a stack, order parallel devices and choose fingers, and another order is another schematic.
-     - ``signoff run signoff/cistack.toml``: ``lvs`` passes on NAND3_X1 and NOR3_X1, drawn by ``cistack.cells.gate`` with the schematic's stack order. ``doc/sizing.rst``: the two placements of each cell (the schematic's order and its mirror) and their ``drc`` and ``lvs`` results from ``signoff run signoff/placement.toml``. ``tests/test_cells.py``: ``test_series_stack_keeps_the_schematic_order_with_its_rail_on_the_left``.
+     - ``signoff run signoff/cistack.toml``: ``lvs`` passes on NAND3_X1 and NOR3_X1, drawn by ``cistack.cells.gate`` with the schematic's stack order. ``doc/sizing.rst``: the two placements of each cell (the schematic's order and its mirror) and their ``drc`` and ``lvs`` results from ``signoff run signoff/placement.toml``. ``tests/test_cells.py``: ``test_series_stack_keeps_the_schematic_order_with_its_rail_on_the_left``. ``tests/test_sizes.py`` holds every extracted device's w and l to the schematic's exactly after fingers merge, on every logic cell and TAP.
    * - 20
      - Stack names: a NAND3 pull-down with contacts on its end columns only and the sweep's fully contacted device of the same w, l and nf would both be ``nmos_w300_l130_nf3``.
      - high
@@ -122,7 +122,7 @@ The findings below come from the design review of the architecture, which looked
      - NAND centring: with the PMOS held at 0.30 um and the NMOS stepped, NAND3_X1 can only keep 0.30 / 0.30 um, 15 mV below the centre.
      - medium
      - In X1 cells the NMOS is held at 0.30 um and the PMOS is stepped in every family.
-     - ``doc/sizing.rst``: NAND3_X1 is stepped on its PMOS with the NMOS at 0.30 um and keeps 0.30 / 0.365 um, at 0.5970 to 0.6037 V after extraction.
+     - ``doc/sizing.rst``: NAND3_X1 is stepped on its PMOS with the NMOS at 0.30 um and keeps 0.30 / 0.365 um, at 0.5970 to 0.6037 V after extraction. ``doc/datasheets/NAND3_X1.rst`` gives the same range from its own sweep, beside sg13g2_nand3_1.
    * - 23
      - Output limits: INV_X4 at 300 fF reaches only 1.15 ns (tt) and 1.44 ns (ss) of output transition, so "the load at which the table reaches 2.5074 ns" has no value. An error fails the build, extrapolation gives 0.68 pF and 2.79 ns at ss, and leaving the limit out sets none. A fast corner may never reach it either, and TIE has no table.
      - high

@@ -2,9 +2,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from cistack.characterise import corner, kit, models
+from cistack.characterise import corner, kit, liberty, models
 from cistack.characterise.spice import blocks, run as simulate
-from cistack.characterise.liberty import grid, lookup, read
+from cistack.characterise.liberty import attribute, grid, lookup, read, table
 
 LIBRARY = Path("lib/cistack_typ_1p20V_25C.lib")
 NETLIST = Path("build/extracted/INV_X1.spice")
@@ -41,24 +41,19 @@ def unit(text, quantity):
 
 def library():
     top = read(LIBRARY)
-    conditions = corner(top.attributes["default_operating_conditions"])
-    assert (conditions.vdd, conditions.temp) == (float(top.attributes["nom_voltage"]), float(top.attributes["nom_temperature"])), \
-        f"{LIBRARY}: nominal conditions differ from corner {conditions.name}"
-    return top, top.one("cell", CELL), conditions
+    conditions = corner(attribute(top, "default_operating_conditions"))
+    nominal = (float(attribute(top, "nom_voltage")), float(attribute(top, "nom_temperature")))
+    assert (conditions.vdd, conditions.temp) == nominal, f"{LIBRARY}: nominal conditions differ from corner {conditions.name}"
+    return top, liberty.cell(top, CELL), conditions
 
 
 def pins(cell):
     """(input, output, power, ground) in lower case, as the netlist nodes are compared."""
-    directions = {pin.name.lower(): pin.attributes.get("direction") for pin in cell.all("pin")}
-    rails = {pin.attributes.get("pg_type"): pin.name.lower() for pin in cell.all("pg_pin")}
+    directions = {name.lower(): direction for name, direction, _, _ in liberty.pins(cell)}
+    rails = {attribute(pin, "pg_type"): liberty.name(pin).lower() for pin in cell.get_groups("pg_pin")}
     (driven,) = [name for name, direction in directions.items() if direction == "input"]
     (output,) = [name for name, direction in directions.items() if direction == "output"]
     return driven, output, rails["primary_power"], rails["primary_ground"]
-
-
-def table(group, kind):
-    (found,) = [child for child in group.groups if child.kind == kind]
-    return found
 
 
 def defaults(model):
@@ -173,10 +168,10 @@ def plate_charge(capacitors, swing, nodes):
 def test_energy_per_cycle_matches_switched_capacitance():
     top, cell, conditions = library()
     vdd = conditions.vdd
-    farad = unit(top.attributes["capacitive_load_unit"], "F")
-    joule = farad * unit(top.attributes["voltage_unit"], "V") ** 2
+    farad = unit(attribute(top, "capacitive_load_unit"), "F")
+    joule = farad * unit(attribute(top, "voltage_unit"), "V") ** 2
     driven, output, power, ground = pins(cell)
-    (internal,) = cell.one("pin", output.upper()).all("internal_power")
+    (internal,) = liberty.pin(cell, output.upper()).get_groups("internal_power")
     rising, falling = table(internal, "rise_power"), table(internal, "fall_power")
 
     # The fastest edge keeps short-circuit energy out. The smallest load is passed over because the output
@@ -214,7 +209,7 @@ def test_energy_per_cycle_matches_switched_capacitance():
 def test_pin_capacitance_matches_gate_and_wiring():
     top, cell, conditions = library()
     vdd = conditions.vdd
-    farad = unit(top.attributes["capacitive_load_unit"], "F")
+    farad = unit(attribute(top, "capacitive_load_unit"), "F")
     driven, output, _, _ = pins(cell)
     _, devices, wiring = extracted()
     factors = corner_factors(conditions.process)
@@ -228,9 +223,9 @@ def test_pin_capacitance_matches_gate_and_wiring():
     gates = sum(channel(device, factors) for device in devices if device.gate == driven) * (vdd - THRESHOLD) / vdd
 
     estimate = coupled + gates
-    pin = cell.one("pin", driven.upper())
+    pin = liberty.pin(cell, driven.upper())
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        measured = float(pin.attributes[name]) * farad
+        measured = float(attribute(pin, name)) * farad
         assert abs(measured / estimate - 1) <= 0.25, \
             f"{name} {measured * 1e15:.3f} fF, estimate {estimate * 1e15:.3f} fF (wiring and overlap {coupled * 1e15:.3f} fF, channels {gates * 1e15:.3f} fF)"
 
@@ -238,14 +233,14 @@ def test_pin_capacitance_matches_gate_and_wiring():
 def test_leakage_matches_operating_point(tmp_path):
     top, cell, conditions = library()
     vdd = conditions.vdd
-    watt = unit(top.attributes["leakage_power_unit"], "W")
+    watt = unit(attribute(top, "leakage_power_unit"), "W")
     driven, _, power, ground = pins(cell)
     ports, _, _ = extracted()
 
     states = {}
-    for group in cell.all("leakage_power"):
-        level = {driven: 1, f"!{driven}": 0}[group.attributes["when"].replace(" ", "").lower()]
-        states[level] = float(group.attributes["value"]) * watt
+    for group in cell.get_groups("leakage_power"):
+        level = {driven: 1, f"!{driven}": 0}[attribute(group, "when").replace(" ", "").lower()]
+        states[level] = float(attribute(group, "value")) * watt
     assert sorted(states) == [0, 1], f"{LIBRARY}: {CELL} leakage states {sorted(states)}"
 
     # Operating points
@@ -298,11 +293,11 @@ def test_nor3_at_its_written_limit_reaches_the_largest_input_transition(tmp_path
 
     name = "NOR3_X1"
     libraries = {found: read(f"lib/cistack_{found}.lib") for found in ("typ_1p20V_25C", "slow_1p08V_125C")}
-    curves = [curve for found, library in libraries.items() for curve in read_curves(library.one("cell", name), found)]
+    curves = [curve for found, library in libraries.items() for curve in read_curves(liberty.cell(library, name), found)]
     limit = output_limit(curves)
     assert limit.reached and limit.corner == "slow_1p08V_125C", limit
     output, edge, _, pin = limit.arc.split()[:4]
-    load = float(libraries[limit.corner].one("cell", name).one("pin", output).attributes["max_capacitance"])
+    load = float(attribute(liberty.pin(liberty.cell(libraries[limit.corner], name), output), "max_capacitance"))
 
     conditions = corner(limit.corner)
     vdd = conditions.vdd

@@ -1,3 +1,5 @@
+import functools
+import os
 import subprocess
 from pathlib import Path
 
@@ -7,20 +9,32 @@ from cistack import verilog
 from cistack.characterise import CharacteriseError, corner, liberty
 
 TYPICAL = "lib/cistack_typ_1p20V_25C.lib"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+@functools.cache
+def kit_library():
+    return liberty.read(KIT)
 
 
 def inverter_rise():
     library = liberty.read(TYPICAL)
-    timing = library.one("cell", "INV_X1").one("pin", "Y").all("timing")[0]
-    return timing.one("cell_rise", liberty.DELAY_TEMPLATE)
+    (timing,) = liberty.timings(liberty.pin(liberty.cell(library, "INV_X1"), "Y"))
+    return liberty.table(timing, "cell_rise")
 
 
 def test_committed_library_reads():
     library = liberty.read(TYPICAL)
-    assert library.name == "cistack_typ_1p20V_25C"
-    assert [cell.name for cell in library.all("cell")] == ["INV_X1", "NAND3_X1", "NOR3_X1", "AOI21_X1", "NOR2_X2", "BUF_X4",
-                                                           "TIE", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"]
-    assert library.one("cell", "INV_X1").one("pin", "Y").attributes["function"] == "!A"
+    assert liberty.name(library) == "cistack_typ_1p20V_25C"
+    assert [liberty.name(cell) for cell in library.get_groups("cell")] == ["INV_X1", "NAND3_X1", "NOR3_X1", "AOI21_X1", "NOR2_X2",
+                                                                          "BUF_X4", "TIE", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"]
+    inverter = liberty.cell(library, "INV_X1")
+    output, driven = liberty.pins(inverter)
+    assert output == ("Y", "output", "!A", None) and driven[:3] == ("A", "input", None)
+    assert f"capacitance : {liberty.number(driven[3])};" in Path(TYPICAL).read_text()
+    assert liberty.attribute(liberty.pin(inverter, "A"), "max_transition") == "2.5074"
+    assert liberty.attribute(library, "time_unit") == "1ns" and liberty.attribute(library, "capacitive_load_unit") == "1, pf"
+    assert liberty.attribute(inverter, "no_such_attribute", "none") == "none"
 
 
 def test_lookup_at_a_point_and_between_points():
@@ -38,20 +52,109 @@ def test_lookup_outside_the_table_fails(slew, load):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("liberty_unclosed.lib", "a group is not closed"),
-    ("liberty_stray.lib", "can't read 'area = 7.2576"),
-    ("missing.lib", "No such file"),
+    ("liberty_unclosed.lib", "refused it: line 6, position 0: found the end of the file where '\\(' \\| ':' was expected"),
+    ("liberty_stray.lib", "refused it: line 3, position 11: found '=' where '\\(' \\| ':' was expected"),
+    ("liberty_trailing.lib", "refused it: line 7, position 0: found the end of the file where '\\(' \\| ':' was expected"),
+    ("liberty_two_libraries.lib", "refused it: LibertyParserError: Liberty does not contain exactly one top group"),
+    ("liberty_empty.lib", "refused it: line 2, position 0: found the end of the file"),
+    ("liberty_no_library.lib", "holds no library group, its top group is cell"),
+    ("liberty_stray_quote.lib", "a timing group: the value A\" has an unmatched quote"),
+    ("liberty_latin1.lib", "can't be read \\('utf-8' codec can't decode byte 0xb5"),
+    ("missing.lib", "can't be read \\(No such file or directory\\)"),
 ])
 def test_garbled_library_fails(cases, case, words):
-    with pytest.raises((CharacteriseError, OSError), match=words):
+    with pytest.raises(CharacteriseError, match=words) as raised:
         liberty.read(cases / case)
+    assert str(raised.value).startswith(f"{cases / case}: ")
+    assert "\n" not in str(raised.value)
+
+
+@pytest.mark.xfail(strict=False, reason="liberty-parser 0.0.29 takes the end of the line as the end of an attribute that has no semicolon")
+def test_attribute_without_a_semicolon_fails(cases):
+    with pytest.raises(CharacteriseError):
+        liberty.read(cases / "liberty_no_semicolon.lib")
 
 
 def test_short_table_fails(cases):
     library = liberty.read(cases / "liberty_short_table.lib")
-    table = library.one("cell", "INV_X1").one("pin", "Y").all("timing")[0].one("cell_rise", "delay_7x7")
+    (timing,) = liberty.timings(liberty.pin(liberty.cell(library, "INV_X1"), "Y"))
     with pytest.raises(CharacteriseError, match="2 rows for 2 by 2 indices"):
-        liberty.lookup(table, 0.05, 0.01)
+        liberty.lookup(liberty.table(timing, "cell_rise"), 0.05, 0.01)
+
+
+@pytest.mark.parametrize("group, kind, words", [
+    ("timing", "cell_rise", "index_1 holds 0.0186, not a quoted list"),
+    ("timing", "cell_fall", "values can't be read \\(could not convert string to float: ' x'\\)"),
+    ("timing", "rise_transition", "0 index_2 attributes"),
+    ("timing", "fall_transition", "2 values attributes"),
+    ("internal_power", "rise_power", "index_1 has 2 lists"),
+])
+def test_unreadable_table_fails(cases, group, kind, words):
+    library = liberty.read(cases / "liberty_unreadable_tables.lib")
+    (found,) = liberty.pin(liberty.cell(library, "INV_X1"), "Y").get_groups(group)
+    with pytest.raises(CharacteriseError, match=f"{kind} table: {words}"):
+        liberty.grid(liberty.table(found, kind))
+
+
+# SELECTION
+@pytest.mark.parametrize("call, words", [
+    (lambda library: liberty.cell(library, "INV_X2"), "0 cell groups named INV_X2"),
+    (lambda library: liberty.cell(library, "INV_X1"), "2 cell groups named INV_X1"),
+    (lambda library: liberty.pin(liberty.cell(library, "BUF_X1"), "Y"), "cell BUF_X1: 2 pin groups named Y"),
+    (lambda library: liberty.pin(liberty.cell(library, "BUF_X1"), "Z"), "cell BUF_X1: 0 pin groups named Z"),
+    (lambda library: liberty.table(liberty.timings(liberty.pin(liberty.cell(library, "BUF_X1"), "A"))[0], "cell_rise"),
+     "2 cell_rise tables in one timing group"),
+    (lambda library: liberty.table(liberty.timings(liberty.pin(liberty.cell(library, "BUF_X1"), "A"))[0], "cell_fall"),
+     "0 cell_fall tables in one timing group"),
+    (lambda library: liberty.attribute(liberty.cell(library, "BUF_X1"), "area"), "cell BUF_X1: 2 area attributes"),
+    (lambda library: liberty.pins(liberty.cell(library, "NAND2_X1")), "cell NAND2_X1 pin A: capacitance small is no number"),
+])
+def test_missing_or_repeated_group_fails(cases, call, words):
+    with pytest.raises(CharacteriseError, match=words):
+        call(liberty.read(cases / "liberty_repeats.lib"))
+
+
+def test_table_without_an_index_takes_its_template(cases):
+    library = liberty.read(cases / "liberty_template_index.lib")
+    (timing,) = liberty.timings(liberty.pin(liberty.cell(library, "INV_X1"), "Y"))
+    index_1, index_2, _ = liberty.grid(liberty.table(timing, "cell_rise"))
+    assert (index_1, index_2) == ([0.0186, 2.5074], [0.001, 0.3])
+    index_1, index_2, _ = liberty.grid(liberty.table(timing, "cell_fall"))
+    assert (index_1, index_2) == ([0.0186, 2.5074], [0.002, 0.2])
+    assert liberty.lookup(liberty.table(timing, "cell_fall"), 2.5074, 0.002) == pytest.approx(0.03)
+    with pytest.raises(CharacteriseError, match="0 index_1 attributes"):
+        liberty.grid(liberty.table(timing, "rise_transition"))
+
+
+# THE KIT'S LIBERTY
+def test_kit_inverter_reads():
+    library = kit_library()
+    assert liberty.name(library) == "sg13g2_stdcell_typ_1p20V_25C"
+    inverter = liberty.cell(library, "sg13g2_inv_1")
+    assert liberty.pins(inverter) == [("Y", "output", "!(A)", None), ("A", "input", None, 0.00286745)]
+    assert liberty.attribute(library, "capacitive_load_unit") == "1, pf"
+    assert liberty.attribute(liberty.pin(inverter, "Y"), "max_capacitance") == "0.3"
+    (timing,) = liberty.timings(liberty.pin(inverter, "Y"))
+    assert liberty.attribute(timing, "related_pin") == "A"
+    table = liberty.table(timing, "cell_rise")
+    assert liberty.name(table) == "TIMING_DELAY_7x7ds1"
+    index_1, index_2, rows = liberty.grid(table)
+    assert index_1 == [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    assert index_2 == [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+    assert liberty.lookup(table, 0.0966, 0.039) == pytest.approx(0.172342)
+    middle = liberty.lookup(table, (0.0966 + 0.174) / 2, (0.039 + 0.0648) / 2)
+    assert middle == pytest.approx((0.172342 + 0.243951 + 0.211237 + 0.285953) / 4)
+
+
+def test_kit_one_variable_and_scalar_tables_are_refused():
+    library = kit_library()
+    (power,) = liberty.pin(liberty.cell(library, "sg13g2_antennanp"), "A").get_groups("internal_power")
+    with pytest.raises(CharacteriseError, match="rise_power table: 0 index_2 attributes"):
+        liberty.grid(liberty.table(power, "rise_power"))
+    reset = [group for group in liberty.pin(liberty.cell(library, "sg13g2_dfrbp_1"), "Q").get_groups("internal_power")
+             if liberty.attribute(group, "related_pin") == "RESET_B"]
+    with pytest.raises(CharacteriseError, match="rise_power table: 0 index_1 attributes"):
+        liberty.grid(liberty.table(reset[0], "rise_power"))
 
 
 def test_merge_refuses_a_part_without_a_cell(tmp_path):
@@ -65,9 +168,9 @@ def test_merge_refuses_a_part_without_a_cell(tmp_path):
 def test_specify_delays_are_the_liberty_values_at_the_stated_point():
     library = liberty.read(TYPICAL)
     rise, fall = verilog.delays(library, "INV_X1")["A", "Y"][None]
-    pin = library.one("cell", "INV_X1").one("pin", "Y").all("timing")[0]
-    assert rise == pytest.approx(liberty.lookup(pin.one("cell_rise", "delay_7x7"), 0.0186, 0.010))
-    assert fall == pytest.approx(liberty.lookup(pin.one("cell_fall", "delay_7x7"), 0.0186, 0.010))
+    (timing,) = liberty.timings(liberty.pin(liberty.cell(library, "INV_X1"), "Y"))
+    assert rise == pytest.approx(liberty.lookup(liberty.table(timing, "cell_rise"), 0.0186, 0.010))
+    assert fall == pytest.approx(liberty.lookup(liberty.table(timing, "cell_fall"), 0.0186, 0.010))
     assert f"(A => Y) = ({rise:.4f}, {fall:.4f});" in Path("verilog/INV_X1.v").read_text()
 
 
@@ -163,10 +266,12 @@ def test_two_arcs_of_one_state_fail(tmp_path):
 
 # CELLS WITHOUT INPUTS
 def test_tie_has_constant_outputs_without_arcs_or_limits():
-    cell = liberty.read(TYPICAL).one("cell", "TIE")
-    assert [(pin.name, pin.attributes["function"]) for pin in cell.all("pin")] == [("HI", "1"), ("LO", "0")]
-    assert not any(pin.all("timing") or "max_capacitance" in pin.attributes for pin in cell.all("pin"))
-    assert not cell.all("leakage_power") and "cell_leakage_power" in cell.attributes
+    cell = liberty.cell(liberty.read(TYPICAL), "TIE")
+    assert [(name, function) for name, _, function, _ in liberty.pins(cell)] == [("HI", "1"), ("LO", "0")]
+    for name in ("HI", "LO"):
+        pin = liberty.pin(cell, name)
+        assert not liberty.timings(pin) and liberty.attribute(pin, "max_capacitance") is None
+    assert not cell.get_groups("leakage_power") and liberty.attribute(cell, "cell_leakage_power") is not None
 
 
 def test_leakage_of_a_cell_without_inputs_has_no_state_group():

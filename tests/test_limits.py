@@ -82,9 +82,9 @@ def test_table_read_just_past_the_written_limit_leaves_the_tables(tmp_path):
     part.write_text(liberty.cell_group(data))
     written = tmp_path / "library.lib"
     written.write_text(liberty.merge(TYPICAL, [part], "written"))
-    pin = liberty.read(written).one("cell", "INV_X1").one("pin", "Y")
-    load = float(pin.attributes["max_capacitance"])
-    rise = pin.all("timing")[0].one("rise_transition", liberty.DELAY_TEMPLATE)
+    pin = liberty.pin(liberty.cell(liberty.read(written), "INV_X1"), "Y")
+    load = float(liberty.attribute(pin, "max_capacitance"))
+    rise = liberty.table(liberty.timings(pin)[0], "rise_transition")
     assert liberty.lookup(rise, BOUND, load) <= BOUND + 1e-9
     assert liberty.lookup(rise, BOUND, load + 0.001) > BOUND
 
@@ -163,8 +163,8 @@ def test_output_without_arcs_has_no_limit():
 
 def test_liberty_without_a_transition_table_fails(cases):
     library = liberty.read(cases / "liberty_no_transition.lib")
-    with pytest.raises(CharacteriseError, match="0 rise_transition tables"):
-        liberty.read_curves(library.one("cell", "INV_X1"), "tt")
+    with pytest.raises(CharacteriseError, match="INV_X1 Y: 0 rise_transition tables"):
+        liberty.read_curves(liberty.cell(library, "INV_X1"), "tt")
 
 
 # THE COMMITTED LIBRARY
@@ -172,31 +172,41 @@ def committed():
     return {name: liberty.read(f"lib/cistack_{name}.lib") for name in CORNERS}
 
 
+def timed_outputs(library):
+    """(cell name, output pin name) of every output with arcs."""
+    found = []
+    for group in library.get_groups("cell"):
+        for name, direction, _, _ in liberty.pins(group):
+            if direction == "output" and liberty.timings(liberty.pin(group, name)):
+                found.append((liberty.name(group), name))
+    return found
+
+
 def test_committed_limits_come_from_their_own_tables_at_both_corners():
     libraries = committed()
-    for found in libraries["typ_1p20V_25C"].all("cell"):
-        outputs = [pin for pin in found.all("pin") if pin.attributes.get("direction") == "output" and pin.all("timing")]
-        for pin in outputs:
-            curves = [curve for name, library in libraries.items()
-                      for curve in liberty.read_curves(library.one("cell", found.name), name) if curve[1].startswith(f"{pin.name} ")]
-            expected = liberty.number(liberty.output_limit(curves).load)
-            written = [library.one("cell", found.name).one("pin", pin.name).attributes["max_capacitance"] for library in libraries.values()]
-            assert written == [expected, expected], found.name
+    assert timed_outputs(libraries["typ_1p20V_25C"])
+    for cell_name, output in timed_outputs(libraries["typ_1p20V_25C"]):
+        curves = [curve for name, library in libraries.items()
+                  for curve in liberty.read_curves(liberty.cell(library, cell_name), name) if curve[1].startswith(f"{output} ")]
+        expected = liberty.number(liberty.output_limit(curves).load)
+        written = [liberty.attribute(liberty.pin(liberty.cell(library, cell_name), output), "max_capacitance") for library in libraries.values()]
+        assert written == [expected, expected], cell_name
 
 
 def test_committed_tables_leave_their_range_just_past_the_limit():
     libraries = committed()
-    for found in libraries["typ_1p20V_25C"].all("cell"):
-        for pin in (pin for pin in found.all("pin") if pin.attributes.get("direction") == "output" and pin.all("timing")):
-            limit = float(pin.attributes["max_capacitance"])
-            last = max(liberty.grid(timing.one("rise_transition", liberty.DELAY_TEMPLATE))[1][-1] for timing in pin.all("timing"))
-            reached = []
-            for library in libraries.values():
-                for timing in library.one("cell", found.name).one("pin", pin.name).all("timing"):
-                    for kind in ("rise_transition", "fall_transition"):
-                        table = timing.one(kind, liberty.DELAY_TEMPLATE)
-                        assert liberty.lookup(table, BOUND, limit) <= BOUND + 1e-6
-                        if limit < last:
-                            reached.append(liberty.lookup(table, BOUND, limit + 0.001) > BOUND)
-            # A limit at the last load is one that no table reaches, so nothing lies past it
-            assert limit == last or any(reached), f"{found.name} {pin.name}: no table passes {BOUND} ns 1 fF past {limit} pF"
+    for cell_name, output in timed_outputs(libraries["typ_1p20V_25C"]):
+        pin = liberty.pin(liberty.cell(libraries["typ_1p20V_25C"], cell_name), output)
+        limit = float(liberty.attribute(pin, "max_capacitance"))
+        last = max(liberty.grid(liberty.table(timing, "rise_transition"))[1][-1] for timing in liberty.timings(pin))
+        reached = []
+        for library in libraries.values():
+            for timing in liberty.timings(liberty.pin(liberty.cell(library, cell_name), output)):
+                for kind in ("rise_transition", "fall_transition"):
+                    table = liberty.table(timing, kind)
+                    assert liberty.name(table) == liberty.DELAY_TEMPLATE
+                    assert liberty.lookup(table, BOUND, limit) <= BOUND + 1e-6
+                    if limit < last:
+                        reached.append(liberty.lookup(table, BOUND, limit + 0.001) > BOUND)
+        # A limit at the last load is one that no table reaches, so nothing lies past it
+        assert limit == last or any(reached), f"{cell_name} {output}: no table passes {BOUND} ns 1 fF past {limit} pF"

@@ -21,7 +21,7 @@ def test_function_gives_the_truth_table():
     ("A &", "ends too soon"),
     ("(A", "ends too soon"),
     ("A B", "'B' is left over"),
-    ("A + B", "'+' is not an operator"),
+    ("A % B", "'%' is not an operator"),
     ("", "empty"),
     ("& A", "nothing before it"),
 ])
@@ -74,3 +74,11 @@ def test_cell_table_functions_name_only_schematic_inputs():
 def test_constants_become_verilog_literals_and_names_keep_their_digits():
     assert logic.Expression("1").verilog() == "1'b1"
     assert logic.Expression("!(A1&0)|B2").verilog() == "~(A1&1'b0)|B2"
+
+
+def test_kit_operators_read_as_and_and_or():
+    kit, ours = logic.Expression("!((A1*A2)+B1)"), logic.Expression("!((A1&A2)|B1)")
+    for state in logic.states(["A1", "A2", "B1"]):
+        assert kit.value(state) == ours.value(state)
+    with pytest.raises(logic.LogicError, match="'-' is not an operator"):
+        logic.Expression("A-B")

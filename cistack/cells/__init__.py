@@ -11,6 +11,8 @@ class Cell:
     functions: dict = field(default_factory=dict)   # output: Liberty function
     drive: int = 1                                   # scales the load index of the tables
     lef_class: str = "CORE"
+    kit: str = ""                                    # the kit's cell of the same function, for the datasheets
+    connects: str = ""                               # what a cell without logic joins
 
     @property
     def physical(self):
@@ -22,18 +24,21 @@ class Cell:
 
 
 # CELL TABLE
+FILLER = "the VDD and VSS rails, the NWell and the pSD of its neighbours across the gap, with no device"
+
 CELLS = {
-    "INV_X1": Cell(inv.draw, "Inverter with one unit of drive.", {"Y": "!A"}),
-    "NAND3_X1": Cell(gate.nand, "Three-input NAND with one unit of drive.", {"Y": "!(A&B&C)"}),
-    "NOR3_X1": Cell(gate.nor, "Three-input NOR with one unit of drive.", {"Y": "!(A|B|C)"}),
-    "AOI21_X1": Cell(aoi.aoi21, "AND-OR-invert with one unit of drive.", {"Y": "!((A1&A2)|B)"}),
-    "NOR2_X2": Cell(wide.nor, "Two-input NOR with two units of drive.", {"Y": "!(A|B)"}, drive=2),
-    "BUF_X4": Cell(wide.buffer, "Buffer with four units of drive.", {"X": "A"}, drive=4),
+    "INV_X1": Cell(inv.draw, "Inverter with one unit of drive.", {"Y": "!A"}, kit="sg13g2_inv_1"),
+    "NAND3_X1": Cell(gate.nand, "Three-input NAND with one unit of drive.", {"Y": "!(A&B&C)"}, kit="sg13g2_nand3_1"),
+    "NOR3_X1": Cell(gate.nor, "Three-input NOR with one unit of drive.", {"Y": "!(A|B|C)"}, kit="sg13g2_nor3_1"),
+    "AOI21_X1": Cell(aoi.aoi21, "AND-OR-invert with one unit of drive.", {"Y": "!((A1&A2)|B)"}, kit="sg13g2_a21oi_1"),
+    "NOR2_X2": Cell(wide.nor, "Two-input NOR with two units of drive.", {"Y": "!(A|B)"}, drive=2, kit="sg13g2_nor2_2"),
+    "BUF_X4": Cell(wide.buffer, "Buffer with four units of drive.", {"X": "A"}, drive=4, kit="sg13g2_buf_4"),
     "TIE": Cell(tie.draw, "Constant high and low outputs.", {"HI": "1", "LO": "0"}),
-    "TAP": Cell(tap.draw, "Well and substrate tie.", lef_class="CORE WELLTAP"),
-    "FILL_X1": Cell(fill.draw, "Filler of one site.", lef_class="CORE SPACER"),
-    "FILL_X2": Cell(fill.draw, "Filler of two sites.", lef_class="CORE SPACER"),
-    "FILL_X4": Cell(fill.draw, "Filler of four sites.", lef_class="CORE SPACER"),
+    "TAP": Cell(tap.draw, "Well and substrate tie.", lef_class="CORE WELLTAP",
+                connects="VDD to the NWell through an ntap in the PMOS band, and VSS to the substrate through a ptap in the NMOS band"),
+    "FILL_X1": Cell(fill.draw, "Filler of one site.", lef_class="CORE SPACER", connects=FILLER),
+    "FILL_X2": Cell(fill.draw, "Filler of two sites.", lef_class="CORE SPACER", connects=FILLER),
+    "FILL_X4": Cell(fill.draw, "Filler of four sites.", lef_class="CORE SPACER", connects=FILLER),
 }
 
 GENERATORS = {name: cell.draw for name, cell in CELLS.items()}

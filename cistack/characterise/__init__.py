@@ -1,7 +1,8 @@
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from cistack.kit import NGSPICE, root
 
 # The kit's own index values: 20 % to 80 % input transition in ns, output load in pF
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -49,7 +50,7 @@ def corner(name, path=LIMITS):
 
 
 def kit():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    return root() / NGSPICE
 
 
 def models(corner):

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from cistack import logic
+from cistack import kit, logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS
 from cistack.characterise import CharacteriseError, arc, corners, liberty
@@ -73,9 +73,13 @@ def main(argv=None):
         if options.merge:
             merge(options.merge, options.cells, options.out)
         else:
+            kit.require(*kit.SIMULATION)
             characterise(options.cells, options.netlists, options.lef, options.work, options.out, options.cores)
-    except (CharacteriseError, schematics.SchematicError, logic.LogicError) as error:
+    except (kit.KitError, CharacteriseError, schematics.SchematicError, logic.LogicError) as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: {error.filename}: {error.strerror}" if error.filename else f"error: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -26,6 +26,7 @@ class Arc:
     netlist: str
     folder: str
     loads: tuple = LOADS     # pF, scaled with the cell's drive
+    slews: tuple = SLEWS     # ns
 
     @property
     def name(self):
@@ -57,8 +58,8 @@ def empty():
     return [[None] * len(LOADS) for _ in SLEWS]
 
 
-def ramp(slew_index):
-    return SLEWS[slew_index] * 1e-9 / SLEW_SPAN
+def ramp(slew_index, slews=SLEWS):
+    return slews[slew_index] * 1e-9 / SLEW_SPAN
 
 
 def node(port):
@@ -71,7 +72,7 @@ def deck(arc, plans):
     start, end = (0, vdd) if arc.edge else (vdd, 0)
     lines = [f"* {arc.cell} {arc.name} to {arc.output} at {arc.corner.name}", *models(arc.corner),
              f".include {Path(arc.netlist).resolve()}", f"xdut {' '.join(node(port) for port in arc.ports)} {arc.cell}",
-             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"v{pin} {pin} 0 pwl(0 {start:g} {LEAD:g} {start:g} {LEAD + ramp(0):g} {end:g})"]
+             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"v{pin} {pin} 0 pwl(0 {start:g} {LEAD:g} {start:g} {LEAD + ramp(0, arc.slews):g} {end:g})"]
     lines += [f"v{node(name)} {node(name)} 0 {vdd * level:g}" for name, level in arc.side]
     lines += [f"cload {out} 0 {arc.loads[0]}p", OPTIONS, ".control"]
 
@@ -80,7 +81,7 @@ def deck(arc, plans):
     for plan in plans:
         stop, last = plan.stop, plan.stop - plan.step / 2
         lines += [
-            f"alter @v{pin}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + ramp(plan.slew):.6g} {end:g} ]",
+            f"alter @v{pin}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + ramp(plan.slew, arc.slews):.6g} {end:g} ]",
             f"alter cload = {arc.loads[plan.load] * 1e-12:g}",
             f"tran {plan.step:.4g} {stop:.6g} 0 {plan.step:.4g}",
             f"meas tran out50 when v({out})={0.5 * vdd:.6g} {direction}=1",
@@ -108,7 +109,7 @@ def judge(arc, plan, values):
     if any(name not in values for name in names) or abs(values["vafter"] - target) > SETTLED * vdd:
         return None, longer
     transition = abs(values["outb"] - values["outa"])
-    faster = min(SLEWS[plan.slew] * 1e-9, transition)
+    faster = min(arc.slews[plan.slew] * 1e-9, transition)
     if plan.step > faster / STEPS_PER_EDGE * 1.001:
         return None, Plan(plan.slew, plan.load, faster / STEPS_PER_EDGE, plan.stop)
 
@@ -118,7 +119,7 @@ def judge(arc, plan, values):
     energy = vdd * (supplied - leaked)
     if arc.rises:
         energy -= load * vdd * (values["vafter"] - values["vbefore"])
-    delay = middle - (LEAD + ramp(plan.slew) / 2)
+    delay = middle - (LEAD + ramp(plan.slew, arc.slews) / 2)
     return (delay, transition, energy, -values["qpin"]), None
 
 
@@ -128,8 +129,8 @@ def first_column(arc):
     for load in range(len(arc.loads)):
         farads = arc.loads[load] * 1e-12
         guess = 1e-12 + farads * FIRST_GUESS_OHMS
-        step = min(SLEWS[0] * 1e-9, guess) / STEPS_PER_EDGE
-        plans.append(Plan(0, load, step, LEAD + ramp(0) + 1e-9 + farads * SLOW_OHMS))
+        step = min(arc.slews[0] * 1e-9, guess) / STEPS_PER_EDGE
+        plans.append(Plan(0, load, step, LEAD + ramp(0, arc.slews) + 1e-9 + farads * SLOW_OHMS))
     return plans
 
 
@@ -166,7 +167,7 @@ def stage(arc, plans, table, name):
         plans, text = simulate(arc, plans, table, f"{name}{attempt}")
         if not plans:
             return
-    missed = ", ".join(f"slew {SLEWS[plan.slew]} ns load {arc.loads[plan.load]} pF" for plan in plans[:3])
+    missed = ", ".join(f"slew {arc.slews[plan.slew]} ns load {arc.loads[plan.load]} pF" for plan in plans[:3])
     said = "; ".join(spice.errors(text)[:2])
     raise CharacteriseError(f"{arc.folder}: {arc.cell} {arc.name} still missed after {ROUNDS} reruns at {missed}"
                             + (f" ({said})" if said else ""))

@@ -3,6 +3,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from liberty.parser import ExceptionWithLineNum, parse_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import ArithExpression, Attribute, EscapedString
+
 from cistack import logic
 from cistack.characterise import LOADS, SLEWS, CharacteriseError
 from cistack.characterise.arc import Table
@@ -134,20 +138,20 @@ def curves(output, corner):
     return found
 
 
-def read_curves(cell, corner):
+def read_curves(group, corner):
     """The same rows, read back from a cell group of a Liberty file."""
     found = []
-    for pin in cell.all("pin"):
-        for timing in pin.all("timing"):
-            when = timing.attributes.get("when")
-            for edge in ("rise", "fall"):
-                tables = [group for group in timing.groups if group.kind == f"{edge}_transition"]
-                if len(tables) != 1:
-                    raise CharacteriseError(f"{cell.name} {pin.name}: {len(tables)} {edge}_transition tables in one timing group")
-                index_1, index_2, rows = grid(tables[0])
-                if index_1[-1] != BOUND:
-                    raise CharacteriseError(f"{cell.name} {pin.name}: the largest input transition is {index_1[-1]} ns, not {BOUND} ns")
-                found.append((corner, arc_label(pin.name, edge, timing.attributes.get("related_pin", "?"), when), index_2, rows[-1]))
+    for output, *_ in pins(group):
+        try:
+            for timing in timings(pin(group, output)):
+                when = attribute(timing, "when")
+                for edge in ("rise", "fall"):
+                    index_1, index_2, rows = grid(table(timing, f"{edge}_transition"))
+                    if index_1[-1] != BOUND:
+                        raise CharacteriseError(f"the largest input transition is {index_1[-1]} ns, not {BOUND} ns")
+                    found.append((corner, arc_label(output, edge, attribute(timing, "related_pin", "?"), when), index_2, rows[-1]))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{name(group)} {output}: {error}") from None
     return found
 
 
@@ -254,72 +258,156 @@ def merge(corner, parts, name):
 
 
 # READING
-GROUP = re.compile(r"\s*([A-Za-z_]\w*)\s*\(([^)]*)\)\s*\{")
-ATTRIBUTE = re.compile(r'\s*([A-Za-z_]\w*)\s*:\s*("[^"]*"|[^;]*?)\s*;')
-COMPLEX = re.compile(r'\s*([A-Za-z_]\w*)\s*\(((?:[^()"]|"[^"]*")*)\)\s*;')
+TEMPLATES = ("lu_table_template", "power_lut_template")
 
 
-@dataclass
-class Group:
-    kind: str
-    name: str
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def all(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-    def one(self, kind, name):
-        found = [group for group in self.groups if group.kind == kind and group.name == name]
-        if len(found) != 1:
-            raise CharacteriseError(f"{self.kind} {self.name}: {len(found)} {kind} groups named {name}")
-        return found[0]
+def reason(error):
+    """liberty-parser's complaint on one line, with the line counted from 1."""
+    if isinstance(error, ExceptionWithLineNum):
+        return f"line {error.line_num + 1}, position {error.char_num}: {reason(error.e)}"
+    if isinstance(error, UnexpectedToken):
+        expected = "".join(error.expected) if isinstance(error.expected, list) else error.expected
+        found = "the end of the file" if error.actual is None else repr("".join(error.actual))
+        return f"found {found} where {expected} was expected"
+    if isinstance(error, UnexpectedEndOfFile):
+        return "the file ends inside a statement"
+    return " ".join(f"{type(error).__name__}: {error}".split())
 
 
 def read(path):
-    text = re.sub(r"/\*.*?\*/", " ", Path(path).read_text(), flags=re.S).replace("\\\n", " ")
-    at, stack, top = 0, [], None
-    while at < len(text):
-        if not text[at:].strip():
-            break
-        if match := GROUP.match(text, at):
-            group = Group(match.group(1), match.group(2).strip().strip('"'))
-            if stack:
-                stack[-1].groups.append(group)
-            elif top is None:
-                top = group
-            else:
-                raise CharacteriseError(f"{path}: a second top-level group at character {at}")
-            stack.append(group)
-        elif match := ATTRIBUTE.match(text, at):
-            if not stack:
-                raise CharacteriseError(f"{path}: an attribute outside every group at character {at}")
-            stack[-1].attributes[match.group(1)] = match.group(2).strip('"')
-        elif match := COMPLEX.match(text, at):
-            if not stack:
-                raise CharacteriseError(f"{path}: an attribute outside every group at character {at}")
-            stack[-1].attributes[match.group(1)] = match.group(2)
-        elif match := re.compile(r"\s*\}").match(text, at):
-            if not stack:
-                raise CharacteriseError(f"{path}: an unmatched brace at character {at}")
-            stack.pop()
-        else:
-            raise CharacteriseError(f"{path}: can't read '{text[at:at + 40].strip()}'")
-        at = match.end()
-    if top is None or stack:
-        raise CharacteriseError(f"{path}: {'no library group' if top is None else 'a group is not closed'}")
-    return top
+    """The library group of a Liberty file."""
+    try:
+        content = Path(path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise CharacteriseError(f"{path}: can't be read ({error.strerror})") from None
+    except UnicodeError as error:
+        raise CharacteriseError(f"{path}: can't be read ({error})") from None
+    try:
+        library = parse_liberty(content)
+    except Exception as error:
+        raise CharacteriseError(f"{path}: liberty-parser refused it: {reason(error)}") from None
+    if library.group_name != "library":
+        raise CharacteriseError(f"{path}: holds no library group, its top group is {library.group_name}")
+
+    # A value with a stray quote is refused here, where the path is known. Tables without an index of their
+    # own take their template's, as Liberty defines.
+    templates, tables = {}, []
+    stack = [library]
+    while stack:
+        group = stack.pop()
+        stack += group.groups
+        try:
+            for entry in [*group.args, *(found.value for found in group.attributes)]:
+                text(entry)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{path}: a {group.group_name} group: {error}") from None
+        if group.group_name in TEMPLATES:
+            templates[name(group)] = group
+        elif "values" in group:
+            tables.append(group)
+    for group in tables:
+        template = templates.get(name(group))
+        for key in ("index_1", "index_2", "index_3"):
+            if template is not None and key not in group:
+                group.attributes += [Attribute(key, value) for value in template.get_attributes(key)]
+    return library
+
+
+def text(value):
+    if isinstance(value, list):
+        return ", ".join(text(entry) for entry in value)
+    if isinstance(value, (EscapedString, ArithExpression)):
+        return value.value
+    if isinstance(value, str) and '"' in value:
+        raise CharacteriseError(f"the value {value} has an unmatched quote")
+    return str(value)
+
+
+def name(group):
+    """The first argument of a group (a cell's or pin's name), None where it has none."""
+    return text(group.args[0]) if group.args else None
+
+
+def where(group):
+    return " ".join(word for word in (group.group_name, name(group)) if word)
+
+
+def only(groups, what):
+    if len(groups) != 1:
+        raise CharacteriseError(f"{len(groups)} {what}")
+    return groups[0]
+
+
+def cell(library, wanted):
+    return only([group for group in library.get_groups("cell") if name(group) == wanted], f"cell groups named {wanted}")
+
+
+def pin(group, wanted):
+    try:
+        return only([found for found in group.get_groups("pin") if name(found) == wanted], f"pin groups named {wanted}")
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{where(group)}: {error}") from None
+
+
+def attribute(group, key, default=None):
+    """An attribute's value as text, quotes stripped; a complex attribute's values are joined by commas."""
+    found = group.get_attributes(key)
+    if not found:
+        return default
+    if len(found) > 1:
+        raise CharacteriseError(f"{where(group)}: {len(found)} {key} attributes")
+    return text(found[0])
+
+
+def pins(group):
+    """[(name, direction, function, capacitance)] of a cell's pins in the file's order; None where not given."""
+    found = []
+    for entry in group.get_groups("pin"):
+        capacitance = attribute(entry, "capacitance")
+        try:
+            capacitance = None if capacitance is None else float(capacitance)
+        except ValueError:
+            raise CharacteriseError(f"{where(group)} {where(entry)}: capacitance {capacitance} is no number") from None
+        found.append((name(entry), attribute(entry, "direction"), attribute(entry, "function"), capacitance))
+    return found
+
+
+def timings(group):
+    return group.get_groups("timing")
+
+
+def table(group, kind):
+    """The one table of a kind (cell_rise, rise_power) in a timing or internal_power group."""
+    return only(group.get_groups(kind), f"{kind} tables in one {group.group_name} group")
+
+
+def numbers(group, key):
+    """The rows of an index or values attribute, each a list of floats."""
+    rows = group.get_attributes(key)
+    if len(rows) != 1:
+        raise CharacteriseError(f"{group.group_name} table: {len(rows)} {key} attributes")
+    found = []
+    for row in rows[0]:
+        if not isinstance(row, EscapedString):
+            raise CharacteriseError(f"{group.group_name} table: {key} holds {row}, not a quoted list")
+        try:
+            found.append([float(word) for word in row.value.replace("\\\n", " ").split(",")])
+        except ValueError as error:
+            raise CharacteriseError(f"{group.group_name} table: {key} can't be read ({error})") from None
+    return found
 
 
 def grid(group):
-    """(index_1, index_2, values) of a table group, as floats."""
-    try:
-        rows = [[float(word) for word in row.split(",")] for row in re.findall(r'"([^"]*)"', group.attributes["values"])]
-        axes = [[float(word) for word in group.attributes[key].strip('"').split(",")] for key in ("index_1", "index_2")]
-    except (KeyError, ValueError) as error:
-        raise CharacteriseError(f"{group.kind} table: can't be read ({error})") from None
+    """(index_1, index_2, values) of a two-variable table group, as floats."""
+    axes = []
+    for key in ("index_1", "index_2"):
+        axis = numbers(group, key)
+        if len(axis) != 1:
+            raise CharacteriseError(f"{group.group_name} table: {key} has {len(axis)} lists")
+        axes.append(axis[0])
+    rows = numbers(group, "values")
     if len(rows) != len(axes[0]) or any(len(row) != len(axes[1]) for row in rows):
-        raise CharacteriseError(f"{group.kind} table: {len(rows)} rows for {len(axes[0])} by {len(axes[1])} indices")
+        raise CharacteriseError(f"{group.group_name} table: {len(rows)} rows for {len(axes[0])} by {len(axes[1])} indices")
     return axes[0], axes[1], rows
 
 
@@ -328,7 +416,7 @@ def lookup(group, first, second):
     index_1, index_2, rows = grid(group)
     for value, index in ((first, index_1), (second, index_2)):
         if not index[0] <= value <= index[-1]:
-            raise CharacteriseError(f"{group.kind}: {value} lies outside {index[0]} to {index[-1]}")
+            raise CharacteriseError(f"{group.group_name}: {value} lies outside {index[0]} to {index[-1]}")
 
     def below(index, value):
         return min(max(i for i, x in enumerate(index) if x <= value), len(index) - 2)

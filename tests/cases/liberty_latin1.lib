@@ -1,0 +1,3 @@
+library (latin) {
+  comment : "50 µm";
+}

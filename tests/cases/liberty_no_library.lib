@@ -1,0 +1,3 @@
+cell (INV_X1) {
+  area : 7.2576;
+}

@@ -1,0 +1,6 @@
+library (trailing) {
+  cell (INV_X1) {
+    area : 7.2576;
+  }
+}
+}

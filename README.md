@@ -18,7 +18,7 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 | FILL_X1, FILL_X2, FILL_X4 | 1, 2, 4 | 0.48, 0.96, 1.92 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swap of A1 and B in the AOI21_X1 schematic fails `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. The complete core, the datasheets, the energy table, the low-leakage option set, the flip-flops and the fast corner are not built yet, and `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swap of A1 and B in the AOI21_X1 schematic fails `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a one-page datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`), with its figures after extraction beside the kit's cell of the same function. The complete core, the energy table, the low-leakage option set, the flip-flops and the fast corner are not built yet, and `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 68 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
@@ -43,9 +43,13 @@ make          # makes .venv with the pinned packages and builds the device sweep
 make check    # unit tests, then signoff run on every configuration, then prints signoff/pending
 ```
 
+The venv takes every package at the version in `constraints.txt`, so two clean installs get the same packages. `make constraints` writes that file again from a clean install of the dependencies in `pyproject.toml`, after a deliberate change of them. It is never remade on its own.
+
 `make views` copies the rebuilt LEF and Liberty over the committed files in `lef/` and `lib/`, after a deliberate change, and then writes the Verilog into `verilog/` from the new Liberty. Signoff's `rebuilt` check compares each committed view with the rebuilt one (Liberty within 1 % or 0.5 ps), so a change that moves a pin or a delay and is not committed fails.
 
 `make block` builds our platform under `build/platform/` and places and routes the block in `block/` with OpenROAD-flow-scripts (`doc/block.rst`), and `python -m cistack.block` prints its cell count by cell and its utilisation.
+
+`make datasheets` writes a datasheet for every cell into `build/datasheets/`, and `make views` copies the pages over the committed ones in `doc/datasheets/`. The figures are measured with ngspice on the netlists that `signoff extract` writes, for our cells and for the kit's cells of the same function alike. The kit's cells are extracted from the kit's GDS by `signoff extract signoff/kit.toml`, a configuration that lists them and is used for nothing else, so nothing of the kit is copied into the project. Each page names the last commit that changed the sources of its figures (`cells/`, `cistack/`, `signoff/kit.toml` and the locked limits), so a change there needs a new page in a following commit, and signoff's `rebuilt` check holds the committed pages to the rebuilt ones.
 
 `make bench` writes `benches/threshold.sp` again from the cell table and the schematics after a cell is added, and a unit test holds the committed deck to the generated one.
 
@@ -59,6 +63,7 @@ Liberty is characterised on the netlists that `signoff extract` writes into `bui
 | PDKMaster | 0.12.1 | the layout model in which devices and cells are drawn, and the GDS export (`pdkmaster.io.klayout`) |
 | c4m-flexcell | 0.4.7 | `StdCellCanvas`, which takes the row template's numbers and checks them against the technology |
 | klayout | 0.30.12 | reading GDS for the LEF writer, the few shapes that the layout model can't express, and the device sweep's top cell, which places the variant cells |
+| liberty-parser | 0.0.29 | reading Liberty: ours for the Verilog delays and the output limits, the kit's for its cells' pins and functions in the datasheets |
 
 c4m-flexcell's own cell factory is not used. Its cells carry ties under both rails and put their pins on a gauge whose Metal2 runs horizontally, while our template is tapless and OpenROAD routes Metal2 vertically on SG13G2.
 
@@ -82,15 +87,18 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `cistack/characterise/` | the characteriser: ngspice decks, tables, leakage, the Liberty writer and reader |
 | `cistack/block.py` | the routed block's cell count by cell, cell area and utilisation, from its final DEF and our LEF |
 | `cistack/verilog.py` | the Verilog writer, with `specify` delays from the committed Liberty |
+| `cistack/datasheet/` | the datasheets: measurement at one timing point, transfer curves, leakage and TIE levels, the layout and transfer figures, and the pages |
+| `cistack/contacts.py`, `cistack/sizes.py` | project checks over every built cell: the contacts of each column against Cnt.a, Cnt.b and Cnt.c, and each extracted device's exact w and l against the schematic |
 | `lef/` | committed LEF of each cell and of the site, generated |
 | `lib/` | committed Liberty, one file per corner, generated |
 | `verilog/` | Verilog models, generated |
 | `benches/` | our own benches that `signoff` runs: the switching threshold (generated by `python -m cistack.threshold --deck`) and the rail current of TAP and of the fillers |
 | `block/` | the routed block: its SystemVerilog, constraints, flow configuration and the scripts of our own platform |
-| `signoff/` | signoff configurations, the locked limits and the pending list; `placement.toml` judges the study's candidate placements |
-| `doc/` | the row template, the device generators, sizing, characterisation and the design review table |
+| `signoff/` | signoff configurations, the locked limits and the pending list; `placement.toml` judges the study's candidate placements, and `kit.toml` only names the kit's cells that `signoff extract` extracts for the datasheets |
+| `doc/` | the row template, the device generators, sizing, characterisation, the block and the design review table |
+| `doc/datasheets/` | one page per cell and an index, generated by `make datasheets` with their SVG figures |
 | `tests/cases/device_sweep.toml` | the device sweep's parameter list |
-| `tests/faults/` | the planted faults that signoff must catch, one patch each |
+| `tests/faults/` | the planted faults, one patch each: those that signoff must catch, and the layout mutants that our own checks must catch (`tests/test_planted.py`) |
 
 ## Testing
 
