@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from cistack import tech
+from cistack.drawing import read_cell
 from cistack.tech import rule
 
 
@@ -36,18 +37,7 @@ def allowed(length, low_margin, high_margin):
 
 
 def load(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise ContactError(f"{path}: no such GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ContactError(f"{path}: can't be read as GDS ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise ContactError(f"{path}: no cell {name}")
-    return layout, cell
+    return read_cell(path, name, ContactError)
 
 
 def _span(host, box):

@@ -66,3 +66,19 @@ def save(layout, path):
     options.gds2_write_timestamps = False
     layout.write(str(path), options)
     return path
+
+
+def read_cell(path, name, error=ValueError):
+    """(layout, cell) of one cell of a GDS file; a missing or unreadable file or cell raises error with one line."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such GDS file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path}: can't be read as GDS ({str(problem).splitlines()[0] if str(problem) else 'no reason given'})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise error(f"{path}: no cell {name}")
+    return layout, cell

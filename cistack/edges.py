@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from cistack import tech
+from cistack.drawing import read_cell
 from cistack.cells import CELLS
 from cistack.template import TEMPLATE as T
 
@@ -50,14 +51,7 @@ def problems(gds, name, template=T):
     """Each place where the cell's NWell, pSD or rail Metal1 leaves the row template; an empty list means none."""
     if name not in CELLS:
         raise EdgeError(f"{name} is not in the cell table")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise EdgeError(f"{gds}: can't be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise EdgeError(f"{gds}: no cell {name}")
+    layout, cell = read_cell(gds, name, EdgeError)
 
     def region(layer):
         return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()

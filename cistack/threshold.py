@@ -85,22 +85,28 @@ def sweeps(name, cells="cells"):
     return source.ports, found
 
 
-def instance(ports, sweep, cell=None):
-    levels = dict(sweep.side)
+def terminals(ports, pin, side, output, out, cell):
+    """The nodes of one swept instance: the pin on the sweep, the other inputs at their levels, the rails."""
+    levels = dict(side)
     nodes = []
     for port in ports:
-        if port == sweep.pin:
+        if port == pin:
             nodes.append("sweep")
         elif port in levels:
             nodes.append("vdd" if levels[port] else "0")
-        elif port == sweep.output:
-            nodes.append(f"out_{sweep.measure[2:]}")
+        elif port == output:
+            nodes.append(out)
         elif port == "VDD":
             nodes.append("vdd")
         elif port == "VSS":
             nodes.append("0")
         else:
-            raise ThresholdError(f"{sweep.cell}: port {port} is neither an input, the output nor a rail")
+            raise ThresholdError(f"{cell}: port {port} is neither an input, the output nor a rail")
+    return nodes
+
+
+def instance(ports, sweep, cell=None):
+    nodes = terminals(ports, sweep.pin, sweep.side, sweep.output, f"out_{sweep.measure[2:]}", sweep.cell)
     return f"x{sweep.measure[2:]} {' '.join(nodes)} {cell or sweep.cell}"
 
 

@@ -32,6 +32,8 @@ KIT_FREE = {
     "lef site": ["cistack.lef", "--site", "--out", "{out}"],
     "verilog": ["cistack.verilog", "INV_X1", "--out", "{out}"],
     "block": ["cistack.block", "tests/cases/block_small.def", "--lef", "lef"],
+    "contacts": ["cistack.contacts", "INV_X1"],
+    "sizes": ["cistack.sizes", "INV_X1"],
 }
 
 

@@ -117,7 +117,7 @@ def test_width_just_under_the_legend_fails():
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(FigureError, match="no such file"):
+    with pytest.raises(FigureError, match="no such GDS file"):
         figures.layout(tmp_path / "INV_X1.gds", "INV_X1")
 
 

@@ -4,7 +4,7 @@ from xml.sax.saxutils import escape
 
 import klayout.db as kdb
 
-from cistack import tech
+from cistack import drawing, tech
 
 
 class FigureError(ValueError):
@@ -41,11 +41,6 @@ def number(value, places=2):
     return "0" if text in ("-0", "") else text
 
 
-def first_line(error):
-    lines = str(error).strip().splitlines()
-    return lines[0] if lines else type(error).__name__
-
-
 def svg(width, height, body):
     head = (f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
             f'viewBox="0 0 {width} {height}">')
@@ -71,17 +66,7 @@ def path_data(region, dbu):
 
 
 def read_cell(gds_path, cell):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise FigureError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise FigureError(f"{path}: can't be read: {first_line(error)}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise FigureError(f"{path}: no cell {cell}")
+    layout, top = drawing.read_cell(gds_path, cell, FigureError)
     top.flatten(-1, True)
     return layout, top
 

@@ -6,6 +6,7 @@ from pathlib import Path
 from cistack import logic
 from cistack.characterise import CharacteriseError, arc, leakage, models, spice
 from cistack.characterise.arc import node
+from cistack.threshold import ThresholdError, terminals
 
 SLEW_NS = 0.0186          # the specify point: input transition
 LOAD_PF = 0.010           # and output load
@@ -73,21 +74,10 @@ def transfer_deck(subject, found, corner):
     lines = [f"* {subject.name} transfer curves at {corner.name}", *models(corner), f".include {Path(subject.netlist).resolve()}",
              f"vvdd vdd 0 {corner.vdd:g}", "vsweep sweep 0 0"]
     for number, sweep in enumerate(found):
-        levels = dict(sweep.side)
-        nodes = []
-        for port in subject.ports:
-            if port == sweep.pin:
-                nodes.append("sweep")
-            elif port in levels:
-                nodes.append("vdd" if levels[port] else "0")
-            elif port == sweep.output:
-                nodes.append(f"out{number}")
-            elif port == "VDD":
-                nodes.append("vdd")
-            elif port == "VSS":
-                nodes.append("0")
-            else:
-                nodes.append(f"open{number}_{node(port)}")
+        try:
+            nodes = terminals(subject.ports, sweep.pin, sweep.side, sweep.output, f"out{number}", subject.name)
+        except ThresholdError as error:
+            raise DatasheetError(str(error)) from None
         lines.append(f"x{number} {' '.join(nodes)} {subject.name}")
     vectors = " ".join(f"v(out{number})" for number in range(len(found)))
     lines += [f".dc vsweep 0 {corner.vdd:g} {STEP}", ".control", "run", f"wrdata transfer.txt {vectors}", "quit", ".endc", ".end", ""]
