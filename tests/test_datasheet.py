@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from cistack.characterise import CharacteriseError, corner, liberty, models, spice
+from cistack import logic
+from cistack.characterise import CharacteriseError, corner, leakage, liberty, models, spice
 from cistack.datasheet import collect, measure, pages
 from cistack.datasheet.measure import DatasheetError, Subject, Sweep
 
@@ -163,7 +164,7 @@ def inverter_points(slew=measure.SLEW_NS, subject=INVERTER, work="build/test_dat
 def liberty_value(path, cell, output, kind, slew, load):
     library = liberty.read(path)
     pin = liberty.pin(liberty.cell(library, cell), output)
-    groups = liberty.timings(pin) if kind.startswith("cell") else pin.get_groups("internal_power")
+    groups = pin.get_groups("internal_power") if kind.endswith("_power") else liberty.timings(pin)
     values = [liberty.lookup(liberty.table(group, kind), slew, load) for group in groups]
     assert len(values) == 1
     return values[0]
@@ -175,9 +176,10 @@ def ours_at_the_specify_point():
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_inverter_delay_agrees_with_our_liberty(ours_at_the_specify_point, edge):
-    written = liberty_value("lib/cistack_typ_1p20V_25C.lib", "INV_X1", "Y", f"cell_{edge}", measure.SLEW_NS, measure.LOAD_PF)
-    assert ours_at_the_specify_point[edge].delay * 1e9 == pytest.approx(written, rel=0.05)
+@pytest.mark.parametrize("figure, kind", [("delay", "cell_{edge}"), ("transition", "{edge}_transition")])
+def test_inverter_timing_agrees_with_our_liberty(ours_at_the_specify_point, edge, figure, kind):
+    written = liberty_value("lib/cistack_typ_1p20V_25C.lib", "INV_X1", "Y", kind.format(edge=edge), measure.SLEW_NS, measure.LOAD_PF)
+    assert getattr(ours_at_the_specify_point[edge], figure) * 1e9 == pytest.approx(written, rel=0.05)
 
 
 @pytest.mark.parametrize("edge", ["rise", pytest.param("fall", marks=pytest.mark.xfail(
@@ -221,3 +223,64 @@ def test_makefile_watches_the_sources_that_the_pages_name():
     from cistack.datasheet.__main__ import SOURCES
     line = [line for line in Path("Makefile").read_text().splitlines() if line.startswith("FIGURE_SOURCES :=")]
     assert len(line) == 1 and line[0].split(":=")[1].split() == list(SOURCES)
+
+
+# The kit's Liberty comes from its own characterisation, so it is a second source for every figure of the pages
+@pytest.fixture(scope="module")
+def kit_inverter():
+    library = liberty.read(collect.kit_liberty(TYPICAL.name))
+    return library, collect.theirs("sg13g2_inv_1", library)
+
+
+@pytest.fixture(scope="module")
+def kit_at_the_specify_point(kit_inverter):
+    return inverter_points(subject=kit_inverter[1], work="build/test_datasheet/kit_specify")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_kit_inverter_transition_agrees_with_the_kit_liberty(kit_inverter, kit_at_the_specify_point, edge):
+    library, _ = kit_inverter
+    written = liberty_value(collect.kit_liberty(TYPICAL.name), "sg13g2_inv_1", "Y", f"{edge}_transition", measure.SLEW_NS, measure.LOAD_PF)
+    assert kit_at_the_specify_point[edge].transition * 1e9 == pytest.approx(written, rel=0.05)
+
+
+def test_kit_inverter_input_capacitance_agrees_with_the_kit_liberty(kit_inverter, kit_at_the_specify_point):
+    library, _ = kit_inverter
+    (written,) = [capacitance for name, _, _, capacitance in liberty.pins(liberty.cell(library, "sg13g2_inv_1")) if name == "A"]
+    charges = [abs(point.charge) for point in kit_at_the_specify_point.values()]
+    measured = sum(charges) / len(charges) / TYPICAL.vdd * 1e12
+    assert 1 / 1.35 < measured / written < 1.35
+
+
+def test_kit_inverter_leakage_agrees_state_by_state_with_the_kit_liberty(kit_inverter):
+    library, subject = kit_inverter
+    measured = dict((logic.when(state), watts * 1e12) for state, watts in
+                    leakage.characterise(measure.leakage_job(subject, TYPICAL, "build/test_datasheet/kit_leakage")))
+    written = {}
+    for group in liberty.cell(library, "sg13g2_inv_1").get_groups("leakage_power"):
+        when = liberty.attribute(group, "when").replace("&!Y", "").replace("&Y", "")
+        written[when] = float(liberty.attribute(group, "value"))
+    assert sorted(written) == sorted(measured) == ["!A", "A"]
+    for state in measured:
+        assert 1 / 1.35 < measured[state] / written[state] < 1.35
+
+
+def test_tie_levels_agree_with_a_slow_current_ramp():
+    subject = collect.ours("TIE")
+    levels = measure.levels(subject, TYPICAL, "build/test_datasheet/tie")
+    # The load grows from 0 to 10 uA over 10 us, so the outputs stay in their own state as in the DC runs
+    deck = [*models(TYPICAL), f".include {Path(subject.netlist).resolve()}", "xdut hi lo vdd vss TIE", "vvdd vdd 0 1.2",
+            "vvss vss 0 0", "ihi hi vss pwl(0 0 10u 10u)", "ilo vdd lo pwl(0 0 10u 10u)", ".control", "tran 10n 10u 0 10n",
+            "meas tran high find v(hi) at=10u", "meas tran low find v(lo) at=10u", "echo @ramp", "print high", "print low",
+            "quit", ".endc", ".end", ""]
+    found = spice.blocks(spice.run("build/test_datasheet/tie_ramp", "ramp", "\n".join(deck)), "ramp.log")["ramp"]
+    assert found["high"] == pytest.approx(levels["HI", 10.0], abs=0.002)
+    assert found["low"] == pytest.approx(levels["LO", 10.0], abs=0.002)
+
+
+@pytest.mark.parametrize("name", ["TAP", "FILL_X1"])
+def test_rail_current_is_zero_for_a_netlist_without_devices(name):
+    subject = collect.ours(name)
+    lines = Path(subject.netlist).read_text().splitlines()
+    assert not [line for line in lines if line[:1].upper() in "XM"]
+    assert measure.rail_current(subject, TYPICAL, "build/test_datasheet/rails") == 0
