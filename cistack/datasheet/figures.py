@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 from xml.sax.saxutils import escape
 
 import klayout.db as kdb
@@ -87,17 +86,17 @@ def layout(gds_path, cell, width_px=240):
     """SVG of the cell's drawn layers with its pin labels, y up, width_px wide."""
     if not isinstance(width_px, int) or width_px < 2 * LEGEND_ENTRY:
         raise FigureError(f"width_px {width_px!r} is not a whole number of at least {2 * LEGEND_ENTRY} px")
-    drawing, top = read_cell(gds_path, cell)
-    dbu = drawing.dbu
+    gds, top = read_cell(gds_path, cell)
+    dbu = gds.dbu
 
     regions = []
     extent = kdb.Box()
     for name, *_ in LAYERS:
-        index = drawing.find_layer(*gds_layer(name))
+        index = gds.find_layer(*gds_layer(name))
         region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
         regions.append(region)
         extent += region.bbox()
-    labels = pin_labels(drawing, top)
+    labels = pin_labels(gds, top)
     for _, x, y in labels:
         extent += kdb.Point(x, y)
     if extent.empty():
