@@ -56,41 +56,26 @@ def checked(folder, cell=CELL):
     return reports, extract
 
 
-def test_unpatched_copy_passes_both_checks(tmp_path):
-    reports, extract = checked(copy_project(tmp_path))
+@pytest.mark.parametrize("cell", [CELL, BUFFER])
+def test_unpatched_copy_passes_both_checks(tmp_path, cell):
+    reports, extract = checked(copy_project(tmp_path), cell)
     assert extract.returncode == 0, extract.stdout + extract.stderr
     assert reports == {"contacts": [], "sizes": []}
 
 
-@pytest.mark.parametrize("fault, check", [("nmos_drain_contact", "contacts"),
-                                          ("pmos_drain_contact", "contacts"),
-                                          ("pmos_active_narrow", "sizes")])
-def test_planted_bug_is_reported(tmp_path, fault, check):
+# On INV_X1 signoff extract refuses every mutant, so only the buffer's must be extracted for its report to count
+@pytest.mark.parametrize("cell, fault, check", [(CELL, "nmos_drain_contact", "contacts"),
+                                                (CELL, "pmos_drain_contact", "contacts"),
+                                                (CELL, "pmos_active_narrow", "sizes"),
+                                                (BUFFER, "buf4_nmos_drain_contact", "contacts"),
+                                                (BUFFER, "buf4_pmos_drain_contact", "contacts"),
+                                                (BUFFER, "buf4_pmos_active_narrow", "sizes")])
+def test_planted_bug_is_reported(tmp_path, cell, fault, check):
     folder = copy_project(tmp_path)
     applied = run(folder, "patch", "-p1", "--batch", "-i", ROOT / "tests" / "faults" / f"{fault}.patch")
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    reports, extract = checked(folder)
+    reports, extract = checked(folder, cell)
     said = f"checks: {reports}; signoff extract: {extract.stdout}{extract.stderr}"
-    assert any(reports.values()), f"no check reports {CELL}; {said}"
-    assert reports[check], said
-
-
-# BUF_X4
-def test_unpatched_buffer_passes_both_checks(tmp_path):
-    reports, extract = checked(copy_project(tmp_path), BUFFER)
-    assert extract.returncode == 0, extract.stdout + extract.stderr
-    assert reports == {"contacts": [], "sizes": []}
-
-
-@pytest.mark.parametrize("fault, check", [("buf4_nmos_drain_contact", "contacts"),
-                                          ("buf4_pmos_drain_contact", "contacts"),
-                                          ("buf4_pmos_active_narrow", "sizes")])
-def test_planted_buffer_bug_is_reported(tmp_path, fault, check):
-    folder = copy_project(tmp_path)
-    applied = run(folder, "patch", "-p1", "--batch", "-i", ROOT / "tests" / "faults" / f"{fault}.patch")
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    reports, extract = checked(folder, BUFFER)
-    said = f"checks: {reports}; signoff extract: {extract.stdout}{extract.stderr}"
-    # The netlist must be written, so that the report comes from the check and not from a refused extraction
-    assert extract.returncode == 0, said
+    if cell == BUFFER:
+        assert extract.returncode == 0, said
     assert reports[check], said
