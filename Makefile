@@ -5,12 +5,17 @@ PY := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := INV_X1 NAND3_X1 NOR3_X1 AOI21_X1 NOR2_X2 BUF_X4 TIE TAP FILL_X1 FILL_X2 FILL_X4
-LOGIC := INV_X1 NAND3_X1 NOR3_X1 AOI21_X1 NOR2_X2 BUF_X4 TIE
+# The cell list comes from the cell table, as the kit's cells come from signoff/kit.toml
+CELLS := $(shell $(PYTHON) -m cistack.cells)
+LOGIC := $(shell $(PYTHON) -m cistack.cells --logic)
+ifeq ($(CELLS),)
+$(error the cell table gave no cells: $(PYTHON) -m cistack.cells failed)
+endif
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SITE := cistack_12t
 CONFIGS := signoff/devices.toml signoff/cistack.toml
-SOURCES := $(wildcard cistack/*.py cistack/cells/*.py)
+# The block's figure reader draws nothing, so it is left out of the cells' sources
+SOURCES := $(filter-out cistack/block.py,$(wildcard cistack/*.py cistack/cells/*.py))
 CHARACTERISER := $(wildcard cistack/characterise/*.py) cistack/logic.py cistack/cells/__init__.py signoff/cistack.limits.toml
 SWEEP := tests/cases/device_sweep.toml
 DEVICES := $(addprefix build/devices/,cistack_devices.gds cistack_devices.spice drive.sp)
@@ -103,7 +108,9 @@ views: lef liberty
 build/extracted/sg13g2_%.spice: signoff/kit.toml
 	signoff extract signoff/kit.toml sg13g2_$*
 
-datasheets: build/datasheets/index.rst
+PDFS := $(CELLS:%=build/pdf/%.pdf)
+
+datasheets: build/datasheets/index.rst $(PDFS)
 
 # Each page names the last commit of its sources, so the pages are made again when that commit or the tree changes
 FIGURE_SOURCES := cells cistack signoff/kit.toml signoff/cistack.limits.toml
@@ -116,6 +123,10 @@ build/datasheet-commit: FORCE
 build/datasheets/index.rst: build/datasheet-commit $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(LEF) $(SOURCES) $(wildcard cistack/datasheet/*.py) $(VENV)/done
 	rm -rf build/datasheets
 	$(PY) -m cistack.datasheet --out build/datasheets --lef build/lef
+
+# A PDF carries its creation time and never equals a rebuilt one, so the printed pages stay out of build/datasheets
+build/pdf/%.pdf: build/datasheets/index.rst cistack/datasheet/a4.yaml cistack/datasheet/printed.py
+	$(PY) -m cistack.datasheet.printed build/datasheets/$*.rst --out build/pdf
 
 # The threshold bench covers every logic cell of the library; it is committed, so it is written on request
 bench: $(VENV)/done

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from cistack import kit, logic, mos, tech
 from cistack import schematic as schematics
-from cistack.cells import CELLS
+from cistack.cells import CELLS, TableError, configured
 from cistack.characterise import CharacteriseError, LIMITS, corner, corners, models
 from cistack.characterise.spice import run as simulate
 from cistack.template import TEMPLATE as T
@@ -42,12 +42,15 @@ class Sweep:
 
 
 # WINDOW
-def row(cell, limits=LIMITS):
+def rows(limits=LIMITS):
     try:
-        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+        return tomllib.loads(Path(limits).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ThresholdError(f"{limits}: can't be read ({error})") from None
-    for found in rows:
+
+
+def row(cell, limits=LIMITS):
+    for found in rows(limits):
         if found.get("name") == f"threshold_{cell}":
             return found
     raise ThresholdError(f"{limits}: no row threshold_{cell}")
@@ -241,16 +244,23 @@ def main(argv=None):
     return 0
 
 
+def combinational(name):
+    return any(logic.Expression(text).names for text in CELLS[name].functions.values())
+
+
 def logic_cells(config="signoff/cistack.toml"):
     """The library's cells whose outputs follow an input, in the configuration's order."""
     try:
-        names = tomllib.loads(Path(config).read_text())["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise ThresholdError(f"{config}: no library cells ({error})") from None
-    unknown = [name for name in names if name not in CELLS]
-    if unknown:
-        raise ThresholdError(f"{config}: {' '.join(unknown)} is not in the cell table")
-    return [name for name in names if any(logic.Expression(text).names for text in CELLS[name].functions.values())]
+        names = configured(config)
+    except TableError as error:
+        raise ThresholdError(str(error)) from None
+    return [name for name in names if combinational(name)]
+
+
+def unjudged(limits=LIMITS):
+    """Combinational cells of the table that have no threshold row on their own figure."""
+    figures = {found.get("name"): found.get("figure") for found in rows(limits)}
+    return [name for name in CELLS if combinational(name) and figures.get(f"threshold_{name}") != f"threshold.{name}"]
 
 
 # REPORTS
