@@ -10,6 +10,7 @@ import pytest
 
 from cistack import block, build, kit, lef, placement, sweep, tech, verilog
 from cistack.characterise import __main__ as characterise
+from cistack.datasheet import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 ABSENT = "/nonexistent"
@@ -34,6 +35,8 @@ KIT_FREE = {
     "block": ["cistack.block", "tests/cases/block_small.def", "--lef", "lef"],
     "contacts": ["cistack.contacts", "INV_X1"],
     "sizes": ["cistack.sizes", "INV_X1"],
+    "printed": ["cistack.datasheet.printed", "doc/datasheets/INV_X1.rst", "--out", "{out}"],
+    "cells": ["cistack.cells", "--logic"],
 }
 
 
@@ -176,6 +179,7 @@ def test_unset_pdk_root_gives_one_line(tmp_path, monkeypatch, capsys, name):
     (sweep.main, ["--list", "{out}/none.toml", "--out", "{out}"], "{out}/none.toml"),
     (verilog.main, ["--liberty", "{out}/none.lib", "--out", "{out}", "INV_X1"], "{out}/none.lib"),
     (block.main, ["{out}/none.def"], "{out}/none.def"),
+    (printed.main, ["{out}/none.rst", "--out", "{out}"], "{out}/none.rst"),
     (characterise.main, ["INV_X1", "--merge", CORNER, "--out", "{out}"], f"{{out}}/{CORNER}/INV_X1.lib"),
     (characterise.main, ["INV_X1", "--netlists", "{out}/none", "--work", "{out}", "--out", "{out}", "--cores", "1"],
      "{out}/none/INV_X1.spice"),

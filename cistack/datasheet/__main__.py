@@ -92,7 +92,9 @@ def index(pages_written, corner):
              f" {pages.SLEW_NS * 1000:g} ps and {pages.LOAD_PF * 1000:g} fF, on the output edge named. Leakage is the mean over the input"
              " states, and input capacitance the sum over the pins. A ratio below 1 is in our favour, except for area, where a"
              " 12-track cell is 4/3 as tall as the kit's.", "", ".. toctree::", "   :hidden:", ""]
-    lines += [f"   {page.name}" for page in pages_written] + [""]
+    for page in pages_written:
+        lines += [f"   {page.name}"] + ([f"   {page.name}_states"] if page.input_order else [])
+    lines += [""]
     return "\n".join(lines + pages.table(header, rows))
 
 
@@ -139,7 +141,8 @@ def main(argv=None):
             counterpart, pins = pairs.get(subject.name, (None, None))
             page = pages.Page(subject.name, found, corners(), source, all_sizes, counterpart, pins)
             if subject.inputs:
-                text = page.logic_page(TEMPLATE.site_width / 1000, subject.inputs)
+                text = page.printed_page(TEMPLATE.site_width / 1000, subject.inputs)
+                (out / f"{subject.name}_states.rst").write_text(page.states_page(subject.inputs))
                 write_svg(out / f"{subject.name}_transfer.svg", figures.transfer(transfer_panels(page, corners()[0]), corners()[0].vdd))
             elif subject.functions:
                 text = page.tie_page(TEMPLATE.site_width / 1000)

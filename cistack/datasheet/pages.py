@@ -58,6 +58,23 @@ def output_edge(function, sweep, edge):
     return "rise" if logic.Expression(function).value(dict(sweep.side) | {sweep.pin: edge}) else "fall"
 
 
+def span(values):
+    """A threshold or the range of several, in V."""
+    low, high = min(values), max(values)
+    return f"{low:.4f}" if f"{low:.4f}" == f"{high:.4f}" else f"{low:.4f} to {high:.4f}"
+
+
+def worst_state(leakage):
+    """(state, watts) of the state that leaks most; of equal ones the first."""
+    if not leakage:
+        raise DatasheetError("no leakage states")
+    worst = leakage[0]
+    for entry in leakage[1:]:
+        if entry[1] > worst[1]:
+            worst = entry
+    return worst
+
+
 def state_words(sweep):
     return logic.when(dict(sweep.side)) if sweep.side else "--"
 
@@ -65,11 +82,12 @@ def state_words(sweep):
 class Page:
     """One cell's figures beside its kit cell's, at every corner."""
 
-    def __init__(self, name, figures, corners, commit, sizes, kit=None, pins=None):
-        self.name, self.cell = name, CELLS[name]
+    def __init__(self, name, figures, corners, commit, sizes, kit=None, pins=None, cell=None):
+        self.name, self.cell = name, cell or CELLS[name]
         self.figures, self.corners, self.commit = figures, corners, commit
         self.sizes = sizes                   # {cell: (width, height) um}
         self.kit, self.pins = kit, pins      # the kit cell and {our pin: its pin}
+        self.input_order = []
 
     def mine(self, corner):
         return self.figures[self.name, corner.name]
@@ -176,22 +194,143 @@ class Page:
         title = f"Timing and energy at {CORNER_NAMES[corner.name]}"
         return heading(title, "-") + table(header, rows)
 
-    # WHOLE PAGE
-    def logic_page(self, site_width, input_order):
+    # PRINTED PAGE
+    def printed_page(self, site_width, input_order):
+        """The typical corner beside the kit's cell, meant to print on one A4 page."""
         self.input_order = list(input_order)
+        typical = self.corners[0]
         functions = ", ".join(f"{output} = {text}" for output, text in self.cell.functions.items())
         lines = [GENERATED, "", *heading(self.name, "="), f"{self.cell.about} {functions}.", "", *self.provenance(),
-                 f".. image:: {self.name}_layout.svg", f"   :alt: layout of {self.name}", "", *self.size(site_width)]
+                 *self.layout_image(),
+                 *self.size(site_width)]
+        if self.kit:
+            lines += [f"Every figure is at {CORNER_NAMES[typical.name]}. The Kit columns give {self.kit} in the same pin and"
+                      " side state.", ""]
+        lines += self.pin_summary(typical) + self.timing_summary(typical)
+        lines += self.leakage_summary(typical)
+        lines += heading("What the figures mean", "-")
+        lines += [f"Delay runs from 50 % of the input to 50 % of the output, with an input ramp of {SLEW_NS * 1000:g} ps from"
+                  f" 20 % to 80 % and {LOAD_PF * 1000:g} fF on the output. Of the side states that let a pin switch the output,"
+                  " the fastest and the slowest of ours are given for each output edge.", "",
+                  "Switching energy is the supply's charge over the edge times VDD, less the leakage over the same window and,"
+                  " on a rising output, less the load's C·VDD·ΔV. It is the energy that the cell spends itself. On a falling"
+                  " output it is small and can be negative, because the rising input couples charge through the gate overlap"
+                  " onto the output, and some of it flows back into VDD before the PMOS turns off. The ratio of such an edge"
+                  " says little, so the energy per cycle (the pin rising and falling once in the same side state) is given"
+                  " with its ratio as well.", "",
+                  "Leakage is the cell's total static power with the inputs held at their levels, the input sources included,"
+                  " as Liberty counts it. Input capacitance is the input's charge over its swing, the mean of both edges and"
+                  " every side state.", "",
+                  f"The companion page {self.name}_states gives every side state and input state at every corner.", ""]
+        return "\n".join(lines)
+
+    def pin_summary(self, corner):
+        header = ["Pin", "Direction", "Capacitance (fF)"] + (["Kit", "Ratio"] if self.kit else [])
+        header += ["Threshold (V)"] + (["Kit"] if self.kit else [])
+        blank = ["--", "", "--", "--"] if self.kit else ["--"]
+        rows = []
+        for pin in self.inputs():
+            mine = capacitance(self.mine(corner), pin, corner.vdd) * 1e15
+            row = [pin, "input", significant(mine)]
+            if self.kit:
+                theirs = capacitance(self.theirs(corner), self.pins[pin], corner.vdd) * 1e15
+                row += [significant(theirs), ratio(mine, theirs)]
+            sweeps = [sweep for sweep in self.mine(corner).transfer if sweep.pin == pin]
+            row.append(span([self.mine(corner).transfer[sweep][0] for sweep in sweeps]))
+            if self.kit:
+                row.append(span([self.theirs(corner).transfer[self.kit_sweep(sweep)][0] for sweep in sweeps]))
+            rows.append(row)
+        for output in self.cell.functions:
+            rows.append([output, "output", "--"] + blank)
+        rows += [[rail, "power" if rail == "VDD" else "ground", "--"] + blank for rail in ("VDD", "VSS")]
+        return heading("Pins", "-") + table(header, rows, [6, 8, 10, 7, 6, 16, 16] if self.kit else [8, 10, 12, 20])
+
+    def extreme_points(self, corner):
+        """[(pin, output edge, label, (sweep, input edge))] with the fastest and slowest side state of ours."""
+        functions = dict(self.cell.functions)
+        groups = {}
+        for (sweep, edge), point in self.mine(corner).points.items():
+            groups.setdefault((sweep.pin, output_edge(functions[sweep.output], sweep, edge)), {})[sweep, edge] = point.delay
+        found = []
+        for pin in self.inputs():
+            for out_edge in ("rise", "fall"):
+                delays = groups.get((pin, out_edge))
+                if not delays:
+                    continue
+                (fastest, _), (slowest, _) = extremes(delays)
+                if fastest == slowest:
+                    found.append((pin, out_edge, "", fastest))
+                else:
+                    found += [(pin, out_edge, "fastest", fastest), (pin, out_edge, "slowest", slowest)]
+        return found
+
+    def timing_summary(self, corner):
+        header = ["Pin", "Output", "Side state", "Delay (ps)"] + (["Kit", "Ratio"] if self.kit else [])
+        header += ["Energy (fJ)"] + (["Kit", "Ratio"] if self.kit else [])
+        header += ["Per cycle (fJ)"] + (["Kit", "Ratio"] if self.kit else [])
+        rows = []
+        for pin, out_edge, label, (sweep, edge) in self.extreme_points(corner):
+            point = self.mine(corner).points[sweep, edge]
+            theirs = self.theirs(corner).points[self.kit_sweep(sweep), edge] if self.kit else None
+            state = state_words(sweep) + (f" ({label})" if label else "")
+            row = [pin, out_edge, state]
+            for name, scale in (("delay", 1e12), ("energy", 1e15)):
+                mine = getattr(point, name) * scale
+                row.append(significant(mine))
+                if theirs:
+                    other = getattr(theirs, name) * scale
+                    row += [significant(other), ratio(mine, other)]
+            mine = self.cycle(self.name, corner, sweep) * 1e15
+            row.append(significant(mine))
+            if theirs:
+                other = self.cycle(self.kit, corner, self.kit_sweep(sweep)) * 1e15
+                row += [significant(other), ratio(mine, other)]
+            rows.append(row)
+        widths = [4, 5, 15, 6, 6, 5, 6, 6, 5, 6, 6, 5] if self.kit else [6, 6, 20, 10, 10, 10]
+        return heading(f"Timing and energy at {SLEW_NS * 1000:g} ps and {LOAD_PF * 1000:g} fF", "-") + table(header, rows, widths)
+
+    def cycle(self, name, corner, sweep):
+        """Energy of the pin rising and falling once in one side state, in J."""
+        points = self.figures[name, corner.name].points
+        return points[sweep, 1].energy + points[sweep, 0].energy
+
+    def leakage_summary(self, corner):
+        mine = self.mine(corner).leakage
+        states = len(mine)
+        header = ["Leakage", "Ours (pW)", "Input state"] + (["Kit (pW)", "Input state", "Ratio"] if self.kit else [])
+        mean = sum(watts for _, watts in mine) / states
+        worst = worst_state(mine)
+        rows = [[f"mean of {states} input states", significant(mean * 1e12), "--"],
+                ["worst input state", significant(worst[1] * 1e12), logic.when(worst[0])]]
+        if self.kit:
+            theirs = self.theirs(corner).leakage
+            back = {kit_pin: pin for pin, kit_pin in self.pins.items()}
+            their_mean = sum(watts for _, watts in theirs) / len(theirs)
+            their_worst = worst_state(theirs)
+            rows[0] += [significant(their_mean * 1e12), "--", ratio(mean, their_mean)]
+            rows[1] += [significant(their_worst[1] * 1e12), logic.when({back[pin]: level for pin, level in their_worst[0].items()}),
+                        ratio(worst[1], their_worst[1])]
+        return heading("Leakage", "-") + table(header, rows, [16, 9, 14, 9, 14, 8] if self.kit else [20, 10, 16])
+
+    # EVERY STATE
+    def states_page(self, input_order):
+        self.input_order = list(input_order)
+        title = f"{self.name}, every state"
+        lines = [GENERATED, "", *heading(title, "="), f"Every side state and input state of {self.name} at every corner, beside the one-page datasheet {self.name}.",
+                 "", *self.provenance()]
         lines += self.pin_table() + self.truth_table() + self.thresholds()
         lines += [f"Delay runs from 50 % of the input to 50 % of the output, transition from 20 % to 80 % of the output. The"
                   f" input ramp takes {SLEW_NS * 1000:g} ps from 20 % to 80 %, and the output drives {LOAD_PF * 1000:g} fF."
                   " Energy is the supply's charge times VDD over the edge, less leakage and, on a rising output, less the"
-                  " load's C·VDD·ΔV.", ""]
+                  " load's C·VDD·ΔV. Leakage is the total static power with the inputs held, the input sources included.", ""]
         for corner in self.corners:
             lines += self.timing(corner)
         lines += [f".. image:: {self.name}_transfer.svg", f"   :alt: transfer curves of {self.name}", "",
                   f"Transfer curves at {CORNER_NAMES[self.corners[0].name]}" + (f", {self.name} solid and {self.kit} dashed." if self.kit else "."), ""]
         return "\n".join(lines)
+
+    def layout_image(self):
+        return [f".. image:: {self.name}_layout.svg", f"   :alt: layout of {self.name}", "   :height: 4cm", ""]
 
     def provenance(self):
         kit = f" {self.kit} is extracted the same way from the kit's GDS." if self.kit else ""
@@ -201,7 +340,7 @@ class Page:
     def tie_page(self, site_width):
         lines = [GENERATED, "", *heading(self.name, "="), f"{self.cell.about} "
                  + ", ".join(f"{output} = {text}" for output, text in self.cell.functions.items()) + ".", "", *self.provenance(),
-                 f".. image:: {self.name}_layout.svg", f"   :alt: layout of {self.name}", "", *self.size(site_width)]
+                 *self.layout_image(), *self.size(site_width)]
         lines += heading("Output levels under load", "-")
         lines += ["A high output sources the load current and a low output sinks it.", ""]
         header = ["Output", "Load (µA)"] + [f"{corner.process} (V)" for corner in self.corners]
@@ -213,7 +352,7 @@ class Page:
 
     def rails_page(self, site_width):
         lines = [GENERATED, "", *heading(self.name, "="), f"{self.cell.about} It connects {self.cell.connects}.", "",
-                 *self.provenance(), f".. image:: {self.name}_layout.svg", f"   :alt: layout of {self.name}", "", *self.size(site_width)]
+                 *self.provenance(), *self.layout_image(), *self.size(site_width)]
         header = ["Corner", "Current from VDD to VSS (pA)"]
         rows = [[CORNER_NAMES[corner.name], significant(self.mine(corner).rails * 1e12)] for corner in self.corners]
         return "\n".join(lines + table(header, rows))

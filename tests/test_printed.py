@@ -1,0 +1,150 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cistack import logic
+from cistack import schematic as schematics
+from cistack.cells import CELLS, Cell
+from cistack.characterise import corners
+from cistack.datasheet import pages, printed
+from cistack.datasheet.collect import Figures
+from cistack.datasheet.measure import DatasheetError, Point, Subject, sweeps
+
+PDF = Path("build/pdf")
+SITE = 0.48
+AOI22 = Cell("aoi.aoi22", "AND-OR-invert of two pairs with one unit of drive.", {"Y": "!((A1&A2)|(B1&B2))"}, kit="sg13g2_a22oi_1")
+
+
+def listed_miss(name):
+    """The pending row of a datasheet that prints on more than one page."""
+    for line in Path("signoff/pending").read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key == f"datasheet:{name}" and "pages, not one" in reason:
+            return reason.strip()
+    return None
+
+
+# EVERY RENDERED DATASHEET
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_datasheet_prints_on_one_page(name, request):
+    if miss := listed_miss(name):
+        request.applymarker(pytest.mark.xfail(strict=True, reason=f"listed miss: {miss}"))
+    assert printed.page_count(PDF / f"{name}.pdf") == 1
+
+
+# THE LARGEST CELL
+def made_up_figures(subject, scale):
+    """Figures of the right count for every corner: each sweep, both edges of each, every input state."""
+    found = {}
+    inputs = [index * 0.01 for index in range(121)]
+    for corner in corners():
+        figures = Figures()
+        for number, sweep in enumerate(sweeps(subject)):
+            state = number % 3
+            figures.transfer[sweep] = (0.59 + 0.002 * number, inputs, [corner.vdd - volts for volts in inputs])
+            for edge in (1, 0):
+                # Rise and fall put their fastest and slowest side states apart, so every state of a pin shows
+                delay = (150 + 20 * ((state + edge) % 3)) * 1e-12 * scale
+                energy = (0.2 if edge else 3.0) * 1e-15 * scale
+                figures.points[sweep, edge] = Point(delay, 1.2 * delay, energy, 1.8e-15 * scale)
+        figures.leakage = [(state, (30 + 7 * index) * 1e-12 * scale) for index, state in enumerate(logic.states(subject.inputs))]
+        found[subject.name, corner.name] = figures
+    return found
+
+
+def aoi22_page(folder):
+    source = schematics.read(Path("tests/cases/aoi22_page.spice"))
+    inputs = tuple(source.pins("INPUT"))
+    ours = Subject("AOI22_X1", tuple(source.ports), inputs, tuple(AOI22.functions.items()), "unused")
+    theirs = Subject("sg13g2_a22oi_1", ours.ports, inputs, ours.functions, "unused")
+    figures = made_up_figures(ours, 1.0) | made_up_figures(theirs, 2.1)
+    sizes = {"AOI22_X1": (3.36, 5.04), "sg13g2_a22oi_1": (2.88, 3.78)}
+    page = pages.Page("AOI22_X1", figures, corners(), "000000000000", sizes, "sg13g2_a22oi_1", {pin: pin for pin in ours.ports}, AOI22)
+    (folder / "AOI22_X1.rst").write_text(page.printed_page(SITE, inputs))
+    shutil.copy("doc/datasheets/AOI21_X1_layout.svg", folder / "AOI22_X1_layout.svg")
+    return page
+
+
+def test_largest_cell_prints_on_one_page(tmp_path):
+    page = aoi22_page(tmp_path)
+    typical = corners()[0]
+    # Four pins, two output edges, and the fastest and slowest side state of each
+    assert len(page.extreme_points(typical)) == 16
+    assert len({sweep for _, _, _, (sweep, _) in page.extreme_points(typical)}) == 12
+    assert printed.page_count(printed.render(tmp_path / "AOI22_X1.rst", tmp_path / "AOI22_X1.pdf")) == 1
+
+
+# RENDERING AND COUNTING
+def test_long_page_counts_two(tmp_path):
+    rst = tmp_path / "long.rst"
+    rst.write_text("Long\n====\n\n" + "\n\n".join(f"Paragraph {number}." for number in range(200)) + "\n")
+    assert printed.page_count(printed.render(rst, tmp_path / "long.pdf")) >= 2
+
+
+def test_missing_or_garbled_pdf_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="can't read"):
+        printed.page_count(tmp_path / "none.pdf")
+    garbled = tmp_path / "garbled.pdf"
+    garbled.write_text("%PDF-1.4\nnot a page\n")
+    with pytest.raises(DatasheetError, match="can't read"):
+        printed.page_count(garbled)
+
+
+def test_page_with_a_missing_figure_fails(tmp_path):
+    rst = tmp_path / "page.rst"
+    rst.write_text("Page\n====\n\n.. image:: none.svg\n")
+    with pytest.raises(DatasheetError, match="rst2pdf failed"):
+        printed.render(rst, tmp_path / "page.pdf")
+    assert not (tmp_path / "page.pdf").exists()
+
+
+def test_missing_page_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        printed.render(tmp_path / "none.rst", tmp_path / "none.pdf")
+
+
+def test_sphinx_role_fails_in_print(tmp_path):
+    rst = tmp_path / "page.rst"
+    rst.write_text("Page\n====\n\nSee :doc:`other`.\n")
+    with pytest.raises(DatasheetError, match="rst2pdf failed"):
+        printed.render(rst, tmp_path / "page.pdf")
+
+
+# PAGE FIGURES
+def test_energy_per_cycle_is_the_sum_of_both_edges(tmp_path):
+    page = aoi22_page(tmp_path)
+    typical = corners()[0]
+    sweep = next(iter(page.mine(typical).transfer))
+    assert page.cycle("AOI22_X1", typical, sweep) == pytest.approx(3.2e-15)
+    assert page.cycle("sg13g2_a22oi_1", typical, sweep) == pytest.approx(3.2e-15 * 2.1)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_leakage_state_in_either_order(reverse):
+    states = [({"A": 0}, 30e-12), ({"A": 1}, 55e-12)]
+    assert pages.worst_state(states[::-1] if reverse else states) == ({"A": 1}, 55e-12)
+
+
+def test_equal_leakage_keeps_the_first_and_none_fails():
+    assert pages.worst_state([({"A": 0}, 30e-12), ({"A": 1}, 30e-12)])[0] == {"A": 0}
+    with pytest.raises(DatasheetError, match="no leakage states"):
+        pages.worst_state([])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fastest_and_slowest_state_in_either_order(tmp_path, reverse):
+    page = aoi22_page(tmp_path)
+    typical = corners()[0]
+    points = page.mine(typical).points
+    if reverse:
+        page.mine(typical).points = dict(reversed(list(points.items())))
+    shown = {(pin, edge, label): sweep for pin, edge, label, (sweep, _) in page.extreme_points(typical)}
+    delays = {sweep: point.delay for (sweep, edge), point in points.items() if sweep.pin == "A1" and edge == 1}
+    assert points[shown["A1", "fall", "fastest"], 1].delay == min(delays.values())
+    assert points[shown["A1", "fall", "slowest"], 1].delay == max(delays.values())
+
+
+def test_threshold_span():
+    assert pages.span([0.59301, 0.59299]) == "0.5930"
+    assert pages.span([0.5979, 0.5930, 0.5931]) == "0.5930 to 0.5979"
