@@ -6,16 +6,24 @@ BLOCK_CORES ?= $(shell nproc)
 BLOCK_PLATFORM := build/platform
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK_NAME)/base
-BLOCK_SOURCES := block/$(BLOCK_NAME).sv block/constraint.sdc block/config.mk
+BLOCK_DESIGN := block/$(BLOCK_NAME).sv block/constraint.sdc block/design.mk
+BLOCK_SOURCES := $(BLOCK_DESIGN) block/config.mk
 BLOCK_SCRIPTS := block/make_tracks.tcl block/tapcell.tcl block/pdn.tcl
 BLOCK_LIBS := lib/cistack_typ_1p20V_25C.lib lib/cistack_slow_1p08V_125C.lib
+BLOCK_FIGURES := $(BLOCK_LIBS:lib/cistack_%.lib=$(BLOCK_WORK)/figures_%.rpt)
+# Transitions a period of the virtual clock, on every input
+BLOCK_ACTIVITY := 0.1
 KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KIT_PLATFORM_FILES := $(addprefix $(KIT_PLATFORM)/,sg13g2.lyt sg13g2.lyp setRC.tcl rcx_patterns.rules)
+KIT_WORK := build/block-kit
+KIT_RESULTS := $(KIT_WORK)/results/ihp-sg13g2/$(BLOCK_NAME)/base
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_FIGURES := $(KIT_WORK)/figures_typ_1p20V_25C.rpt
 
-.PHONY: block platform block-timing
+.PHONY: block platform block-figures block-kit block-kit-figures block-table
 
-block: $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
+block: $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_FIGURES)
 
 platform: $(BLOCK_PLATFORM)/config.mk
 
@@ -34,16 +42,46 @@ $(BLOCK_PLATFORM)/config.mk: block/platform.mk $(BLOCK_SCRIPTS) $(KIT_TECH_LEF) 
 	cp $(KIT_PLATFORM_FILES) $(BLOCK_SCRIPTS) $(BLOCK_PLATFORM)/
 	cp block/platform.mk $@
 
+# FLOW RUN
 # The run folder is removed first, because ORFS does not redo a stage when only the platform's scripts or the
-# design config change. Yosys's ABC hangs where TMPDIR is long, so the flow runs with TMPDIR=/tmp.
-$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: $(BLOCK_PLATFORM)/config.mk $(BLOCK_SOURCES)
-	rm -rf $(BLOCK_WORK)
-	@TIMEFORMAT="stage block: %0R s"; time TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) finish
+# design config change. Yosys's ABC hangs where TMPDIR is long or TERM is unset, so both are set. The commit,
+# command and wall time of the run are kept in run.txt, which every figure report of the run repeats.
+define orfs-run
+	rm -rf $1
+	mkdir -p $1
+	commit=$$(git rev-parse --short=12 HEAD) && changes=$$(git status --porcelain) && \
+	{ echo "run commit $$commit$${changes:+ with uncommitted changes}"; \
+	  echo "run command make $(or $(MAKECMDGOALS),all) BLOCK_CORES=$(BLOCK_CORES)"; } > $1/run.txt
+	begun=$$(date +%s) && \
+	TMPDIR=/tmp TERM=$${TERM:-dumb} $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/$2 WORK_HOME=$(CURDIR)/$1 NUM_CORES=$(BLOCK_CORES) finish && \
+	seconds=$$(($$(date +%s) - begun)) && echo "run wall_time $$seconds s" >> $1/run.txt && \
+	echo "stage $3: $$seconds s"
+endef
 
-# The flow times the typical corner only. This reports both corners on the extracted final layout.
-block-timing: $(BLOCK_RESULTS)/6_final.odb
-	@for lib in $(BLOCK_LIBS); do \
-		echo "$$lib"; \
-		BLOCK_LIB=$$lib BLOCK_RESULTS=$(BLOCK_RESULTS) openroad -no_init -no_splash -exit block/timing.tcl || exit 1; \
-	done
+$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: $(BLOCK_PLATFORM)/config.mk $(BLOCK_SOURCES)
+	$(call orfs-run,$(BLOCK_WORK),block/config.mk,block)
+
+# The kit's run uses the kit's ORFS platform where it is installed. It stays out of 'make all'.
+block-kit: $(KIT_RESULTS)/6_final.odb $(KIT_RESULTS)/6_final.gds $(KIT_FIGURES)
+
+$(KIT_RESULTS)/6_final.odb $(KIT_RESULTS)/6_final.gds &: $(BLOCK_DESIGN) block/config_kit.mk
+	$(call orfs-run,$(KIT_WORK),block/config_kit.mk,block-kit)
+
+# FIGURES
+# Power at BLOCK_ACTIVITY, the worst path and the slew and capacitance violations of a routed run at one corner
+block-figures: $(BLOCK_FIGURES)
+
+block-kit-figures: $(KIT_FIGURES)
+
+$(BLOCK_WORK)/figures_%.rpt: $(BLOCK_RESULTS)/6_final.odb block/figures.tcl lib/cistack_%.lib
+	BLOCK_RESULTS=$(BLOCK_RESULTS) BLOCK_LIB=lib/cistack_$*.lib BLOCK_ACTIVITY=$(BLOCK_ACTIVITY) BLOCK_RUN=$(BLOCK_WORK)/run.txt \
+		BLOCK_REPORT=$@ openroad -no_init -no_splash -exit block/figures.tcl > $(@:.rpt=.log)
+
+$(KIT_FIGURES): $(KIT_RESULTS)/6_final.odb block/figures.tcl $(KIT_LIB)
+	BLOCK_RESULTS=$(KIT_RESULTS) BLOCK_LIB=$(KIT_LIB) BLOCK_ACTIVITY=$(BLOCK_ACTIVITY) BLOCK_RUN=$(KIT_WORK)/run.txt \
+		BLOCK_REPORT=$@ openroad -no_init -no_splash -exit block/figures.tcl > $(@:.rpt=.log)
+
+# Both runs side by side, as reStructuredText for doc/block.rst
+block-table: $(BLOCK_FIGURES) $(KIT_FIGURES) $(VENV)/done
+	$(PY) -m cistack.block --table

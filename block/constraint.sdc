@@ -12,5 +12,7 @@ set_input_delay [expr {$clk_period * $clk_io_fraction}] -clock $clk_name [all_in
 set_output_delay [expr {$clk_period * $clk_io_fraction}] -clock $clk_name [all_outputs]
 
 # DRIVER AND LOAD
-set_driving_cell -lib_cell BUF_X4 -pin X [all_inputs]
-set_load 0.006 [all_outputs]   ;# four INV_X1 inputs (1.44 fF each) and wire
+# Both platforms read this file, so it names no library cell. A four-unit buffer of either library gives about
+# 0.02 ns into one port buffer and its wire at the typical corner.
+set_input_transition 0.02 [all_inputs]
+set_load 0.006 [all_outputs]   ;# about four unit inverter inputs and wire

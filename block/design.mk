@@ -1,0 +1,14 @@
+BLOCK_HOME := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+export DESIGN_NAME = cistack_ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(BLOCK_HOME)/cistack_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
+export ABC_CLOCK_PERIOD_IN_PS = $(shell awk '$$1 == "set" && $$2 == "clk_period" { print $$3 * 1000 }' $(SDC_FILE))
+export ABC_AREA = 1
+
+# PLACE AND ROUTE
+export PLACE_DENSITY = 0.60
+export OR_SEED = 42
