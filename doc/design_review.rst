@@ -147,11 +147,36 @@ The findings below come from the design review of the architecture, which looked
      - Low-leakage cells in the block: the variants are 1.9 to 3.3 times slower and no smaller, so Yosys never maps onto them and ``routed`` fails for unused row cells.
      - medium
      - The block holds an idle part that instantiates each ``_LL`` cell by name, and a block of the option set alone puts the standard cells in ``DONT_USE_CELLS``.
-     - Signoff ``routed``, with the option set and the block. Pending (``option:low_leakage``, ``cistack:routed``).
+     - Signoff ``routed``, with the option set and the block. Pending (``option:low_leakage``).
    * - 28
      - Flip-flop threshold: a DC sweep of D leaves Q at a rail at either clock level, so a threshold row for a flip-flop has no figure and fails.
      - low
      - The threshold window binds on combinational cells only, and the flip-flops get no threshold row.
      - ``cistack.threshold.logic_cells`` builds the bench from the cells with a function, and the locked limits hold threshold rows for combinational cells only. The flip-flops' absence from the bench is checked when they are drawn (``cell:DFF_X1``, ``cell:DFFR_X1``).
+   * - 29
+     - PDF datasheets in the folder that ``[[rebuilt]]`` compares give it more built files than committed ones, and committing the PDFs can't help, because two renders of one page differ in ``/CreationDate`` and ``/ID``.
+     - high
+     - The PDFs go to ``build/pdf/``, outside the folder that ``rebuilt`` compares and ``make views`` copies.
+     - ``make datasheets`` (in ``make all``) prints each page with ``python -m cistack.datasheet.printed`` into ``build/pdf/`` and writes the pages themselves into ``build/datasheets/``, which holds no PDF. ``signoff run signoff/cistack.toml``: ``rebuilt`` compares ``doc/datasheets/*`` with ``build/datasheets/*`` on a clean clone after ``make all``.
+   * - 30
+     - With NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1 in the Liberty, ABC maps the block without NOR2_X2 and BUF_X4, and ``routed`` fails for each unused row cell.
+     - high
+     - The block's idle part instantiates by name every row cell that the mapping leaves out, and a check after synthesis names any row cell still missing before routing.
+     - Pending: the five cells come after the flip-flops (``cell:NAND2_X1``, ``cell:NOR2_X1``, ``cell:XOR2_X1``, ``cell:XNOR2_X1``, ``cell:BUF_X1``), and the check after synthesis comes with the idle part of the option set (``block:synthesis_check``). Today ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the block, and ``python -m cistack.block`` counts each in the final DEF.
+   * - 31
+     - One page can't hold AOI22_X1 as the pages were written, with every pin, input state, side state and both corners (37 cm of A4 at 6 pt without figures), and INV_X1 ran to three pages with the default style.
+     - medium
+     - The printed page holds the typical corner beside the kit's cell, every pin's threshold, the fastest and the slowest side state of each pin and output edge, and leakage as mean and worst state. A companion page holds every state at every corner.
+     - ``tests/test_printed.py``: ``test_every_datasheet_prints_on_one_page`` counts the pages of every PDF in ``build/pdf/`` with pdfinfo, and ``test_largest_cell_prints_on_one_page`` prints a page for AOI22_X1 from a schematic in ``tests/cases/`` and made-up figures of the right count (four pins in three side states each, sixteen timing rows, sixteen input states) on one page. ``doc/datasheets/NAME_states.rst`` holds every state of each logic cell.
+   * - 32
+     - The locked limits held threshold rows for the ten core cells only, so five new combinational cells would pass signoff with no window judged, and the rows' text did not describe side states.
+     - medium
+     - A threshold row in the lock for each combinational cell when its step is filed, text that names every side state, and a test that holds every combinational cell of the table to a row.
+     - ``signoff/cistack.limits.toml`` is the lock with the rows of the four ``_LL`` cells (pending until those cells exist) and the new text. ``tests/test_table.py``: ``test_every_combinational_cell_has_a_threshold_row``, with a limits case that lacks rows and a copy whose row judges another cell's figure. The rows of the five more cells come into the lock when their step is filed.
+   * - 33
+     - ``make block-kit`` can't read the block's SDC, because ``set_driving_cell -lib_cell BUF_X4`` stops OpenROAD on the kit's Liberty (STA-0453), and a kit buffer in its place gives the two runs different input slews.
+     - medium
+     - The shared SDC names no library cell, and both platforms get the same ``set_input_transition`` and ``set_load``.
+     - ``block/constraint.sdc`` sets 0.02 ns on every input and 6 fF on every output, and both ``make block`` and ``make block-kit`` read it. ``doc/block.rst`` gives both runs in one table.
 
 The design review did not look at the fast corner, L-shape geometry in detail, FILL abutment, the Metal2 track offset in the block's platform, or tap spacing under OpenROAD's checkerboard placement. Of these, the sweep now runs the fast corner in the drive bench and takes four L-shapes of each kind through DRC and LVS. ``tests/test_mos.py`` holds the arm's geometry (one active polygon, contacts on the arm only, the gate Gat.d from it).

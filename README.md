@@ -18,7 +18,7 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 | FILL_X1, FILL_X2, FILL_X4 | 1, 2, 4 | 0.48, 0.96, 1.92 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swap of A1 and B in the AOI21_X1 schematic fails `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a one-page datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`), with its figures after extraction beside the kit's cell of the same function. The complete core, the energy table, the low-leakage option set, the flip-flops and the fast corner are not built yet, and `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swap of A1 and B in the AOI21_X1 schematic fails `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function, and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. The complete core, the energy table, the low-leakage option set, the flip-flops and the fast corner are not built yet, and `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 68 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
@@ -29,8 +29,9 @@ The device generators are signed off on their own sweep of 68 transistors and 6 
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, logic, Liberty against fresh simulations, the benches and planted faults, and later the routed block; `signoff extract` also writes the netlists that we characterise |
 | KLayout, Magic, Netgen | run by `signoff` |
 | ngspice | our characteriser (`cistack.characterise`), and the benches that `signoff` runs |
+| pdfinfo (Debian's poppler-utils) | counts the pages of each printed datasheet |
 | Yosys, Icarus Verilog | the unit tests read the Verilog models' conditional `specify` paths with both; Yosys maps the routed block |
-| OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`), OpenROAD | place and route the block on our own platform under `build/platform/` |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`), OpenROAD | place and route the block on our own platform under `build/platform/`, and the same block on the kit's platform for comparison |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule table, layer map, models and decks (`PDK_ROOT` defaults to `/opt/pdk`) |
 | Python 3.11 or newer with `venv`, GNU make | the generators |
 
@@ -47,9 +48,11 @@ The venv takes every package at the version in `constraints.txt`, so two clean i
 
 `make views` copies the rebuilt LEF and Liberty over the committed files in `lef/` and `lib/`, after a deliberate change, and then writes the Verilog into `verilog/` from the new Liberty. Signoff's `rebuilt` check compares each committed view with the rebuilt one (Liberty within 1 % or 0.5 ps), so a change that moves a pin or a delay and is not committed fails.
 
-`make block` builds our platform under `build/platform/` and places and routes the block in `block/` with OpenROAD-flow-scripts (`doc/block.rst`), and `python -m cistack.block` prints its cell count by cell and its utilisation.
+`make block` builds our platform under `build/platform/` and places and routes the block in `block/` with OpenROAD-flow-scripts (`doc/block.rst`), and `python -m cistack.block` prints its cell count by cell and its utilisation. `make block-kit` routes the same block on the kit's ORFS platform, outside `make all`, and `make block-table` prints both runs side by side.
 
-`make datasheets` writes a datasheet for every cell into `build/datasheets/`, and `make views` copies the pages over the committed ones in `doc/datasheets/`. The figures are measured with ngspice on the netlists that `signoff extract` writes, for our cells and for the kit's cells of the same function alike. The kit's cells are extracted from the kit's GDS by `signoff extract signoff/kit.toml`, a configuration that lists them and is used for nothing else, so nothing of the kit is copied into the project. Each page names the last commit that changed the sources of its figures (`cells/`, `cistack/`, `signoff/kit.toml` and the locked limits), so a change there needs a new page in a following commit, and signoff's `rebuilt` check holds the committed pages to the rebuilt ones.
+`make datasheets` writes a datasheet for every cell into `build/datasheets/`, and `make views` copies the pages over the committed ones in `doc/datasheets/`. It also prints each datasheet to an A4 PDF in `build/pdf/` with rst2pdf. The PDFs are never committed and stay outside `build/datasheets/`, because a PDF carries its creation time and never equals a rebuilt one, and a unit test counts their pages. The figures are measured with ngspice on the netlists that `signoff extract` writes, for our cells and for the kit's cells of the same function alike. The kit's cells are extracted from the kit's GDS by `signoff extract signoff/kit.toml`, a configuration that lists them and is used for nothing else, so nothing of the kit is copied into the project. Each page names the last commit that changed the sources of its figures (`cells/`, `cistack/`, `signoff/kit.toml` and the locked limits), so a change there needs a new page in a following commit, and signoff's `rebuilt` check holds the committed pages to the rebuilt ones.
+
+A new cell is one row of the cell table in `cistack/cells/__init__.py` and its schematic in `cells/`. The Makefile takes its cell lists from the table, and a unit test holds the list in `signoff/cistack.toml` to the table in both directions, because TOML can't read it. Every combinational cell of the table must also have a threshold row in the locked limits, which another test checks.
 
 `make bench` writes `benches/threshold.sp` again from the cell table and the schematics after a cell is added, and a unit test holds the committed deck to the generated one.
 
@@ -64,6 +67,7 @@ Liberty is characterised on the netlists that `signoff extract` writes into `bui
 | c4m-flexcell | 0.4.7 | `StdCellCanvas`, which takes the row template's numbers and checks them against the technology |
 | klayout | 0.30.12 | reading GDS for the LEF writer, the few shapes that the layout model can't express, and the device sweep's top cell, which places the variant cells |
 | liberty-parser | 0.0.29 | reading Liberty: ours for the Verilog delays and the output limits, the kit's for its cells' pins and functions in the datasheets |
+| rst2pdf, svglib | 0.105, 2.6.0 | printing each datasheet page to an A4 PDF, with its SVG figures |
 
 c4m-flexcell's own cell factory is not used. Its cells carry ties under both rails and put their pins on a gauge whose Metal2 runs horizontally, while our template is tapless and OpenROAD routes Metal2 vertically on SG13G2.
 
@@ -78,16 +82,16 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `cistack/template.py` | the row template's numbers and the rules that bound each of them |
 | `cistack/mos.py` | the MOS and tie generators: requests, variant names, refusals and drawing |
 | `cistack/sweep.py` | the device sweep: its layout, its schematic and the drive bench, from a parameter list |
-| `cistack/cells/` | the cell table and the generators: the inverter, NAND and NOR (`gate.py`), AOI21 (`aoi.py`), the wide NOR and the buffer (`wide.py`), TIE, TAP and the fillers |
+| `cistack/cells/` | the cell table and the generators: the inverter, NAND and NOR (`gate.py`), AOI21 (`aoi.py`), the wide NOR and the buffer (`wide.py`), TIE, TAP and the fillers; `python -m cistack.cells` prints the table's cells for the Makefile |
 | `cistack/threshold.py` | the threshold bench and the sizing study |
 | `cistack/placement.py` | the candidate placements of the sizing study |
 | `cistack/lef.py` | the LEF writer; pin order comes from the schematic |
 | `cistack/edges.py` | holds each built cell's NWell, pSD and rails to the row template |
 | `cistack/logic.py` | Liberty functions, input states and side states |
 | `cistack/characterise/` | the characteriser: ngspice decks, tables, leakage, the Liberty writer and reader |
-| `cistack/block.py` | the routed block's cell count by cell, cell area and utilisation, from its final DEF and our LEF |
+| `cistack/block.py` | the routed block's cell count by cell, cell area and utilisation, from its final DEF and our LEF, and the comparison of our run with the kit's from the figure reports of `block/figures.tcl` |
 | `cistack/verilog.py` | the Verilog writer, with `specify` delays from the committed Liberty |
-| `cistack/datasheet/` | the datasheets: measurement at one timing point, transfer curves, leakage and TIE levels, the layout and transfer figures, and the pages |
+| `cistack/datasheet/` | the datasheets: measurement at one timing point, transfer curves, leakage and TIE levels, the layout and transfer figures, the pages, and their printing to A4 (`printed.py` with the style `a4.yaml`) |
 | `cistack/contacts.py`, `cistack/sizes.py` | project checks over every built cell: the contacts of each column against Cnt.a, Cnt.b and Cnt.c, and each extracted device's exact w and l against the schematic |
 | `lef/` | committed LEF of each cell and of the site, generated |
 | `lib/` | committed Liberty, one file per corner, generated |
