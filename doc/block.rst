@@ -119,7 +119,7 @@ OpenSTA uses the same 0.1 where no activity is set, and ORFS's own final report 
 Results
 -------
 
-The figures below come from ``make block BLOCK_CORES=4`` on the sources of commit 4c39a23b8acf with the changes of this issue, with the cell views that ``make all`` had built from those sources.
+The figures below come from ``make block BLOCK_CORES=3`` on commit ec16f6269904, after ``make all`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -127,8 +127,8 @@ The figures below come from ``make block BLOCK_CORES=4`` on the sources of commi
 
    * - Figure
      - Value
-   * - Flow wall time, synthesis to GDS, 4 cores
-     - 78 s
+   * - Flow wall time, synthesis to GDS, 3 cores
+     - 77 s
    * - Cells after synthesis
      - 140 (1587 um²)
    * - Die
@@ -243,21 +243,21 @@ TIE       4      29.0        sg13g2_nand3_1  6      54.4
                              sg13g2_inv_2    1      7.3
 ========  =====  ==========  ==============  =====  ==========
 
-- Ours: ``make block BLOCK_CORES=4`` on commit 4c39a23b8acf with uncommitted changes, flow wall time 78 s, figures at activity 0.1 a 5 ns period
-- Kit: ``make block-kit BLOCK_CORES=4`` on commit 4c39a23b8acf with uncommitted changes, flow wall time 89 s, figures at activity 0.1 a 5 ns period
+- Ours: ``make block BLOCK_CORES=3`` on commit ec16f6269904, flow wall time 77 s, figures at activity 0.1 a 5 ns period
+- Kit: ``make block-kit BLOCK_CORES=3`` on commit ec16f6269904, flow wall time 91 s, figures at activity 0.1 a 5 ns period
 
 The utilisation ratio says little, because the kit's core is set by its power ring and not by the cells. Where our block loses and where it wins:
 
 - Logic area is 1.66 times the kit's with 1.34 times the cells. NOR2_X2 is our only two-input gate, at X2 widths (14.5 um², twice the kit's ``sg13g2_nor2_1``), and its 41 instances hold 595 um², 39 % of our logic. Our library has no XOR, so ABC builds the parity from the cells it has, where the kit's run uses 12 ``sg13g2_xnor2_1`` and one ``sg13g2_xor2_1``. Our rows are 5.04 um high against the kit's 3.78 um, so a cell a third higher takes a third more area for the same number of sites.
 - Our only buffer is BUF_X4, so the 38 port buffers take twice the area of the kit's ``sg13g2_buf_1``, leak 2.85 times as much and draw 1.39 times the power. They are 39 % of our power and 24 % of the kit's.
 - The 52 TAP cells take 252 um², a cost that the kit's cells do not have.
-- The worst path of both runs ends at ``parity``. Ours arrives 0.485 ns later at the typical corner, so its slack is 0.74 times the kit's. The slowest stage is a NOR3_X1 that drives six inputs and 7.8 fF of wire in 0.41 ns, and the resizer has no stronger NOR3 to choose, where the kit's run uses ``sg13g2_nor2b_2``, ``sg13g2_nand2_2``, ``sg13g2_inv_4`` and ``sg13g2_inv_8`` as well as the X1 cells.
+- The worst path of both runs ends at ``parity``. Ours arrives 0.485 ns later at the typical corner, so its slack is 0.74 times the kit's. Without the input delay of 1 ns, the path takes 1.613 ns through our cells and 1.128 ns through the kit's, 1.43 times as long. The slowest stage is a NOR3_X1 that drives six inputs and 7.8 fF of wire in 0.41 ns, and the resizer has no stronger NOR3 to choose, where the kit's run uses ``sg13g2_nor2b_2``, ``sg13g2_nand2_2``, ``sg13g2_inv_4`` and ``sg13g2_inv_8`` as well as the X1 cells.
 - Our logic draws 0.72 times the kit's power and leaks 0.73 times as much. OpenSTA's propagation carries fewer transitions through our parity network than through the kit's XOR cells (see above), so the power figure favours our cells and this gain is not proved.
 - Our fillers hold no device and leak nothing. The kit's decap cells leak 0.572 uW, because the core that the ring needs is 89 % fill. In all our block draws 0.88 times the kit's power at this activity.
 
-The flow of ``make block BLOCK_CORES=4`` took 78 s and that of ``make block-kit BLOCK_CORES=4`` took 89 s, synthesis to GDS, as each run's ``run.txt`` records. Both are within the block budget of 5 min.
+The flow of ``make block BLOCK_CORES=3`` took 77 s and that of ``make block-kit BLOCK_CORES=3`` took 91 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran at the same time, beside ``make datasheets``. Both are within the block budget of 5 min.
 
 Checks
 ------
 
-``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block routed with the earlier SDC, the check found every cell in use, no DRC violation, and 786 devices matched in LVS. The block of the run above has not been through ``signoff`` yet. Its final DEF holds an instance of every row cell (``python -m cistack.block``), and the detailed router reported no violation.
+``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit ec16f6269904), the check found every cell in use, no DRC violation, and 786 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.

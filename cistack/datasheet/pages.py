@@ -101,7 +101,8 @@ class Page:
     # SECTIONS
     def size(self, site_width):
         width, height = self.sizes[self.name]
-        words = f"{round(width / site_width)} sites, {width:.2f} × {height:.2f} µm ({width * height:.2f} µm²)"
+        sites = round(width / site_width)
+        words = f"{sites} site{'s' if sites != 1 else ''}, {width:.2f} × {height:.2f} µm ({width * height:.2f} µm²)"
         if self.kit:
             kit_width, kit_height = self.sizes[self.kit]
             words += (f". {self.kit} is {kit_width:.2f} × {kit_height:.2f} µm ({kit_width * kit_height:.2f} µm²),"
