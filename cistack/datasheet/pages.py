@@ -112,18 +112,22 @@ class Page:
     def pin_table(self):
         typical = self.corners[0]
         header = ["Pin", "Direction", "Capacitance (fF)"] + ([self.kit, "Ratio"] if self.kit else [])
-        rows = []
-        for pin in self.inputs():
-            mine = capacitance(self.mine(typical), pin, typical.vdd) * 1e15
-            row = [pin, "input", significant(mine)]
-            if self.kit:
-                theirs = capacitance(self.theirs(typical), self.pins[pin], typical.vdd) * 1e15
-                row += [significant(theirs), ratio(mine, theirs)]
-            rows.append(row)
-        for output in self.cell.functions:
-            rows.append([output, "output", "--"] + (["--", ""] if self.kit else []))
-        rows += [[rail, "power" if rail == "VDD" else "ground", "--"] + (["--", ""] if self.kit else []) for rail in ("VDD", "VSS")]
+        rows = [self.input_row(pin, typical) for pin in self.inputs()]
+        rows += self.other_rows(["--", ""] if self.kit else [])
         return heading(f"Pins (input capacitance at {CORNER_NAMES[typical.name]})", "-") + table(header, rows)
+
+    def input_row(self, pin, corner):
+        """Pin, direction and input capacitance, with the kit's beside it."""
+        mine = capacitance(self.mine(corner), pin, corner.vdd) * 1e15
+        row = [pin, "input", significant(mine)]
+        if self.kit:
+            theirs = capacitance(self.theirs(corner), self.pins[pin], corner.vdd) * 1e15
+            row += [significant(theirs), ratio(mine, theirs)]
+        return row
+
+    def other_rows(self, blank):
+        rows = [[output, "output", "--"] + blank for output in self.cell.functions]
+        return rows + [[rail, "power" if rail == "VDD" else "ground", "--"] + blank for rail in ("VDD", "VSS")]
 
     def inputs(self):
         names = {name for text in self.cell.functions.values() for name in logic.Expression(text).names}
@@ -231,19 +235,13 @@ class Page:
         blank = ["--", "", "--", "--"] if self.kit else ["--"]
         rows = []
         for pin in self.inputs():
-            mine = capacitance(self.mine(corner), pin, corner.vdd) * 1e15
-            row = [pin, "input", significant(mine)]
-            if self.kit:
-                theirs = capacitance(self.theirs(corner), self.pins[pin], corner.vdd) * 1e15
-                row += [significant(theirs), ratio(mine, theirs)]
+            row = self.input_row(pin, corner)
             sweeps = [sweep for sweep in self.mine(corner).transfer if sweep.pin == pin]
             row.append(span([self.mine(corner).transfer[sweep][0] for sweep in sweeps]))
             if self.kit:
                 row.append(span([self.theirs(corner).transfer[self.kit_sweep(sweep)][0] for sweep in sweeps]))
             rows.append(row)
-        for output in self.cell.functions:
-            rows.append([output, "output", "--"] + blank)
-        rows += [[rail, "power" if rail == "VDD" else "ground", "--"] + blank for rail in ("VDD", "VSS")]
+        rows += self.other_rows(blank)
         return heading("Pins", "-") + table(header, rows, [6, 8, 10, 7, 6, 16, 16] if self.kit else [8, 10, 12, 20])
 
     def extreme_points(self, corner):
@@ -299,8 +297,8 @@ class Page:
         mine = self.mine(corner).leakage
         states = len(mine)
         header = ["Leakage", "Ours (pW)", "Input state"] + (["Kit (pW)", "Input state", "Ratio"] if self.kit else [])
-        mean = sum(watts for _, watts in mine) / states
         worst = worst_state(mine)
+        mean = sum(watts for _, watts in mine) / states
         rows = [[f"mean of {states} input states", significant(mean * 1e12), "--"],
                 ["worst input state", significant(worst[1] * 1e12), logic.when(worst[0])]]
         if self.kit:
