@@ -66,7 +66,7 @@ The findings below come from the design review of the architecture, which looked
      - The CI budget left out signoff and the fault builds, and one Liberty per corner makes each swap fault characterise the library again.
      - medium
      - Liberty fragments for each cell, fault builds that remake their own cell, and every stage timed.
-     - The stage times that CI prints (``.ci/run`` times install, build, tests, the block flow and each signoff run), on 8 cores and on 2 (``taskset -c 0,1``) for the commit that brought the central set and the block in. On 2 cores a clean clone took 764 s in all: build 585 s (characterisation 300 s, block flow 91 s), tests 16 s, ``signoff/devices.toml`` 63 s and ``signoff/cistack.toml`` 96 s, against the 60-minute budget. With the datasheets and the checks of contact counts and device sizes (commit 32e3f5d), the same 2-core run took 774 s: build 585 s (characterisation 267 s, block flow 68 s, datasheets 51 s), tests 71 s, ``signoff/devices.toml`` 43 s and ``signoff/cistack.toml`` 70 s. Liberty is written per cell, and ``make`` characterises only the cells whose extracted netlists changed. The AOI21 swap fault's build is ``make build/gds/AOI21_X1.gds``, one cell, and ``signoff``'s ``faults`` check took 12 s with it.
+     - The stage times that CI prints (``.ci/run`` times install, build, tests, the block flow and each signoff run), on 8 cores and on 2 (``taskset -c 0,1``) for the commit that brought the central set and the block in. On 2 cores a clean clone took 764 s in all: build 585 s (characterisation 300 s, block flow 91 s), tests 16 s, ``signoff/devices.toml`` 63 s and ``signoff/cistack.toml`` 96 s, against the 60-minute budget. With the datasheets and the checks of contact counts and device sizes (commit 32e3f5d), the same 2-core run took 774 s: build 585 s (characterisation 267 s, block flow 68 s, datasheets 51 s), tests 71 s, ``signoff/devices.toml`` 43 s and ``signoff/cistack.toml`` 70 s. With the printed datasheets and the block on the kit's platform (commit b5fbddb, whose ``make all`` does not run ``make block-kit``), a clean clone took 580 s on 8 cores (build 397 s with the block flow at 65 s, tests 107 s, ``signoff/devices.toml`` 33 s, ``signoff/cistack.toml`` 35 s) and 750 s on 2 cores (build 539 s with the block flow at 58 s, tests 90 s, ``signoff/devices.toml`` 44 s, ``signoff/cistack.toml`` 71 s). Liberty is written per cell, and ``make`` characterises only the cells whose extracted netlists changed. The AOI21 swap fault's build is ``make build/gds/AOI21_X1.gds``, one cell, and ``signoff``'s ``faults`` check took 12 s with it.
    * - 12
      - With no constant net in the block there is no TIE, and signoff ``routed`` fails for an unused row cell.
      - medium
