@@ -120,7 +120,7 @@ build/datasheet-commit: FORCE
 	@{ git log -1 --format=%H -- $(FIGURE_SOURCES); git status --porcelain -- $(FIGURE_SOURCES); } > $@.new
 	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
-build/datasheets/index.rst: build/datasheet-commit $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(LEF) $(SOURCES) $(wildcard cistack/datasheet/*.py) $(VENV)/done
+build/datasheets/index.rst: build/datasheet-commit $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(LEF) $(SOURCES) cistack/block.py $(wildcard cistack/datasheet/*.py) $(VENV)/done
 	rm -rf build/datasheets
 	$(PY) -m cistack.datasheet --out build/datasheets --lef build/lef
 

@@ -129,12 +129,13 @@ def test_kit_cell_of_another_function_is_refused():
 
 def test_lef_size_of_one_macro(tmp_path):
     path = tmp_path / "cells.lef"
-    path.write_text("MACRO A\n  SIZE 1.44 BY 5.04 ;\nEND A\nMACRO B\n  CLASS CORE ;\nEND B\n")
+    path.write_text("MACRO A\n  CLASS CORE ;\n  SIZE 1.44 BY 5.04 ;\nEND A\n")
     assert collect.lef_size(path, "A") == (1.44, 5.04)
-    with pytest.raises(DatasheetError, match="MACRO B has no SIZE"):
-        collect.lef_size(path, "B")
     with pytest.raises(DatasheetError, match="no MACRO C"):
         collect.lef_size(path, "C")
+    path.write_text("MACRO B\n  CLASS CORE ;\nEND B\n")
+    with pytest.raises(DatasheetError, match="MACRO B has no SIZE"):
+        collect.lef_size(path, "B")
     with pytest.raises(DatasheetError, match="missing"):
         collect.lef_size(tmp_path / "none.lef", "A")
 

@@ -1,9 +1,8 @@
 import multiprocessing
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cistack import kit, logic
+from cistack import block, kit, logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS
 from cistack.characterise import CharacteriseError, corners, leakage
@@ -136,13 +135,9 @@ def collect(subjects, work, cores):
 def lef_size(path, macro):
     """(width, height) in um of one MACRO of a LEF file."""
     try:
-        text = Path(path).read_text()
-    except OSError:
-        raise DatasheetError(f"{path}: missing") from None
-    block = re.search(rf"^MACRO\s+{re.escape(macro)}\s*$(.*?)^END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
-    if not block:
+        found = block.read_lef([path])
+    except block.BlockError as error:
+        raise DatasheetError(str(error)) from None
+    if macro not in found:
         raise DatasheetError(f"{path}: no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block.group(1), re.M)
-    if not size:
-        raise DatasheetError(f"{path}: MACRO {macro} has no SIZE")
-    return float(size.group(1)), float(size.group(2))
+    return found[macro].width, found[macro].height
