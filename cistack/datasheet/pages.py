@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 from cistack import logic
 from cistack.cells import CELLS
