@@ -19,7 +19,7 @@ def region(layout, name):
     return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.layer(name))))
 
 
-@pytest.mark.parametrize("name, contacted", [("INV_X1", 4), ("NAND3_X1", 6), ("NOR3_X1", 6), ("AOI21_X1", 7),
+@pytest.mark.parametrize("name, contacted", [("INV_X1", 4), ("INV_X4", 4 * 3 + 4 * 4), ("NAND3_X1", 6), ("NAND4_X1", 2 + 5), ("NOR3_X1", 6), ("AOI21_X1", 7),
                                              ("NOR2_X2", 5 * 2 + 3 * 3), ("BUF_X4", 5 * 3 + 5 * 4)])
 def test_contacts_keep_exactly_cnt_f_from_the_gate(name, contacted):
     layout = drawn(f"cells/{name}.spice", name)
@@ -45,14 +45,14 @@ def test_least_width_is_drawn(cases):
 
 
 def test_cells_fill_whole_sites():
-    for name, sites in (("INV_X1", 3), ("NAND3_X1", 5), ("NOR3_X1", 5), ("AOI21_X1", 5), ("NOR2_X2", 6), ("BUF_X4", 6),
+    for name, sites in (("INV_X1", 3), ("INV_X4", 5), ("NAND3_X1", 5), ("NAND4_X1", 6), ("NOR3_X1", 5), ("AOI21_X1", 5), ("NOR2_X2", 6), ("BUF_X4", 6),
                         ("TAP", 2), ("FILL_X1", 1), ("FILL_X2", 2), ("FILL_X4", 4)):
         layout = drawn(f"cells/{name}.spice", name)
         outline = kdb.Region(layout.top_cell().shapes(layout.layer(*tech.outline_layer())))
         assert outline.bbox() == kdb.Box(0, 0, sites * T.site_width, T.height)
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "NAND3_X1", "NOR3_X1", "AOI21_X1", "NOR2_X2", "BUF_X4"])
+@pytest.mark.parametrize("name", ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1", "AOI21_X1", "NOR2_X2", "BUF_X4"])
 def test_signal_pins_hold_a_via1_on_a_track_crossing(name):
     layout = drawn(f"cells/{name}.spice", name)
     metal = region(layout, "Metal1").merged()
@@ -98,10 +98,10 @@ def pin_places(layout):
             for label in layout.top_cell().each_shape(layout.layer(*tech.text_layer("Metal1.pin")))}
 
 
-@pytest.mark.parametrize("name, order", [("NAND3_X1", "CBA"), ("NOR3_X1", "ABC")])
+@pytest.mark.parametrize("name, order", [("NAND3_X1", "CBA"), ("NAND4_X1", "DCBA"), ("NOR3_X1", "ABC")])
 def test_series_stack_keeps_the_schematic_order_with_its_rail_on_the_left(name, order):
     places = pin_places(drawn(f"cells/{name}.spice", name))
-    assert sorted("ABC", key=places.get) == list(order)
+    assert sorted(order, key=places.get) == list(order)
 
 
 def test_mirrored_placement_puts_the_rail_on_the_right():

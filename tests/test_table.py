@@ -26,8 +26,8 @@ def test_cell_only_in_the_table_fails(tmp_path):
 
 
 def test_cell_only_in_the_configuration_fails(tmp_path):
-    path = config_copy(tmp_path, list(CELLS) + ["NAND4_X1"])
-    with pytest.raises(TableError, match="NAND4_X1 in .* but not in the cell table"):
+    path = config_copy(tmp_path, list(CELLS) + ["NAND9_X1"])
+    with pytest.raises(TableError, match="NAND9_X1 in .* but not in the cell table"):
         configured(path)
 
 

@@ -35,7 +35,9 @@ FILLER = "the VDD and VSS rails, the NWell and the pSD of its neighbours across 
 
 CELLS = {
     "INV_X1": Cell("inv.draw", "Inverter with one unit of drive.", {"Y": "!A"}, kit="sg13g2_inv_1"),
+    "INV_X4": Cell("inv.draw", "Inverter with four units of drive.", {"Y": "!A"}, drive=4, kit="sg13g2_inv_4"),
     "NAND3_X1": Cell("gate.nand", "Three-input NAND with one unit of drive.", {"Y": "!(A&B&C)"}, kit="sg13g2_nand3_1"),
+    "NAND4_X1": Cell("gate.nand", "Four-input NAND with one unit of drive.", {"Y": "!(A&B&C&D)"}, kit="sg13g2_nand4_1"),
     "NOR3_X1": Cell("gate.nor", "Three-input NOR with one unit of drive.", {"Y": "!(A|B|C)"}, kit="sg13g2_nor3_1"),
     "AOI21_X1": Cell("aoi.aoi21", "AND-OR-invert with one unit of drive.", {"Y": "!((A1&A2)|B)"}, kit="sg13g2_a21oi_1"),
     "NOR2_X2": Cell("wide.nor", "Two-input NOR with two units of drive.", {"Y": "!(A|B)"}, drive=2, kit="sg13g2_nor2_2"),

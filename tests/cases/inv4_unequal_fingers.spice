@@ -1,0 +1,6 @@
+* INV_X4 schematic whose NMOS has three fingers and whose PMOS has two
+.subckt INV_X4 Y A VDD VSS
+*.PININFO Y:O A:I VDD:B VSS:B
+XN0 Y A VSS VSS sg13_lv_nmos w=2.955u l=0.13u ng=3
+XP0 Y A VDD VDD sg13_lv_pmos w=3.32u l=0.13u ng=2
+.ends INV_X4
