@@ -7,7 +7,7 @@ BLOCK_PLATFORM := build/platform
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK_NAME)/base
 BLOCK_DESIGN := block/$(BLOCK_NAME).sv block/constraint.sdc block/design.mk
-BLOCK_SOURCES := $(BLOCK_DESIGN) block/drive.sv block/config.mk
+BLOCK_SOURCES := $(BLOCK_DESIGN) block/bind.sv block/config.mk
 BLOCK_SCRIPTS := block/make_tracks.tcl block/tapcell.tcl block/pdn.tcl
 BLOCK_LIBS := lib/cistack_typ_1p20V_25C.lib lib/cistack_slow_1p08V_125C.lib
 BLOCK_FIGURES := $(BLOCK_LIBS:lib/cistack_%.lib=$(BLOCK_WORK)/figures_%.rpt)
@@ -65,7 +65,7 @@ $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: $(BLOCK_PLATFORM)/c
 # The kit's run uses the kit's ORFS platform where it is installed. It stays out of 'make all'.
 block-kit: $(KIT_RESULTS)/6_final.odb $(KIT_RESULTS)/6_final.gds $(KIT_FIGURES)
 
-$(KIT_RESULTS)/6_final.odb $(KIT_RESULTS)/6_final.gds &: $(BLOCK_DESIGN) block/drive_kit.sv block/config_kit.mk
+$(KIT_RESULTS)/6_final.odb $(KIT_RESULTS)/6_final.gds &: $(BLOCK_DESIGN) block/bind_kit.sv block/config_kit.mk
 	$(call orfs-run,$(KIT_WORK),block/config_kit.mk,block-kit)
 
 # FIGURES

@@ -1,6 +1,7 @@
 // Request arbiter with a priority encoder, a one-hot grant decoder, request parity and a fixed identity field.
-// Every logic output leaves through ctrl_drive, the library's inverting X4 driver, so the logic computes the
-// complement of each output. ctrl_drive is defined once for each library (drive.sv, drive_kit.sv).
+// The decoder and the output drivers are library cells instantiated by name through ctrl_nand4 and ctrl_drive,
+// which bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves through
+// ctrl_drive, an inverting X4 driver, so the logic computes the complement of each output.
 
 module cistack_ctrl (
   input  logic [15:0] request,
@@ -15,7 +16,6 @@ module cistack_ctrl (
 
   logic        valid_logic;
   logic [3:0]  index_logic;
-  logic [15:0] grant_logic;
   logic        parity_logic;
 
   // PRIORITY ENCODER
@@ -29,10 +29,22 @@ module cistack_ctrl (
   assign valid_logic = |request;
 
   // DECODER
-  always_comb begin
-    grant_logic = '0;
-    if (valid_logic)
-      grant_logic[index_logic] = 1'b1;
+  // One NAND4 a grant on the true or complement lines of index; valid is folded into the two lines of bit 0,
+  // so every grant is low when no request is asserted. Each NAND4 gives the complement of its grant.
+  logic [1:0]  low;            // index[0] low and high, each with valid
+  logic [3:1]  high, high_n;   // index[3:1] and their complements
+  logic [15:0] grant_n;
+
+  assign low    = {valid_logic & index_logic[0], valid_logic & ~index_logic[0]};
+  assign high   = index_logic[3:1];
+  assign high_n = ~index_logic[3:1];
+
+  for (genvar entry = 0; entry < 16; entry++) begin : decoder
+    ctrl_nand4 gate (.a(low[entry % 2]),
+                     .b(entry & 2 ? high[1] : high_n[1]),
+                     .c(entry & 4 ? high[2] : high_n[2]),
+                     .d(entry & 8 ? high[3] : high_n[3]),
+                     .y(grant_n[entry]));
   end
 
   // PARITY
@@ -40,7 +52,7 @@ module cistack_ctrl (
 
   // OUTPUT DRIVERS
   logic [21:0] complement, driven;
-  assign complement = ~{valid_logic, index_logic, grant_logic, parity_logic};
+  assign complement = {~valid_logic, ~index_logic, grant_n, ~parity_logic};
   assign {valid, index, grant, parity} = driven;
 
   for (genvar bit_index = 0; bit_index < 22; bit_index++) begin : drivers

@@ -1,4 +1,4 @@
-BLOCK_DRIVE = drive.sv
+BLOCK_BIND = bind.sv
 include $(dir $(lastword $(MAKEFILE_LIST)))design.mk
 PROJECT_HOME := $(patsubst %/,%,$(dir $(BLOCK_HOME)))
 

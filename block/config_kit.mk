@@ -1,4 +1,4 @@
-BLOCK_DRIVE = drive_kit.sv
+BLOCK_BIND = bind_kit.sv
 include $(dir $(lastword $(MAKEFILE_LIST)))design.mk
 
 # PLATFORM_DIR is left unset, so ORFS uses the kit's own platform in $FLOW_HOME/platforms with its default

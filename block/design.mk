@@ -3,8 +3,8 @@ BLOCK_HOME := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 export DESIGN_NAME = cistack_ctrl
 export PLATFORM = ihp-sg13g2
 
-# Each configuration names its library's output driver in BLOCK_DRIVE
-export VERILOG_FILES = $(BLOCK_HOME)/cistack_ctrl.sv $(BLOCK_HOME)/$(BLOCK_DRIVE)
+# Each configuration names the file that binds the RTL's cell instances to its library in BLOCK_BIND
+export VERILOG_FILES = $(BLOCK_HOME)/cistack_ctrl.sv $(BLOCK_HOME)/$(BLOCK_BIND)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = $(shell awk '$$1 == "set" && $$2 == "clk_period" { print $$3 * 1000 }' $(SDC_FILE))

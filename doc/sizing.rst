@@ -33,12 +33,24 @@ Widths
      - 300 to 720
      - 7.26
      - sg13g2_inv_1, 0.74 / 1.12, 5.44
+   * - INV_X4
+     - 0.985 a finger, three fingers
+     - 1.385 a finger, three fingers
+     - 795 to 1800 a finger
+     - 12.10
+     - sg13g2_inv_4, 0.74 / 1.12 a finger, four fingers, 10.89
    * - NAND3_X1
      - 0.30, three in series
      - 0.365, three in parallel
      - 300 to 555
      - 12.10
      - sg13g2_nand3_1, 0.74 / 1.12, 9.07
+   * - NAND4_X1
+     - 0.30, four in series
+     - 0.345, four in parallel
+     - 300 to 505
+     - 14.52
+     - sg13g2_nand4_1, 0.74 / 1.12, 10.89
    * - NOR3_X1
      - 0.30, three in parallel
      - 0.525, three in series
@@ -68,12 +80,84 @@ Our cells are 5.04 um tall against the kit's 3.78 um. NAND3_X1, NOR3_X1 and AOI2
 
 The X2 and X4 cells keep the kit's total NMOS width for their drive (1.48 um an input for NOR2_X2, 2.96 um in the output stage of BUF_X4) and step the PMOS like the X1 cells. Our 1.80 um bands hold fingers about twice as long as the kit's, so BUF_X4 needs three output fingers where the kit has four. Its three NMOS fingers of 0.985 um give 2.955 um, the nearest width on the grid. Both stages of BUF_X4 use one finger width a strip, so the PMOS of both is stepped together. The first stage has 2.37 um of gate against 2.42 um in sg13g2_buf_4. In NOR2_X2 each input has two fingers, because one NMOS finger of 1.48 um would fit but its PMOS of about 2.3 um would not.
 
+INV_X4 keeps the kit's total NMOS width for four units of drive (2.96 um in sg13g2_inv_4, 2.955 um here, the nearest on the grid in three fingers) and steps its PMOS like the X1 cells. Its finger count comes from the study below. NAND4_X1 is sized like NAND3_X1. Its four series NMOS lower the threshold of a PMOS of a given width less than one would guess: the study centres it at 0.345 um, 20 nm narrower than NAND3_X1.
+
 Pin B of AOI21_X1 switches in three side states. With A1 = A2 = 0 both parallel PMOS feed the pull-up and B's threshold is 5 mV higher than in the states 01 and 10, where one PMOS does. The study sizes on the lowest and the highest of all five sweeps.
+
+Finger count of INV_X4
+----------------------
+
+``python -m cistack.fingers INV_X4`` splits the kit cell's NMOS (2960 nm in all, read from the kit's CDL) into 1 to 10 equal fingers on the grid. For each count it steps the PMOS finger from 300 nm to 4480 nm (the kit cell's whole PMOS) on the 5 nm grid by the study's method, at the typical corner, and centres the threshold. It then draws the cell with ``cistack.cells.inv`` at those widths. A count passes when its centred PMOS exists and the generator draws it; of the passing counts the one of fewest sites is kept, and of two as narrow the one of fewer fingers. The generator refuses a finger longer than 1660 nm in either strip. Each strip touches the gap between the bands, where the input pad and the output lane run, and a contact column off the rail must keep M1.b from the rail. It also refuses a finger below the least contacted width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 14 14 52
+
+   * - Fingers
+     - NMOS a finger (nm)
+     - Centred PMOS a finger (nm)
+     - Threshold, tt (V)
+     - Result
+   * - 1
+     - 2960
+     - 4480, the top of the range
+     - 0.5928
+     - refused: the NMOS finger is longer than 1660 nm. At a PMOS finger of 1660 nm the threshold would be 0.5410 V.
+   * - 2
+     - 1480
+     - 2230
+     - 0.6000
+     - refused: the PMOS finger is longer than 1660 nm. At 1660 nm, the longest finger that fits, the threshold is 0.5845 V.
+   * - 3
+     - 985
+     - 1385
+     - 0.6000
+     - 5 sites, 2.40 um, chosen
+   * - 4
+     - 740
+     - 1005
+     - 0.6001
+     - 6 sites
+   * - 5
+     - 590
+     - 785
+     - 0.5999
+     - 7 sites
+   * - 6
+     - 495
+     - 655
+     - 0.5999
+     - 8 sites
+   * - 7
+     - 425
+     - 565
+     - 0.5998
+     - 9 sites
+   * - 8
+     - 370
+     - 500
+     - 0.6000
+     - 10 sites
+   * - 9
+     - 330
+     - 455
+     - 0.5999
+     - 11 sites
+   * - 10
+     - 295
+     - none
+     - none
+     - refused before any simulation: 295 nm is below the least contacted width of 300 nm
+
+- Three fingers is the least count whose centred PMOS fits the band, and five sites (2.40 um) against the kit's 2.88 um. Each added finger adds one contacted column to both strips and one site.
+- Two fingers with the PMOS cut to 1660 nm would hold the window at 0.5845 V in four sites. The study centres the threshold and does not trade it for a site, so that count does not pass. Its pull-up would have 3.32 um of PMOS against 4.155 um in three fingers.
+- The study's 1-finger row is centred at the top of the PMOS range and would need more. It is refused by the NMOS anyway.
+- ``tests/test_fingers.py`` holds the choice to the narrowest passing count with the trials in either order, and holds the refusals: a finger of 1665 nm is refused and one of 1660 nm is drawn, and ten fingers are refused before any simulation.
 
 Thresholds
 ----------
 
-The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV. The rows of AOI21_X1, NOR2_X2 and BUF_X4 come from the study at their chosen widths and from ``python -m cistack.threshold --extracted AOI21_X1 NOR2_X2 BUF_X4``.
+The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV. The rows of AOI21_X1, NOR2_X2 and BUF_X4 come from the study at their chosen widths and from ``python -m cistack.threshold --extracted AOI21_X1 NOR2_X2 BUF_X4``, and those of INV_X4 and NAND4_X1 from ``python -m cistack.fingers INV_X4``, ``python -m cistack.threshold --size NAND4_X1`` and ``python -m cistack.threshold --extracted INV_X4 NAND4_X1``.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +175,12 @@ The schematic column comes from the study runs. The extracted columns come from 
      - 0.6001
      - 0.6001
      - 0.5449
+   * - INV_X4
+     - A
+     - none
+     - 0.6000
+     - 0.6000
+     - 0.5392
    * - NAND3_X1
      - A
      - B = C = 1
@@ -109,6 +199,30 @@ The schematic column comes from the study runs. The extracted columns come from 
      - 0.5970
      - 0.5970
      - 0.5424
+   * - NAND4_X1
+     - A
+     - B = C = D = 1
+     - 0.6054
+     - 0.6054
+     - 0.5454
+   * - NAND4_X1
+     - B
+     - A = C = D = 1
+     - 0.6035
+     - 0.6035
+     - 0.5454
+   * - NAND4_X1
+     - C
+     - A = B = D = 1
+     - 0.5992
+     - 0.5992
+     - 0.5433
+   * - NAND4_X1
+     - D
+     - A = B = C = 1
+     - 0.5953
+     - 0.5953
+     - 0.5399
    * - NOR3_X1
      - A
      - B = C = 0
@@ -177,6 +291,7 @@ The schematic column comes from the study runs. The extracted columns come from 
      - 0.5374
 
 - In both cells the swept device at the rail end of the series stack has its source on the rail and drives hardest. That pulls the threshold of NAND3_X1 down at C (0.5970 V) and that of NOR3_X1 up at A (0.6068 V). The device at the output end has the other two between its source and the rail and moves the threshold furthest the other way.
+- NAND4_X1 follows NAND3_X1 with one more step: D at the rail end switches lowest (0.5953 V) and A at the output end highest (0.6054 V), a spread of 10.1 mV.
 - The spread between pins is 6.7 mV for NAND3_X1 and 13.4 mV for NOR3_X1, so every pin can lie inside the window with room on both sides. Neighbouring widths move the range by 0.5 to 0.7 mV for each 5 nm step.
 - ``tests/test_hand_checks.py`` runs NAND3_X1 pin B again with a 1 us ramp in a transient on the same extracted netlist. The output starts high and ends low, and the crossing lies at 0.6016 V against 0.6012 V from the DC sweep.
 
@@ -185,9 +300,9 @@ Placement
 
 ``cistack.cells.gate`` draws a NAND or a NOR as one strip of series devices and one of parallel devices, with the gates of both strips in line. The series stack keeps the schematic's order, because netgen matches a series stack only in the order in which it is drawn. Its rail end sits on the left, the input pads lie on one Metal1 track between that strip and its rail, and each pin runs right to the nearest free Metal2 track. The parallel strip sits beside the gap between the bands, with its outputs joined on the Metal1 track in the gap, which also carries the output pin. A NOR is the NAND's picture turned upside down. Uncontacted stack columns are drawn as wide as contacted ones (``_g380`` in the variant name), so that both strips keep one gate pitch.
 
-The schematics keep the kit's stack orders, with A at the output end of the NAND3_X1 pull-down and C at the output end of the NOR3_X1 pull-up. NAND and NOR are symmetric in their inputs, so another order of a stack is the same cell with its pins renamed. It has the same widths and the same set of thresholds, and only moves the fastest arc to another pin. The input at the output end switches fastest (A falling in 186.8 ps against C in 197.4 ps on NAND3_X1 at 10 fF), because the stack's inner nodes have settled when it arrives, so it should take the latest signal.
+The schematics keep the kit's stack orders, with A at the output end of the NAND3_X1 and NAND4_X1 pull-downs and C at the output end of the NOR3_X1 pull-up. NAND and NOR are symmetric in their inputs, so another order of a stack is the same cell with its pins renamed. It has the same widths and the same set of thresholds, and only moves the fastest arc to another pin. The input at the output end switches fastest (A falling in 186.8 ps against C in 197.4 ps on NAND3_X1 at 10 fF), because the stack's inner nodes have settled when it arrives, so it should take the latest signal.
 
-The placement candidates are the schematic's order and its mirror. At the study's widths every device fits its 1.80 um band in one finger, and a second finger would add a diffusion column to each strip, so no finger count above one is a candidate. ``python -m cistack.placement NAND3_X1 NOR3_X1`` writes the candidates under ``build/placement/``, and ``signoff run signoff/placement.toml --only drc,lvs`` judged them.
+The placement candidates are the schematic's order and its mirror. At the study's widths every device fits its 1.80 um band in one finger, and a second finger would add a diffusion column to each strip, so no finger count above one is a candidate. ``python -m cistack.placement NAND3_X1 NAND4_X1 NOR3_X1`` writes the candidates under ``build/placement/``, and ``signoff run signoff/placement.toml --only drc,lvs`` judged them (last run on the sources of the INV_X4 and NAND4_X1 commit).
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +326,18 @@ The placement candidates are the schematic's order and its mirror. At the study'
      - 2.40
      - pass
      - fail, C and VSS shorted
+   * - NAND4_X1_P1
+     - VSS, D, C, B, A, Y
+     - 6
+     - 2.88
+     - pass
+     - pass
+   * - NAND4_X1_P2
+     - Y, A, B, C, D, VSS
+     - 6
+     - 2.88
+     - pass
+     - fail, D and VSS shorted
    * - NOR3_X1_P1
      - VDD, A, B, C, Y
      - 5
@@ -224,10 +351,11 @@ The placement candidates are the schematic's order and its mirror. At the study'
      - pass
      - fail, A and VDD shorted
 
-In the mirrored placements the last input pin runs into the rail's Metal1 on the right, which LVS reports as a short. Both cells keep the first candidate, which ``cistack.cells.gate`` draws by default. The strip sets the width, 1.83 um of active plus the two side margins, so five sites is the least for three contacted parallel devices in one strip.
+In the mirrored placements the last input pin runs into the rail's Metal1 on the right, which LVS reports as a short. The three cells keep the first candidate, which ``cistack.cells.gate`` draws by default. The strip sets the width, 1.83 um of active plus the two side margins, so five sites is the least for three contacted parallel devices in one strip. NAND4_X1 has 2.34 um of active and six sites, as wide as sg13g2_nand4_1.
 
 The other central cells have generators of their own, and each reads its devices, nets and sizes from the schematic.
 
+- ``cistack.cells.inv`` draws INV_X1 in one finger a strip and INV_X4 in three. Both strips touch the gap between the bands. The columns run rail, Y, rail, Y, so the input pad sits left of the first gate over a rail column, whose Metal1 leaves the gap free. A poly bar in the gap joins the gates, and the output lane in the pad's Metal1 row joins every Y column of both strips. For INV_X4 five sites is the least that leaves a Metal2 track for the pad inside the side margins.
 - ``cistack.cells.aoi`` draws AOI21_X1 in five sites. The NMOS strip holds VSS, the A2 and A1 pair in the schematic's order, the output and B, with VSS at both ends. The PMOS strip holds the parallel pair around VDD and B from their common node to the output, so the common node appears in two columns. It is strapped on Metal1 between the strips, below the output lane. The pads of A2 and A1 lie under the NMOS, and the pad of B lies above the PMOS, because the right VSS column crosses the row under the NMOS next to B's gate.
 - ``cistack.cells.wide`` draws NOR2_X2 and BUF_X4 in six sites each. NOR2_X2 has four gates (B, A, A, B) over an NMOS strip of parallel fingers and two PMOS chains that share VDD in the middle. The two A gates are joined by a poly bar under the NMOS and the two B gates by Metal1 above the output lane. BUF_X4 has the first stage's gate and the three output fingers in one strip, with the inner node in the end column and a poly bar joining the output gates between the strips.
 - In every new cell a contact column that is not on a rail keeps M1.b from the rail, so strips are moved inwards from the band edges where the rails would come too near.

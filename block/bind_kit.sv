@@ -1,0 +1,22 @@
+// The library cells that cistack_ctrl instantiates by name, bound to the kit's cells of the same function, so
+// that the kit's run routes the same RTL as ours (bind.sv).
+
+// Output driver: sg13g2_inv_4, the kit's four-finger inverter, y = !a
+module ctrl_drive (
+  input  logic a,
+  output logic y
+);
+
+  sg13g2_inv_4 inverter (.A(a), .Y(y));
+
+endmodule
+
+// Decoder gate: sg13g2_nand4_1, y = !(a & b & c & d)
+module ctrl_nand4 (
+  input  logic a, b, c, d,
+  output logic y
+);
+
+  sg13g2_nand4_1 gate (.A(a), .B(b), .C(c), .D(d), .Y(y));
+
+endmodule

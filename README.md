@@ -9,7 +9,9 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | Cell | Sites | Size (um) | Views |
 |---|---|---|---|
 | INV_X1 | 3 | 1.44 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
+| INV_X4 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | NAND3_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
+| NAND4_X1 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | NOR3_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | AOI21_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty with an arc for each side state, Verilog with conditional `specify` paths |
 | NOR2_X2 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
@@ -18,7 +20,7 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 | FILL_X1, FILL_X2, FILL_X4 | 1, 2, 4 | 0.48, 0.96, 1.92 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swap of A1 and B in the AOI21_X1 schematic fails `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function, and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. `doc/block.rst` sets the block routed on our cells beside the same RTL routed on the kit's cells by the same flow and constraints (`make block-kit`), with area, power, leakage and the worst path of both. The complete core, the energy table, the low-leakage option set, the flip-flops, the fast corner and the more cells of the plan (NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1) are not built yet, and `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swap of A1 and B in the AOI21_X1 schematic fails `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function, and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. `doc/block.rst` sets the block routed on our cells beside the same RTL routed on the kit's cells by the same flow and constraints (`make block-kit`), with area, power, leakage and the worst path of both. OAI211_X1 and AOI22_X1 of the complete core, the energy table, the low-leakage option set, the flip-flops, the fast corner and the more cells of the plan (NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1) are not built yet, and `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 68 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
@@ -53,6 +55,8 @@ The venv takes every package at the version in `constraints.txt`, so two clean i
 `make datasheets` writes a datasheet for every cell into `build/datasheets/`, and `make views` copies the pages over the committed ones in `doc/datasheets/`. It also prints each datasheet to an A4 PDF in `build/pdf/` with rst2pdf. The PDFs are never committed and stay outside `build/datasheets/`, because a PDF carries its creation time and never equals a rebuilt one, and a unit test counts their pages. The figures are measured with ngspice on the netlists that `signoff extract` writes, for our cells and for the kit's cells of the same function alike. The kit's cells are extracted from the kit's GDS by `signoff extract signoff/kit.toml`, a configuration that lists them and is used for nothing else, so nothing of the kit is copied into the project. Each page names the last commit that changed the sources of its figures (`cells/`, `cistack/`, `signoff/kit.toml` and the locked limits), so a change there needs a new page in a following commit, and signoff's `rebuilt` check holds the committed pages to the rebuilt ones.
 
 A new cell is one row of the cell table in `cistack/cells/__init__.py` and its schematic in `cells/`. The Makefile takes its cell lists from the table, and a unit test holds the list in `signoff/cistack.toml` to the table in both directions, because TOML can't read it. Every combinational cell of the table must also have a threshold row in the locked limits, which another test checks.
+
+`python -m cistack.fingers INV_X4` is the sizing study's finger count for the strong inverter: it splits the kit cell's NMOS into 1 to 10 fingers, centres the threshold over the PMOS finger at each count, draws each, and keeps the narrowest that draws (`doc/sizing.rst`).
 
 `make bench` writes `benches/threshold.sp` again from the cell table and the schematics after a cell is added, and a unit test holds the committed deck to the generated one.
 
