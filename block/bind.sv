@@ -11,7 +11,7 @@ module ctrl_drive (
 
 endmodule
 
-// Decoder gate: NAND4_X1, y = !(a & b & c & d)
+// Gate of valid's OR tree: NAND4_X1, y = !(a & b & c & d)
 module ctrl_nand4 (
   input  logic a, b, c, d,
   output logic y

@@ -11,7 +11,7 @@ module ctrl_drive (
 
 endmodule
 
-// Decoder gate: sg13g2_nand4_1, y = !(a & b & c & d)
+// Gate of valid's OR tree: sg13g2_nand4_1, y = !(a & b & c & d)
 module ctrl_nand4 (
   input  logic a, b, c, d,
   output logic y

@@ -1,7 +1,7 @@
 // Request arbiter with a priority encoder, a one-hot grant decoder, request parity and a fixed identity field.
-// The decoder and the output drivers are library cells instantiated by name through ctrl_nand4 and ctrl_drive,
-// which bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves through
-// ctrl_drive, an inverting X4 driver, so the logic computes the complement of each output.
+// The two NAND4 gates of valid's OR tree and the output drivers are library cells, instantiated by name through
+// ctrl_nand4 and ctrl_drive, which bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic
+// output leaves through ctrl_drive, an inverting X4 driver, so the logic computes the complement of each output.
 
 module cistack_ctrl (
   input  logic [15:0] request,
@@ -16,6 +16,7 @@ module cistack_ctrl (
 
   logic        valid_logic;
   logic [3:0]  index_logic;
+  logic [15:0] grant_logic;
   logic        parity_logic;
 
   // PRIORITY ENCODER
@@ -26,25 +27,28 @@ module cistack_ctrl (
         index_logic = bit_index[3:0];
   end
 
-  assign valid_logic = |request;
+  // VALID
+  // An OR tree: a NOR over each pair of requests, then one NAND4 a half over the pairs, so a half's output
+  // is high when it holds a request. The NAND4 gates are library cells (ctrl_nand4).
+  logic [7:0] pair_n;          // no request in the pair
+  logic [1:0] half;            // some request in the half
+
+  for (genvar pair = 0; pair < 8; pair++) begin : pairs
+    assign pair_n[pair] = ~(request[2 * pair] | request[2 * pair + 1]);
+  end
+
+  for (genvar part = 0; part < 2; part++) begin : halves
+    ctrl_nand4 gate (.a(pair_n[4 * part]), .b(pair_n[4 * part + 1]), .c(pair_n[4 * part + 2]), .d(pair_n[4 * part + 3]),
+                     .y(half[part]));
+  end
+
+  assign valid_logic = |half;
 
   // DECODER
-  // One NAND4 a grant on the true or complement lines of index; valid is folded into the two lines of bit 0,
-  // so every grant is low when no request is asserted. Each NAND4 gives the complement of its grant.
-  logic [1:0]  low;            // index[0] low and high, each with valid
-  logic [3:1]  high, high_n;   // index[3:1] and their complements
-  logic [15:0] grant_n;
-
-  assign low    = {valid_logic & index_logic[0], valid_logic & ~index_logic[0]};
-  assign high   = index_logic[3:1];
-  assign high_n = ~index_logic[3:1];
-
-  for (genvar entry = 0; entry < 16; entry++) begin : decoder
-    ctrl_nand4 gate (.a(low[entry % 2]),
-                     .b(entry & 2 ? high[1] : high_n[1]),
-                     .c(entry & 4 ? high[2] : high_n[2]),
-                     .d(entry & 8 ? high[3] : high_n[3]),
-                     .y(grant_n[entry]));
+  always_comb begin
+    grant_logic = '0;
+    if (valid_logic)
+      grant_logic[index_logic] = 1'b1;
   end
 
   // PARITY
@@ -52,7 +56,7 @@ module cistack_ctrl (
 
   // OUTPUT DRIVERS
   logic [21:0] complement, driven;
-  assign complement = {~valid_logic, ~index_logic, grant_n, ~parity_logic};
+  assign complement = ~{valid_logic, index_logic, grant_logic, parity_logic};
   assign {valid, index, grant, parity} = driven;
 
   for (genvar bit_index = 0; bit_index < 22; bit_index++) begin : drivers

@@ -38,7 +38,7 @@ def test_every_request_on_the_kit_cells_gives_the_specified_outputs(tmp_path):
     assert wrong_outputs(tmp_path, "block/bind_kit.sv", [], liberty=KIT_LIBERTY) == 0
 
 
-def test_a_wrong_decoder_gate_is_counted(tmp_path):
+def test_a_wrong_nand4_is_counted(tmp_path):
     assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "tests/cases/nand4_and.v"]) > 0
 
 
