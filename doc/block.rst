@@ -3,6 +3,8 @@ Routed block
 
 ``cistack_ctrl`` is a small combinational control block that we place and route with our own cells, so that every row cell is proved in a routed layout. It takes a vector of 16 requests and gives the lowest asserted request as an index, the one-hot grant of that index, the parity of the requests and a fixed identity field. The identity field is tied to ``0110``, so the block holds TIE cells. The RTL is ``block/cistack_ctrl.sv``.
 
+Every logic output leaves through a strong inverter, as the outputs of our users' control blocks do, and the logic computes the complement of each output. ``valid`` is an OR tree: a NOR over each pair of requests and a NAND4 over each half of the pairs. The RTL instantiates these two kinds of library cell by name through two small modules, ``ctrl_drive`` and ``ctrl_nand4``, and ``block/bind.sv`` binds them to INV_X4 and NAND4_X1, while ``block/bind_kit.sv`` binds them to the kit's ``sg13g2_inv_4`` and ``sg13g2_nand4_1``. Both runs therefore route one RTL. ABC in area mode leaves NAND4_X1 out of a free mapping of this block (a run with the outputs driven but no NAND4 by name used none), so the OR tree names it. The rest of the logic is mapped by ABC. ``tests/test_block_rtl.py`` flattens the RTL with each binding in Yosys and simulates every one of the 65536 request vectors with Icarus Verilog, on our cells' Verilog models and on the kit's. No output differs from the behaviour in the table below, and a NAND4 model that gives the AND makes the bench count wrong outputs.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 10 10 64
@@ -64,8 +66,12 @@ A cell added to ``lef/`` therefore reaches the platform without a change in ``bl
      - FILL_X4, FILL_X2, FILL_X1
    * - Constants
      - TIE (``HI`` and ``LO``)
-   * - Buffer, ABC driver, port buffers
+   * - Buffer, ABC driver, input port buffers
      - BUF_X4
+   * - Output drivers, by name in the RTL
+     - INV_X4
+   * - OR tree of ``valid``, by name in the RTL
+     - NAND4_X1
    * - Kept from synthesis
      - TAP and the fillers
    * - Logic
@@ -90,13 +96,13 @@ Flow
 
 ``make block`` builds the platform and then runs ORFS to ``finish`` with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk``. Everything that the flow writes goes under ``build/block/`` (``WORK_HOME``), and the final database and GDS are ``build/block/results/ihp-sg13g2/cistack_ctrl/base/6_final.odb`` and ``6_final.gds``. ``make all`` includes the block.
 
-- The settings that the kit's run shares (RTL, SDC, front end, ABC script, ``PLACE_DENSITY`` and ``OR_SEED``) are in ``block/design.mk``, which ``block/config.mk`` includes. ``block/config.mk`` adds our platform folder and the floorplan.
+- The settings that the kit's run shares (RTL, SDC, front end, ABC script, port buffering, ``PLACE_DENSITY`` and ``OR_SEED``) are in ``block/design.mk``, which ``block/config.mk`` includes. ``block/config.mk`` adds our platform folder, the floorplan and ``bind.sv``.
 - The run folder is deleted before every run, because ORFS does not redo a stage when only the platform's scripts or the design config change.
 - The flow runs with ``TMPDIR=/tmp``, and with ``TERM=dumb`` where ``TERM`` is unset, because Yosys's ABC hangs where ``TMPDIR`` is long or ``TERM`` is unset.
 - ``NUM_CORES`` is the machine's core count. ``BLOCK_CORES=4 make block`` takes fewer.
 - The detailed router has a fixed seed (``OR_SEED``). With the earlier SDC, which named BUF_X4 as the driving cell, runs on 4 and on 8 cores and a run from a copy of the sources with an empty ``build/`` gave the same DEF, byte for byte.
 - Yosys reads the RTL with its slang front end and maps it with ABC's area script onto our Liberty alone. TIE takes the constants.
-- The floorplan is square at 40 % utilisation with a 5.04 um margin. ORFS then puts a BUF_X4 on every port but the four constant outputs, which raises the utilisation.
+- The floorplan is square at 40 % utilisation with a 5.04 um margin. ORFS then puts a BUF_X4 on every input port, which raises the utilisation. The outputs leave through the RTL's X4 inverters, so ``BUFFER_PORTS_ARGS = -inputs`` keeps the resizer from putting a buffer behind each of them.
 - Fillers go into every gap after routing. A trial of the platform on a hand-written netlist of INV_X1, NAND3_X1 and NOR3_X1, before the fillers were drawn, routed without a violation, but the kit's DRC found NW.b and NW.b1 between NWells a few sites apart, LU.a in NWell islands that held no TAP and pSD.a across a rail, and LVS found those islands untied.
 - The flow writes the commit, the command and its own wall time into ``build/block/run.txt``.
 
@@ -109,17 +115,17 @@ Figures of a routed run
 
 Power is given at ``set_power_activity -input -activity 0.1``. OpenSTA reads an activity as transitions per clock period and divides it by the shortest period it knows, here the 5 ns of the virtual clock. Every input port therefore makes 2 x 10\ :sup:`7` transitions a second (one every 50 ns on average) and is high half of the time. The virtual clock clocks nothing else, so these inputs are the only source of activity. OpenSTA carries the transition density through each cell's Boolean function as if the inputs of every gate were independent, and it does not simulate, so glitches are not counted and reconvergent paths are not handled exactly. Two results of this should be kept in mind:
 
-- Parity should toggle with every request, 3.2 x 10\ :sup:`8` transitions a second. OpenSTA gives our parity output 0.99 x 10\ :sup:`8` and the kit's 2.39 x 10\ :sup:`8`, so the power of our logic is understated more than the kit's.
+- Parity should toggle with every request, 3.2 x 10\ :sup:`8` transitions a second. In the runs on commit ec16f6269904, before the output drivers, OpenSTA gave our parity output 0.99 x 10\ :sup:`8` and the kit's 2.39 x 10\ :sup:`8`, so the power of our logic is understated more than the kit's. These two figures were not measured again on the run below.
 - A TIE output has no input, so OpenSTA takes it for an input and gives it the same 2 x 10\ :sup:`7` transitions a second. Each TIE cell therefore shows about 0.1 uW of switching power that a constant never draws. Both runs have four such cells.
 
-OpenSTA uses the same 0.1 where no activity is set, and ORFS's own final report gives the same total power for our run (37.93 uW).
+OpenSTA uses the same 0.1 where no activity is set, and ORFS's own final report gives the same total power for our run (41.10 uW).
 
 ``python -m cistack.block`` counts the cells of the final DEF and sums their LEF areas. ``python -m cistack.block --table`` reads the figure reports of both runs and prints the comparison below, with the cell areas taken from ``lef/*.lef`` and from the kit's ``sg13g2_stdcell.lef``. It sorts every instance by the CLASS of its LEF macro: ``CORE SPACER`` is fill (the kit's decap cells included), ``CORE WELLTAP`` is a tap, and a ``CORE`` cell is a port buffer when the Liberty calls it a buffer and one of its nets is a top-level port, and logic otherwise. TIE cells count as logic.
 
 Results
 -------
 
-The figures below come from ``make block BLOCK_CORES=3`` on commit ec16f6269904, after ``make all`` on the same commit.
+The figures below come from ``make block BLOCK_CORES=5`` on commit b321b9829d24, after ``make gds lef liberty`` on the sources of commit e031efe.
 
 .. list-table::
    :header-rows: 1
@@ -127,20 +133,20 @@ The figures below come from ``make block BLOCK_CORES=3`` on commit ec16f6269904,
 
    * - Figure
      - Value
-   * - Flow wall time, synthesis to GDS, 3 cores
-     - 77 s
+   * - Flow wall time, synthesis to GDS, 5 cores
+     - 51 s
    * - Cells after synthesis
-     - 140 (1587 um²)
+     - 180 (2230 um²)
    * - Die
-     - 73.07 x 73.07 um
+     - 84.76 x 84.76 um
    * - Core
-     - 62.40 x 60.48 um (3774 um²), 12 rows
+     - 74.40 x 70.56 um (5250 um²), 14 rows
    * - Cell area, TAP included, fillers left out
-     - 2332 um², 62 % of the core
+     - 2414 um², 46 % of the core
    * - Worst setup slack at 5 ns, typical corner, extracted
-     - 1.387 ns (``request[15]`` to ``parity``)
+     - 1.180 ns (``request[12]`` to ``grant[15]``)
    * - Worst setup slack at 5 ns, slow corner, extracted
-     - 0.373 ns (``request[10]`` to ``parity``)
+     - 0.065 ns (``request[12]`` to ``grant[15]``)
    * - Slew and capacitance violations, both corners
      - none
    * - Detailed routing violations
@@ -152,32 +158,36 @@ The figures below come from ``make block BLOCK_CORES=3`` on commit ec16f6269904,
 
    * - Cell
      - Instances
-   * - INV_X1
-     - 43
    * - NOR2_X2
-     - 41
-   * - BUF_X4
-     - 38
+     - 49
+   * - INV_X4
+     - 29
+   * - INV_X1
+     - 25
    * - NOR3_X1
-     - 30
-   * - AOI21_X1
-     - 11
+     - 22
    * - NAND3_X1
-     - 8
+     - 19
+   * - BUF_X4
+     - 16
+   * - AOI21_X1
+     - 7
    * - TIE
      - 4
+   * - NAND4_X1
+     - 2
    * - TAP
-     - 52
+     - 62
    * - FILL_X4
-     - 111
+     - 245
    * - FILL_X2
-     - 47
+     - 57
    * - FILL_X1
-     - 58
+     - 78
 
-The cell area, core area and utilisation of ``python -m cistack.block`` equal ORFS's own report (``6_report.json``) to 0.01 um², which ``tests/test_block.py`` checks on every build of the block. The test also checks the port buffers and fill of the figure report against the report's timing repair buffers and fill cells, and it works out the switching power of one net by hand. The port buffer of ``request[0]`` drives 4.78 fF of wire (SPEF) and five inputs of 14.79 fF together (the greater of the rise and fall capacitance of each in the Liberty), 19.56 fF in all. At 1.2 V and 2 x 10\ :sup:`7` transitions a second that is 0.5 x 19.56 fF x 1.44 V² x 2 x 10\ :sup:`7` /s = 0.2817 uW, and ``report_power`` gives the buffer 0.2817 uW of switching power.
+The cell area, core area and utilisation of ``python -m cistack.block`` equal ORFS's own report (``6_report.json``) to 0.01 um², which ``tests/test_block.py`` checks on every build of the block. The test also checks the port buffers and fill of the figure report against the report's timing repair buffers and fill cells, and it works out the switching power of one net by hand. The port buffer of ``request[0]`` drives 6.85 fF of wire (SPEF) and seven inputs of 19.80 fF together (the greater of the rise and fall capacitance of each in the Liberty), 26.64 fF in all. At 1.2 V and 2 x 10\ :sup:`7` transitions a second that is 0.5 x 26.64 fF x 1.44 V² x 2 x 10\ :sup:`7` /s = 0.3837 uW, and ``report_power`` gives the buffer 0.3837 uW of switching power.
 
-All 38 BUF_X4 are port buffers, because ORFS removed the five that ABC had placed before it buffered the ports. ``repair_tie_fanout`` gives each constant output its own TIE.
+All 16 BUF_X4 are input port buffers, because ORFS removed the ones that ABC had placed before it buffered the ports. 22 of the 29 INV_X4 are the output drivers of the RTL, and ABC chose the other seven. ``repair_tie_fanout`` gives each constant output its own TIE.
 
 Beside the kit's cells
 ----------------------
@@ -187,7 +197,7 @@ Beside the kit's cells
 - The kit platform's power ring needs a core of at least 100 um, placed about 20 um inside the die, so the kit's run has its own floorplan, with a die of 145 x 145 um and ``CORE_AREA`` from 20 um to 125 um. The core is then 104.64 x 102.06 um in 27 rows. ``CORE_UTILIZATION`` does not apply there.
 - The kit's default ``FILL_CELLS`` are kept. They include ``sg13g2_decap_4`` and ``sg13g2_decap_8``, which leak, so the table gives the power of the fill apart from the logic and the port buffers.
 - The kit's cells have no tap cells, and the platform's ``tapcell.tcl`` only cuts the rows.
-- The flow reads the Liberty of the ORFS platform (revision 0.1.3), while the figures read the kit's ``libs.ref`` Liberty (revision 0.1.4). On the same layout ORFS's own report gives a worst slack of 1.926 ns and a total power of 41.19 uW, against 1.872 ns and 43.35 uW in the table.
+- The flow reads the Liberty of the ORFS platform (revision 0.1.3), while the figures read the kit's ``libs.ref`` Liberty (revision 0.1.4). On the same layout ORFS's own report gives a worst slack of 1.936 ns and a total power of 46.10 uW, against 1.856 ns and 48.91 uW in the table.
 
 ``make block-table`` prints the table below from both figure reports. The kit's report is also kept in ``tests/fixtures/``, because CI does not run the kit's flow.
 
@@ -196,66 +206,68 @@ Beside the kit's cells
 ===================================  ======  =======  ============
 Figure                               Ours    Kit      Ours/kit
 ===================================  ======  =======  ============
-Logic cells                          137     102      1.34
-Logic cell area (um²)                1528.9  921.7    1.66
-Port buffers                         38      38       1.00
-Port buffer area (um²)               551.6   275.8    2.00
-Taps                                 52      0        kit has none
-Tap area (um²)                       251.6   0.0      kit has none
-Fill cells                           216     838      0.26
-Fill area (um²)                      1441.8  9482.1   0.15
-Core area (um²)                      3774.0  10679.6  0.35
-Utilisation, fill left out (%)       61.8    11.2     5.51
-Worst path arrival, tt (ns)          2.613   2.128    1.23
-Worst slack, tt (ns)                 1.387   1.872    0.74
-Worst slack, ss (ns)                 0.373   not run  –
-Power, logic, tt (uW)                23.30   32.23    0.72
-Leakage, logic, tt (nW)              8.79    12.07    0.73
-Power, port buffers, tt (uW)         14.63   10.55    1.39
-Leakage, port buffers, tt (nW)       12.13   4.25     2.85
+Logic cells                          157     133      1.18
+Logic cell area (um²)                1882.1  1244.7   1.51
+Port buffers                         16      16       1.00
+Port buffer area (um²)               232.2   116.1    2.00
+Taps                                 62      0        kit has none
+Tap area (um²)                       300.0   0.0      kit has none
+Fill cells                           380     830      0.46
+Fill area (um²)                      2835.3  9318.8   0.30
+Core area (um²)                      5249.7  10679.6  0.49
+Utilisation, fill left out (%)       46.0    12.7     3.61
+Worst path arrival, tt (ns)          2.820   2.144    1.32
+Worst slack, tt (ns)                 1.180   1.856    0.64
+Worst slack, ss (ns)                 0.065   not run  –
+Power, logic, tt (uW)                30.67   42.10    0.73
+Leakage, logic, tt (nW)              17.16   19.74    0.87
+Power, port buffers, tt (uW)         10.43   6.25     1.67
+Leakage, port buffers, tt (nW)       4.79    1.77     2.71
 Power, taps, tt (uW)                 0.000   0.000    –
-Power, fill, tt (uW)                 0.000   0.572    0.00
-Power, total, tt (uW)                37.93   43.35    0.88
+Power, fill, tt (uW)                 0.000   0.563    0.00
+Power, total, tt (uW)                41.10   48.91    0.84
 Slew and capacitance violations, tt  0       0        –
 ===================================  ======  =======  ============
 
 ========  =====  ==========  ==============  =====  ==========
 Our cell  Count  Area (um²)  Kit cell        Count  Area (um²)
 ========  =====  ==========  ==============  =====  ==========
-NOR2_X2   41     595.1       sg13g2_xnor2_1  12     174.2
-NOR3_X1   30     362.9       sg13g2_nand2_2  15     163.3
-INV_X1    43     312.1       sg13g2_nor2_1   20     145.2
-AOI21_X1  11     133.1       sg13g2_nand2_1  13     94.3
-NAND3_X1  8      96.8        sg13g2_inv_1    17     92.5
-TIE       4      29.0        sg13g2_nand3_1  6      54.4
-                             sg13g2_nor2b_1  3      27.2
-                             sg13g2_nor2b_2  2      25.4
-                             sg13g2_inv_4    2      21.8
-                             sg13g2_inv_8    1      18.1
-                             sg13g2_a21oi_2  1      14.5
+NOR2_X2   49     711.2       sg13g2_inv_4    24     261.3
+INV_X4    29     350.8       sg13g2_nand2_1  28     203.2
+NOR3_X1   22     266.1       sg13g2_nand2_2  15     163.3
+NAND3_X1  19     229.8       sg13g2_xnor2_1  10     145.2
+INV_X1    25     181.4       sg13g2_inv_1    19     103.4
+AOI21_X1  7      84.7        sg13g2_nor2_2   8      87.1
+NAND4_X1  2      29.0        sg13g2_a21oi_2  3      43.5
+TIE       4      29.0        sg13g2_xor2_1   3      43.5
+                             sg13g2_nor2_1   5      36.3
+                             sg13g2_nand4_1  3      32.7
+                             sg13g2_o21ai_1  3      27.2
+                             sg13g2_and2_1   2      18.1
+                             sg13g2_inv_2    2      14.5
                              sg13g2_tiehi    2      14.5
                              sg13g2_tielo    2      14.5
-                             sg13g2_xor2_1   1      14.5
-                             sg13g2_nand4_1  1      10.9
-                             sg13g2_nor4_1   1      10.9
+                             sg13g2_a21oi_1  1      9.1
+                             sg13g2_nand3_1  1      9.1
+                             sg13g2_nor2b_1  1      9.1
                              sg13g2_nor3_1   1      9.1
-                             sg13g2_o21ai_1  1      9.1
-                             sg13g2_inv_2    1      7.3
 ========  =====  ==========  ==============  =====  ==========
 
-- Ours: ``make block BLOCK_CORES=3`` on commit ec16f6269904, flow wall time 77 s, figures at activity 0.1 a 5 ns period
-- Kit: ``make block-kit BLOCK_CORES=3`` on commit ec16f6269904, flow wall time 91 s, figures at activity 0.1 a 5 ns period
+- Ours: ``make block BLOCK_CORES=5`` on commit b321b9829d24, flow wall time 51 s, figures at activity 0.1 a 5 ns period
+- Kit: ``make block-kit BLOCK_CORES=3`` on commit b321b9829d24, flow wall time 70 s, figures at activity 0.1 a 5 ns period
 
 The utilisation ratio says little, because the kit's core is set by its power ring and not by the cells. Where our block loses and where it wins:
 
-- Logic area is 1.66 times the kit's with 1.34 times the cells. NOR2_X2 is our only two-input gate, at X2 widths (14.5 um², twice the kit's ``sg13g2_nor2_1``), and its 41 instances hold 595 um², 39 % of our logic. Our library has no XOR, so ABC builds the parity from the cells it has, where the kit's run uses 12 ``sg13g2_xnor2_1`` and one ``sg13g2_xor2_1``. Our rows are 5.04 um high against the kit's 3.78 um, so a cell a third higher takes a third more area for the same number of sites.
-- Our only buffer is BUF_X4, so the 38 port buffers take twice the area of the kit's ``sg13g2_buf_1``, leak 2.85 times as much and draw 1.39 times the power. They are 39 % of our power and 24 % of the kit's.
-- The 52 TAP cells take 252 um², a cost that the kit's cells do not have.
-- The worst path of both runs ends at ``parity``. Ours arrives 0.485 ns later at the typical corner, so its slack is 0.74 times the kit's. Without the input delay of 1 ns, the path takes 1.613 ns through our cells and 1.128 ns through the kit's, 1.43 times as long. The slowest stage is a NOR3_X1 that drives six inputs and 7.8 fF of wire in 0.41 ns, and the resizer has no stronger NOR3 to choose, where the kit's run uses ``sg13g2_nor2b_2``, ``sg13g2_nand2_2``, ``sg13g2_inv_4`` and ``sg13g2_inv_8`` as well as the X1 cells.
-- Our logic draws 0.72 times the kit's power and leaks 0.73 times as much. OpenSTA's propagation carries fewer transitions through our parity network than through the kit's XOR cells (see above), so the power figure favours our cells and this gain is not proved.
-- Our fillers hold no device and leak nothing. The kit's decap cells leak 0.572 uW, because the core that the ring needs is 89 % fill. In all our block draws 0.88 times the kit's power at this activity.
+- Logic area is 1.51 times the kit's with 1.18 times the cells. NOR2_X2 is our only two-input gate, at X2 widths (14.5 um², twice the kit's ``sg13g2_nor2_1``), and its 49 instances hold 711 um², 38 % of our logic. Our library has no XOR, so ABC builds the parity from the cells it has, where the kit's run uses 10 ``sg13g2_xnor2_1`` and three ``sg13g2_xor2_1``. Our rows are 5.04 um high against the kit's 3.78 um, so a cell a third higher takes a third more area for the same number of sites.
+- The 22 output drivers are the same in both runs. Our INV_X4 is five sites against the kit's six, so 29 of them take 351 um² against 261 um² for the kit's 24 ``sg13g2_inv_4``: 1.11 times the area each, where a cell a third taller and no wider would take 1.33 times.
+- Our only buffer is BUF_X4, so the 16 input port buffers take twice the area of the kit's ``sg13g2_buf_1``, leak 2.71 times as much and draw 1.67 times the power.
+- The 62 TAP cells take 300 um², a cost that the kit's cells do not have.
+- The worst path of both runs ends at a ``grant`` output. Ours arrives 0.676 ns later at the typical corner, so its slack is 0.64 times the kit's. Without the input delay of 1 ns, the path takes 1.820 ns through our cells and 1.144 ns through the kit's, 1.59 times as long. Our slowest stage is a NOR3_X1 that drives an INV_X4, four more inputs and their wire (28 fF) in 0.571 ns, and the resizer has no stronger NOR3 to choose. The kit's path is a chain of 14 ``sg13g2_nand2_2`` of 33 to 49 ps each.
+- At the slow corner our worst slack is 0.065 ns on the same path. The flow times and repairs at the typical corner only, so nothing in it keeps the slow corner from going negative when the RTL changes.
+- Our logic draws 0.73 times the kit's power and leaks 0.87 times as much. OpenSTA's propagation carries fewer transitions through our parity network than through the kit's XOR cells (see above), so the power figure favours our cells and this gain is not proved.
+- Our fillers hold no device and leak nothing. The kit's decap cells leak 0.563 uW, because the core that the ring needs is 87 % fill. In all our block draws 0.84 times the kit's power at this activity.
 
-The flow of ``make block BLOCK_CORES=3`` took 77 s and that of ``make block-kit BLOCK_CORES=3`` took 91 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran at the same time, beside ``make datasheets``. Both are within the block budget of 5 min.
+The flow of ``make block BLOCK_CORES=5`` took 51 s and that of ``make block-kit BLOCK_CORES=3`` took 70 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran at the same time. Both are within the block budget of 5 min.
 
 Checks
 ------

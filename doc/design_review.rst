@@ -16,7 +16,7 @@ The findings below come from the design review of the architecture, which looked
      - ABC can't map the 16-bit block onto INV, NAND3, NOR3 and AOI21 alone, and OpenROAD's resizer stops (RSZ-0022) without a buffer.
      - high
      - NOR2_X2 and BUF_X4 join the central set.
-     - The block flow (``make block``, in ``make all``): Yosys and ABC map ``block/cistack_ctrl.sv`` onto our Liberty alone, 140 cells after synthesis, and the resizer puts BUF_X4 on the ports (38 in the final netlist). ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the routed block as now drawn, with the kit's DRC clean and LVS matching 786 devices. ``doc/block.rst`` gives the run's figures.
+     - The block flow (``make block``, in ``make all``): Yosys and ABC map ``block/cistack_ctrl.sv`` onto our Liberty alone, with INV_X4 and NAND4_X1 instantiated by name through ``block/bind.sv``, 180 cells after synthesis, and the resizer puts BUF_X4 on the inputs (16 in the final netlist). ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the routed block as now drawn, with the kit's DRC clean and LVS matching DEVICES devices. ``doc/block.rst`` gives the run's figures.
    * - 2
      - ``signoff/devices.toml`` of kind analog fails ``spec`` with no specification row, so every CI run ends in FAIL.
      - high
@@ -127,7 +127,7 @@ The findings below come from the design review of the architecture, which looked
      - Output limits: INV_X4 at 300 fF reaches only 1.15 ns (tt) and 1.44 ns (ss) of output transition, so "the load at which the table reaches 2.5074 ns" has no value. An error fails the build, extrapolation gives 0.68 pF and 2.79 ns at ss, and leaving the limit out sets none. A fast corner may never reach it either, and TIE has no table.
      - high
      - X2 and X4 cells take the kit's drive-scaled load index (to 0.6 and 1.2 pF). A corner whose rows never reach 2.5074 ns takes its last load, nothing is extrapolated, the least over the corners goes into every corner's file, and an output without an arc has no limit.
-     - ``tests/test_limits.py``: ``test_row_that_never_reaches_gives_the_last_load``, ``test_crossing_between_two_points_is_interpolated``, ``test_row_just_at_and_just_below_the_bound_at_its_last_load``, ``test_table_read_just_past_the_written_limit_leaves_the_tables``, the least of two corners and of two arcs in both orders, ``test_missing_or_garbled_row_fails``, ``test_output_without_arcs_has_no_limit``, ``test_drive_scales_the_load_index_as_the_kit_does`` and the two tests on the committed library. ``tests/test_hand_checks.py``: ``test_nor3_at_its_written_limit_reaches_the_largest_input_transition`` (2.458 ns at 0.059448 pF, ss). ``signoff run signoff/cistack.toml``: ``liberty``, ``arcs`` and ``rebuilt`` on the new limits. INV_X4 itself comes with the complete core (``cell:INV_X4``).
+     - ``tests/test_limits.py``: ``test_row_that_never_reaches_gives_the_last_load``, ``test_crossing_between_two_points_is_interpolated``, ``test_row_just_at_and_just_below_the_bound_at_its_last_load``, ``test_table_read_just_past_the_written_limit_leaves_the_tables``, the least of two corners and of two arcs in both orders, ``test_missing_or_garbled_row_fails``, ``test_output_without_arcs_has_no_limit``, ``test_drive_scales_the_load_index_as_the_kit_does`` and the two tests on the committed library. ``tests/test_hand_checks.py``: ``test_nor3_at_its_written_limit_reaches_the_largest_input_transition`` (2.458 ns at 0.059448 pF, ss). ``signoff run signoff/cistack.toml``: ``liberty``, ``arcs`` and ``rebuilt`` on the new limits. INV_X4 is now in the library: at the slow corner its rise transition reaches 2.135 ns at 1.2 pF with the slowest input, short of 2.5074 ns, so both corner files give it the last load, 1.2 pF, as ``max_capacitance``.
    * - 24
      - Low-leakage target: splitting every NMOS into a series pair gains 3.7 times only where a lone NMOS is off. NAND3 with every input low already has three off NMOS in series, so its variant leaks 68.6 against 81.1 pA there, 1.18 times less.
      - high

@@ -53,7 +53,7 @@ def test_routed_block_figures_equal_the_flow_report():
 def test_kit_run_figures_equal_its_flow_report():
     run = block.run_figures(block.read_report(KIT_FIGURES), block.kit_lef())
     assert_equal_to_flow(run, tomllib.loads(KIT_FLOW_REPORT.read_text()))
-    assert run.groups["port buffers"].counts == {"sg13g2_buf_1": 38}
+    assert run.groups["port buffers"].counts == {"sg13g2_buf_1": 16}
     assert not run.groups["taps"].counts
 
 
@@ -174,7 +174,7 @@ def test_table_beside_the_kit_run(cases):
     theirs = block.run_figures(block.read_report(KIT_FIGURES), block.kit_lef())
     lines = block.table(ours, slow, theirs)
     assert lines[0].startswith(".. Printed by python -m cistack.block --table")
-    assert re.search(r"^Port buffers\s+2\s+38\s+0\.05$", "\n".join(lines), re.M)
+    assert re.search(r"^Port buffers\s+2\s+16\s+0\.12$", "\n".join(lines), re.M)
     assert re.search(r"^Worst slack, ss \(ns\)\s+1\.400\s+not run\s+–$", "\n".join(lines), re.M)
     assert "- Kit: ``make block-kit BLOCK_CORES=3`` on commit " in "\n".join(lines)
 
