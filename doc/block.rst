@@ -272,4 +272,4 @@ The flow of ``make block BLOCK_CORES=5`` took 51 s and that of ``make block-kit 
 Checks
 ------
 
-``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit ec16f6269904), the check found every cell in use, no DRC violation, and 786 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.
+``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit b321b9829d24, run again in signoff on commit a0abc99), the check found every cell in use, no DRC violation, and 778 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.

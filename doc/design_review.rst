@@ -16,7 +16,7 @@ The findings below come from the design review of the architecture, which looked
      - ABC can't map the 16-bit block onto INV, NAND3, NOR3 and AOI21 alone, and OpenROAD's resizer stops (RSZ-0022) without a buffer.
      - high
      - NOR2_X2 and BUF_X4 join the central set.
-     - The block flow (``make block``, in ``make all``): Yosys and ABC map ``block/cistack_ctrl.sv`` onto our Liberty alone, with INV_X4 and NAND4_X1 instantiated by name through ``block/bind.sv``, 180 cells after synthesis, and the resizer puts BUF_X4 on the inputs (16 in the final netlist). ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the routed block as now drawn, with the kit's DRC clean and LVS matching DEVICES devices. ``doc/block.rst`` gives the run's figures.
+     - The block flow (``make block``, in ``make all``): Yosys and ABC map ``block/cistack_ctrl.sv`` onto our Liberty alone, with INV_X4 and NAND4_X1 instantiated by name through ``block/bind.sv``, 180 cells after synthesis, and the resizer puts BUF_X4 on the inputs (16 in the final netlist). ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the routed block as now drawn, with the kit's DRC clean and LVS matching 778 devices. ``doc/block.rst`` gives the run's figures.
    * - 2
      - ``signoff/devices.toml`` of kind analog fails ``spec`` with no specification row, so every CI run ends in FAIL.
      - high
@@ -107,7 +107,7 @@ The findings below come from the design review of the architecture, which looked
      - Series order: a placer that draws the NAND3_X1 pull-down as C-B-A against a schematic A-B-C fails LVS, because the kit's netgen set-up merges MOS in parallel only, and the stack position moves the threshold.
      - high
      - The schematic fixes the order of each series stack. The placer may mirror a stack, order parallel devices and choose fingers, and another order is another schematic.
-     - ``signoff run signoff/cistack.toml``: ``lvs`` passes on NAND3_X1 and NOR3_X1, drawn by ``cistack.cells.gate`` with the schematic's stack order. ``doc/sizing.rst``: the two placements of each cell (the schematic's order and its mirror) and their ``drc`` and ``lvs`` results from ``signoff run signoff/placement.toml``. ``tests/test_cells.py``: ``test_series_stack_keeps_the_schematic_order_with_its_rail_on_the_left``. ``tests/test_sizes.py`` holds every extracted device's w and l to the schematic's exactly after fingers merge, on every logic cell and TAP.
+     - ``signoff run signoff/cistack.toml``: ``lvs`` passes on NAND3_X1, NAND4_X1 and NOR3_X1, drawn by ``cistack.cells.gate`` with the schematic's stack order. ``doc/sizing.rst``: the two placements of each of the three cells (the schematic's order and its mirror) and their ``drc`` and ``lvs`` results from ``signoff run signoff/placement.toml``. ``tests/test_cells.py``: ``test_series_stack_keeps_the_schematic_order_with_its_rail_on_the_left``, NAND4_X1 included. The fingers of INV_X4 are chosen by ``python -m cistack.fingers``, and ``tests/test_fingers.py`` holds that choice. ``tests/test_sizes.py`` holds every extracted device's w and l to the schematic's exactly after fingers merge, on every logic cell and TAP.
    * - 20
      - Stack names: a NAND3 pull-down with contacts on its end columns only and the sweep's fully contacted device of the same w, l and nf would both be ``nmos_w300_l130_nf3``.
      - high

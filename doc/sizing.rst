@@ -157,7 +157,7 @@ Finger count of INV_X4
 Thresholds
 ----------
 
-The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV. The rows of AOI21_X1, NOR2_X2 and BUF_X4 come from the study at their chosen widths and from ``python -m cistack.threshold --extracted AOI21_X1 NOR2_X2 BUF_X4``, and those of INV_X4 and NAND4_X1 from ``python -m cistack.fingers INV_X4``, ``python -m cistack.threshold --size NAND4_X1`` and ``python -m cistack.threshold --extracted INV_X4 NAND4_X1``.
+The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. On commit a0abc99 it printed 0.599954 V for ``threshold_INV_X4`` and 0.59527 to 0.60544 V for ``threshold_NAND4_X1``, and both pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV. The rows of AOI21_X1, NOR2_X2 and BUF_X4 come from the study at their chosen widths and from ``python -m cistack.threshold --extracted AOI21_X1 NOR2_X2 BUF_X4``, and those of INV_X4 and NAND4_X1 from ``python -m cistack.fingers INV_X4``, ``python -m cistack.threshold --size NAND4_X1`` and ``python -m cistack.threshold --extracted INV_X4 NAND4_X1``.
 
 .. list-table::
    :header-rows: 1
