@@ -143,6 +143,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         kit.require(*kit.SIMULATION)
+        if options.cell not in CELLS or not CELLS[options.cell].kit:
+            raise FingerError(f"{options.cell} is not a cell of the table with a kit cell beside it")
         kit_cell = CELLS[options.cell].kit
         total, widest = kit_width(kit_cell, "nmos"), kit_width(kit_cell, "pmos")
         print(f"{options.cell}: NMOS of {total} nm in all, as {kit_cell}; PMOS fingers stepped up to {widest} nm, its PMOS in all")
@@ -153,7 +155,7 @@ def main(argv=None):
             print(f"  {found.fingers} finger{"s" if found.fingers > 1 else ""}: NMOS {found.nmos} nm, {pmos}: {found.result}")
         chosen = narrowest(trials)
         print(f"  chosen: {chosen.fingers} fingers, NMOS {chosen.nmos} nm and PMOS {chosen.pmos} nm a finger, {chosen.sites} sites")
-    except (kit.KitError, FingerError, ThresholdError, schematics.SchematicError, KeyError) as error:
+    except (kit.KitError, FingerError, ThresholdError, schematics.SchematicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

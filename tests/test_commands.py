@@ -27,6 +27,7 @@ NEEDS_KIT = {
     "threshold extracted": ["cistack.threshold", "--extracted", "INV_X1", "--work", "{out}"],
     "characterise": ["cistack.characterise", "INV_X1", "--work", "{out}", "--out", "{out}", "--cores", "1"],
     "placement": ["cistack.placement", "NAND3_X1", "--out", "{out}"],
+    "fingers": ["cistack.fingers", "INV_X4", "--work", "{out}"],
     "datasheet": ["cistack.datasheet", "INV_X1", "--work", "{out}", "--out", "{out}", "--cores", "1"],
 }
 KIT_FREE = {

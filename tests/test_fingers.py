@@ -98,3 +98,9 @@ def test_a_missing_or_garbled_kit_cell_fails(cases, cell, words):
 def test_a_missing_cdl_fails(tmp_path):
     with pytest.raises(FingerError, match="can't be read"):
         fingers.kit_width("case_inv", "nmos", tmp_path / "none.cdl")
+
+
+@pytest.mark.parametrize("name", ["NOSUCH_X1", "TAP"])
+def test_a_cell_without_a_kit_cell_fails(capsys, tmp_path, name):
+    assert fingers.main([name, "--work", str(tmp_path)]) == 1
+    assert capsys.readouterr().err == f"error: {name} is not a cell of the table with a kit cell beside it\n"
