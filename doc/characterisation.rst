@@ -299,4 +299,4 @@ Run time
 
 The complete core has 80 jobs a corner with its side states (INV_X1 2, NAND3_X1 6, NOR3_X1 6, AOI21_X1 10, NOR2_X2 4, BUF_X4 2, INV_X4 2, NAND4_X1 8, OAI211_X1 16, AOI22_X1 24). At 11 s a job, the mean of the NAND3_X1 and NOR3_X1 jobs over both corners, the two corners take about 29 minutes of one core, so about 3.7 minutes on 8 cores and 15 minutes on 2, against budgets of 7 and 25 minutes. This is an estimate from the three cells that exist.
 
-With INV_X4 and NAND4_X1 the library has 40 timing jobs a corner. The clean-clone CI run on commit d423120 (``.ci/run``, 8 cores) characterised the 13 cells in 76.0 s, and its jobs took 585 s of ngspice time over both corners. NAND4_X1 is the slowest cell: its eight jobs took 68.0 s at the typical corner and 107.3 s at the slow one, 8.5 and 13.4 s a job, while the four jobs of INV_X4 took 26.7 s. The 2-core run of the same commit is given in the closing note of the issue that brought the two cells.
+With INV_X4 and NAND4_X1 the library has 40 timing jobs a corner. The clean-clone CI run on commit d423120 (``.ci/run``, 8 cores) characterised the 13 cells in 76.0 s, and its jobs took 585 s of ngspice time over both corners. NAND4_X1 is the slowest cell: its eight jobs took 68.0 s at the typical corner and 107.3 s at the slow one, 8.5 and 13.4 s a job, while the four jobs of INV_X4 took 26.7 s. The same CI pinned to two cores (``taskset -c 0,1``) characterised them in 314.2 s, and its whole run took 902 s against the budget of 60 minutes.
