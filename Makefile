@@ -14,8 +14,8 @@ endif
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SITE := cistack_12t
 CONFIGS := signoff/devices.toml signoff/cistack.toml
-# The block's figure reader draws nothing, so it is left out of the cells' sources
-SOURCES := $(filter-out cistack/block.py,$(wildcard cistack/*.py cistack/cells/*.py))
+# The block's figure reader and the finger study draw nothing that is built, so they are left out of the cells' sources
+SOURCES := $(filter-out cistack/block.py cistack/fingers.py,$(wildcard cistack/*.py cistack/cells/*.py))
 CHARACTERISER := $(wildcard cistack/characterise/*.py) cistack/logic.py cistack/cells/__init__.py signoff/cistack.limits.toml
 SWEEP := tests/cases/device_sweep.toml
 DEVICES := $(addprefix build/devices/,cistack_devices.gds cistack_devices.spice drive.sp)

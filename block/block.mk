@@ -74,13 +74,17 @@ block-figures: $(BLOCK_FIGURES)
 
 block-kit-figures: $(KIT_FIGURES)
 
-$(BLOCK_WORK)/figures_%.rpt: $(BLOCK_RESULTS)/6_final.odb block/figures.tcl lib/cistack_%.lib
-	BLOCK_RESULTS=$(BLOCK_RESULTS) BLOCK_LIB=lib/cistack_$*.lib BLOCK_ACTIVITY=$(BLOCK_ACTIVITY) BLOCK_RUN=$(BLOCK_WORK)/run.txt \
+# $1 is the run folder, $2 its results and $3 the Liberty of the corner
+define figures-run
+	BLOCK_RESULTS=$2 BLOCK_LIB=$3 BLOCK_ACTIVITY=$(BLOCK_ACTIVITY) BLOCK_RUN=$1/run.txt \
 		BLOCK_REPORT=$@ openroad -no_init -no_splash -exit block/figures.tcl > $(@:.rpt=.log)
+endef
+
+$(BLOCK_WORK)/figures_%.rpt: $(BLOCK_RESULTS)/6_final.odb block/figures.tcl lib/cistack_%.lib
+	$(call figures-run,$(BLOCK_WORK),$(BLOCK_RESULTS),lib/cistack_$*.lib)
 
 $(KIT_FIGURES): $(KIT_RESULTS)/6_final.odb block/figures.tcl $(KIT_LIB)
-	BLOCK_RESULTS=$(KIT_RESULTS) BLOCK_LIB=$(KIT_LIB) BLOCK_ACTIVITY=$(BLOCK_ACTIVITY) BLOCK_RUN=$(KIT_WORK)/run.txt \
-		BLOCK_REPORT=$@ openroad -no_init -no_splash -exit block/figures.tcl > $(@:.rpt=.log)
+	$(call figures-run,$(KIT_WORK),$(KIT_RESULTS),$(KIT_LIB))
 
 # Both runs side by side, as reStructuredText for doc/block.rst
 block-table: $(BLOCK_FIGURES) $(KIT_FIGURES) $(VENV)/done

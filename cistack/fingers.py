@@ -17,8 +17,6 @@ from cistack.cells.inv import finger_room
 from cistack.template import TEMPLATE as T
 from cistack.threshold import ThresholdError, choose, extremes, sizing_corner, study, window
 
-KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
-
 
 class FingerError(ValueError):
     pass
@@ -55,7 +53,7 @@ def narrowest(trials):
 
 def kit_width(cell, kind, cdl=None):
     """Total width in nm of the kit cell's devices of one kind (nmos, pmos), read from the kit's CDL."""
-    path = Path(cdl) if cdl else kit.require(KIT_CDL) / KIT_CDL
+    path = Path(cdl) if cdl else kit.require(kit.STDCELL_CDL) / kit.STDCELL_CDL
     try:
         text = path.read_text()
     except OSError as error:

@@ -9,6 +9,7 @@ MODELS = f"{NGSPICE}/models"
 OSDI = f"{NGSPICE}/osdi"
 STDCELL_LIBERTY = "libs.ref/sg13g2_stdcell/lib"
 STDCELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+STDCELL_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 LAYOUT = (RULE_TABLE, LAYER_MAP)
 SIMULATION = (MODELS, OSDI)

@@ -216,6 +216,12 @@ def active_width(device):
     return _edges(device, 0)[-1]
 
 
+def gates(device, x):
+    """(left, right) of each finger's gate, for the active's left edge at x."""
+    edges = _edges(device, x)
+    return [(edges[2 * n + 1], edges[2 * n + 2]) for n in range(device.nf)]
+
+
 def draw(drawing, device, x, y, nets, gate):
     """Fingers from the left edge x of the active; y is its bottom edge, and an arm rises from its top.
 
@@ -231,13 +237,13 @@ def draw(drawing, device, x, y, nets, gate):
     # COLUMNS AND GATES
     edges = _edges(device, x)
     columns = [(edges[2 * n], edges[2 * n + 1], nets[n]) for n in range(device.nf + 1)]
-    gates = [(edges[2 * n + 1], edges[2 * n + 2]) for n in range(device.nf)]
+    fingers = gates(device, x)
     active = (x, y, edges[-1], y + device.w)
     drawing.rect("Activ", active)
     extension = rule("Gat.c")
-    for gate_left, gate_right in gates:
+    for gate_left, gate_right in fingers:
         drawing.rect("GatPoly", (gate_left, y - extension, gate_right, y + device.w + extension), gate)
-    drawn = Drawn(active=active, gates=gates, columns=columns, contacts=(bottom, top))
+    drawn = Drawn(active=active, gates=fingers, columns=columns, contacts=(bottom, top))
 
     # CONTACTED COLUMNS
     side, endcap = rule("M1.c"), rule("M1.c1")

@@ -1,5 +1,5 @@
 from cistack import mos
-from cistack.cells.row import frame, input_pin, lane_pin, union, via_landing
+from cistack.cells.row import frame, input_pin, lane_pin, pad_half, union, via_landing
 from cistack.cells.wide import inner_band, lane, rails
 from cistack.drawing import Drawing
 from cistack.tech import rule
@@ -84,8 +84,6 @@ def fingers(schematic, nmos, pmos):
     strip = mos.active_width(lower_request)
     row = T.m1_tracks[4]
     nmos_top, pmos_bottom = T.nmos_band[1], T.pmos_band[0]
-    pad_half = rule("Cnt.a") // 2 + rule("Cnt.d")
-    landing_half = rule("V1.a") // 2 + rule("V1.c")
     lower_nets = ["VSS" if index % 2 == 0 else nmos.drain for index in range(count + 1)]
     upper_nets = ["VDD" if index % 2 == 0 else pmos.drain for index in range(count + 1)]
 
@@ -96,9 +94,9 @@ def fingers(schematic, nmos, pmos):
     while True:
         width = sites * T.site_width
         left = width - T.active_margin - strip
-        gate_left, gate_right = mos._edges(lower_request, left)[1:3]
-        pads = [x for x in T.m2_tracks(width) if x < gate_left and x + rule("Cnt.a") // 2 + rule("Cnt.d") <= gate_right
-                and x - pad_half >= T.poly_margin and x - landing_half >= T.metal1_margin]
+        gate_left, gate_right = mos.gates(lower_request, left)[0]
+        pads = [x for x in T.m2_tracks(width) if x < gate_left and x + pad_half() <= gate_right
+                and x - pad_half() >= T.poly_margin and via_landing(x, row)[0] >= T.metal1_margin]
         if pads:
             break
         sites += 1

@@ -67,11 +67,7 @@ def worst_state(leakage):
     """(state, watts) of the state that leaks most; of equal ones the first."""
     if not leakage:
         raise DatasheetError("no leakage states")
-    worst = leakage[0]
-    for entry in leakage[1:]:
-        if entry[1] > worst[1]:
-            worst = entry
-    return worst
+    return max(leakage, key=lambda entry: entry[1])
 
 
 def state_words(sweep):
