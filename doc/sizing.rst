@@ -63,6 +63,18 @@ Widths
      - 300 to 655
      - 12.10
      - sg13g2_a21oi_1, 0.74 / 1.12, 9.07
+   * - AOI22_X1
+     - 0.30, two pairs in series
+     - 0.43, A1 and A2 in parallel at VDD, B1 and B2 in parallel at Y
+     - 300 to 640
+     - 14.52
+     - sg13g2_a22oi_1, 0.74 / 1.12, 10.89
+   * - OAI211_X1
+     - 0.30, B and C in series, then A1 and A2 in parallel at VSS
+     - 0.395, A1 and A2 in series, B and C alone
+     - 300 to 555
+     - 14.52
+     - none; sg13g2_o21ai_1 for context, 0.74 / 1.12 at 0.15 um length, 9.07
    * - NOR2_X2
      - 0.74 a finger, two fingers an input
      - 1.165, two chains of A and B in series
@@ -83,6 +95,8 @@ The X2 and X4 cells keep the kit's total NMOS width for their drive (1.48 um an 
 INV_X4 keeps the kit's total NMOS width for four units of drive (2.96 um in sg13g2_inv_4, 2.955 um here, the nearest on the grid in three fingers) and steps its PMOS like the X1 cells. Its finger count comes from the study below. NAND4_X1 is sized like NAND3_X1. Its four series NMOS lower the threshold of a PMOS of a given width less than one would guess: the study centres it at 0.345 um, 20 nm narrower than NAND3_X1.
 
 Pin B of AOI21_X1 switches in three side states. With A1 = A2 = 0 both parallel PMOS feed the pull-up and B's threshold is 5 mV higher than in the states 01 and 10, where one PMOS does. The study sizes on the lowest and the highest of all five sweeps.
+
+AOI22_X1 and OAI211_X1 are sized the same way on all their sweeps, 12 and 8. Every pin of AOI22_X1 switches in three side states. Where the other pair is fully off, both of its PMOS conduct, and the pin's threshold is higher than in the two states where one of them does, by 1.2 mV for A1 and A2 and by 4.3 to 5.1 mV for B1 and B2. The pair at the output (B1, B2) switches lower than the pair at VDD, and B2 at the rail end of its NMOS stack lowest (0.5947 V). The study centres the range at 0.43 um, close to AOI21_X1's 0.45 um, since both pull-ups have two PMOS in series. In OAI211_X1, A1 and A2 switch in one state each and B and C in three. With A1 = A2 = 1 both parallel NMOS conduct and B and C switch about 3 mV lower. The pull-down has three NMOS in series against two PMOS in the longest pull-up path, so the PMOS centres at 0.395 um. A2, whose PMOS sits at the output end of the series pair, switches lowest (0.5910 V), and B at the output end of the NMOS stack highest (0.6086 V). The stacks follow sg13g2_a22oi_1 and sg13g2_o21ai_1. A1 is at the output end of its NMOS pair and the PMOS pair of A1 and A2 sits at VDD, and in OAI211_X1 the parallel NMOS pair sits at VSS with B at the output end. Our B pair puts B1 at the output end, as the A pair does, where the kit's puts B2.
 
 Finger count of INV_X4
 ----------------------
@@ -157,7 +171,7 @@ Finger count of INV_X4
 Thresholds
 ----------
 
-The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. On commit a0abc99 it printed 0.599954 V for ``threshold_INV_X4`` and 0.59527 to 0.60544 V for ``threshold_NAND4_X1``, and both pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV. The rows of AOI21_X1, NOR2_X2 and BUF_X4 come from the study at their chosen widths and from ``python -m cistack.threshold --extracted AOI21_X1 NOR2_X2 BUF_X4``, and those of INV_X4 and NAND4_X1 from ``python -m cistack.fingers INV_X4``, ``python -m cistack.threshold --size NAND4_X1`` and ``python -m cistack.threshold --extracted INV_X4 NAND4_X1``.
+The schematic column comes from the study runs. The extracted columns come from ``python -m cistack.threshold --extracted`` on the netlists of ``signoff extract``, and the typical values equal those that ``signoff run signoff/cistack.toml`` printed for the rows ``threshold_INV_X1``, ``threshold_NAND3_X1`` and ``threshold_NOR3_X1``, which pass. On commit a0abc99 it printed 0.599954 V for ``threshold_INV_X4`` and 0.59527 to 0.60544 V for ``threshold_NAND4_X1``, and both pass. Extraction adds capacitance only, so the DC thresholds of schematic and layout agree to 0.1 mV. The rows of AOI21_X1, NOR2_X2 and BUF_X4 come from the study at their chosen widths and from ``python -m cistack.threshold --extracted AOI21_X1 NOR2_X2 BUF_X4``, and those of INV_X4 and NAND4_X1 from ``python -m cistack.fingers INV_X4``, ``python -m cistack.threshold --size NAND4_X1`` and ``python -m cistack.threshold --extracted INV_X4 NAND4_X1``. The rows of AOI22_X1 and OAI211_X1 come from ``python -m cistack.threshold --size AOI22_X1 OAI211_X1`` and ``python -m cistack.threshold --extracted AOI22_X1 OAI211_X1``.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +285,126 @@ The schematic column comes from the study runs. The extracted columns come from 
      - 0.5930
      - 0.5930
      - 0.5411
+   * - AOI22_X1
+     - A1
+     - A2 = 1, B1 = B2 = 0
+     - 0.6052
+     - 0.6052
+     - 0.5483
+   * - AOI22_X1
+     - A1
+     - A2 = B2 = 1, B1 = 0
+     - 0.6040
+     - 0.6040
+     - 0.5472
+   * - AOI22_X1
+     - A1
+     - A2 = B1 = 1, B2 = 0
+     - 0.6040
+     - 0.6040
+     - 0.5472
+   * - AOI22_X1
+     - A2
+     - A1 = 1, B1 = B2 = 0
+     - 0.6027
+     - 0.6027
+     - 0.5471
+   * - AOI22_X1
+     - A2
+     - A1 = B2 = 1, B1 = 0
+     - 0.6015
+     - 0.6015
+     - 0.5464
+   * - AOI22_X1
+     - A2
+     - A1 = B1 = 1, B2 = 0
+     - 0.6015
+     - 0.6015
+     - 0.5464
+   * - AOI22_X1
+     - B1
+     - B2 = 1, A1 = A2 = 0
+     - 0.6023
+     - 0.6023
+     - 0.5467
+   * - AOI22_X1
+     - B1
+     - A2 = B2 = 1, A1 = 0
+     - 0.5972
+     - 0.5972
+     - 0.5434
+   * - AOI22_X1
+     - B1
+     - A1 = B2 = 1, A2 = 0
+     - 0.5972
+     - 0.5972
+     - 0.5434
+   * - AOI22_X1
+     - B2
+     - B1 = 1, A1 = A2 = 0
+     - 0.5990
+     - 0.5990
+     - 0.5463
+   * - AOI22_X1
+     - B2
+     - A2 = B1 = 1, A1 = 0
+     - 0.5947
+     - 0.5947
+     - 0.5431
+   * - AOI22_X1
+     - B2
+     - A1 = B1 = 1, A2 = 0
+     - 0.5947
+     - 0.5947
+     - 0.5431
+   * - OAI211_X1
+     - A1
+     - B = C = 1, A2 = 0
+     - 0.5974
+     - 0.5974
+     - 0.5442
+   * - OAI211_X1
+     - A2
+     - B = C = 1, A1 = 0
+     - 0.5910
+     - 0.5910
+     - 0.5394
+   * - OAI211_X1
+     - B
+     - A2 = C = 1, A1 = 0
+     - 0.6086
+     - 0.6086
+     - 0.5496
+   * - OAI211_X1
+     - B
+     - A1 = C = 1, A2 = 0
+     - 0.6086
+     - 0.6086
+     - 0.5496
+   * - OAI211_X1
+     - B
+     - A1 = A2 = C = 1
+     - 0.6057
+     - 0.6057
+     - 0.5476
+   * - OAI211_X1
+     - C
+     - A2 = B = 1, A1 = 0
+     - 0.6063
+     - 0.6063
+     - 0.5488
+   * - OAI211_X1
+     - C
+     - A1 = B = 1, A2 = 0
+     - 0.6063
+     - 0.6063
+     - 0.5488
+   * - OAI211_X1
+     - C
+     - A1 = A2 = B = 1
+     - 0.6032
+     - 0.6032
+     - 0.5471
    * - NOR2_X2
      - A
      - B = 0
@@ -357,8 +491,12 @@ The other central cells have generators of their own, and each reads its devices
 
 - ``cistack.cells.inv`` draws INV_X1 in one finger a strip and INV_X4 in three. Both strips touch the gap between the bands. The columns run rail, Y, rail, Y, so the input pad sits left of the first gate over a rail column, whose Metal1 leaves the gap free. A poly bar in the gap joins the gates, and the output lane in the pad's Metal1 row joins every Y column of both strips. For INV_X4 five sites is the least that leaves a Metal2 track for the pad inside the side margins.
 - ``cistack.cells.aoi`` draws AOI21_X1 in five sites. The NMOS strip holds VSS, the A2 and A1 pair in the schematic's order, the output and B, with VSS at both ends. The PMOS strip holds the parallel pair around VDD and B from their common node to the output, so the common node appears in two columns. It is strapped on Metal1 between the strips, below the output lane. The pads of A2 and A1 lie under the NMOS, and the pad of B lies above the PMOS, because the right VSS column crosses the row under the NMOS next to B's gate.
+- AOI22_X1 and OAI211_X1 come from the same module in six sites each, with four gates straight through both strips.
+
+  - AOI22_X1: the NMOS strip holds VSS, the A2 and A1 pair, the output, the B1 and B2 pair and VSS again. The PMOS strip holds the common node of the two parallel pairs, VDD, the common node, the output and the common node. The VDD column blocks a strap above the strip on the left and the output column one below it on the right, so the common node is strapped below the strip between its first two columns and above it between its last two. The upper strap runs between the PMOS contacts and the pads of B1 and B2, which lie above the PMOS because the right VSS column crosses the row under the NMOS. A PMOS wider than 635 nm leaves no room for it.
+  - OAI211_X1: the NMOS strip holds the output, B and C in the schematic's order, the pair's common node, VSS and the common node again. The two common-node columns are strapped above the NMOS, over the VSS column, and the output lane runs one track higher and joins the output column of the NMOS with both of the PMOS. The PMOS strip holds VDD, B, the output, C, VDD, A1, the pair's inner node and A2 to the output. The pads of B, C and A2 lie under the NMOS. A1's pad lies above the PMOS, because the VSS column crosses the lower row next to its gate. Where the output pin's Via1 landing stands closer than M1.b to the last output column, the landing is widened to the column.
 - ``cistack.cells.wide`` draws NOR2_X2 and BUF_X4 in six sites each. NOR2_X2 has four gates (B, A, A, B) over an NMOS strip of parallel fingers and two PMOS chains that share VDD in the middle. The two A gates are joined by a poly bar under the NMOS and the two B gates by Metal1 above the output lane. BUF_X4 has the first stage's gate and the three output fingers in one strip, with the inner node in the end column and a poly bar joining the output gates between the strips.
 - In every new cell a contact column that is not on a rail keeps M1.b from the rail, so strips are moved inwards from the band edges where the rails would come too near.
 - TIE (``cistack.cells.tie``, three sites) holds one NMOS and one PMOS whose gates are held by each other's drains, so no gate meets a rail. FILL_X1, FILL_X2 and FILL_X4 (``cistack.cells.fill``) hold the rails, NWell and pSD over one, two and four sites, and nothing else.
 
-The kit's DRC, LVS, abutment and LEF checks judged each generator in ``signoff run signoff/cistack.toml``. No alternative placements were drawn for these cells. AOI21_X1 is as wide as its kit counterpart, and NOR2_X2 and BUF_X4 are set by their fingers.
+The kit's DRC, LVS, abutment and LEF checks judged each generator in ``signoff run signoff/cistack.toml``. No alternative placements were drawn for these cells. AOI21_X1 and AOI22_X1 are as wide as their kit counterparts, and NOR2_X2 and BUF_X4 are set by their fingers.

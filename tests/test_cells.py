@@ -20,7 +20,7 @@ def region(layout, name):
 
 
 @pytest.mark.parametrize("name, contacted", [("INV_X1", 4), ("INV_X4", 4 * 3 + 4 * 4), ("NAND3_X1", 6), ("NAND4_X1", 2 + 5), ("NOR3_X1", 6), ("AOI21_X1", 7),
-                                             ("NOR2_X2", 5 * 2 + 3 * 3), ("BUF_X4", 5 * 3 + 5 * 4)])
+                                             ("AOI22_X1", 3 + 5), ("OAI211_X1", 4 + 4), ("NOR2_X2", 5 * 2 + 3 * 3), ("BUF_X4", 5 * 3 + 5 * 4)])
 def test_contacts_keep_exactly_cnt_f_from_the_gate(name, contacted):
     layout = drawn(f"cells/{name}.spice", name)
     active, poly, contacts = region(layout, "Activ"), region(layout, "GatPoly"), region(layout, "Cont")
@@ -45,14 +45,14 @@ def test_least_width_is_drawn(cases):
 
 
 def test_cells_fill_whole_sites():
-    for name, sites in (("INV_X1", 3), ("INV_X4", 5), ("NAND3_X1", 5), ("NAND4_X1", 6), ("NOR3_X1", 5), ("AOI21_X1", 5), ("NOR2_X2", 6), ("BUF_X4", 6),
-                        ("TAP", 2), ("FILL_X1", 1), ("FILL_X2", 2), ("FILL_X4", 4)):
+    for name, sites in (("INV_X1", 3), ("INV_X4", 5), ("NAND3_X1", 5), ("NAND4_X1", 6), ("NOR3_X1", 5), ("AOI21_X1", 5), ("AOI22_X1", 6), ("OAI211_X1", 6),
+                        ("NOR2_X2", 6), ("BUF_X4", 6), ("TAP", 2), ("FILL_X1", 1), ("FILL_X2", 2), ("FILL_X4", 4)):
         layout = drawn(f"cells/{name}.spice", name)
         outline = kdb.Region(layout.top_cell().shapes(layout.layer(*tech.outline_layer())))
         assert outline.bbox() == kdb.Box(0, 0, sites * T.site_width, T.height)
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1", "AOI21_X1", "NOR2_X2", "BUF_X4"])
+@pytest.mark.parametrize("name", ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1", "AOI21_X1", "AOI22_X1", "OAI211_X1", "NOR2_X2", "BUF_X4"])
 def test_signal_pins_hold_a_via1_on_a_track_crossing(name):
     layout = drawn(f"cells/{name}.spice", name)
     metal = region(layout, "Metal1").merged()
@@ -122,10 +122,17 @@ def test_gate_generator_refuses(cases, case, words):
         drawn(cases / case, "NAND3_X1")
 
 
-# AOI21, WIDE NOR AND BUFFER
-def test_aoi21_pair_keeps_the_schematic_order_and_the_lone_input_comes_last():
-    places = pin_places(drawn("cells/AOI21_X1.spice", "AOI21_X1"))
-    assert sorted(["A1", "A2", "B"], key=places.get) == ["A2", "A1", "B"]
+# AOI AND OAI, WIDE NOR AND BUFFER
+@pytest.mark.parametrize("name, order", [("AOI21_X1", ["A2", "A1", "B"]), ("AOI22_X1", ["A2", "A1", "B1", "B2"]),
+                                         ("OAI211_X1", ["B", "C", "A1", "A2"])])
+def test_complex_gate_columns_follow_the_schematic(name, order):
+    places = pin_places(drawn(f"cells/{name}.spice", name))
+    assert sorted(order, key=places.get) == order
+
+
+def test_aoi22_draws_the_widest_pmos_that_leaves_room_for_the_upper_strap(cases):
+    layout = drawn(cases / "aoi22_room.spice", "AOI22_X1")
+    assert region(layout, "Metal1").merged().space_check(tech.rule("M1.b")).is_empty()
 
 
 def test_wide_nor_puts_the_inputs_at_vdd_in_the_middle():
@@ -138,6 +145,10 @@ def test_wide_nor_puts_the_inputs_at_vdd_in_the_middle():
     ("aoi21_fingers.spice", "AOI21_X1", ":8: P1: the AOI21 generator draws one finger a device"),
     ("aoi21_no_lone_nmos.spice", "AOI21_X1", "exactly one device from Y to VSS"),
     ("aoi21_wide_nmos.spice", "AOI21_X1", "NMOS width 1400 leaves no room for the pads under it"),
+    ("aoi22_past_room.spice", "AOI22_X1", "PMOS width 640 leaves no room for the strap above the strip"),
+    ("aoi22_crossed_pairs.spice", "AOI22_X1", "each parallel PMOS pair must take the gates of one series NMOS pair"),
+    ("oai211_pair_at_output.spice", "OAI211_X1", "the pull-down needs a parallel pair at VSS"),
+    ("oai211_crossed_pair.spice", "OAI211_X1", "the pull-up needs a device from VDD to Y for each series NMOS"),
     ("nor2_crossed_chains.spice", "NOR2_X2", "the two chains differ in their order of gates"),
     ("buf_unequal_fingers.spice", "BUF_X4", "the second stage is one NMOS and one PMOS of equal fingers"),
 ])

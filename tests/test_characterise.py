@@ -76,6 +76,36 @@ def test_every_state_reaches_the_liberty_with_the_slowest_as_default(order):
     assert text.count('related_pin : "A1"') == 2 and 'when : "A2&!B"' not in text
 
 
+OAI211 = {"Y": "!((A1|A2)&B&C)"}
+
+
+def oai211_results(order):
+    """Pin C of OAI211 in its three side states, both parallel NMOS on the fastest, with the other pins besides."""
+    delays = {(0, 1): 52e-12, (1, 0): 50e-12, (1, 1): 35e-12}
+    results = []
+    for side, delay in delays.items():
+        for edge in (1, 0):
+            job = Arc("OAI211_X1", TYPICAL, "C", "Y", edge, 1 - edge, (("A1", side[0]), ("A2", side[1]), ("B", 1)), (), "", "")
+            results.append((job, flat(delay + edge * 1e-12)))
+    for pin, sides in (("A1", [(("A2", 0), ("B", 1), ("C", 1))]), ("A2", [(("A1", 0), ("B", 1), ("C", 1))]),
+                       ("B", [(("A1", 0), ("A2", 1), ("C", 1)), (("A1", 1), ("A2", 0), ("C", 1)), (("A1", 1), ("A2", 1), ("C", 1))])):
+        for side in sides:
+            for edge in (1, 0):
+                results.append((Arc("OAI211_X1", TYPICAL, pin, "Y", edge, 1 - edge, side, (), "", ""), flat(60e-12)))
+    return results[::-1] if order else results
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_oai211_fastest_and_slowest_states_reach_the_liberty(order):
+    data = cell.assemble("OAI211_X1", ["A1", "A2", "B", "C"], OAI211, TYPICAL, oai211_results(order), 10.0)
+    timings = [timing for timing in data.outputs[0].timings if timing.pin == "C"]
+    assert [timing.side for timing in timings] == [{"A1": 0, "A2": 1, "B": 1}, {"A1": 1, "A2": 0, "B": 1}, {"A1": 1, "A2": 1, "B": 1}, None]
+    assert [timing.rise.delay[0][0] for timing in timings] == pytest.approx([52e-12, 50e-12, 35e-12, 52e-12])
+    text = liberty.cell_group(data)
+    assert 'when : "A1&A2&B";' in text and 'sdf_cond : "A1 == 1\'b1 && A2 == 1\'b1 && B == 1\'b1";' in text
+    assert text.count('related_pin : "A1"') == 2 and text.count('related_pin : "C"') == 8
+
+
 def test_assembly_without_an_edge_fails():
     results = [pair for pair in aoi21_results(False) if not (pair[0].pin == "B" and pair[0].edge == 0 and pair[0].side[1][1] == 1)]
     with pytest.raises(CharacteriseError, match="no rise of Y from B when !A1&A2"):

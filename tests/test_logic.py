@@ -36,6 +36,18 @@ def test_aoi22_pin_has_three_side_states():
     assert {sense for _, sense in found} == {"negative_unate"}
 
 
+@pytest.mark.parametrize("name, counts", [("AOI22_X1", {"A1": 3, "A2": 3, "B1": 3, "B2": 3}),
+                                          ("OAI211_X1", {"A1": 1, "A2": 1, "B": 3, "C": 3})])
+def test_complex_gates_of_the_table_have_their_side_states(name, counts):
+    function = logic.Expression(CELLS[name].functions["Y"])
+    assert {pin: len(logic.side_states(function, list(counts), pin)) for pin in counts} == counts
+
+
+def test_oai211_pin_a1_has_its_one_state():
+    found = logic.side_states(logic.Expression(CELLS["OAI211_X1"].functions["Y"]), ["A1", "A2", "B", "C"], "A1")
+    assert found == [({"A2": 0, "B": 1, "C": 1}, "negative_unate")]
+
+
 def test_inverter_pin_has_one_side_state():
     assert logic.side_states(logic.Expression("!A"), ["A"], "A") == [({}, "negative_unate")]
 

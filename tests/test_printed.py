@@ -5,7 +5,7 @@ import pytest
 
 from cistack import logic
 from cistack import schematic as schematics
-from cistack.cells import CELLS, Cell
+from cistack.cells import CELLS
 from cistack.characterise import corners
 from cistack.datasheet import pages, printed
 from cistack.datasheet.collect import Figures
@@ -13,7 +13,7 @@ from cistack.datasheet.measure import DatasheetError, Point, Subject, sweeps
 
 PDF = Path("build/pdf")
 SITE = 0.48
-AOI22 = Cell("aoi.aoi22", "AND-OR-invert of two pairs with one unit of drive.", {"Y": "!((A1&A2)|(B1&B2))"}, kit="sg13g2_a22oi_1")
+AOI22 = CELLS["AOI22_X1"]
 
 
 def listed_miss(name):

@@ -12,6 +12,7 @@ class Cell:
     drive: int = 1                                   # scales the load index of the tables
     lef_class: str = "CORE"
     kit: str = ""                                    # the kit's cell of the same function, for the datasheets
+    context: str = ""                                # where the kit has none, its nearest cell, given without ratios
     connects: str = ""                               # what a cell without logic joins
 
     @property
@@ -40,6 +41,8 @@ CELLS = {
     "NAND4_X1": Cell("gate.nand", "Four-input NAND with one unit of drive.", {"Y": "!(A&B&C&D)"}, kit="sg13g2_nand4_1"),
     "NOR3_X1": Cell("gate.nor", "Three-input NOR with one unit of drive.", {"Y": "!(A|B|C)"}, kit="sg13g2_nor3_1"),
     "AOI21_X1": Cell("aoi.aoi21", "AND-OR-invert with one unit of drive.", {"Y": "!((A1&A2)|B)"}, kit="sg13g2_a21oi_1"),
+    "AOI22_X1": Cell("aoi.aoi22", "AND-OR-invert of two pairs with one unit of drive.", {"Y": "!((A1&A2)|(B1&B2))"}, kit="sg13g2_a22oi_1"),
+    "OAI211_X1": Cell("aoi.oai211", "OR-AND-invert with one unit of drive.", {"Y": "!((A1|A2)&B&C)"}, context="sg13g2_o21ai_1"),
     "NOR2_X2": Cell("wide.nor", "Two-input NOR with two units of drive.", {"Y": "!(A|B)"}, drive=2, kit="sg13g2_nor2_2"),
     "BUF_X4": Cell("wide.buffer", "Buffer with four units of drive.", {"X": "A"}, drive=4, kit="sg13g2_buf_4"),
     "TIE": Cell("tie.draw", "Constant high and low outputs.", {"HI": "1", "LO": "0"}),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cistack import kit, logic
 from cistack import schematic as schematics
-from cistack.cells import CELLS
+from cistack.cells import CELLS, Cell
 from cistack.characterise import CharacteriseError, corners, liberty
 from cistack.datasheet import collect, figures, pages
 from cistack.datasheet.measure import DatasheetError
@@ -32,7 +32,7 @@ def commit():
 def subjects(names):
     """Our subjects and the kit's, and for each of ours its kit cell and pin pairing."""
     mine = [collect.ours(name) for name in names]
-    kits = sorted({CELLS[name].kit for name in names if CELLS[name].kit})
+    kits = sorted({CELLS[name].kit or CELLS[name].context for name in names if CELLS[name].kit or CELLS[name].context})
     library = liberty.read(collect.kit_liberty(corners()[0].name)) if kits else None
     theirs = {name: collect.theirs(name, library) for name in kits}
     pairs = {subject.name: (CELLS[subject.name].kit, collect.pairing(subject, theirs[CELLS[subject.name].kit]))
@@ -140,6 +140,11 @@ def main(argv=None):
         for subject in mine:
             counterpart, pins = pairs.get(subject.name, (None, None))
             page = pages.Page(subject.name, found, corners(), source, all_sizes, counterpart, pins)
+            if CELLS[subject.name].context:
+                nearest = next(other for other in theirs if other.name == CELLS[subject.name].context)
+                page.context = pages.Page(nearest.name, found, corners(), source, all_sizes,
+                                          cell=Cell(None, "", dict(nearest.functions)))
+                page.context.input_order = list(nearest.inputs)
             if subject.inputs:
                 text = page.printed_page(TEMPLATE.site_width / 1000, subject.inputs)
                 (out / f"{subject.name}_states.rst").write_text(page.states_page(subject.inputs))

@@ -82,6 +82,7 @@ class Page:
         self.figures, self.corners, self.commit = figures, corners, commit
         self.sizes = sizes                   # {cell: (width, height) um}
         self.kit, self.pins = kit, pins      # the kit cell and {our pin: its pin}
+        self.context = None                  # the page of the kit's nearest cell, where it has none of this function
         self.input_order = []
 
     def mine(self, corner):
@@ -208,6 +209,8 @@ class Page:
                       " side state.", ""]
         lines += self.pin_summary(typical) + self.timing_summary(typical)
         lines += self.leakage_summary(typical)
+        if self.context:
+            lines += self.context_section(typical)
         lines += heading("What the figures mean", "-")
         lines += [f"Delay runs from 50 % of the input to 50 % of the output, with an input ramp of {SLEW_NS * 1000:g} ps from"
                   f" 20 % to 80 % and {LOAD_PF * 1000:g} fF on the output. Of the side states that let a pin switch the output,"
@@ -224,7 +227,18 @@ class Page:
                   f"The companion page {self.name}_states gives every side state and input state at every corner.", ""]
         return "\n".join(lines)
 
-    def pin_summary(self, corner):
+    def context_section(self, corner):
+        """The kit's nearest cell on its own, without ratios, because its function differs."""
+        other = self.context
+        functions = ", ".join(f"{output} = {text}" for output, text in other.cell.functions.items())
+        width, height = self.sizes[other.name]
+        lines = heading(f"{other.name} for context", "-")
+        lines += [f"The kit has no cell of this function. Its nearest is {other.name} ({functions}), with one input fewer, in"
+                  f" {width:.2f} × {height:.2f} µm ({width * height:.2f} µm²). Its figures at {CORNER_NAMES[corner.name]} follow"
+                  " on their own for context only, with no ratio, because the two cells do not do the same work.", ""]
+        return lines + other.pin_summary(corner, False) + other.timing_summary(corner, False) + other.leakage_summary(corner, False)
+
+    def pin_summary(self, corner, titled=True):
         header = ["Pin", "Direction", "Capacitance (fF)"] + (["Kit", "Ratio"] if self.kit else [])
         header += ["Threshold (V)"] + (["Kit"] if self.kit else [])
         blank = ["--", "", "--", "--"] if self.kit else ["--"]
@@ -237,7 +251,7 @@ class Page:
                 row.append(span([self.theirs(corner).transfer[self.kit_sweep(sweep)][0] for sweep in sweeps]))
             rows.append(row)
         rows += self.other_rows(blank)
-        return heading("Pins", "-") + table(header, rows, [6, 8, 10, 7, 6, 16, 16] if self.kit else [8, 10, 12, 20])
+        return (heading("Pins", "-") if titled else []) + table(header, rows, [6, 8, 10, 7, 6, 16, 16] if self.kit else [8, 10, 12, 20])
 
     def extreme_points(self, corner):
         """[(pin, output edge, label, (sweep, input edge))] with the fastest and slowest side state of ours."""
@@ -258,7 +272,7 @@ class Page:
                     found += [(pin, out_edge, "fastest", fastest), (pin, out_edge, "slowest", slowest)]
         return found
 
-    def timing_summary(self, corner):
+    def timing_summary(self, corner, titled=True):
         header = ["Pin", "Output", "Side state", "Delay (ps)"] + (["Kit", "Ratio"] if self.kit else [])
         header += ["Energy (fJ)"] + (["Kit", "Ratio"] if self.kit else [])
         header += ["Per cycle (fJ)"] + (["Kit", "Ratio"] if self.kit else [])
@@ -281,14 +295,15 @@ class Page:
                 row += [significant(other), ratio(mine, other)]
             rows.append(row)
         widths = [4, 5, 15, 6, 6, 5, 6, 6, 5, 6, 6, 5] if self.kit else [6, 6, 20, 10, 10, 10]
-        return heading(f"Timing and energy at {SLEW_NS * 1000:g} ps and {LOAD_PF * 1000:g} fF", "-") + table(header, rows, widths)
+        title = heading(f"Timing and energy at {SLEW_NS * 1000:g} ps and {LOAD_PF * 1000:g} fF", "-") if titled else []
+        return title + table(header, rows, widths)
 
     def cycle(self, name, corner, sweep):
         """Energy of the pin rising and falling once in one side state, in J."""
         points = self.figures[name, corner.name].points
         return points[sweep, 1].energy + points[sweep, 0].energy
 
-    def leakage_summary(self, corner):
+    def leakage_summary(self, corner, titled=True):
         mine = self.mine(corner).leakage
         states = len(mine)
         header = ["Leakage", "Ours (pW)", "Input state"] + (["Kit (pW)", "Input state", "Ratio"] if self.kit else [])
@@ -304,7 +319,7 @@ class Page:
             rows[0] += [significant(their_mean * 1e12), "--", ratio(mean, their_mean)]
             rows[1] += [significant(their_worst[1] * 1e12), logic.when({back[pin]: level for pin, level in their_worst[0].items()}),
                         ratio(worst[1], their_worst[1])]
-        return heading("Leakage", "-") + table(header, rows, [16, 9, 14, 9, 14, 8] if self.kit else [20, 10, 16])
+        return (heading("Leakage", "-") if titled else []) + table(header, rows, [16, 9, 14, 9, 14, 8] if self.kit else [20, 10, 16])
 
     # EVERY STATE
     def states_page(self, input_order):

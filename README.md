@@ -14,13 +14,15 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | NAND4_X1 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | NOR3_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | AOI21_X1 | 5 | 2.40 x 5.04 | schematic, GDS, LEF, Liberty with an arc for each side state, Verilog with conditional `specify` paths |
+| AOI22_X1 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty with an arc for each side state, Verilog with conditional `specify` paths |
+| OAI211_X1 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty with an arc for each side state, Verilog with conditional `specify` paths |
 | NOR2_X2 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | BUF_X4 | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | TIE | 3 | 1.44 x 5.04 | schematic, GDS, LEF, Liberty, Verilog (outputs HI and LO) |
 | TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 | FILL_X1, FILL_X2, FILL_X4 | 1, 2, 4 | 0.48, 0.96, 1.92 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swap of A1 and B in the AOI21_X1 schematic fails `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function, and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. `doc/block.rst` sets the block routed on our cells beside the same RTL routed on the kit's cells by the same flow and constraints (`make block-kit`), with area, power, leakage and the worst path of both. OAI211_X1 and AOI22_X1 of the complete core, the energy table, the low-leakage option set, the flip-flops, the fast corner and the more cells of the plan (NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1) are not built yet, and `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swaps of A1 and B in the AOI21_X1 and OAI211_X1 schematics fail `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function (the kit has no OAI211, so OAI211_X1's page gives sg13g2_o21ai_1 on its own for context), and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. `doc/block.rst` sets the block routed on our cells beside the same RTL routed on the kit's cells by the same flow and constraints (`make block-kit`), with area, power, leakage and the worst path of both. The energy table, the low-leakage option set, the flip-flops, the fast corner and the more cells of the plan (NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1) are not built yet, and `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 68 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
@@ -86,7 +88,7 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `cistack/template.py` | the row template's numbers and the rules that bound each of them |
 | `cistack/mos.py` | the MOS and tie generators: requests, variant names, refusals and drawing |
 | `cistack/sweep.py` | the device sweep: its layout, its schematic and the drive bench, from a parameter list |
-| `cistack/cells/` | the cell table and the generators: the inverter, NAND and NOR (`gate.py`), AOI21 (`aoi.py`), the wide NOR and the buffer (`wide.py`), TIE, TAP and the fillers; `python -m cistack.cells` prints the table's cells for the Makefile |
+| `cistack/cells/` | the cell table and the generators: the inverter, NAND and NOR (`gate.py`), AOI21, AOI22 and OAI211 (`aoi.py`), the wide NOR and the buffer (`wide.py`), TIE, TAP and the fillers; `python -m cistack.cells` prints the table's cells for the Makefile |
 | `cistack/threshold.py` | the threshold bench and the sizing study |
 | `cistack/placement.py` | the candidate placements of the sizing study |
 | `cistack/lef.py` | the LEF writer; pin order comes from the schematic |
