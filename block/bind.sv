@@ -20,3 +20,13 @@ module ctrl_nand4 (
   NAND4_X1 gate (.A(a), .B(b), .C(c), .D(d), .Y(y));
 
 endmodule
+
+// Choice between the halves' encodings: AOI22_X1, y = !((select & a) | (select_n & b))
+module ctrl_choose (
+  input  logic select, select_n, a, b,
+  output logic y
+);
+
+  AOI22_X1 gate (.A1(select), .A2(a), .B1(select_n), .B2(b), .Y(y));
+
+endmodule

@@ -20,3 +20,13 @@ module ctrl_nand4 (
   sg13g2_nand4_1 gate (.A(a), .B(b), .C(c), .D(d), .Y(y));
 
 endmodule
+
+// Choice between the halves' encodings: sg13g2_a22oi_1, y = !((select & a) | (select_n & b))
+module ctrl_choose (
+  input  logic select, select_n, a, b,
+  output logic y
+);
+
+  sg13g2_a22oi_1 gate (.A1(select), .A2(a), .B1(select_n), .B2(b), .Y(y));
+
+endmodule

@@ -1,7 +1,8 @@
 // Request arbiter with a priority encoder, a one-hot grant decoder, request parity and a fixed identity field.
-// The two NAND4 gates of valid's OR tree and the output drivers are library cells, instantiated by name through
-// ctrl_nand4 and ctrl_drive, which bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic
-// output leaves through ctrl_drive, an inverting X4 driver, so the logic computes the complement of each output.
+// The two NAND4 gates of valid's OR tree, the AOI22 gates that choose between the halves' encodings and the
+// output drivers are library cells, instantiated by name through ctrl_nand4, ctrl_choose and ctrl_drive, which
+// bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves through ctrl_drive, an
+// inverting X4 driver, so the logic computes the complement of each output.
 
 module cistack_ctrl (
   input  logic [15:0] request,
@@ -16,16 +17,9 @@ module cistack_ctrl (
 
   logic        valid_logic;
   logic [3:0]  index_logic;
+  logic [2:0]  index_low_n;   // complement of index[2:0], from ctrl_choose
   logic [15:0] grant_logic;
   logic        parity_logic;
-
-  // PRIORITY ENCODER
-  always_comb begin
-    index_logic = '0;
-    for (int bit_index = 15; bit_index >= 0; bit_index--)
-      if (request[bit_index])
-        index_logic = bit_index[3:0];
-  end
 
   // VALID
   // An OR tree: a NOR over each pair of requests, then one NAND4 a half over the pairs, so a half's output
@@ -44,6 +38,29 @@ module cistack_ctrl (
 
   assign valid_logic = |half;
 
+  // PRIORITY ENCODER
+  // Each half has its own encoder of the lowest request. The lower half wins when it holds one, and a
+  // ctrl_choose a bit picks between the halves' encodings and gives the complement that ctrl_drive inverts.
+  logic [2:0] lower_index, upper_index;
+
+  always_comb begin
+    lower_index = '0;
+    upper_index = '0;
+    for (int bit_index = 7; bit_index >= 0; bit_index--) begin
+      if (request[bit_index])
+        lower_index = bit_index[2:0];
+      if (request[bit_index + 8])
+        upper_index = bit_index[2:0];
+    end
+  end
+
+  for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : choices
+    ctrl_choose gate (.select(half[0]), .select_n(~half[0]), .a(lower_index[bit_index]), .b(upper_index[bit_index]),
+                      .y(index_low_n[bit_index]));
+  end
+
+  assign index_logic = {~half[0] & half[1], ~index_low_n};
+
   // DECODER
   always_comb begin
     grant_logic = '0;
@@ -56,7 +73,7 @@ module cistack_ctrl (
 
   // OUTPUT DRIVERS
   logic [21:0] complement, driven;
-  assign complement = ~{valid_logic, index_logic, grant_logic, parity_logic};
+  assign complement = {~valid_logic, ~index_logic[3], index_low_n, ~grant_logic, ~parity_logic};
   assign {valid, index, grant, parity} = driven;
 
   for (genvar bit_index = 0; bit_index < 22; bit_index++) begin : drivers
