@@ -52,7 +52,7 @@ The kit writes ``max_capacitance`` 0.3 pF on every X1 output, but our X1 cells a
 - The least load over every arc and both corners is rounded down to 1 aF and written into both corners' files, so a net sized at one corner stays inside the tables at the other.
 - An output without an arc (TIE) gets no ``max_capacitance``. Every input carries ``max_transition`` 2.5074 ns.
 
-``python -m cistack.characterise`` prints each limit with the corner and arc that set it. The X1 rows come from the run for the commit that brought these limits in, and the rows of AOI21_X1, NOR2_X2 and BUF_X4 from the run that brought those cells in (NOR2_X2 and BUF_X4 on the load index scaled to 0.6 and 1.2 pF). The crossing is taken on the table values as they are written, rounded to six digits, so the written tables stay inside the bound at the limit.
+``python -m cistack.characterise`` prints each limit with the corner and arc that set it. The X1 rows come from the run for the commit that brought these limits in, and the rows of AOI21_X1, NOR2_X2 and BUF_X4 from the run that brought those cells in (NOR2_X2 and BUF_X4 on the load index scaled to 0.6 and 1.2 pF). The rows of AOI22_X1, OAI211_X1, INV_X4 (on the load index scaled to 1.2 pF) and NAND4_X1 were read back from the committed tables of commit 0e6975b with ``cistack.characterise.liberty.output_limit`` at each corner. The crossing is taken on the table values as they are written, rounded to six digits, so the written tables stay inside the bound at the limit.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,26 @@ The kit writes ``max_capacitance`` 0.3 pF on every X1 output, but our X1 cells a
      - 0.077293
      - 0.077293
      - Y rising from B with A1 = 1, A2 = 0, ss
+   * - AOI22_X1
+     - 0.116487
+     - 0.073306
+     - 0.073306
+     - Y rising from B2 with A1 = B1 = 1, A2 = 0, ss
+   * - OAI211_X1
+     - 0.107372
+     - 0.067027
+     - 0.067027
+     - Y rising from A2, ss
+   * - INV_X4
+     - 1.2, the last load
+     - 1.2, the last load
+     - 1.2
+     - no arc reaches 2.5074 ns at either corner
+   * - NAND4_X1
+     - 0.088721
+     - 0.051247
+     - 0.051247
+     - Y falling from A, ss
    * - NOR2_X2
      - 0.6, the last load
      - 0.395524
@@ -300,3 +320,5 @@ Run time
 The complete core has 80 jobs a corner with its side states (INV_X1 2, NAND3_X1 6, NOR3_X1 6, AOI21_X1 10, NOR2_X2 4, BUF_X4 2, INV_X4 2, NAND4_X1 8, OAI211_X1 16, AOI22_X1 24). At 11 s a job, the mean of the NAND3_X1 and NOR3_X1 jobs over both corners, the two corners take about 29 minutes of one core, so about 3.7 minutes on 8 cores and 15 minutes on 2, against budgets of 7 and 25 minutes. This is an estimate from the three cells that exist.
 
 With INV_X4 and NAND4_X1 the library has 40 timing jobs a corner. The clean-clone CI run on commit d423120 (``.ci/run``, 8 cores) characterised the 13 cells in 76.0 s, and its jobs took 585 s of ngspice time over both corners. NAND4_X1 is the slowest cell: its eight jobs took 68.0 s at the typical corner and 107.3 s at the slow one, 8.5 and 13.4 s a job, while the four jobs of INV_X4 took 26.7 s. The same CI pinned to two cores (``taskset -c 0,1``) characterised them in 314.2 s, and its whole run took 902 s against the budget of 60 minutes.
+
+With AOI22_X1 (24 jobs) and OAI211_X1 (16) the library has the 80 timing jobs a corner of the plan. ``make liberty`` on commit 0e6975b characterised the 15 cells on 8 cores in 229.7 s. AOI22_X1 is now the slowest cell: its jobs took 221.6 s of ngspice time at the typical corner and 339.2 s at the slow one, 9.2 and 14.1 s a job, and those of OAI211_X1 took 159.3 and 250.0 s.
