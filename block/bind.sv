@@ -30,3 +30,13 @@ module ctrl_choose (
   AOI22_X1 gate (.A1(select), .A2(a), .B1(select_n), .B2(b), .Y(y));
 
 endmodule
+
+// Bit 1 of a half's encoding where the lowest request is 6 or 7: OAI211_X1, y = !((a1 | a2) & b & c)
+module ctrl_pick (
+  input  logic a1, a2, b, c,
+  output logic y
+);
+
+  OAI211_X1 gate (.A1(a1), .A2(a2), .B(b), .C(c), .Y(y));
+
+endmodule

@@ -1,5 +1,6 @@
 // The library cells that cistack_ctrl instantiates by name, bound to the kit's cells of the same function, so
-// that the kit's run routes the same RTL as ours (bind.sv).
+// that the kit's run routes the same RTL as ours (bind.sv). The kit has no OAI211, so ctrl_pick holds its
+// function and synthesis maps it onto the kit's cells.
 
 // Output driver: sg13g2_inv_4, the kit's four-finger inverter, y = !a
 module ctrl_drive (
@@ -28,5 +29,15 @@ module ctrl_choose (
 );
 
   sg13g2_a22oi_1 gate (.A1(select), .A2(a), .B1(select_n), .B2(b), .Y(y));
+
+endmodule
+
+// Bit 1 of a half's encoding where the lowest request is 6 or 7, y = !((a1 | a2) & b & c)
+module ctrl_pick (
+  input  logic a1, a2, b, c,
+  output logic y
+);
+
+  assign y = ~((a1 | a2) & b & c);
 
 endmodule

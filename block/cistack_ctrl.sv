@@ -1,7 +1,7 @@
 // Request arbiter with a priority encoder, a one-hot grant decoder, request parity and a fixed identity field.
-// The two NAND4 gates of valid's OR tree, the AOI22 gates that choose between the halves' encodings and the
-// output drivers are library cells, instantiated by name through ctrl_nand4, ctrl_choose and ctrl_drive, which
-// bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves through ctrl_drive, an
+// The two NAND4 gates of valid's OR tree, the encoders' OAI211 and AOI22 gates and the output drivers are
+// library cells, instantiated by name through ctrl_nand4, ctrl_pick, ctrl_choose and ctrl_drive, which bind.sv
+// and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves through ctrl_drive, an
 // inverting X4 driver, so the logic computes the complement of each output.
 
 module cistack_ctrl (
@@ -39,33 +39,46 @@ module cistack_ctrl (
   assign valid_logic = |half;
 
   // PRIORITY ENCODER
-  // Each half has its own encoder of the lowest request. The lower half wins when it holds one, and a
-  // ctrl_choose a bit picks between the halves' encodings and gives the complement that ctrl_drive inverts.
-  logic [2:0] lower_index, upper_index;
+  // Each half has its own encoder of the lowest request, and the lower half wins when it holds one. Bit 1 of
+  // a half's encoding is set where its lowest request is the third or fourth of a quad: request 2 or 3 with 0
+  // and 1 clear, or request 6 or 7 with 4 and 5 clear and the lower quad empty. The second case is one
+  // OR-AND-invert gate (ctrl_pick). A ctrl_choose a bit then picks between the halves' encodings and gives the
+  // complement that ctrl_drive inverts.
+  logic [2:0] half_index [2];
 
-  always_comb begin
-    lower_index = '0;
-    upper_index = '0;
-    for (int bit_index = 7; bit_index >= 0; bit_index--) begin
-      if (request[bit_index])
-        lower_index = bit_index[2:0];
-      if (request[bit_index + 8])
-        upper_index = bit_index[2:0];
+  for (genvar part = 0; part < 2; part++) begin : encoders
+    logic [7:0] requests;
+    logic       lower_quad_n, upper_late_n;
+
+    assign requests = request[8 * part +: 8];
+    assign lower_quad_n = pair_n[4 * part] & pair_n[4 * part + 1];
+
+    ctrl_pick pick (.a1(requests[6]), .a2(requests[7]), .b(pair_n[4 * part + 2]), .c(lower_quad_n), .y(upper_late_n));
+
+    always_comb begin
+      half_index[part] = '0;
+      for (int bit_index = 7; bit_index >= 0; bit_index--)
+        if (requests[bit_index])
+          half_index[part] = bit_index[2:0];
+      half_index[part][1] = ((requests[2] | requests[3]) & pair_n[4 * part]) | ~upper_late_n;
     end
   end
 
   for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : choices
-    ctrl_choose gate (.select(half[0]), .select_n(~half[0]), .a(lower_index[bit_index]), .b(upper_index[bit_index]),
+    ctrl_choose gate (.select(half[0]), .select_n(~half[0]), .a(half_index[0][bit_index]), .b(half_index[1][bit_index]),
                       .y(index_low_n[bit_index]));
   end
 
   assign index_logic = {~half[0] & half[1], ~index_low_n};
 
   // DECODER
+  // The grant is found from the requests rather than from index, because synthesis can't look through the
+  // encoder's instantiated gates. It is the one-hot of index when a request is set, and zero otherwise.
   always_comb begin
     grant_logic = '0;
-    if (valid_logic)
-      grant_logic[index_logic] = 1'b1;
+    for (int bit_index = 15; bit_index >= 0; bit_index--)
+      if (request[bit_index])
+        grant_logic = 16'b1 << bit_index;
   end
 
   // PARITY

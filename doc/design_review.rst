@@ -36,7 +36,7 @@ The findings below come from the design review of the architecture, which looked
      - AOI21 pin B falling at 10 fF takes 83, 102 and 113 ps for A1A2 = 00, 01, 10 on the kit cell, so a table from 00 alone is 26% fast.
      - high
      - Every allowed side state is simulated and written as its own arc, and the default arc holds the slowest state at each table point.
-     - ``tests/test_characterise.py``: ``test_slowest_state_is_kept_in_either_order`` (two states with unequal delays, each order, the slower kept at each point), ``test_equal_delays_go_to_the_first_state`` and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default``. ``signoff run signoff/cistack.toml``: ``arcs`` on AOI21_X1 at both corners, with pin B in each of its three side states and the default arc, among 293 items that pass.
+     - ``tests/test_characterise.py``: ``test_slowest_state_is_kept_in_either_order`` (two states with unequal delays, each order, the slower kept at each point), ``test_equal_delays_go_to_the_first_state`` and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default``. ``signoff run signoff/cistack.toml``: ``arcs`` on AOI21_X1 at both corners, with pin B in each of its three side states and the default arc, among 293 items that pass. OAI211_X1 (B and C in three states each) and AOI22_X1 (every pin in three) are characterised the same way, and ``test_oai211_fastest_and_slowest_states_reach_the_liberty`` holds pin C of OAI211 with its fastest state (A1 = A2 = 1) in either order.
    * - 6
      - Subtracting the load's CV² on both edges turns the kit inverter's 3.5 fJ per cycle at 10 fF into -10.9 fJ.
      - high
@@ -97,12 +97,12 @@ The findings below come from the design review of the architecture, which looked
      - Hold timing: AOI21_X1 with B falling is open for A1A2 = 00, 01 and 10, with a pull-up of about 1.5 R in 00 and 2 R in the others. A table of the slowest state alone hides a 30 ps path under a 40 ps table.
      - high
      - Each side state is its own arc with ``when`` and ``sdf_cond``, and a default arc holds the slowest state.
-     - ``tests/test_characterise.py``: ``test_aoi21_pin_b_is_faster_with_both_parallel_pmos_on`` simulates B falling on an AOI21 schematic at one table point (134 ps in state 00 against 182 and 187 ps), and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default`` writes all three states and the default in either order. The Verilog model carries the states too: ``tests/test_liberty.py`` writes an ``if`` path for each state and an ``ifnone`` path with the default arc's delays, and reads them with Yosys and Icarus Verilog, where a bench sees state 00's shorter delay. ``signoff run signoff/cistack.toml``: ``liberty`` (where OpenSTA and Yosys read the Liberty) and ``arcs`` pass on AOI21_X1 with an arc for each state of B and the default, and ``logic`` passes on AOI21_X1 against its Verilog model, which holds a conditional path for each state and the default under ```ifdef YOSYS`` and ``ifnone``. OAI211_X1 and AOI22_X1 come with the complete core (``cell:OAI211_X1``, ``cell:AOI22_X1``).
+     - ``tests/test_characterise.py``: ``test_aoi21_pin_b_is_faster_with_both_parallel_pmos_on`` simulates B falling on an AOI21 schematic at one table point (134 ps in state 00 against 182 and 187 ps), and ``test_every_state_reaches_the_liberty_with_the_slowest_as_default`` writes all three states and the default in either order. The Verilog model carries the states too: ``tests/test_liberty.py`` writes an ``if`` path for each state and an ``ifnone`` path with the default arc's delays, and reads them with Yosys and Icarus Verilog, where a bench sees state 00's shorter delay. ``signoff run signoff/cistack.toml``: ``liberty`` (where OpenSTA and Yosys read the Liberty) and ``arcs`` pass on AOI21_X1 with an arc for each state of B and the default, and ``logic`` passes on AOI21_X1 against its Verilog model, which holds a conditional path for each state and the default under ```ifdef YOSYS`` and ``ifnone``. ``liberty``, ``arcs`` and ``logic`` run on OAI211_X1 and AOI22_X1 the same way, with an arc for each of their 8 and 12 side states.
    * - 18
      - Threshold side state: for pin B of AOI21_X1 a bench with the other pins at 0 prints the 00 state only, and can pass at 0.572 V while state 01 lies below 0.57 V.
      - high
      - Every pin is swept in every side state that lets it switch the output, each threshold is printed under the cell's name, and sizing holds the lowest and the highest.
-     - ``benches/threshold.sp`` is written from the side states of each cell's function (``cistack.logic.side_states``), sweeps each pin in each of them and prints every value under the cell's name, and ``signoff run signoff/cistack.toml`` judges each. The NAND and NOR pins have one state each. AOI21_X1's pin B is swept with A1A2 = 00, 01 and 10 (0.5979, 0.5930 and 0.5930 V after extraction), and the study sized the cell on all five sweeps (``doc/sizing.rst``). ``tests/test_threshold.py``: ``test_aoi21_pin_b_is_swept_in_three_side_states``. ``make datasheets`` sweeps every pin in every side state again, ours and the kit's, and ``doc/datasheets/AOI21_X1.rst`` lists all five with the lowest and the highest named at each corner; ``tests/test_datasheet.py`` picks the lowest and highest in both orders and refuses a side state that can't switch the output (``test_side_state_that_cannot_switch_is_refused``). OAI211_X1 and AOI22_X1 join the bench when they are drawn, and their pending rows (``cistack:spec:threshold_OAI211_X1``, ``..._AOI22_X1``) name the states that it must sweep.
+     - ``benches/threshold.sp`` is written from the side states of each cell's function (``cistack.logic.side_states``), sweeps each pin in each of them and prints every value under the cell's name, and ``signoff run signoff/cistack.toml`` judges each. The NAND and NOR pins have one state each. AOI21_X1's pin B is swept with A1A2 = 00, 01 and 10 (0.5979, 0.5930 and 0.5930 V after extraction), and the study sized the cell on all five sweeps (``doc/sizing.rst``). ``tests/test_threshold.py``: ``test_aoi21_pin_b_is_swept_in_three_side_states``. ``make datasheets`` sweeps every pin in every side state again, ours and the kit's, and ``doc/datasheets/AOI21_X1.rst`` lists all five with the lowest and the highest named at each corner; ``tests/test_datasheet.py`` picks the lowest and highest in both orders and refuses a side state that can't switch the output (``test_side_state_that_cannot_switch_is_refused``). OAI211_X1 is swept in its 8 states and AOI22_X1 in its 12, and the study sized both on all of them (``doc/sizing.rst``). ``tests/test_logic.py``: ``test_complex_gates_of_the_table_have_their_side_states`` finds three states for every AOI22_X1 pin and for B and C of OAI211_X1, and one for A1 and A2, from the cell table's functions.
    * - 19
      - Series order: a placer that draws the NAND3_X1 pull-down as C-B-A against a schematic A-B-C fails LVS, because the kit's netgen set-up merges MOS in parallel only, and the stack position moves the threshold.
      - high
@@ -167,7 +167,7 @@ The findings below come from the design review of the architecture, which looked
      - One page can't hold AOI22_X1 as the pages were written, with every pin, input state, side state and both corners (37 cm of A4 at 6 pt without figures), and INV_X1 ran to three pages with the default style.
      - medium
      - The printed page holds the typical corner beside the kit's cell, every pin's threshold, the fastest and the slowest side state of each pin and output edge, and leakage as mean and worst state. A companion page holds every state at every corner.
-     - ``tests/test_printed.py``: ``test_every_datasheet_prints_on_one_page`` counts the pages of every PDF in ``build/pdf/`` with pdfinfo, and ``test_largest_cell_prints_on_one_page`` prints a page for AOI22_X1 from a schematic in ``tests/cases/`` and made-up figures of the right count (four pins in three side states each, sixteen timing rows, sixteen input states) on one page. ``doc/datasheets/NAME_states.rst`` holds every state of each logic cell.
+     - ``tests/test_printed.py``: ``test_every_datasheet_prints_on_one_page`` counts the pages of every PDF in ``build/pdf/`` with pdfinfo, AOI22_X1's own page among them, and ``test_largest_cell_prints_on_one_page`` prints a page for AOI22_X1 from a schematic in ``tests/cases/`` and made-up figures of the right count (four pins in three side states each, sixteen timing rows, sixteen input states) on one page. ``doc/datasheets/NAME_states.rst`` holds every state of each logic cell.
    * - 32
      - The locked limits held threshold rows for the ten core cells only, so five new combinational cells would pass signoff with no window judged, and the rows' text did not describe side states.
      - medium

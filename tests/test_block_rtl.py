@@ -30,7 +30,7 @@ def wrong_outputs(tmp_path, bind, models, liberty=None):
 
 
 def test_every_request_on_our_cells_gives_the_specified_outputs(tmp_path):
-    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/NAND4_X1.v", "verilog/AOI22_X1.v"]) == 0
+    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/NAND4_X1.v", "verilog/AOI22_X1.v", "verilog/OAI211_X1.v"]) == 0
 
 
 def test_every_request_on_the_kit_cells_gives_the_specified_outputs(tmp_path):
@@ -39,13 +39,17 @@ def test_every_request_on_the_kit_cells_gives_the_specified_outputs(tmp_path):
 
 
 def test_a_wrong_nand4_is_counted(tmp_path):
-    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/AOI22_X1.v", "tests/cases/nand4_and.v"]) > 0
+    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/AOI22_X1.v", "verilog/OAI211_X1.v", "tests/cases/nand4_and.v"]) > 0
 
 
 def test_a_wrong_aoi22_is_counted(tmp_path):
-    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/NAND4_X1.v", "tests/cases/aoi22_crossed.v"]) > 0
+    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/NAND4_X1.v", "verilog/OAI211_X1.v", "tests/cases/aoi22_crossed.v"]) > 0
+
+
+def test_a_wrong_oai211_is_counted(tmp_path):
+    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/NAND4_X1.v", "verilog/AOI22_X1.v", "tests/cases/oai211_swapped.v"]) > 0
 
 
 def test_a_missing_cell_model_fails(tmp_path):
     with pytest.raises(AssertionError):
-        wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/AOI22_X1.v"])
+        wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/AOI22_X1.v", "verilog/OAI211_X1.v"])

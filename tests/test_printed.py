@@ -5,7 +5,7 @@ import pytest
 
 from cistack import logic
 from cistack import schematic as schematics
-from cistack.cells import CELLS
+from cistack.cells import CELLS, Cell
 from cistack.characterise import corners
 from cistack.datasheet import pages, printed
 from cistack.datasheet.collect import Figures
@@ -148,3 +148,38 @@ def test_fastest_and_slowest_state_in_either_order(tmp_path, reverse):
 def test_threshold_span():
     assert pages.span([0.59301, 0.59299]) == "0.5930"
     assert pages.span([0.5979, 0.5930, 0.5931]) == "0.5930 to 0.5979"
+
+
+# A KIT CELL FOR CONTEXT
+O21AI = Cell(None, "", {"Y": "!((A1|A2)&B1)"})
+
+
+def context_page(reverse):
+    """OAI211_X1's page with an OAI21 beside it for context, pin B1's three side states apart and in either order."""
+    source = schematics.read(Path("cells/OAI211_X1.spice"))
+    ours = Subject("OAI211_X1", tuple(source.ports), tuple(source.pins("INPUT")), tuple(CELLS["OAI211_X1"].functions.items()), "unused")
+    near = Subject("nokit_o21ai_1", ("Y", "A1", "A2", "B1", "VDD", "VSS"), ("A1", "A2", "B1"), tuple(O21AI.functions.items()), "unused")
+    figures = made_up_figures(ours, 1.0) | made_up_figures(near, 1.0)
+    typical = corners()[0]
+    context = figures[near.name, typical.name]
+    states = [sweep for sweep in context.transfer if sweep.pin == "B1"]
+    for number, sweep in enumerate(states):
+        for edge in (1, 0):
+            context.points[sweep, edge] = Point((60 + 30 * number + edge) * 1e-12, 1e-10, (2 + 3 * number) * 1e-15, 1e-15)
+    if reverse:
+        context.points = dict(reversed(context.points.items()))
+    sizes = {"OAI211_X1": (2.88, 5.04), near.name: (2.40, 3.78)}
+    page = pages.Page("OAI211_X1", figures, corners(), "000000000000", sizes)
+    page.context = pages.Page(near.name, figures, corners(), "000000000000", sizes, cell=O21AI)
+    page.context.input_order = list(near.inputs)
+    return page, source
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_context_row_gives_the_slowest_delay_and_the_costliest_cycle(reverse):
+    page, source = context_page(reverse)
+    text = page.printed_page(SITE, tuple(source.pins("INPUT")))
+    assert "nokit_o21ai_1 for context" in text and "Ratio" not in text.split("for context")[1]
+    row = text.split("   * - B1\n")[1].split("\n")[:5]
+    # B1 rising makes Y fall, and its third state is the slowest on both edges and the costliest (16 fJ a cycle)
+    assert [line.strip("- ").strip() for line in row[2:5]] == ["120", "121", "16.0"]

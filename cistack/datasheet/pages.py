@@ -228,17 +228,32 @@ class Page:
         return "\n".join(lines)
 
     def context_section(self, corner):
-        """The kit's nearest cell on its own, without ratios, because its function differs."""
+        """The kit's nearest cell on its own, one row a pin in its slowest side state, because its function differs."""
         other = self.context
+        figures = other.mine(corner)
         functions = ", ".join(f"{output} = {text}" for output, text in other.cell.functions.items())
         width, height = self.sizes[other.name]
+        leakage = sum(watts for _, watts in figures.leakage) / len(figures.leakage)
+        slowest = {}
+        for pin, out_edge, label, (sweep, edge) in other.extreme_points(corner):
+            if label != "fastest":
+                slowest[pin, out_edge] = figures.points[sweep, edge].delay
+        rows = []
+        for pin in other.inputs():
+            sweeps = [sweep for sweep in figures.transfer if sweep.pin == pin]
+            cycle = max(other.cycle(other.name, corner, sweep) for sweep in sweeps)
+            rows.append([pin, span([figures.transfer[sweep][0] for sweep in sweeps]),
+                         significant(capacitance(figures, pin, corner.vdd) * 1e15),
+                         significant(slowest[pin, "rise"] * 1e12), significant(slowest[pin, "fall"] * 1e12), significant(cycle * 1e15)])
         lines = heading(f"{other.name} for context", "-")
         lines += [f"The kit has no cell of this function. Its nearest is {other.name} ({functions}), with one input fewer, in"
-                  f" {width:.2f} × {height:.2f} µm ({width * height:.2f} µm²). Its figures at {CORNER_NAMES[corner.name]} follow"
-                  " on their own for context only, with no ratio, because the two cells do not do the same work.", ""]
-        return lines + other.pin_summary(corner, False) + other.timing_summary(corner, False) + other.leakage_summary(corner, False)
+                  f" {width:.2f} × {height:.2f} µm ({width * height:.2f} µm²), with a mean leakage of {significant(leakage * 1e12)} pW."
+                  " Its figures are for context only, with no ratio, since the two cells do different work. Delays are of the"
+                  " slowest side state and energy of the costliest.", ""]
+        header = ["Pin", "Threshold (V)", "Capacitance (fF)", "Delay rise (ps)", "Delay fall (ps)", "Per cycle (fJ)"]
+        return lines + table(header, rows)
 
-    def pin_summary(self, corner, titled=True):
+    def pin_summary(self, corner):
         header = ["Pin", "Direction", "Capacitance (fF)"] + (["Kit", "Ratio"] if self.kit else [])
         header += ["Threshold (V)"] + (["Kit"] if self.kit else [])
         blank = ["--", "", "--", "--"] if self.kit else ["--"]
@@ -251,7 +266,7 @@ class Page:
                 row.append(span([self.theirs(corner).transfer[self.kit_sweep(sweep)][0] for sweep in sweeps]))
             rows.append(row)
         rows += self.other_rows(blank)
-        return (heading("Pins", "-") if titled else []) + table(header, rows, [6, 8, 10, 7, 6, 16, 16] if self.kit else [8, 10, 12, 20])
+        return heading("Pins", "-") + table(header, rows, [6, 8, 10, 7, 6, 16, 16] if self.kit else [8, 10, 12, 20])
 
     def extreme_points(self, corner):
         """[(pin, output edge, label, (sweep, input edge))] with the fastest and slowest side state of ours."""
@@ -272,7 +287,7 @@ class Page:
                     found += [(pin, out_edge, "fastest", fastest), (pin, out_edge, "slowest", slowest)]
         return found
 
-    def timing_summary(self, corner, titled=True):
+    def timing_summary(self, corner):
         header = ["Pin", "Output", "Side state", "Delay (ps)"] + (["Kit", "Ratio"] if self.kit else [])
         header += ["Energy (fJ)"] + (["Kit", "Ratio"] if self.kit else [])
         header += ["Per cycle (fJ)"] + (["Kit", "Ratio"] if self.kit else [])
@@ -295,15 +310,14 @@ class Page:
                 row += [significant(other), ratio(mine, other)]
             rows.append(row)
         widths = [4, 5, 15, 6, 6, 5, 6, 6, 5, 6, 6, 5] if self.kit else [6, 6, 20, 10, 10, 10]
-        title = heading(f"Timing and energy at {SLEW_NS * 1000:g} ps and {LOAD_PF * 1000:g} fF", "-") if titled else []
-        return title + table(header, rows, widths)
+        return heading(f"Timing and energy at {SLEW_NS * 1000:g} ps and {LOAD_PF * 1000:g} fF", "-") + table(header, rows, widths)
 
     def cycle(self, name, corner, sweep):
         """Energy of the pin rising and falling once in one side state, in J."""
         points = self.figures[name, corner.name].points
         return points[sweep, 1].energy + points[sweep, 0].energy
 
-    def leakage_summary(self, corner, titled=True):
+    def leakage_summary(self, corner):
         mine = self.mine(corner).leakage
         states = len(mine)
         header = ["Leakage", "Ours (pW)", "Input state"] + (["Kit (pW)", "Input state", "Ratio"] if self.kit else [])
@@ -319,7 +333,7 @@ class Page:
             rows[0] += [significant(their_mean * 1e12), "--", ratio(mean, their_mean)]
             rows[1] += [significant(their_worst[1] * 1e12), logic.when({back[pin]: level for pin, level in their_worst[0].items()}),
                         ratio(worst[1], their_worst[1])]
-        return (heading("Leakage", "-") if titled else []) + table(header, rows, [16, 9, 14, 9, 14, 8] if self.kit else [20, 10, 16])
+        return heading("Leakage", "-") + table(header, rows, [16, 9, 14, 9, 14, 8] if self.kit else [20, 10, 16])
 
     # EVERY STATE
     def states_page(self, input_order):
