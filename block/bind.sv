@@ -21,7 +21,7 @@ module ctrl_nand4 (
 
 endmodule
 
-// Choice between the halves' encodings: AOI22_X1, y = !((select & a) | (select_n & b))
+// Two-way choice: AOI22_X1, y = !((select & a) | (select_n & b))
 module ctrl_choose (
   input  logic select, select_n, a, b,
   output logic y
@@ -31,7 +31,8 @@ module ctrl_choose (
 
 endmodule
 
-// Bit 1 of a half's encoding where the lowest request is 6 or 7: OAI211_X1, y = !((a1 | a2) & b & c)
+
+// A case of index bit 1 in one quad: OAI211_X1, y = !((a1 | a2) & b & c)
 module ctrl_pick (
   input  logic a1, a2, b, c,
   output logic y

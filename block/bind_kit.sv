@@ -22,7 +22,7 @@ module ctrl_nand4 (
 
 endmodule
 
-// Choice between the halves' encodings: sg13g2_a22oi_1, y = !((select & a) | (select_n & b))
+// Two-way choice: sg13g2_a22oi_1, y = !((select & a) | (select_n & b))
 module ctrl_choose (
   input  logic select, select_n, a, b,
   output logic y
@@ -32,7 +32,8 @@ module ctrl_choose (
 
 endmodule
 
-// Bit 1 of a half's encoding where the lowest request is 6 or 7, y = !((a1 | a2) & b & c)
+
+// A case of index bit 1 in one quad: y = !((a1 | a2) & b & c)
 module ctrl_pick (
   input  logic a1, a2, b, c,
   output logic y

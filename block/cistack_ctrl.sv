@@ -1,8 +1,8 @@
 // Request arbiter with a priority encoder, a one-hot grant decoder, request parity and a fixed identity field.
-// The two NAND4 gates of valid's OR tree, the encoders' OAI211 and AOI22 gates and the output drivers are
-// library cells, instantiated by name through ctrl_nand4, ctrl_pick, ctrl_choose and ctrl_drive, which bind.sv
-// and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves through ctrl_drive, an
-// inverting X4 driver, so the logic computes the complement of each output.
+// The two NAND4 gates of valid's OR tree, three OAI211 gates of the encoder, the AOI22 of parity's last stage and
+// the output drivers are library cells, instantiated by name through ctrl_nand4, ctrl_pick, ctrl_choose and
+// ctrl_drive, which bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves
+// through ctrl_drive, an inverting X4 driver, so the logic computes the complement of each output.
 
 module cistack_ctrl (
   input  logic [15:0] request,
@@ -17,9 +17,7 @@ module cistack_ctrl (
 
   logic        valid_logic;
   logic [3:0]  index_logic;
-  logic [2:0]  index_low_n;   // complement of index[2:0], from ctrl_choose
   logic [15:0] grant_logic;
-  logic        parity_logic;
 
   // VALID
   // An OR tree: a NOR over each pair of requests, then one NAND4 a half over the pairs, so a half's output
@@ -39,41 +37,35 @@ module cistack_ctrl (
   assign valid_logic = |half;
 
   // PRIORITY ENCODER
-  // Each half has its own encoder of the lowest request, and the lower half wins when it holds one. Bit 1 of
-  // a half's encoding is set where its lowest request is the third or fourth of a quad: request 2 or 3 with 0
-  // and 1 clear, or request 6 or 7 with 4 and 5 clear and the lower quad empty. The second case is one
-  // OR-AND-invert gate (ctrl_pick). A ctrl_choose a bit then picks between the halves' encodings and gives the
-  // complement that ctrl_drive inverts.
-  logic [2:0] half_index [2];
+  // Bit 1 of index is set where the lowest request is the third or fourth of its quad: in quad q, request
+  // 4q+2 or 4q+3 with 4q and 4q+1 clear and every lower quad empty. In quads 1 to 3 each case is one
+  // OR-AND-invert gate (ctrl_pick), which gives its complement.
+  logic [2:0] quad_n;          // no request in the quad
+  logic [3:0] below_n;         // no request in any lower quad
+  logic [3:0] third_n;         // the lowest request is not the quad's third or fourth
 
-  for (genvar part = 0; part < 2; part++) begin : encoders
-    logic [7:0] requests;
-    logic       lower_quad_n, upper_late_n;
+  assign below_n[0] = 1'b1;
+  assign third_n[0] = ~((request[2] | request[3]) & pair_n[0]);
 
-    assign requests = request[8 * part +: 8];
-    assign lower_quad_n = pair_n[4 * part] & pair_n[4 * part + 1];
-
-    ctrl_pick pick (.a1(requests[6]), .a2(requests[7]), .b(pair_n[4 * part + 2]), .c(lower_quad_n), .y(upper_late_n));
-
-    always_comb begin
-      half_index[part] = '0;
-      for (int bit_index = 7; bit_index >= 0; bit_index--)
-        if (requests[bit_index])
-          half_index[part] = bit_index[2:0];
-      half_index[part][1] = ((requests[2] | requests[3]) & pair_n[4 * part]) | ~upper_late_n;
-    end
+  for (genvar quad = 1; quad < 4; quad++) begin : quads
+    assign quad_n[quad - 1] = pair_n[2 * quad - 2] & pair_n[2 * quad - 1];
+    assign below_n[quad] = below_n[quad - 1] & quad_n[quad - 1];
+    ctrl_pick pick (.a1(request[4 * quad + 2]), .a2(request[4 * quad + 3]), .b(pair_n[2 * quad]), .c(below_n[quad]),
+                    .y(third_n[quad]));
   end
 
-  for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : choices
-    ctrl_choose gate (.select(half[0]), .select_n(~half[0]), .a(half_index[0][bit_index]), .b(half_index[1][bit_index]),
-                      .y(index_low_n[bit_index]));
+  always_comb begin
+    index_logic = '0;
+    for (int bit_index = 15; bit_index >= 0; bit_index--)
+      if (request[bit_index])
+        index_logic = bit_index[3:0];
+    index_logic[1] = ~&third_n;
   end
-
-  assign index_logic = {~half[0] & half[1], ~index_low_n};
 
   // DECODER
-  // The grant is found from the requests rather than from index, because synthesis can't look through the
-  // encoder's instantiated gates. It is the one-hot of index when a request is set, and zero otherwise.
+  // The grant is the lowest request itself, found from the requests rather than decoded from index, which
+  // keeps the decoder off the encoder's path. It is the one-hot of index when a request is set, and zero
+  // otherwise.
   always_comb begin
     grant_logic = '0;
     for (int bit_index = 15; bit_index >= 0; bit_index--)
@@ -82,11 +74,19 @@ module cistack_ctrl (
   end
 
   // PARITY
-  assign parity_logic = ^request;
+  // The last stage is an XNOR of the halves' parities: a ctrl_choose picks the upper half's parity or its
+  // complement by the lower half's, which gives the complement of parity that ctrl_drive inverts.
+  logic [1:0] half_parity;
+  logic       parity_n;
+
+  assign half_parity = {^request[15:8], ^request[7:0]};
+
+  ctrl_choose last (.select(half_parity[0]), .select_n(~half_parity[0]), .a(~half_parity[1]), .b(half_parity[1]),
+                    .y(parity_n));
 
   // OUTPUT DRIVERS
   logic [21:0] complement, driven;
-  assign complement = {~valid_logic, ~index_logic[3], index_low_n, ~grant_logic, ~parity_logic};
+  assign complement = {~valid_logic, ~index_logic, ~grant_logic, parity_n};
   assign {valid, index, grant, parity} = driven;
 
   for (genvar bit_index = 0; bit_index < 22; bit_index++) begin : drivers
