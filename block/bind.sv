@@ -31,7 +31,6 @@ module ctrl_choose (
 
 endmodule
 
-
 // A case of index bit 1 in one quad: OAI211_X1, y = !((a1 | a2) & b & c)
 module ctrl_pick (
   input  logic a1, a2, b, c,

@@ -32,7 +32,6 @@ module ctrl_choose (
 
 endmodule
 
-
 // A case of index bit 1 in one quad: y = !((a1 | a2) & b & c)
 module ctrl_pick (
   input  logic a1, a2, b, c,
