@@ -77,6 +77,12 @@ def highest_under(y):
     return (y - rule("M1.a") // 2 - rule("M1.b") - metal_to_active) // tech.GRID * tech.GRID
 
 
+def under_pmos(schematic, y, what):
+    """Refuses a Metal1 wire centred on y that would come nearer than M1.b to the PMOS contacts' metal."""
+    if y + rule("M1.a") // 2 + rule("M1.b") > T.pmos_band[0] + rule("Cnt.c") - rule("M1.c1"):
+        schematic.fail(f"{what} comes too near the PMOS contacts")
+
+
 def strap(drawing, boxes, y, net):
     """Columns joined by a Metal1 bar centred on y, each column stretched to it."""
     half_wire = rule("M1.a") // 2
@@ -157,8 +163,7 @@ def aoi21(schematic):
     # ROWS
     lane, strap_y = track(5), track(6)
     half_wire = rule("M1.a") // 2
-    if strap_y + half_wire + rule("M1.b") > T.pmos_band[0] + rule("Cnt.c") - rule("M1.c1"):
-        schematic.fail("the strap of the parallel PMOS comes too near the PMOS contacts")
+    under_pmos(schematic, strap_y, "the strap of the parallel PMOS")
     drawing = Drawing(schematic.name, schematic.ports)
     width = frame(drawing, sites_for(pmos_list[0].w, nmos_list[0].l, 3))
     inner = other(pair[0], "VSS")
@@ -214,6 +219,7 @@ def aoi22(schematic):
     # ROWS
     lane, lower_strap = track(5), track(6)
     half_wire = rule("M1.a") // 2
+    under_pmos(schematic, lower_strap, "the lower strap of the common node")
     drawing = Drawing(schematic.name, schematic.ports)
     width = frame(drawing, sites_for(pmos_list[0].w, nmos_list[0].l, 4))
     lower_nets = ["VSS", other(rail_pair[1], "VSS"), output, other(output_pair[1], "VSS"), "VSS"]
@@ -260,8 +266,7 @@ def oai211(schematic):
     lone = [device for device in pmos_list if {device.drain, device.source} == {"VDD", output}]
     if sorted(device.gate for device in lone) != sorted(device.gate for device in series):
         schematic.fail(f"the pull-up needs a device from VDD to {output} for each series NMOS")
-    pair = [device for device in pmos_list if device not in lone]
-    pair = chain(schematic, pair, output, "VDD")
+    pair = chain(schematic, [device for device in pmos_list if device not in lone], output, "VDD")
     if sorted(device.gate for device in pair) != sorted(device.gate for device in rail_side):
         schematic.fail("the series PMOS pair must take the gates of the parallel NMOS pair")
     gates = [device.gate for device in series] + [pair[1].gate, pair[0].gate]
@@ -269,8 +274,7 @@ def oai211(schematic):
     # ROWS
     strap_y, lane = track(5), track(6)
     half_wire = rule("M1.a") // 2
-    if lane + half_wire + rule("M1.b") > T.pmos_band[0] + rule("Cnt.c") - rule("M1.c1"):
-        schematic.fail("the output lane comes too near the PMOS contacts")
+    under_pmos(schematic, lane, "the output lane")
     drawing = Drawing(schematic.name, schematic.ports)
     width = frame(drawing, sites_for(pmos_list[0].w, nmos_list[0].l, 4))
     lower_nets = [output, other(series[0], output), common, "VSS", common]
