@@ -491,7 +491,7 @@ The other central cells have generators of their own, and each reads its devices
 
 - ``cistack.cells.inv`` draws INV_X1 in one finger a strip and INV_X4 in three. Both strips touch the gap between the bands. The columns run rail, Y, rail, Y, so the input pad sits left of the first gate over a rail column, whose Metal1 leaves the gap free. A poly bar in the gap joins the gates, and the output lane in the pad's Metal1 row joins every Y column of both strips. For INV_X4 five sites is the least that leaves a Metal2 track for the pad inside the side margins.
 - ``cistack.cells.aoi`` draws AOI21_X1 in five sites. The NMOS strip holds VSS, the A2 and A1 pair in the schematic's order, the output and B, with VSS at both ends. The PMOS strip holds the parallel pair around VDD and B from their common node to the output, so the common node appears in two columns. It is strapped on Metal1 between the strips, below the output lane. The pads of A2 and A1 lie under the NMOS, and the pad of B lies above the PMOS, because the right VSS column crosses the row under the NMOS next to B's gate.
-- AOI22_X1 and OAI211_X1 come from the same module in six sites each, with four gates straight through both strips.
+- AOI22_X1 and OAI211_X1 come from the same module in six sites each, with four gates straight through both strips. Each strip holds 2.34 um of active, as in NAND4_X1, so six sites is the least that holds it with the side margins.
 
   - AOI22_X1: the NMOS strip holds VSS, the A2 and A1 pair, the output, the B1 and B2 pair and VSS again. The PMOS strip holds the common node of the two parallel pairs, VDD, the common node, the output and the common node. The VDD column blocks a strap above the strip on the left and the output column one below it on the right, so the common node is strapped below the strip between its first two columns and above it between its last two. The upper strap runs between the PMOS contacts and the pads of B1 and B2, which lie above the PMOS because the right VSS column crosses the row under the NMOS. A PMOS wider than 635 nm leaves no room for it.
   - OAI211_X1: the NMOS strip holds the output, B and C in the schematic's order, the pair's common node, VSS and the common node again. The two common-node columns are strapped above the NMOS, over the VSS column, and the output lane runs one track higher and joins the output column of the NMOS with both of the PMOS. The PMOS strip holds VDD, B, the output, C, VDD, A1, the pair's inner node and A2 to the output. The pads of B, C and A2 lie under the NMOS. A1's pad lies above the PMOS, because the VSS column crosses the lower row next to its gate. Where the output pin's Via1 landing stands closer than M1.b to the last output column, the landing is widened to the column.
