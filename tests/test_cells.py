@@ -130,8 +130,9 @@ def test_complex_gate_columns_follow_the_schematic(name, order):
     assert sorted(order, key=places.get) == order
 
 
-def test_aoi22_draws_the_widest_pmos_that_leaves_room_for_the_upper_strap(cases):
-    layout = drawn(cases / "aoi22_room.spice", "AOI22_X1")
+@pytest.mark.parametrize("case, name", [("aoi22_room.spice", "AOI22_X1"), ("oai211_room.spice", "OAI211_X1")])
+def test_complex_gate_draws_the_widest_pmos_that_leaves_room_above_it(cases, case, name):
+    layout = drawn(cases / case, name)
     assert region(layout, "Metal1").merged().space_check(tech.rule("M1.b")).is_empty()
 
 
@@ -146,6 +147,7 @@ def test_wide_nor_puts_the_inputs_at_vdd_in_the_middle():
     ("aoi21_no_lone_nmos.spice", "AOI21_X1", "exactly one device from Y to VSS"),
     ("aoi21_wide_nmos.spice", "AOI21_X1", "NMOS width 1400 leaves no room for the pads under it"),
     ("aoi22_past_room.spice", "AOI22_X1", "PMOS width 640 leaves no room for the strap above the strip"),
+    ("oai211_past_room.spice", "OAI211_X1", "PMOS width 980 leaves no room for the pads under the VDD rail"),
     ("aoi22_crossed_pairs.spice", "AOI22_X1", "each parallel PMOS pair must take the gates of one series NMOS pair"),
     ("oai211_pair_at_output.spice", "OAI211_X1", "the pull-down needs a parallel pair at VSS"),
     ("oai211_crossed_pair.spice", "OAI211_X1", "the pull-up needs a device from VDD to Y for each series NMOS"),

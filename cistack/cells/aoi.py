@@ -46,7 +46,7 @@ def contacts(nets, wired):
 
 
 def strips(schematic, drawing, nmos_list, pmos_list, lower_nets, upper_nets, lower_top):
-    """Both strips, the NMOS with its inner stack nodes uncontacted, and their rail columns."""
+    """Both strips, each with its inner stack nodes uncontacted, and their rail columns."""
     length = nmos_list[0].l
     nmos_width = one_width(schematic, nmos_list, "NMOS")
     pmos_width = one_width(schematic, pmos_list, "PMOS")
