@@ -321,4 +321,4 @@ The complete core has 80 jobs a corner with its side states (INV_X1 2, NAND3_X1 
 
 With INV_X4 and NAND4_X1 the library has 40 timing jobs a corner. The clean-clone CI run on commit d423120 (``.ci/run``, 8 cores) characterised the 13 cells in 76.0 s, and its jobs took 585 s of ngspice time over both corners. NAND4_X1 is the slowest cell: its eight jobs took 68.0 s at the typical corner and 107.3 s at the slow one, 8.5 and 13.4 s a job, while the four jobs of INV_X4 took 26.7 s. The same CI pinned to two cores (``taskset -c 0,1``) characterised them in 314.2 s, and its whole run took 902 s against the budget of 60 minutes.
 
-With AOI22_X1 (24 jobs) and OAI211_X1 (16) the library has the 80 timing jobs a corner of the plan. ``make liberty`` on commit 0e6975b characterised the 15 cells on 8 cores in 229.7 s. AOI22_X1 is now the slowest cell: its jobs took 221.6 s of ngspice time at the typical corner and 339.2 s at the slow one, 9.2 and 14.1 s a job, and those of OAI211_X1 took 159.3 and 250.0 s.
+With AOI22_X1 (24 jobs) and OAI211_X1 (16) the library has the 80 timing jobs a corner of the plan. ``make liberty`` on commit 0e6975b characterised the 15 cells on 8 cores in 229.7 s. AOI22_X1 is now the slowest cell: its jobs took 221.6 s of ngspice time at the typical corner and 339.2 s at the slow one, 9.2 and 14.1 s a job, and those of OAI211_X1 took 159.3 and 250.0 s. The clean-clone CI on commit 4ed1500 characterised them in 213.3 s on 8 cores and in 829.7 s on 2 (``taskset -c 0,1``), against the plan's 7 and 25 minutes, and its whole run took 858 s and 1683 s against the budget of 60 minutes.

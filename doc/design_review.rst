@@ -66,7 +66,7 @@ The findings below come from the design review of the architecture, which looked
      - The CI budget left out signoff and the fault builds, and one Liberty per corner makes each swap fault characterise the library again.
      - medium
      - Liberty fragments for each cell, fault builds that remake their own cell, and every stage timed.
-     - The stage times that CI prints (``.ci/run`` times install, build, tests, the block flow and each signoff run), on 8 cores and on 2 (``taskset -c 0,1``) for the commit that brought the central set and the block in. On 2 cores a clean clone took 764 s in all: build 585 s (characterisation 300 s, block flow 91 s), tests 16 s, ``signoff/devices.toml`` 63 s and ``signoff/cistack.toml`` 96 s, against the 60-minute budget. With the datasheets and the checks of contact counts and device sizes (commit 32e3f5d), the same 2-core run took 774 s: build 585 s (characterisation 267 s, block flow 68 s, datasheets 51 s), tests 71 s, ``signoff/devices.toml`` 43 s and ``signoff/cistack.toml`` 70 s. With the printed datasheets and the block on the kit's platform (commit b5fbddb, whose ``make all`` does not run ``make block-kit``), a clean clone took 580 s on 8 cores (build 397 s with the block flow at 65 s, tests 107 s, ``signoff/devices.toml`` 33 s, ``signoff/cistack.toml`` 35 s) and 750 s on 2 cores (build 539 s with the block flow at 58 s, tests 90 s, ``signoff/devices.toml`` 44 s, ``signoff/cistack.toml`` 71 s). Liberty is written per cell, and ``make`` characterises only the cells whose extracted netlists changed. The AOI21 swap fault's build is ``make build/gds/AOI21_X1.gds``, one cell, and ``signoff``'s ``faults`` check took 12 s with it.
+     - The stage times that CI prints (``.ci/run`` times install, build, tests, the block flow and each signoff run), on 8 cores and on 2 (``taskset -c 0,1``) for the commit that brought the central set and the block in. On 2 cores a clean clone took 764 s in all: build 585 s (characterisation 300 s, block flow 91 s), tests 16 s, ``signoff/devices.toml`` 63 s and ``signoff/cistack.toml`` 96 s, against the 60-minute budget. With the datasheets and the checks of contact counts and device sizes (commit 32e3f5d), the same 2-core run took 774 s: build 585 s (characterisation 267 s, block flow 68 s, datasheets 51 s), tests 71 s, ``signoff/devices.toml`` 43 s and ``signoff/cistack.toml`` 70 s. With the printed datasheets and the block on the kit's platform (commit b5fbddb, whose ``make all`` does not run ``make block-kit``), a clean clone took 580 s on 8 cores (build 397 s with the block flow at 65 s, tests 107 s, ``signoff/devices.toml`` 33 s, ``signoff/cistack.toml`` 35 s) and 750 s on 2 cores (build 539 s with the block flow at 58 s, tests 90 s, ``signoff/devices.toml`` 44 s, ``signoff/cistack.toml`` 71 s). Liberty is written per cell, and ``make`` characterises only the cells whose extracted netlists changed. The AOI21 swap fault's build is ``make build/gds/AOI21_X1.gds``, one cell, and ``signoff``'s ``faults`` check took 12 s with it. With OAI211_X1 and AOI22_X1, 80 timing jobs a corner (commit 4ed1500), a clean clone took 858 s on 8 cores (build 643 s with characterisation 213 s and the block flow 70 s, tests 129 s, ``signoff/devices.toml`` 38 s, ``signoff/cistack.toml`` 43 s, and ``make check`` 213 s, which runs the tests and both signoff configurations again and prints the pending list) and 1683 s on 2 cores (build 1347 s with characterisation 830 s and the block flow 66 s, tests 133 s, ``signoff/devices.toml`` 52 s, ``signoff/cistack.toml`` 146 s, ``make check`` 334 s). The OAI211 swap fault's build remakes OAI211_X1 only, and ``faults`` took 20 s on 8 cores with both faults.
    * - 12
      - With no constant net in the block there is no TIE, and signoff ``routed`` fails for an unused row cell.
      - medium
@@ -76,7 +76,7 @@ The findings below come from the design review of the architecture, which looked
      - A swap planted in the layout alone fails LVS before the simulation against the Verilog model can run.
      - medium
      - The swap patches edit the schematic that layout and LVS follow.
-     - ``signoff run signoff/cistack.toml``: the fault ``aoi21_swap`` (``tests/faults/aoi21_swap.patch`` swaps A1 and B in ``cells/AOI21_X1.spice``, and its build remakes that cell's GDS) passes LVS and is caught by ``logic`` (8 of 26 steps differ at the typical corner). ``tests/test_cells.py`` holds the pair's order to the schematic. The OAI211_X1 fault comes with that cell (``fault:oai211_swap``).
+     - ``signoff run signoff/cistack.toml``: the fault ``aoi21_swap`` (``tests/faults/aoi21_swap.patch`` swaps A1 and B in ``cells/AOI21_X1.spice``, and its build remakes that cell's GDS) passes LVS and is caught by ``logic`` (8 of 26 steps differ at the typical corner). ``tests/test_cells.py`` holds the pair's order to the schematic. The fault ``oai211_swap`` (``tests/faults/oai211_swap.patch`` swaps A1 and B in ``cells/OAI211_X1.spice``, and its build remakes that cell's GDS only) passes LVS and is caught by ``logic`` as well (7 of 42 steps differ at the typical corner).
    * - 14
      - ``[[rebuilt]]`` compares Verilog as text, but its delays would follow a Liberty allowed to drift by 1%.
      - medium
