@@ -120,7 +120,7 @@ def pads(schematic, drawing, lower, upper, gates, sides, width):
     return used, pins
 
 
-def output_pin(schematic, drawing, output, wire, y, used, width, column=None):
+def output_pin(schematic, drawing, output, wire, y, used, width, column):
     """The lane as the output pin on the first free Metal2 track right of the inputs' tracks.
 
     Where the Via1 landing stands closer than M1.b to the output column beside it, the landing is widened
@@ -131,8 +131,19 @@ def output_pin(schematic, drawing, output, wire, y, used, width, column=None):
         schematic.fail(f"{width // T.site_width} sites leave no Metal2 track for {output}")
     lane_pin(drawing, output, wire, free[0], y)
     landing = via_landing(free[0], y)
-    if column and 0 < landing[0] - column[2] < rule("M1.b"):
+    if 0 < landing[0] - column[2] < rule("M1.b"):
         drawing.pin(output, (column[0], landing[1], landing[2], landing[3]))
+
+
+def output_lane(schematic, drawing, output, lower, upper, lane, used, width):
+    """The output columns of both strips stretched to the lane between them, and the lane as the output pin."""
+    half_wire = rule("M1.a") // 2
+    lower_output, upper_outputs = lower.metal_of(output)[0], upper.metal_of(output)
+    drawing.rect("Metal1", (lower_output[0], lower_output[1], lower_output[2], lane + half_wire), output)
+    for box in upper_outputs:
+        drawing.rect("Metal1", (box[0], lane - half_wire, box[2], box[3]), output)
+    wire = (lower_output[0], lane - half_wire, upper_outputs[-1][2], lane + half_wire)
+    output_pin(schematic, drawing, output, wire, lane, used, width, upper_outputs[-1])
 
 
 def aoi21(schematic):
@@ -162,7 +173,6 @@ def aoi21(schematic):
 
     # ROWS
     lane, strap_y = track(5), track(6)
-    half_wire = rule("M1.a") // 2
     under_pmos(schematic, strap_y, "the strap of the parallel PMOS")
     drawing = Drawing(schematic.name, schematic.ports)
     width = frame(drawing, sites_for(pmos_list[0].w, nmos_list[0].l, 3))
@@ -173,13 +183,8 @@ def aoi21(schematic):
     # STRAP
     strap(drawing, upper.metal_of(common), strap_y, common)
 
-    # OUTPUT
-    lower_output, upper_output = lower.metal_of(output)[0], upper.metal_of(output)[0]
-    drawing.rect("Metal1", (lower_output[0], lower_output[1], lower_output[2], lane + half_wire), output)
-    drawing.rect("Metal1", (upper_output[0], lane - half_wire, upper_output[2], upper_output[3]), output)
-
     used, _ = pads(schematic, drawing, lower, upper, gates, [BELOW, BELOW, ABOVE], width)
-    output_pin(schematic, drawing, output, (lower_output[0], lane - half_wire, upper_output[2], lane + half_wire), lane, used, width)
+    output_lane(schematic, drawing, output, lower, upper, lane, used, width)
     return drawing
 
 
@@ -238,11 +243,7 @@ def aoi22(schematic):
     strap(drawing, columns[:2], lower_strap, common)
     strap(drawing, columns[1:], upper_strap, common)
 
-    # OUTPUT
-    lower_output = lower.metal_of(output)[0]
-    drawing.rect("Metal1", (lower_output[0], lower_output[1], lower_output[2], lane + half_wire), output)
-    drawing.rect("Metal1", (upper_output[0], lane - half_wire, upper_output[2], upper_output[3]), output)
-    output_pin(schematic, drawing, output, (lower_output[0], lane - half_wire, upper_output[2], lane + half_wire), lane, used, width)
+    output_lane(schematic, drawing, output, lower, upper, lane, used, width)
     return drawing
 
 
@@ -273,7 +274,6 @@ def oai211(schematic):
 
     # ROWS
     strap_y, lane = track(5), track(6)
-    half_wire = rule("M1.a") // 2
     under_pmos(schematic, lane, "the output lane")
     drawing = Drawing(schematic.name, schematic.ports)
     width = frame(drawing, sites_for(pmos_list[0].w, nmos_list[0].l, 4))
@@ -284,14 +284,6 @@ def oai211(schematic):
     # STRAP
     strap(drawing, lower.metal_of(common), strap_y, common)
 
-    # OUTPUT
-    lower_output = lower.metal_of(output)[0]
-    upper_outputs = upper.metal_of(output)
-    drawing.rect("Metal1", (lower_output[0], lower_output[1], lower_output[2], lane + half_wire), output)
-    for box in upper_outputs:
-        drawing.rect("Metal1", (box[0], lane - half_wire, box[2], box[3]), output)
-
     used, _ = pads(schematic, drawing, lower, upper, gates, [BELOW, BELOW, ABOVE, BELOW], width)
-    output_pin(schematic, drawing, output, (lower_output[0], lane - half_wire, upper_outputs[-1][2], lane + half_wire), lane, used, width,
-               upper_outputs[-1])
+    output_lane(schematic, drawing, output, lower, upper, lane, used, width)
     return drawing
