@@ -1,4 +1,4 @@
-// Request arbiter with a priority encoder, a one-hot grant decoder, request parity and a fixed identity field.
+// Request arbiter with a priority encoder, a one-hot grant, request parity and a fixed identity field.
 // The two NAND4 gates of valid's OR tree, three OAI211 gates of the encoder, the AOI22 of parity's last stage and
 // the output drivers are library cells, instantiated by name through ctrl_nand4, ctrl_pick, ctrl_choose and
 // ctrl_drive, which bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves
@@ -54,23 +54,17 @@ module cistack_ctrl (
                     .y(third_n[quad]));
   end
 
+  // The same search gives the grant, the one-hot of the lowest request and zero when none is asserted, so
+  // the grant is not decoded from index and stays off the encoder's path.
   always_comb begin
     index_logic = '0;
-    for (int bit_index = 15; bit_index >= 0; bit_index--)
-      if (request[bit_index])
-        index_logic = bit_index[3:0];
-    index_logic[1] = ~&third_n;
-  end
-
-  // DECODER
-  // The grant is the lowest request itself, found from the requests rather than decoded from index, which
-  // keeps the decoder off the encoder's path. It is the one-hot of index when a request is set, and zero
-  // otherwise.
-  always_comb begin
     grant_logic = '0;
     for (int bit_index = 15; bit_index >= 0; bit_index--)
-      if (request[bit_index])
+      if (request[bit_index]) begin
+        index_logic = bit_index[3:0];
         grant_logic = 16'b1 << bit_index;
+      end
+    index_logic[1] = ~&third_n;
   end
 
   // PARITY
