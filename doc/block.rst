@@ -10,7 +10,7 @@ Every logic output leaves through a strong inverter, as the outputs of our users
 - The last stage of ``parity`` is an XNOR of the halves' parities, drawn as an AOI22 that picks the upper half's parity or its complement by the lower half's (``ctrl_choose``).
 - Every output leaves through an X4 inverter (``ctrl_drive``).
 
-``block/bind.sv`` binds these modules to NAND4_X1, OAI211_X1, AOI22_X1 and INV_X4, and ``block/bind_kit.sv`` binds them to the kit's ``sg13g2_nand4_1``, ``sg13g2_a22oi_1`` and ``sg13g2_inv_4``. The kit has no OAI211, so its ``ctrl_pick`` holds the function and synthesis maps it onto the kit's cells. Both runs therefore route one RTL. ABC in area mode left NAND4_X1 and AOI22_X1 out of free mappings of this block, and used OAI211_X1 once in one run and not at all in another, so the RTL names all three. The grant is found from the requests, not decoded from ``index``, which keeps it off the encoder's path. An encoder that chose between the halves' encodings with three AOI22 (the block of commit 251b511) kept 0.382 ns of slack at the slow corner, but its logic took 2168 um² and drew 1.45 times the power of this one, so it was dropped. The rest of the logic is mapped by ABC. ``tests/test_block_rtl.py`` flattens the RTL with each binding in Yosys and simulates every one of the 65536 request vectors with Icarus Verilog, on our cells' Verilog models and on the kit's. No output differs from the behaviour in the table below, and a NAND4 model that gives the AND, an AOI22 model with its pairs crossed and an OAI211 model with A1 and B swapped each make the bench count wrong outputs.
+``block/bind.sv`` binds these modules to NAND4_X1, OAI211_X1, AOI22_X1 and INV_X4, and ``block/bind_kit.sv`` binds them to the kit's ``sg13g2_nand4_1``, ``sg13g2_a22oi_1`` and ``sg13g2_inv_4``. The kit has no OAI211, so its ``ctrl_pick`` holds the function and synthesis maps it onto the kit's cells. Both runs therefore route one RTL. ABC in area mode left NAND4_X1 and AOI22_X1 out of free mappings of this block, and used OAI211_X1 once in one run and not at all in another, so the RTL names all three. The grant is found from the requests, not decoded from ``index``, which keeps it off the encoder's path. An encoder that chose between the halves' encodings with three AOI22 (the block of commit 251b511) kept 0.382 ns of slack at the slow corner, but its logic took 2168 um² and drew 1.39 times the power of this one, so it was dropped. The rest of the logic is mapped by ABC. ``tests/test_block_rtl.py`` flattens the RTL with each binding in Yosys and simulates every one of the 65536 request vectors with Icarus Verilog, on our cells' Verilog models and on the kit's. No output differs from the behaviour in the table below, and a NAND4 model that gives the AND, an AOI22 model with its pairs crossed and an OAI211 model with A1 and B swapped each make the bench count wrong outputs.
 
 .. list-table::
    :header-rows: 1
@@ -129,14 +129,14 @@ Power is given at ``set_power_activity -input -activity 0.1``. OpenSTA reads an 
 - Parity should toggle with every request, 3.2 x 10\ :sup:`8` transitions a second. In the runs on commit ec16f6269904, before the output drivers, OpenSTA gave our parity output 0.99 x 10\ :sup:`8` and the kit's 2.39 x 10\ :sup:`8`, so the power of our logic is understated more than the kit's. These two figures were not measured again on the run below.
 - A TIE output has no input, so OpenSTA takes it for an input and gives it the same 2 x 10\ :sup:`7` transitions a second. Each TIE cell therefore shows about 0.1 uW of switching power that a constant never draws. Both runs have four such cells.
 
-OpenSTA uses the same 0.1 where no activity is set, and ORFS's own final report gives the same total power for our run (39.50 uW).
+OpenSTA uses the same 0.1 where no activity is set, and ORFS's own final report gives the same total power for our run (40.75 uW).
 
 ``python -m cistack.block`` counts the cells of the final DEF and sums their LEF areas. ``python -m cistack.block --table`` reads the figure reports of both runs and prints the comparison below, with the cell areas taken from ``lef/*.lef`` and from the kit's ``sg13g2_stdcell.lef``. It sorts every instance by the CLASS of its LEF macro: ``CORE SPACER`` is fill (the kit's decap cells included), ``CORE WELLTAP`` is a tap, and a ``CORE`` cell is a port buffer when the Liberty calls it a buffer and one of its nets is a top-level port, and logic otherwise. TIE cells count as logic.
 
 Results
 -------
 
-The figures below come from ``make block BLOCK_CORES=5`` on commit 2fde158b7106, after ``make gds lef liberty`` on the sources of commit 0e6975b.
+The figures below come from ``make block BLOCK_CORES=5`` on commit b2bff06d9aab, after ``make gds lef liberty`` on the sources of commit 0e6975b.
 
 .. list-table::
    :header-rows: 1
@@ -145,19 +145,19 @@ The figures below come from ``make block BLOCK_CORES=5`` on commit 2fde158b7106,
    * - Figure
      - Value
    * - Flow wall time, synthesis to GDS, 5 cores
-     - 64 s
+     - 81 s
    * - Cells after synthesis
-     - 183 (2238 um²)
+     - 181 (2247 um²)
    * - Die
-     - 84.88 x 84.88 um
+     - 85.04 x 85.04 um
    * - Core
      - 74.40 x 70.56 um (5250 um²), 14 rows
    * - Cell area, TAP included, fillers left out
-     - 2422 um², 46 % of the core
+     - 2431 um², 46 % of the core
    * - Worst setup slack at 5 ns, typical corner, extracted
-     - 1.679 ns (``request[0]`` to ``grant[11]``)
+     - 1.750 ns (``request[2]`` to ``grant[11]``)
    * - Worst setup slack at 5 ns, slow corner, extracted
-     - 0.845 ns (``request[0]`` to ``grant[11]``)
+     - 0.960 ns (``request[2]`` to ``grant[11]``)
    * - Slew and capacitance violations, both corners
      - none
    * - Detailed routing violations
@@ -170,19 +170,19 @@ The figures below come from ``make block BLOCK_CORES=5`` on commit 2fde158b7106,
    * - Cell
      - Instances
    * - NOR2_X2
-     - 44
+     - 48
    * - INV_X4
-     - 35
+     - 34
    * - INV_X1
-     - 31
-   * - NAND3_X1
-     - 16
+     - 26
    * - NOR3_X1
+     - 19
+   * - NAND3_X1
      - 16
    * - BUF_X4
      - 16
    * - AOI21_X1
-     - 7
+     - 4
    * - TIE
      - 4
    * - NAND4_X1
@@ -194,15 +194,15 @@ The figures below come from ``make block BLOCK_CORES=5`` on commit 2fde158b7106,
    * - TAP
      - 62
    * - FILL_X4
-     - 246
+     - 243
    * - FILL_X2
-     - 54
+     - 62
    * - FILL_X1
-     - 77
+     - 69
 
-The cell area, core area and utilisation of ``python -m cistack.block`` equal ORFS's own report (``6_report.json``) to 0.01 um², which ``tests/test_block.py`` checks on every build of the block. The test also checks the port buffers and fill of the figure report against the report's timing repair buffers and fill cells, and it works out the switching power of one net by hand. The port buffer of ``request[0]`` drives 3.61 fF of wire (SPEF) and four inputs of 29.52 fF together (the greater of the rise and fall capacitance of each in the Liberty), 33.13 fF in all. At 1.2 V and 2 x 10\ :sup:`7` transitions a second that is 0.5 x 33.13 fF x 1.44 V² x 2 x 10\ :sup:`7` /s = 0.4770 uW, and ``report_power`` gives the buffer 0.4770 uW of switching power.
+The cell area, core area and utilisation of ``python -m cistack.block`` equal ORFS's own report (``6_report.json``) to 0.01 um², which ``tests/test_block.py`` checks on every build of the block. The test also checks the port buffers and fill of the figure report against the report's timing repair buffers and fill cells, and it works out the switching power of one net by hand. The port buffer of ``request[0]`` drives 2.35 fF of wire (SPEF) and four inputs of 29.52 fF together (the greater of the rise and fall capacitance of each in the Liberty), 31.87 fF in all. At 1.2 V and 2 x 10\ :sup:`7` transitions a second that is 0.5 x 31.87 fF x 1.44 V² x 2 x 10\ :sup:`7` /s = 0.4590 uW, and ``report_power`` gives the buffer 0.4590 uW of switching power.
 
-All 16 BUF_X4 are input port buffers, because ORFS removed the ones that ABC had placed before it buffered the ports. 22 of the 35 INV_X4 are the output drivers of the RTL, and ABC chose the other 13. ``repair_tie_fanout`` gives each constant output its own TIE.
+All 16 BUF_X4 are input port buffers, because ORFS removed the ones that ABC had placed before it buffered the ports. 22 of the 34 INV_X4 are the output drivers of the RTL, and ABC chose the other 12. ``repair_tie_fanout`` gives each constant output its own TIE.
 
 Beside the kit's cells
 ----------------------
@@ -221,38 +221,38 @@ Beside the kit's cells
 ===================================  ======  =======  ============
 Figure                               Ours    Kit      Ours/kit
 ===================================  ======  =======  ============
-Logic cells                          160     110      1.45
-Logic cell area (um²)                1889.4  1059.6   1.78
+Logic cells                          158     110      1.44
+Logic cell area (um²)                1899.1  1059.6   1.79
 Port buffers                         16      16       1.00
 Port buffer area (um²)               232.2   116.1    2.00
 Taps                                 62      0        kit has none
 Tap area (um²)                       300.0   0.0      kit has none
-Fill cells                           377     837      0.45
-Fill area (um²)                      2828.0  9503.8   0.30
+Fill cells                           374     834      0.45
+Fill area (um²)                      2818.4  9503.8   0.30
 Core area (um²)                      5249.7  10679.6  0.49
-Utilisation, fill left out (%)       46.1    11.0     4.19
-Worst path arrival, tt (ns)          2.321   1.841    1.26
-Worst slack, tt (ns)                 1.679   2.159    0.78
-Worst slack, ss (ns)                 0.845   not run  –
-Power, logic, tt (uW)                27.95   31.02    0.90
-Leakage, logic, tt (nW)              17.73   16.64    1.07
-Power, port buffers, tt (uW)         11.54   7.15     1.61
+Utilisation, fill left out (%)       46.3    11.0     4.21
+Worst path arrival, tt (ns)          2.250   1.827    1.23
+Worst slack, tt (ns)                 1.750   2.174    0.81
+Worst slack, ss (ns)                 0.960   not run  –
+Power, logic, tt (uW)                29.10   31.23    0.93
+Leakage, logic, tt (nW)              18.03   16.65    1.08
+Power, port buffers, tt (uW)         11.65   7.15     1.63
 Leakage, port buffers, tt (nW)       4.79    1.77     2.71
 Power, taps, tt (uW)                 0.000   0.000    –
-Power, fill, tt (uW)                 0.000   0.574    0.00
-Power, total, tt (uW)                39.50   38.74    1.02
+Power, fill, tt (uW)                 0.000   0.575    0.00
+Power, total, tt (uW)                40.75   38.96    1.05
 Slew and capacitance violations, tt  0       0        –
 ===================================  ======  =======  ============
 
 =========  =====  ==========  ===============  =====  ==========
 Our cell   Count  Area (um²)  Kit cell         Count  Area (um²)
 =========  =====  ==========  ===============  =====  ==========
-NOR2_X2    44     638.7       sg13g2_inv_4     25     272.2
-INV_X4     35     423.4       sg13g2_nand2_1   19     137.9
-INV_X1     31     225.0       sg13g2_xnor2_1   9      130.6
-NAND3_X1   16     193.5       sg13g2_xor2_1    5      72.6
-NOR3_X1    16     193.5       sg13g2_inv_1     12     65.3
-AOI21_X1   7      84.7        sg13g2_nand4_1   5      54.4
+NOR2_X2    48     696.7       sg13g2_inv_4     25     272.2
+INV_X4     34     411.3       sg13g2_xnor2_1   10     145.2
+NOR3_X1    19     229.8       sg13g2_nand2_1   19     137.9
+NAND3_X1   16     193.5       sg13g2_inv_1     12     65.3
+INV_X1     26     188.7       sg13g2_xor2_1    4      58.1
+AOI21_X1   4      48.4        sg13g2_nand4_1   5      54.4
 NAND4_X1   3      43.5        sg13g2_nor2_2    5      54.4
 OAI211_X1  3      43.5        sg13g2_nor2_1    7      50.8
 TIE        4      29.0        sg13g2_nand3_1   5      45.4
@@ -266,23 +266,23 @@ AOI22_X1   1      14.5        sg13g2_nand2_2   3      32.7
                               sg13g2_nor2b_2   1      12.7
 =========  =====  ==========  ===============  =====  ==========
 
-- Ours: ``make block BLOCK_CORES=5`` on commit 2fde158b7106, flow wall time 64 s, figures at activity 0.1 a 5 ns period
-- Kit: ``make block-kit BLOCK_CORES=3`` on commit 2fde158b7106, flow wall time 83 s, figures at activity 0.1 a 5 ns period
+- Ours: ``make block BLOCK_CORES=5`` on commit b2bff06d9aab, flow wall time 81 s, figures at activity 0.1 a 5 ns period
+- Kit: ``make block-kit BLOCK_CORES=3`` on commit b2bff06d9aab, flow wall time 121 s, figures at activity 0.1 a 5 ns period
 
 The utilisation ratio says little, because the kit's core is set by its power ring and not by the cells. Where our block loses and where it wins:
 
-- Logic area is 1.78 times the kit's with 1.45 times the cells. NOR2_X2 is our only two-input gate, at X2 widths (14.5 um², twice the kit's ``sg13g2_nor2_1``), and its 44 instances hold 639 um², 34 % of our logic. Our library has no XOR, so ABC builds the parity from the cells it has and the AOI22 of the last stage, where the kit's run uses nine ``sg13g2_xnor2_1`` and five ``sg13g2_xor2_1``. Our rows are 5.04 um high against the kit's 3.78 um, so a cell a third higher takes a third more area for the same number of sites.
-- The 22 output drivers are the same in both runs. Our INV_X4 is five sites against the kit's six, so 35 of them take 423 um² against 272 um² for the kit's 25 ``sg13g2_inv_4``: 1.11 times the area each, where a cell a third taller and no wider would take 1.33 times.
-- Our only buffer is BUF_X4, so the 16 input port buffers take twice the area of the kit's ``sg13g2_buf_1``, leak 2.71 times as much and draw 1.61 times the power.
+- Logic area is 1.79 times the kit's with 1.44 times the cells. NOR2_X2 is our only two-input gate, at X2 widths (14.5 um², twice the kit's ``sg13g2_nor2_1``), and its 48 instances hold 697 um², 37 % of our logic. Our library has no XOR, so ABC builds the parity from the cells it has and the AOI22 of the last stage, where the kit's run uses ten ``sg13g2_xnor2_1`` and four ``sg13g2_xor2_1``. Our rows are 5.04 um high against the kit's 3.78 um, so a cell a third higher takes a third more area for the same number of sites.
+- The 22 output drivers are the same in both runs. Our INV_X4 is five sites against the kit's six, so 34 of them take 411 um² against 272 um² for the kit's 25 ``sg13g2_inv_4``: 1.11 times the area each, where a cell a third taller and no wider would take 1.33 times.
+- Our only buffer is BUF_X4, so the 16 input port buffers take twice the area of the kit's ``sg13g2_buf_1``, leak 2.71 times as much and draw 1.63 times the power.
 - The 62 TAP cells take 300 um², a cost that the kit's cells do not have.
-- The worst path of both runs ends at a ``grant`` output. Ours arrives 0.480 ns later at the typical corner, so its slack is 0.78 times the kit's. Without the input delay of 1 ns, the path takes 1.321 ns through our cells and 0.841 ns through the kit's, 1.57 times as long. The stages of these paths were not reported in this run.
-- At the slow corner our worst slack is 0.845 ns on the same path. The flow times and repairs at the typical corner only, so nothing in it keeps the slow corner from going negative when the RTL changes. A trial without ``ctrl_pick`` and with the grant decoded from ``index``, run while the RTL was chosen and never committed, gave -0.008 ns there.
-- Our logic draws 0.90 times the kit's power and leaks 1.07 times as much. OpenSTA's propagation carries fewer transitions through our parity network than through the kit's XOR cells (see above), so the power figure favours our cells and this gain is not proved.
-- Our fillers hold no device and leak nothing. The kit's decap cells leak 0.574 uW, because the core that the ring needs is 89 % fill. In all our block draws 1.02 times the kit's power at this activity, where the input port buffers outweigh the gain in the logic.
+- The worst path of both runs ends at a ``grant`` output. Ours arrives 0.424 ns later at the typical corner, so its slack is 0.81 times the kit's. Without the input delay of 1 ns, the path takes 1.250 ns through our cells and 0.827 ns through the kit's, 1.51 times as long. The stages of these paths were not reported in this run.
+- At the slow corner our worst slack is 0.960 ns on the same path. The flow times and repairs at the typical corner only, so nothing in it keeps the slow corner from going negative when the RTL changes. A trial without ``ctrl_pick`` and with the grant decoded from ``index``, run while the RTL was chosen and never committed, gave -0.008 ns there.
+- Our logic draws 0.93 times the kit's power and leaks 1.08 times as much. OpenSTA's propagation carries fewer transitions through our parity network than through the kit's XOR cells (see above), so the power figure favours our cells and this gain is not proved.
+- Our fillers hold no device and leak nothing. The kit's decap cells leak 0.575 uW, because the core that the ring needs is 89 % fill. In all our block draws 1.05 times the kit's power at this activity, where the input port buffers outweigh the gain in the logic.
 
-The flow of ``make block BLOCK_CORES=5`` took 64 s and that of ``make block-kit BLOCK_CORES=3`` took 83 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran at the same time. Both are within the block budget of 5 min.
+The flow of ``make block BLOCK_CORES=5`` took 81 s and that of ``make block-kit BLOCK_CORES=3`` took 121 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran at the same time. Both are within the block budget of 5 min.
 
 Checks
 ------
 
-``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit 2fde158b7106), the check found every cell in use, no DRC violation, and 758 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.
+``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit b2bff06d9aab), the check found every cell in use, no DRC violation, and 770 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.

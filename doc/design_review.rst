@@ -16,7 +16,7 @@ The findings below come from the design review of the architecture, which looked
      - ABC can't map the 16-bit block onto INV, NAND3, NOR3 and AOI21 alone, and OpenROAD's resizer stops (RSZ-0022) without a buffer.
      - high
      - NOR2_X2 and BUF_X4 join the central set.
-     - The block flow (``make block``, in ``make all``): Yosys and ABC map ``block/cistack_ctrl.sv`` onto our Liberty alone, with INV_X4, NAND4_X1, OAI211_X1 and AOI22_X1 instantiated by name through ``block/bind.sv``, 183 cells after synthesis, and the resizer puts BUF_X4 on the inputs (16 in the final netlist). ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the routed block as now drawn, with the kit's DRC clean and LVS matching 758 devices (block of commit 2fde158). ``doc/block.rst`` gives the run's figures.
+     - The block flow (``make block``, in ``make all``): Yosys and ABC map ``block/cistack_ctrl.sv`` onto our Liberty alone, with INV_X4, NAND4_X1, OAI211_X1 and AOI22_X1 instantiated by name through ``block/bind.sv``, 181 cells after synthesis, and the resizer puts BUF_X4 on the inputs (16 in the final netlist). ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the routed block as now drawn, with the kit's DRC clean and LVS matching 770 devices (block of commit b2bff06). ``doc/block.rst`` gives the run's figures.
    * - 2
      - ``signoff/devices.toml`` of kind analog fails ``spec`` with no specification row, so every CI run ends in FAIL.
      - high
