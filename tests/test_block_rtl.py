@@ -29,8 +29,17 @@ def wrong_outputs(tmp_path, bind, models, liberty=None):
     return int(found.group(1))
 
 
+# The Verilog models of the cells that bind.sv names
+MODELS = {name: f"verilog/{name}.v" for name in ("INV_X4", "NAND4_X1", "AOI22_X1", "OAI211_X1")}
+
+
+def models(**replaced):
+    """Our cells' models, with some replaced by another file or, where given None, left out."""
+    return [replaced.get(name, path) for name, path in MODELS.items() if replaced.get(name, path)]
+
+
 def test_every_request_on_our_cells_gives_the_specified_outputs(tmp_path):
-    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/NAND4_X1.v", "verilog/AOI22_X1.v", "verilog/OAI211_X1.v"]) == 0
+    assert wrong_outputs(tmp_path, "block/bind.sv", models()) == 0
 
 
 def test_every_request_on_the_kit_cells_gives_the_specified_outputs(tmp_path):
@@ -38,18 +47,12 @@ def test_every_request_on_the_kit_cells_gives_the_specified_outputs(tmp_path):
     assert wrong_outputs(tmp_path, "block/bind_kit.sv", [], liberty=KIT_LIBERTY) == 0
 
 
-def test_a_wrong_nand4_is_counted(tmp_path):
-    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/AOI22_X1.v", "verilog/OAI211_X1.v", "tests/cases/nand4_and.v"]) > 0
-
-
-def test_a_wrong_aoi22_is_counted(tmp_path):
-    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/NAND4_X1.v", "verilog/OAI211_X1.v", "tests/cases/aoi22_crossed.v"]) > 0
-
-
-def test_a_wrong_oai211_is_counted(tmp_path):
-    assert wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/NAND4_X1.v", "verilog/AOI22_X1.v", "tests/cases/oai211_swapped.v"]) > 0
+@pytest.mark.parametrize("name, model", [("NAND4_X1", "tests/cases/nand4_and.v"), ("AOI22_X1", "tests/cases/aoi22_crossed.v"),
+                                         ("OAI211_X1", "tests/cases/oai211_swapped.v")])
+def test_a_wrong_cell_model_is_counted(tmp_path, name, model):
+    assert wrong_outputs(tmp_path, "block/bind.sv", models(**{name: model})) > 0
 
 
 def test_a_missing_cell_model_fails(tmp_path):
     with pytest.raises(AssertionError):
-        wrong_outputs(tmp_path, "block/bind.sv", ["verilog/INV_X4.v", "verilog/AOI22_X1.v", "verilog/OAI211_X1.v"])
+        wrong_outputs(tmp_path, "block/bind.sv", models(NAND4_X1=None))
