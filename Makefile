@@ -28,10 +28,10 @@ VERILOG := $(LOGIC:%=build/verilog/%.v)
 KIT := $(shell $(PYTHON) -c "import tomllib; print(*tomllib.load(open('signoff/kit.toml', 'rb'))['library']['cells'])")
 KIT_EXTRACTED := $(KIT:%=build/extracted/%.spice)
 
-.PHONY: all gds lef devices liberty verilog views datasheets bench check test signoff pending clean FORCE
+.PHONY: all gds lef devices liberty verilog views datasheets energy bench check test signoff pending clean FORCE
 .DELETE_ON_ERROR:
 
-all: devices gds lef liberty verilog block datasheets
+all: devices gds lef liberty verilog block datasheets energy
 
 $(VENV)/done: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -98,10 +98,11 @@ views: lef liberty
 	cp $(LIBS) lib/
 	$(MAKE) --no-print-directory verilog
 	cp $(VERILOG) verilog/
-	$(MAKE) --no-print-directory datasheets
+	$(MAKE) --no-print-directory datasheets energy
 	mkdir -p doc/datasheets
 	rm -f doc/datasheets/*
 	cp build/datasheets/* doc/datasheets/
+	cp $(ENERGY) doc/
 
 # DATASHEETS
 # Our cells and the kit's of the same function, each simulated on the netlist that signoff extracts
@@ -127,6 +128,16 @@ build/datasheets/index.rst: build/datasheet-commit $(EXTRACTED) $(KIT_EXTRACTED)
 # A PDF carries its creation time and never equals a rebuilt one, so the printed pages stay out of build/datasheets
 build/pdf/%.pdf: build/datasheets/index.rst cistack/datasheet/a4.yaml cistack/datasheet/printed.py
 	$(PY) -m cistack.datasheet.printed build/datasheets/$*.rst --out build/pdf
+
+# ENERGY TABLE
+# The same runs as the datasheets' timing points at the typical corner, so both give one energy for each row
+ENERGY := build/energy/energy.rst build/energy/energy.svg
+
+energy: $(ENERGY)
+
+$(ENERGY) &: build/datasheet-commit $(EXTRACTED) $(KIT_EXTRACTED) $(SOURCES) $(wildcard cistack/datasheet/*.py) $(VENV)/done
+	rm -rf build/energy build/energy-runs
+	$(PY) -m cistack.datasheet.energy --out build/energy --work build/energy-runs
 
 # The threshold bench covers every logic cell of the library; it is committed, so it is written on request
 bench: $(VENV)/done

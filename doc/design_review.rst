@@ -172,11 +172,31 @@ The findings below come from the design review of the architecture, which looked
      - The locked limits held threshold rows for the ten core cells only, so five new combinational cells would pass signoff with no window judged, and the rows' text did not describe side states.
      - medium
      - A threshold row in the lock for each combinational cell when its step is filed, text that names every side state, and a test that holds every combinational cell of the table to a row.
-     - ``signoff/cistack.limits.toml`` is the lock with the rows of the four ``_LL`` cells (pending until those cells exist) and the new text. ``tests/test_table.py``: ``test_every_combinational_cell_has_a_threshold_row``, with a limits case that lacks rows and a copy whose row judges another cell's figure. The rows of the five more cells come into the lock when their step is filed.
+     - ``signoff/cistack.limits.toml`` is the lock with the rows of the four ``_LL`` cells and of NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1, each pending until its cell is drawn (``cistack:spec:threshold_NAME``), and the new text. ``tests/test_table.py``: ``test_every_combinational_cell_has_a_threshold_row``, with a limits case that lacks rows and a copy whose row judges another cell's figure.
    * - 33
      - ``make block-kit`` can't read the block's SDC, because ``set_driving_cell -lib_cell BUF_X4`` stops OpenROAD on the kit's Liberty (STA-0453), and a kit buffer in its place gives the two runs different input slews.
      - medium
      - The shared SDC names no library cell, and both platforms get the same ``set_input_transition`` and ``set_load``.
      - ``block/constraint.sdc`` sets 0.02 ns on every input and 6 fF on every output, and both ``make block`` and ``make block-kit`` read it. ``doc/block.rst`` gives both runs in one table.
+   * - 34
+     - With BUF_X1 as the port buffer, BUF_X4 lives only in the block's idle part, and global placement's ``remove_buffers`` deletes it, so the check after synthesis passes and ``routed`` fails.
+     - high
+     - Every instance of the idle part is marked ``set_dont_touch`` in a ``PRE_FLOORPLAN_TCL`` hook, and the ``_LL`` cells stay in ``DONT_USE_CELLS``.
+     - Signoff ``routed`` with BUF_X1 as the port buffer, and a flow test in which a placed idle BUF_X4 survives. Pending: BUF_X1 and the idle part come with the more cells and the option set (``cell:BUF_X1``, ``option:low_leakage``, ``block:synthesis_check``). Today the resizer's buffers are BUF_X4, and ``routed`` finds every row cell in the block.
+   * - 35
+     - The plan's rate of parity toggles under simulated activity was wrong: with each of 16 inputs toggling with probability 0.1 a cycle, parity toggles 0.486 times a cycle, not 3.2e8 times a second at 5 ns.
+     - medium
+     - The rate is (1 - (1 - 2p)^16)/2 a cycle, both libraries see one stimulus, one net's toggles are checked against the testbench's own count, and glitches are counted with the routed SDF where Icarus reads it.
+     - The hand check of one net's toggles and the block table of both libraries. Pending: power from simulated activity comes with the more cells (``cell:BUF_X1`` and the other four). ``doc/block.rst`` still gives OpenSTA's propagated activity.
+   * - 36
+     - The 2-core CI projection was low: with the more cells and the flip-flops at three corners, characterisation takes about 47 min on 2 cores and the rest of CI 9 to 14 min, past 60 min.
+     - high
+     - The step that adds the more cells first cuts the cost of a table by a measured study, to a 2-core projection of 50 min or less, with constraint tables at 4 delay tables each.
+     - The 2-core clean-clone CI time, stage by stage, in each issue that adds cells or a corner. Pending: the study comes with the more cells (``cell:NAND2_X1`` and the other four). The energy table adds its own runs at the typical corner (about 4 core-minutes), which the CI stage times include.
+   * - 37
+     - The kit's sg13g2_xor2_1 has a ``non_unate`` default arc beside its two conditional arcs, which the plan had left out, and the project's Verilog writer needs a default arc for each pin.
+     - low
+     - Two conditional arcs and a ``non_unate`` default arc holding the slower state of each output edge.
+     - Signoff ``liberty`` and ``arcs`` on XOR2_X1 and XNOR2_X1. Pending (``cell:XOR2_X1``, ``cell:XNOR2_X1``).
 
 The design review did not look at the fast corner, L-shape geometry in detail, FILL abutment, the Metal2 track offset in the block's platform, or tap spacing under OpenROAD's checkerboard placement. Of these, the sweep now runs the fast corner in the drive bench and takes four L-shapes of each kind through DRC and LVS. ``tests/test_mos.py`` holds the arm's geometry (one active polygon, contacts on the arm only, the gate Gat.d from it).

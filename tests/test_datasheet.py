@@ -221,7 +221,7 @@ def test_table_rows_hold_every_column():
 
 
 def test_makefile_watches_the_sources_that_the_pages_name():
-    from cistack.datasheet.__main__ import SOURCES
+    from cistack.datasheet.collect import SOURCES
     line = [line for line in Path("Makefile").read_text().splitlines() if line.startswith("FIGURE_SOURCES :=")]
     assert len(line) == 1 and line[0].split(":=")[1].split() == list(SOURCES)
 

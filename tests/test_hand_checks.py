@@ -2,7 +2,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from cistack.characterise import corner, kit, liberty, models
+import pytest
+
+from cistack.characterise import SLEWS, corner, kit, liberty, models
 from cistack.characterise.spice import blocks, run as simulate
 from cistack.characterise.liberty import attribute, grid, lookup, read, table
 
@@ -13,6 +15,8 @@ CARDS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_p
 EPSILON_0 = 8.8541878128e-12      # F/m
 MICRON = 1e-6                      # PSP reference length and width
 THRESHOLD = 0.4                    # V, a round figure for the lv devices
+RAISED_THRESHOLD = 0.5             # V, the same with the source a few tenths above the bulk
+SLEW_NS, LOAD_PF = 0.0186, 0.010   # the datasheets' timing point
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
 
 
@@ -63,11 +67,11 @@ def defaults(model):
     return {key.lower(): spice(value) for key, value in re.findall(r"(\w+)=(\S+)", match.group(1))}
 
 
-def extracted():
+def extracted(netlist=NETLIST, name=CELL):
     """(ports, devices, wiring capacitors) of the cell, node names in lower case."""
-    text = re.sub(r"\n\+", " ", NETLIST.read_text())
-    body = re.search(rf"(?ims)^\.subckt\s+{CELL}\s+([^\n]*)\n(.*?)^\.ends", text)
-    assert body, f"{NETLIST}: no .subckt {CELL}"
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    assert body, f"{netlist}: no .subckt {name}"
     devices, wiring = [], []
     for line in body.group(2).splitlines():
         words = line.split()
@@ -75,12 +79,12 @@ def extracted():
             continue
         if words[0][0] in "xX":
             nodes, model = [word.lower() for word in words[1:5]], words[5].lower()
-            assert model in CARDS, f"{NETLIST}: {words[0]} is a {model}, which the hand estimate does not cover"
+            assert model in CARDS, f"{netlist}: {words[0]} is a {model}, which the hand estimate does not cover"
             given = {key.lower(): spice(value) for key, value in (word.split("=", 1) for word in words[6:])}
             devices.append(Device(*nodes, model, {**defaults(model), **given}))
         elif words[0][0] in "cC":
             wiring.append((words[1].lower(), words[2].lower(), spice(words[3])))
-    assert devices, f"{NETLIST}: no devices in {CELL}"
+    assert devices, f"{netlist}: no devices in {name}"
     return body.group(1).lower().split(), devices, wiring
 
 
@@ -322,3 +326,91 @@ def test_nor3_at_its_written_limit_reaches_the_largest_input_transition(tmp_path
              "let transition = second - first", "echo @limit", "print transition", "quit", ".endc", ".end", ""]
     printed = blocks(simulate(tmp_path, "limit", "\n".join(lines)), "limit")["limit"]
     assert abs(printed["transition"] / (BOUND * 1e-9) - 1) <= 0.05, f"{printed['transition'] * 1e9:.4f} ns at {load} pF"
+
+
+# WHERE THE CHARGE GOES
+def energy_points(name, slew=SLEW_NS, work="build/test_hand_checks"):
+    """{input edge: datasheet point with its split} of every arc of one of our cells at the typical corner."""
+    from cistack.datasheet import collect, measure
+
+    subject = collect.ours(name)
+    return {job.name: measure.point(job) for job in measure.arcs(subject, corner("typ_1p20V_25C"), f"{work}/{name}", slew=slew)}
+
+
+def test_inverter_output_node_charge_matches_junctions_overlaps_and_wiring():
+    """INV_X1's output node part on both edges, against the plates of the extracted netlist and the PSP card."""
+    _, _, conditions = library()
+    vdd = conditions.vdd
+    _, devices, wiring = extracted()
+    found = capacitors(devices, wiring, corner_factors(conditions.process), vdd)
+    points = energy_points(CELL)
+
+    # A rising output fills every plate on Y whose far side is not VDD; a falling one fills those on VDD's side
+    rising = plate_charge([c for c in found if "vdd" not in c[:2]], {"y": vdd, "a": -vdd}, {"y"})
+    falling = -plate_charge([c for c in found if "vdd" in c[:2]], {"y": -vdd, "a": vdd}, {"y"})
+    for arc, estimate in (("A.fall", rising), ("A.rise", falling)):
+        measured = points[arc].split.output
+        assert abs(measured / estimate - 1) <= 0.15, f"{arc}: output node {measured * 1e15:.4f} fC, hand {estimate * 1e15:.4f} fC"
+    assert points["A.fall"].split.load == pytest.approx(LOAD_PF * 1e-12 * vdd, rel=1e-4)
+
+
+def test_inverter_gate_coupling_matches_the_plates_and_channel_at_vdd():
+    """VDD's side of the input's plates, and the source's half of the PMOS channel as it turns on."""
+    _, _, conditions = library()
+    vdd = conditions.vdd
+    _, devices, wiring = extracted()
+    factors = corner_factors(conditions.process)
+    found = capacitors(devices, wiring, factors, vdd)
+    plates = plate_charge([c for c in found if "vdd" in c[:2] and "y" not in c[:2]], {"a": -vdd}, {"vdd"})
+    (pmos,) = [device for device in devices if device.model == "sg13_lv_pmos"]
+    estimate = plates + channel(pmos, factors) * (vdd - THRESHOLD) / 2
+    measured = energy_points(CELL)["A.fall"].split.coupling
+    assert abs(measured / estimate - 1) <= 0.15, f"gate coupling {measured * 1e15:.4f} fC, hand {estimate * 1e15:.4f} fC"
+
+
+def test_nand3_inner_nodes_match_their_plates_and_channels():
+    """NAND3_X1 with C falling: n1 and n2 rise with Y to about VDD less a body-raised threshold."""
+    netlist = Path("build/extracted/NAND3_X1.spice")
+    _, _, conditions = library()
+    vdd = conditions.vdd
+    _, devices, wiring = extracted(netlist, "NAND3_X1")
+    factors = corner_factors(conditions.process)
+    rise = vdd - RAISED_THRESHOLD
+    plates = plate_charge([c for c in capacitors(devices, wiring, factors, vdd) if "vdd" not in c[:2]],
+                          {"y": vdd, "c": -vdd, "n1": rise, "n2": rise}, {"n1", "n2"})
+    # The channels of A and B give up half their charge at each inner end as it rises, and C's whole channel
+    # empties, half of it into n2
+    channels = sum(channel(device, factors) / 2 * ((vdd - THRESHOLD) if device.gate == "c" else rise)
+                   for device in devices if device.model == "sg13_lv_nmos" for end in (device.drain, device.source) if end in ("n1", "n2"))
+    estimate = plates + channels
+    measured = energy_points("NAND3_X1")["C.fall.A1.B1"].split.internal
+    assert abs(measured / estimate - 1) <= 0.2, f"inner nodes {measured * 1e15:.4f} fC, hand {estimate * 1e15:.4f} fC"
+
+
+def test_inverter_leakage_part_matches_our_liberty():
+    """The held state after A falls, where the input's source at 0 V adds nothing to Liberty's leakage power."""
+    top, cell, conditions = library()
+    watt = unit(attribute(top, "leakage_power_unit"), "W")
+    held = {attribute(group, "when").replace(" ", ""): float(attribute(group, "value")) * watt for group in cell.get_groups("leakage_power")}
+    expected = held["!A"] / conditions.vdd * 10e-6
+    measured = energy_points(CELL)["A.fall"].split.leakage
+    assert abs(measured / expected - 1) <= 0.02, f"leakage part {measured * 1e15:.4f} fC, Liberty {expected * 1e15:.4f} fC"
+
+
+def test_inverter_short_circuit_matches_the_growth_of_the_supply_charge(tmp_path):
+    """With a slow ramp on A the falling output's supply charge grows by the current through both devices; the
+    plain characteriser's runs, with no probe, give that growth."""
+    from cistack.characterise import arc
+
+    conditions = corner("typ_1p20V_25C")
+    ports = tuple(open(NETLIST).read().split(".subckt INV_X1 ", 1)[1].splitlines()[0].split())
+    slow = SLEWS[-1]
+    energies = {}
+    for slew in (SLEWS[0], slow):
+        job = arc.Arc(CELL, conditions, "A", "Y", 1, 0, (), ports, str(NETLIST), str(tmp_path / str(slew)), (LOAD_PF,), (slew,))
+        table = arc.Table(loads=job.loads)
+        arc.stage(job, arc.first_column(job), table, "plain")
+        energies[slew] = table.energy[0][0]
+    grown = (energies[slow] - energies[SLEWS[0]]) / conditions.vdd
+    measured = energy_points(CELL, slew=slow, work="build/test_hand_checks/slow")["A.rise"].split.short
+    assert abs(measured / grown - 1) <= 0.15, f"short-circuit {measured * 1e15:.4f} fC, growth of the supply charge {grown * 1e15:.4f} fC"

@@ -66,12 +66,13 @@ def node(port):
     return port.lower()
 
 
-def deck(arc, plans):
+def deck(arc, plans, circuit=None, before=(), after=()):
+    """The arc's bench and one run a plan; circuit replaces the included netlist, and before and after go round each tran."""
     vdd = arc.corner.vdd
     out, pin = node(arc.output), node(arc.pin)
     start, end = (0, vdd) if arc.edge else (vdd, 0)
-    lines = [f"* {arc.cell} {arc.name} to {arc.output} at {arc.corner.name}", *models(arc.corner),
-             f".include {Path(arc.netlist).resolve()}", f"xdut {' '.join(node(port) for port in arc.ports)} {arc.cell}",
+    placed = circuit or [f".include {Path(arc.netlist).resolve()}", f"xdut {' '.join(node(port) for port in arc.ports)} {arc.cell}"]
+    lines = [f"* {arc.cell} {arc.name} to {arc.output} at {arc.corner.name}", *models(arc.corner), *placed,
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"v{pin} {pin} 0 pwl(0 {start:g} {LEAD:g} {start:g} {LEAD + ramp(0, arc.slews):g} {end:g})"]
     lines += [f"v{node(name)} {node(name)} 0 {vdd * level:g}" for name, level in arc.side]
     lines += [f"cload {out} 0 {arc.loads[0]}p", OPTIONS, ".control"]
@@ -83,6 +84,7 @@ def deck(arc, plans):
         lines += [
             f"alter @v{pin}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + ramp(plan.slew, arc.slews):.6g} {end:g} ]",
             f"alter cload = {arc.loads[plan.load] * 1e-12:g}",
+            *before,
             f"tran {plan.step:.4g} {stop:.6g} 0 {plan.step:.4g}",
             f"meas tran out50 when v({out})={0.5 * vdd:.6g} {direction}=1",
             f"meas tran outa when v({out})={first * vdd:.6g} {direction}=1",
@@ -95,6 +97,7 @@ def deck(arc, plans):
             f"meas tran vafter find v({out}) at={last:.6g}",
             f"echo @{plan.slew}.{plan.load}",
             *(f"print {name}" for name in ("out50", "outa", "outb", "qvdd", "qpin", "ibefore", "iafter", "vbefore", "vafter")),
+            *after,
             "destroy all",
         ]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])

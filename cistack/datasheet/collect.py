@@ -1,4 +1,5 @@
 import multiprocessing
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,6 +14,19 @@ from cistack.datasheet.measure import DatasheetError, Subject, Sweep
 
 NETLISTS = "build/extracted"
 RAILS = ("VDD", "VSS")
+# The figures follow these sources; a page names the last commit that changed any of them
+SOURCES = ("cells", "cistack", "signoff/kit.toml", "signoff/cistack.limits.toml")
+
+
+def commit():
+    try:
+        last = subprocess.run(["git", "log", "-1", "--format=%H", "--", *SOURCES], capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git can't name the commit of the sources ({error})") from None
+    if not last:
+        raise DatasheetError("git finds no commit of the sources")
+    return last[:12] + (" with uncommitted changes" if changed else "")
 
 
 def kit_liberty(corner_name):
@@ -45,6 +59,17 @@ def theirs(name, library, netlists=NETLISTS):
     return Subject(name, ports, inputs, outputs, str(netlist))
 
 
+def subjects(names):
+    """Our subjects and the kit's, and for each of ours its kit cell and pin pairing."""
+    mine = [ours(name) for name in names]
+    kits = sorted({CELLS[name].kit or CELLS[name].context for name in names if CELLS[name].kit or CELLS[name].context})
+    library = liberty.read(kit_liberty(corners()[0].name)) if kits else None
+    found = {name: theirs(name, library) for name in kits}
+    pairs = {subject.name: (CELLS[subject.name].kit, pairing(subject, found[CELLS[subject.name].kit]))
+             for subject in mine if CELLS[subject.name].kit}
+    return mine, list(found.values()), pairs
+
+
 def pairing(mine, other):
     """{our pin: the kit's pin}, inputs and outputs in port order, refused unless the functions agree in every state."""
     if len(mine.inputs) != len(other.inputs) or len(mine.outputs) != len(other.outputs):
@@ -70,12 +95,14 @@ class Figures:
     rails: float = None                              # A
 
 
-def job_list(subjects, work):
-    """(subject, corner, kind, argument) for every run, in a fixed order."""
+def job_list(subjects, work, points=False):
+    """(subject, corner, kind, argument) for every run, in a fixed order; points asks for the typical timing points alone."""
     found = []
-    for corner in corners():
+    for corner in corners()[:1] if points else corners():
         for subject in subjects:
-            if subject.inputs:
+            if points:
+                found += [(subject.name, corner, "point", job) for job in measure.arcs(subject, corner, work)]
+            elif subject.inputs:
                 found.append((subject.name, corner, "transfer", subject))
                 found += [(subject.name, corner, "point", job) for job in measure.arcs(subject, corner, work)]
                 found.append((subject.name, corner, "leakage", measure.leakage_job(subject, corner, work)))
@@ -106,9 +133,9 @@ def _run(packed):
     return run(*packed)
 
 
-def collect(subjects, work, cores):
+def collect(subjects, work, cores, points=False):
     """{(subject name, corner name): Figures}"""
-    entries = job_list(subjects, work)
+    entries = job_list(subjects, work, points)
     with multiprocessing.get_context("fork").Pool(cores) as pool:
         done = pool.map(_run, [(entry, work) for entry in entries], chunksize=1)
     failed = [error for _, error in done if error]

@@ -259,3 +259,112 @@ def transfer(panels, vdd):
         x += span
     body.append("</g>")
     return svg(width, y + LEGEND_ROW + 4, body)
+
+
+# STACKED BARS
+BAR = 14                  # px, width of one bar
+BAR_GAP = 12              # px between the bars of two cells
+BAR_PLOT = 180            # px, height of one panel's axes
+BAR_LEFT, BAR_RIGHT, BAR_TOP, BAR_BOTTOM = 54, 12, 26, 64
+
+
+def checked_bars(panels, parts):
+    if not parts:
+        raise FigureError("there are no parts to stack")
+    if not panels:
+        raise FigureError("there are no panels to draw")
+    checked = []
+    for place, panel in enumerate(panels):
+        try:
+            title, groups = panel
+        except (TypeError, ValueError):
+            raise FigureError(f"panel {place} is not a (title, groups) pair") from None
+        if not groups:
+            raise FigureError(f"panel {title!r} has no bars")
+        found = []
+        for group, bars in groups:
+            if not bars:
+                raise FigureError(f"panel {title!r}, {group!r} has no bars")
+            for label, values, faint in bars:
+                if set(values) != set(parts):
+                    raise FigureError(f"panel {title!r}, bar {label!r}: parts {sorted(values)} are not {sorted(parts)}")
+                checked_values(values.values(), title, label, "parts")
+            found.append((group, bars))
+        checked.append((title, found))
+    return checked
+
+
+def scale_ticks(low, high):
+    """Round ticks that cover low to high, with zero among them."""
+    span = max(high - low, 1e-12)
+    raw = span / 4
+    step = 10 ** math.floor(math.log10(raw))
+    step = next(step * factor for factor in (1, 2, 5, 10) if step * factor >= raw)
+    return [step * index for index in range(math.floor(low / step), math.ceil(high / step) + 1)]
+
+
+def bars(panels, parts, colours, unit):
+    """SVG of stacked bars, positive parts up from zero and negative ones down, one panel per entry of panels.
+
+    panels holds (title, [(group, [(label, {part: value}, faint)])]); a faint bar is drawn lighter.
+    """
+    panels = checked_bars(panels, parts)
+    widths = [BAR_LEFT + sum(len(bars) * BAR + BAR_GAP for _, bars in groups) + BAR_RIGHT for _, groups in panels]
+    width = max(widths)
+    panel_height = BAR_TOP + BAR_PLOT + BAR_BOTTOM
+    body = []
+    for place, (title, groups) in enumerate(panels):
+        stacks = [[sum(value for value in values.values() if value > 0), sum(value for value in values.values() if value < 0)]
+                  for _, bars in groups for _, values, _ in bars]
+        ticks = scale_ticks(min(0.0, *(low for _, low in stacks)), max(0.0, *(high for high, _ in stacks)))
+        bottom, top = ticks[0], ticks[-1]
+
+        def at(value):
+            return BAR_PLOT - (value - bottom) / (top - bottom) * BAR_PLOT
+
+        y0 = place * panel_height + BAR_TOP
+        body.append(f'<g transform="translate({BAR_LEFT} {y0})">')
+        body.append(f'<text x="{(width - BAR_LEFT) // 2}" y="-10" {FONT} font-size="12" text-anchor="middle">{escape(title)}</text>')
+        body.append(f'<g {FONT} font-size="10">')
+        for tick in ticks:
+            body.append(f'<line x1="-4" y1="{number(at(tick))}" x2="{width - BAR_LEFT - BAR_RIGHT}" y2="{number(at(tick))}" '
+                        f'stroke="{"#000000" if tick == 0 else "#dddddd"}"/>')
+            body.append(f'<text x="-6" y="{number(at(tick) + 3.5)}" text-anchor="end">{number(tick, 3)}</text>')
+        body.append(f'<text transform="translate(-40 {BAR_PLOT // 2}) rotate(-90)" text-anchor="middle">{escape(unit)}</text>')
+        body.append("</g>")
+        x = BAR_GAP // 2
+        for group, group_bars in groups:
+            for label, values, faint in group_bars:
+                up = down = 0.0
+                opacity = ' fill-opacity="0.45"' if faint else ""
+                for part in parts:
+                    value = values[part]
+                    start = up if value >= 0 else down
+                    end = start + value
+                    if value >= 0:
+                        up = end
+                    else:
+                        down = end
+                    high, low = at(max(start, end)), at(min(start, end))
+                    if low - high > 0:
+                        body.append(f'<rect x="{x}" y="{number(high)}" width="{BAR}" height="{number(low - high)}" '
+                                    f'fill="{colours[part]}"{opacity}/>')
+                body.append(f'<text transform="translate({x + BAR // 2 + 3} {BAR_PLOT + 6}) rotate(60)" {FONT} font-size="9">'
+                            f'{escape(label)}</text>')
+                x += BAR
+            x += BAR_GAP
+        body.append("</g>")
+
+    # LEGEND
+    y = len(panels) * panel_height + 4
+    x = 8
+    body.append(f'<g {FONT} font-size="11">')
+    for part in parts:
+        span = 20 + 7 * len(part) + 14
+        if x > 8 and x + span > width:
+            x, y = 8, y + LEGEND_ROW
+        body.append(f'<rect x="{x}" y="{y}" width="12" height="12" fill="{colours[part]}"/>')
+        body.append(f'<text x="{x + 18}" y="{y + 10}">{escape(part)}</text>')
+        x += span
+    body.append("</g>")
+    return svg(width, y + LEGEND_ROW + 4, body)

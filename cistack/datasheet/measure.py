@@ -6,6 +6,7 @@ from pathlib import Path
 from cistack import logic
 from cistack.characterise import CharacteriseError, arc, leakage, models, spice
 from cistack.characterise.arc import node
+from cistack.datasheet import charge
 from cistack.threshold import ThresholdError, terminals
 
 SLEW_NS = 0.0186          # the specify point: input transition
@@ -156,6 +157,7 @@ class Point:
     transition: float        # s
     energy: float            # J, leakage and the load's charge taken out
     charge: float            # C drawn from the input pin's source
+    split: object = None     # charge.Split of the same run
 
 
 def arcs(subject, corner, work, slew=SLEW_NS, load=LOAD_PF):
@@ -172,13 +174,11 @@ def arcs(subject, corner, work, slew=SLEW_NS, load=LOAD_PF):
 
 
 def point(job):
-    """The one table point of an arc."""
-    table = arc.Table(loads=job.loads)
-    arc.stage(job, arc.first_column(job), table, "point")
-    values = [table.delay[0][0], table.transition[0][0], table.energy[0][0], table.charge[0][0]]
+    """The one table point of an arc, from the run that splits its supply charge."""
+    values, split = charge.run(job)
     if any(value is None or not math.isfinite(value) for value in values):
         raise CharacteriseError(f"{job.folder}: {job.cell} {job.name} gave no complete point")
-    return Point(*values)
+    return Point(*values, split)
 
 
 def leakage_job(subject, corner, work):

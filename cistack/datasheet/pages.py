@@ -220,7 +220,8 @@ class Page:
                   " output it is small and can be negative, because the rising input couples charge through the gate overlap"
                   " onto the output, and some of it flows back into VDD before the PMOS turns off. The ratio of such an edge"
                   " says little, so the energy per cycle (the pin rising and falling once in the same side state) is given"
-                  " with its ratio as well.", "",
+                  " with its ratio as well. The library's energy table splits each of these energies by where the charge"
+                  " goes.", "",
                   "Leakage is the cell's total static power with the inputs held at their levels, the input sources included,"
                   " as Liberty counts it. Input capacitance is the input's charge over its swing, the mean of both edges and"
                   " every side state.", "",

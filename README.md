@@ -22,7 +22,7 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 | FILL_X1, FILL_X2, FILL_X4 | 1, 2, 4 | 0.48, 0.96, 1.92 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swaps of A1 and B in the AOI21_X1 and OAI211_X1 schematics fail `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function (the kit has no OAI211, so OAI211_X1's page gives sg13g2_o21ai_1 on its own for context), and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. `doc/block.rst` sets the block routed on our cells beside the same RTL routed on the kit's cells by the same flow and constraints (`make block-kit`), with area, power, leakage and the worst path of both. The energy table, the low-leakage option set, the flip-flops, the fast corner and the more cells of the plan (NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1) are not built yet, and `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical and the slow corner, and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swaps of A1 and B in the AOI21_X1 and OAI211_X1 schematics fail `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function (the kit has no OAI211, so OAI211_X1's page gives sg13g2_o21ai_1 on its own for context), and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. `doc/block.rst` sets the block routed on our cells beside the same RTL routed on the kit's cells by the same flow and constraints (`make block-kit`), with area, power, leakage and the worst path of both. `doc/energy.rst` splits the charge that each logic cell and its kit cell draw from VDD on each output edge into the load, the output node, the inner nodes, the current straight through both networks, the gates' coupling to VDD and the leakage until the next edge, at the datasheets' timing point. The low-leakage option set, the flip-flops, the fast corner and the more cells of the plan (NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1) are not built yet, and `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 68 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
@@ -44,7 +44,7 @@ The device generators are signed off on their own sweep of 68 transistors and 6 
 On a fresh machine, from the project's root:
 
 ```
-make          # makes .venv with the pinned packages and builds the device sweep, every cell and view, the Liberty and the routed block into build/
+make          # makes .venv with the pinned packages and builds the device sweep, every cell and view, the Liberty, the routed block, the datasheets and the energy table into build/
 make check    # unit tests, then signoff run on every configuration, then prints signoff/pending
 ```
 
@@ -53,6 +53,8 @@ The venv takes every package at the version in `constraints.txt`, so two clean i
 `make views` copies the rebuilt LEF and Liberty over the committed files in `lef/` and `lib/`, after a deliberate change, and then writes the Verilog into `verilog/` from the new Liberty. Signoff's `rebuilt` check compares each committed view with the rebuilt one (Liberty within 1 % or 0.5 ps), so a change that moves a pin or a delay and is not committed fails.
 
 `make block` builds our platform under `build/platform/` and places and routes the block in `block/` with OpenROAD-flow-scripts (`doc/block.rst`), and `python -m cistack.block` prints its cell count by cell and its utilisation. `make block-kit` routes the same block on the kit's ORFS platform, outside `make all`, and `make block-table` prints both runs side by side.
+
+`make energy` writes the energy table into `build/energy/` (`energy.rst` and its figure `energy.svg`), and `make views` copies both into `doc/`. Each row is taken from the same run as the datasheets' timing point of that pin, side state and edge, on the extracted netlist with a probe of 0 V on every device terminal, so the table's own energy equals the datasheets' switching energy, which a unit test holds. A row whose parts miss the run's supply charge by more than 3 % is marked in the table and stands in `signoff/pending`.
 
 `make datasheets` writes a datasheet for every cell into `build/datasheets/`, and `make views` copies the pages over the committed ones in `doc/datasheets/`. It also prints each datasheet to an A4 PDF in `build/pdf/` with rst2pdf. The PDFs are never committed and stay outside `build/datasheets/`, because a PDF carries its creation time and never equals a rebuilt one, and a unit test counts their pages. The figures are measured with ngspice on the netlists that `signoff extract` writes, for our cells and for the kit's cells of the same function alike. The kit's cells are extracted from the kit's GDS by `signoff extract signoff/kit.toml`, a configuration that lists them and is used for nothing else, so nothing of the kit is copied into the project. Each page names the last commit that changed the sources of its figures (`cells/`, `cistack/`, `signoff/kit.toml` and the locked limits), so a change there needs a new page in a following commit, and signoff's `rebuilt` check holds the committed pages to the rebuilt ones.
 
@@ -97,7 +99,7 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `cistack/characterise/` | the characteriser: ngspice decks, tables, leakage, the Liberty writer and reader |
 | `cistack/block.py` | the routed block's cell count by cell, cell area and utilisation, from its final DEF and our LEF, and the comparison of our run with the kit's from the figure reports of `block/figures.tcl` |
 | `cistack/verilog.py` | the Verilog writer, with `specify` delays from the committed Liberty |
-| `cistack/datasheet/` | the datasheets: measurement at one timing point, transfer curves, leakage and TIE levels, the layout and transfer figures, the pages, and their printing to A4 (`printed.py` with the style `a4.yaml`) |
+| `cistack/datasheet/` | the datasheets: measurement at one timing point with the split of its supply charge (`charge.py`), transfer curves, leakage and TIE levels, the layout, transfer and bar figures, the pages, the energy table (`energy.py`), and their printing to A4 (`printed.py` with the style `a4.yaml`) |
 | `cistack/contacts.py`, `cistack/sizes.py` | project checks over every built cell: the contacts of each column against Cnt.a, Cnt.b and Cnt.c, and each extracted device's exact w and l against the schematic |
 | `lef/` | committed LEF of each cell and of the site, generated |
 | `lib/` | committed Liberty, one file per corner, generated |
@@ -105,7 +107,7 @@ The kit's DRC rule table (`sg13g2_tech_default.json`) supplies the rule values t
 | `benches/` | our own benches that `signoff` runs: the switching threshold (generated by `python -m cistack.threshold --deck`) and the rail current of TAP and of the fillers |
 | `block/` | the routed block: its SystemVerilog, constraints, flow configuration and the scripts of our own platform |
 | `signoff/` | signoff configurations, the locked limits and the pending list; `placement.toml` judges the study's candidate placements, and `kit.toml` only names the kit's cells that `signoff extract` extracts for the datasheets |
-| `doc/` | the row template, the device generators, sizing, characterisation, the block and the design review table |
+| `doc/` | the row template, the device generators, sizing, characterisation, the energy table, the block and the design review table |
 | `doc/datasheets/` | one page per cell and an index, generated by `make datasheets` with their SVG figures |
 | `tests/cases/device_sweep.toml` | the device sweep's parameter list |
 | `tests/faults/` | the planted faults, one patch each: those that signoff must catch, and the layout mutants that our own checks must catch (`tests/test_planted.py`) |
