@@ -226,7 +226,7 @@ def energy_rows():
     """{(cell, pin, output edge, side state): own energy text} of doc/energy.rst, the kit's under our pin and state."""
     found = {}
     for header, rows in list_tables("doc/energy.rst"):
-        if "Own energy (fJ)" not in header:
+        if header[:4] != ["Pin", "Output", "Side state", "Cell"]:
             continue
         columns = {name: place for place, name in enumerate(header)}
         lead = None

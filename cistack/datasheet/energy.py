@@ -21,8 +21,12 @@ COLOURS = {"load": "#c7c7c7", "output": "#1f77b4", "internal": "#2ca02c", "short
 MISS = "†"                # marks a row whose parts miss its total by more than the closure limit
 
 
+SMALLEST = 0.001          # fC, below which a charge is given as 0
+
+
 def fc(coulombs):
-    return pages.significant(coulombs * 1e15)
+    value = coulombs * 1e15
+    return "0" if abs(value) < SMALLEST else pages.significant(value)
 
 
 # ROWS
@@ -187,9 +191,12 @@ def document(page_list, found, corner, source):
               "The total is the supply's charge over the run, less the leakage over the same window (the current of the"
               " state before the edge up to the output's crossing, and of the held state after it), plus the leakage part."
               " The input pin's charge is drawn from the input's source, which the driving cell pays, and is no part of"
-              f" the total. The largest part of each row is in bold. Closure is the sum of the parts, leakage aside, less"
-              f" the total, as a share of it. A row that misses by more than {CLOSURE * 100:g} % is marked {MISS} and"
-              " stands in ``signoff/pending``.", ""]
+              f" the total. Charges below {SMALLEST:g} fC are given as 0, and the largest part of each row is in bold."
+              " Closure is the sum of the parts, leakage aside, less the total, as a share of it. The node parts of a group"
+              " of devices keep no more than VDD let into it through the channels, less what passed straight through, and"
+              " closure counts what that bound left out, so it judges the node parts and the short-circuit part against"
+              f" the supply. A row that misses by more than {CLOSURE * 100:g} % is marked {MISS} and stands in"
+              " ``signoff/pending``.", ""]
     if missed:
         lines += [f"{len(missed)} rows miss the closure limit:", ""]
         lines += [f"- ``{key}``: {closure * 100:+.1f} %" for key, closure in missed]
