@@ -91,6 +91,43 @@ def logical_lines(text):
     return lines
 
 
+def flat_elements(path, name, error):
+    """(ports, [(where, words, line)]) of the one .subckt of a flat netlist, every fault raised as error."""
+    path = Path(path)
+    try:
+        lines = logical_lines(path.read_text())
+    except OSError as failure:
+        raise error(f"{path}: can't be read: {failure.strerror}") from None
+    except SchematicError as failure:
+        raise error(f"{path}:{failure}") from None
+    ports, elements, ended = None, [], False
+    for number, line in lines:
+        where = f"{path}:{number}"
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if ports is not None:
+                raise error(f"{where}: a second .subckt in a flat netlist")
+            if len(words) < 2 or words[1] != name:
+                raise error(f"{where}: the .subckt is not {name}")
+            ports = tuple(words[2:])
+        elif head == ".ends":
+            if ports is None or ended:
+                raise error(f"{where}: .ends without its .subckt")
+            ended = True
+        elif ports is None or ended:
+            raise error(f"{where}: '{line}' lies outside the .subckt")
+        else:
+            elements.append((where, words, line))
+    if ports is None:
+        raise error(f"{path}: no .subckt {name}")
+    if not ended:
+        raise error(f"{path}: .subckt {name} is never closed")
+    return ports, elements
+
+
 def read(path):
     path = Path(path)
     try:

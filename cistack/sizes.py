@@ -40,42 +40,14 @@ def length_nm(text, where):
 # NETLISTS
 def extracted(path, name):
     """Devices of a flat extracted netlist; capacitors are skipped, any other element is refused."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-        lines = schematics.logical_lines(text)
-    except OSError as error:
-        raise SizeError(f"{path}: can't be read: {error.strerror}") from None
-    except schematics.SchematicError as error:
-        raise SizeError(f"{path}:{error}") from None
-
-    devices, opened, ended = [], False, False
-    for number, line in lines:
-        where = f"{path}:{number}"
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
+    _, elements = schematics.flat_elements(path, name, SizeError)
+    devices = []
+    for where, words, line in elements:
         head = words[0].lower()
-        if head == ".subckt":
-            if opened:
-                raise SizeError(f"{where}: a second .subckt in a flat netlist")
-            if len(words) < 2 or words[1] != name:
-                raise SizeError(f"{where}: the .subckt is not {name}")
-            opened = True
-        elif head == ".ends":
-            if not opened or ended:
-                raise SizeError(f"{where}: .ends without its .subckt")
-            ended = True
-        elif not opened or ended:
-            raise SizeError(f"{where}: '{line}' lies outside the .subckt")
-        elif head[0] in "xm":
+        if head[0] in "xm":
             devices.append(_device(words, where))
         elif head[0] != "c":
             raise SizeError(f"{where}: can't read '{line}'")
-    if not opened:
-        raise SizeError(f"{path}: no .subckt {name}")
-    if not ended:
-        raise SizeError(f"{path}: .subckt {name} is never closed")
     return devices
 
 

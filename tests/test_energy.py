@@ -34,7 +34,7 @@ def test_inner_nets_get_names_of_their_own(cases):
 @pytest.mark.parametrize("case, words", [
     ("charge_across_rails.spice", "joins the two rails"),
     ("charge_thick_oxide.spice", "no channel current is known for model 'sg13_hv_nmos'"),
-    ("charge_unclosed.spice", "no whole .subckt"),
+    ("charge_unclosed.spice", ".subckt INV is never closed"),
     ("charge_resistor.spice", "can't read 'R0"),
     ("charge_no_value.spice", "needs two nets and a value"),
     ("missing.spice", "can't be read"),

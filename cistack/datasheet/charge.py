@@ -87,31 +87,11 @@ class Circuit:
 # NETLIST
 def read(path, cell):
     """The devices and wiring capacitors of a flat extracted netlist, with the testbench's node names."""
-    path = Path(path)
-    try:
-        lines = schematics.logical_lines(path.read_text())
-    except OSError as error:
-        raise ChargeError(f"{path}: can't be read: {error.strerror}") from None
-    except schematics.SchematicError as error:
-        raise ChargeError(f"{path}:{error}") from None
-    ports, devices, capacitors, ended = None, [], [], False
-    for number, line in lines:
-        where = f"{path}:{number}"
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
+    ports, elements = schematics.flat_elements(path, cell, ChargeError)
+    devices, capacitors = [], []
+    for where, words, line in elements:
         head = words[0].lower()
-        if head == ".subckt":
-            if ports is not None or len(words) < 2 or words[1] != cell:
-                raise ChargeError(f"{where}: not the one .subckt {cell}")
-            ports = tuple(words[2:])
-        elif head == ".ends":
-            if ports is None or ended:
-                raise ChargeError(f"{where}: .ends without its .subckt")
-            ended = True
-        elif ports is None or ended:
-            raise ChargeError(f"{where}: '{line}' lies outside the .subckt")
-        elif head[0] == "x":
+        if head[0] == "x":
             devices.append(_device(words, ports, len(devices), where))
         elif head[0] == "c":
             if len(words) != 4:
@@ -119,8 +99,6 @@ def read(path, cell):
             capacitors.append(Capacitor(f"cwire{len(capacitors)}", (_net(words[1], ports), _net(words[2], ports)), words[3]))
         else:
             raise ChargeError(f"{where}: can't read '{line}'")
-    if ports is None or not ended:
-        raise ChargeError(f"{path}: no whole .subckt {cell}")
     if not devices:
         raise ChargeError(f"{path}: {cell} has no devices")
     return Circuit(cell, ports, tuple(devices), tuple(capacitors))
