@@ -87,13 +87,17 @@ def test_missing_or_garbled_vectors_fail(tmp_path, damage, words):
 
 
 # SPLIT
-def inverter_run(cases, wire=2e-15, through=0.0):
-    """A rising output: the PMOS brings the load's and the wire's charge from VDD, and the NMOS passes `through` to VSS."""
+def inverter_run(cases, wire=2e-15, through=0.0, end=VDD, pulled=None):
+    """A rising output: the PMOS brings the load's and the wire's charge from VDD, and the NMOS passes `through` to VSS.
+
+    end is the output's last level, and pulled, where given, the charge that the PMOS brings in place of the rest.
+    """
     circuit = read(cases / "charge_inverter.spice", "INV")
-    load = LOAD * VDD
-    pulse = 2 * (load + wire + through) / (TIME[-1] - TIME[0])       # a triangle holding that charge
+    load = LOAD * end
+    drawn = load + wire + through if pulled is None else pulled
+    pulse = 2 * drawn / (TIME[-1] - TIME[0])       # a triangle holding that charge
     flat = [0.0, 0.0, 0.0]
-    vectors = {"time": TIME, "v(a)": [VDD, 0.0, 0.0], "v(y)": [0.0, VDD / 2, VDD]}
+    vectors = {"time": TIME, "v(a)": [VDD, 0.0, 0.0], "v(y)": [0.0, end / 2, end]}
     for device in circuit.devices:
         pmos = device.kind < 0
         ids, sdint, cjd, cjs = device.channel()
@@ -106,8 +110,8 @@ def inverter_run(cases, wire=2e-15, through=0.0):
         vectors[device.probe("g")], vectors[device.probe("b")] = flat, flat
     wire_current = 2 * wire / (TIME[-1] - TIME[0])
     vectors["@cwire0[i]"], vectors["@cwire1[i]"] = flat, [0.0, -wire_current, 0.0]
-    values = {"out50": 1e-9, "outa": 0.5e-9, "outb": 1.5e-9, "qvdd": -(load + wire + through), "qpin": 0.0,
-              "ibefore": 0.0, "iafter": 0.0, "vbefore": 0.0, "vafter": VDD}
+    values = {"out50": 1e-9, "outa": 0.5e-9, "outb": 1.5e-9, "qvdd": -drawn, "qpin": 0.0,
+              "ibefore": 0.0, "iafter": 0.0, "vbefore": 0.0, "vafter": end}
     return circuit, vectors, values
 
 
@@ -126,6 +130,30 @@ def test_current_through_both_networks_is_short_circuit(cases):
     found = split(circuit, vectors, values, "Y", ("A",), 1, LOAD, VDD, 0.0)
     assert found.short == pytest.approx(0.3e-15, rel=1e-9)
     assert found.closes()
+
+
+@pytest.mark.parametrize("share, counted", [(0.06, True), (0.04, False)])
+def test_a_node_counts_as_charged_from_vdd_once_it_rises_past_the_limit(cases, share, counted):
+    circuit, vectors, values = inverter_run(cases, end=share * VDD)
+    found = split(circuit, vectors, values, "Y", ("A",), 1, LOAD, VDD, 0.0)
+    assert charge.RISE == 0.05
+    assert (found.output + found.load > 0) is counted
+
+
+def test_node_charge_beyond_what_vdd_let_in_is_bounded_and_judged(cases):
+    circuit, vectors, values = inverter_run(cases, pulled=LOAD * VDD)
+    found = split(circuit, vectors, values, "Y", ("A",), 1, LOAD, VDD, 0.0)
+    assert found.bounded == pytest.approx(2e-15, rel=1e-9)
+    assert found.load + found.output == pytest.approx(LOAD * VDD, rel=1e-9)
+    assert found.closure() == pytest.approx(2e-15 / (LOAD * VDD), rel=1e-6)
+
+
+@pytest.mark.parametrize("coulombs, text", [(0.00099e-15, "0"), (-0.00099e-15, "0"), (0.00101e-15, "0.00101"), (12e-15, "12.0")])
+def test_charges_under_the_smallest_are_given_as_zero(coulombs, text):
+    from cistack.datasheet.energy import SMALLEST, fc
+
+    assert SMALLEST == 0.001
+    assert fc(coulombs) == text
 
 
 def test_falling_output_costs_vdd_no_load(cases):
