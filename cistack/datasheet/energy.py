@@ -19,8 +19,6 @@ TITLES = {"load": "Load", "output": "Output node", "internal": "Internal nodes",
 COLOURS = {"load": "#c7c7c7", "output": "#1f77b4", "internal": "#2ca02c", "short": "#d62728", "coupling": "#9467bd",
            "leakage": "#ff7f0e"}
 MISS = "†"                # marks a row whose parts miss its total by more than the closure limit
-
-
 SMALLEST = 0.001          # fC, below which a charge is given as 0
 
 
@@ -92,14 +90,14 @@ def means(cell_rows, edge, mine):
 
 
 def short_share(cell_rows, mine):
-    """Short-circuit charge over the own charge (the load aside, leakage over the interval in) of a rise and a fall."""
+    """Short-circuit charge over the own charge of a rise and a fall, the load and the leakage aside."""
     shares = []
     for edge in ("rise", "fall"):
         parts = means(cell_rows, edge, mine)
         if parts is None:
             return None
         shares.append(parts)
-    own = sum(value for parts in shares for name, value in parts.items() if name != "load")
+    own = sum(value for parts in shares for name, value in parts.items() if name not in ("load", "leakage"))
     if own <= 0:
         raise DatasheetError("the own charge of a cycle is not positive")
     return sum(parts["short"] for parts in shares) / own
@@ -164,7 +162,7 @@ def document(page_list, found, corner, source):
     lines += ["Own energy is the energy that the cell spends itself (the supply's charge over the edge times VDD, less the"
               " load's C·VDD·ΔV on a rising output), the mean of the rows of that edge, and equals the datasheets'"
               " switching energy row by row. The largest own part leaves the load out. The short-circuit share is that"
-              " part's charge over the cell's own charge, the load aside and leakage in, over a rise and a fall.", ""]
+              " part's charge over the cell's own charge, the load and the leakage aside, over a rise and a fall.", ""]
     lines += summary(page_list, found)
     for page in page_list:
         lines += cell_table(page, [row for row in found if row.page is page])
