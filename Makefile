@@ -121,23 +121,18 @@ build/datasheet-commit: FORCE
 	@{ git log -1 --format=%H -- $(FIGURE_SOURCES); git status --porcelain -- $(FIGURE_SOURCES); } > $@.new
 	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
-build/datasheets/index.rst: build/datasheet-commit $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(LEF) $(SOURCES) cistack/block.py $(wildcard cistack/datasheet/*.py) $(VENV)/done
-	rm -rf build/datasheets
-	$(PY) -m cistack.datasheet --out build/datasheets --lef build/lef
-
-# A PDF carries its creation time and never equals a rebuilt one, so the printed pages stay out of build/datasheets
-build/pdf/%.pdf: build/datasheets/index.rst cistack/datasheet/a4.yaml cistack/datasheet/printed.py
-	$(PY) -m cistack.datasheet.printed build/datasheets/$*.rst --out build/pdf
-
-# ENERGY TABLE
-# The same runs as the datasheets' timing points at the typical corner, so both give one energy for each row
+# The energy table is written from the datasheets' own runs at the typical corner, so both give one energy for each row
 ENERGY := build/energy/energy.rst build/energy/energy.svg
 
 energy: $(ENERGY)
 
-$(ENERGY) &: build/datasheet-commit $(EXTRACTED) $(KIT_EXTRACTED) $(SOURCES) $(wildcard cistack/datasheet/*.py) $(VENV)/done
-	rm -rf build/energy build/energy-runs
-	$(PY) -m cistack.datasheet.energy --out build/energy --work build/energy-runs
+build/datasheets/index.rst $(ENERGY) &: build/datasheet-commit $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(LEF) $(SOURCES) cistack/block.py $(wildcard cistack/datasheet/*.py) $(VENV)/done
+	rm -rf build/datasheets build/energy
+	$(PY) -m cistack.datasheet --out build/datasheets --energy build/energy --lef build/lef
+
+# A PDF carries its creation time and never equals a rebuilt one, so the printed pages stay out of build/datasheets
+build/pdf/%.pdf: build/datasheets/index.rst cistack/datasheet/a4.yaml cistack/datasheet/printed.py
+	$(PY) -m cistack.datasheet.printed build/datasheets/$*.rst --out build/pdf
 
 # The threshold bench covers every logic cell of the library; it is committed, so it is written on request
 bench: $(VENV)/done

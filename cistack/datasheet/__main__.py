@@ -8,7 +8,7 @@ from cistack import kit, logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS, Cell
 from cistack.characterise import CharacteriseError, corners
-from cistack.datasheet import collect, figures, pages
+from cistack.datasheet import collect, energy, figures, pages
 from cistack.datasheet.measure import DatasheetError
 from cistack.template import TEMPLATE
 
@@ -94,6 +94,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells of the table (default: every cell)")
     parser.add_argument("--work", default="build/datasheet")
     parser.add_argument("--out", default="doc/datasheets")
+    parser.add_argument("--energy", default="doc", help="folder of the energy table, written with every cell's pages")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
@@ -135,6 +136,10 @@ def main(argv=None):
         if not options.cells:
             (out / "index.rst").write_text(index(written, corners()[0]))
             print(out / "index.rst")
+            logic_pages = [page for page in written if page.input_order]
+            for key, closure in energy.write(options.energy, logic_pages, corners()[0], source):
+                print(f"{key}: the parts miss the total by {closure * 100:+.1f} %")
+            print(Path(options.energy) / "energy.rst")
     except (kit.KitError, DatasheetError, CharacteriseError, figures.FigureError, schematics.SchematicError, logic.LogicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

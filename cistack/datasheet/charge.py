@@ -240,10 +240,10 @@ def split(circuit, vectors, values, output, inputs, rises, load, vdd, held):
     stage_of = stages(circuit)
 
     # CHARGE AT EACH NODE
-    rate = {net: zero for net in voltage if net not in held_nets}     # current into the node's own capacitance
-    tied = dict.fromkeys(rate, 0.0)         # charge on capacitance whose far side is VDD
-    lifted = dict.fromkeys(rate, 0.0)       # let in from VSS through a channel, which VDD never paid
-    at_vdd = zero                           # displacement at VDD's own terminals
+    stored = {net: 0.0 for net in voltage if net not in held_nets}   # charge on the node's own capacitance
+    tied = dict.fromkeys(stored, 0.0)       # of it, on capacitance whose far side is VDD
+    lifted = dict.fromkeys(stored, 0.0)     # let in from VSS through a channel, which VDD never paid
+    at_vdd = 0.0                            # displacement at VDD's own terminals
     pulled, pushed = {}, {}                 # channel current from VDD and into VSS, by stage
     for device in circuit.devices:
         ids, sdint, cjd, cjs = (vectors[name] for name in device.channel())
@@ -252,11 +252,11 @@ def split(circuit, vectors, values, output, inputs, rises, load, vdd, held):
         stage = stage_of[drain if drain not in RAILS else source]
         for terminal, net in zip(TERMINALS, device.nets):
             share = {"d": 1, "s": -1}.get(terminal, 0)
-            displaced = added(vectors[device.probe(terminal)], channel, -share)
-            if net in rate:
-                rate[net] = added(rate[net], displaced)
+            displaced = integral(time, added(vectors[device.probe(terminal)], channel, -share))
+            if net in stored:
+                stored[net] += displaced
             elif net == "vdd":
-                at_vdd = added(at_vdd, displaced)
+                at_vdd += displaced
         for net, capacitance in ((drain, cjd), (source, cjs)):
             if bulk == "vdd" and net in tied:
                 tied[net] += swept(capacitance, [v - b for v, b in zip(voltage[net], voltage[bulk])])
@@ -267,16 +267,15 @@ def split(circuit, vectors, values, output, inputs, rises, load, vdd, held):
                 flows, along = (pulled, sign) if net == "vdd" else (pushed, -sign)
                 flows[stage] = added(flows.get(stage, zero), channel, along)
     for capacitor in circuit.capacitors:
-        current = vectors[capacitor.current()]
+        moved = integral(time, vectors[capacitor.current()])
         for near, far, sign in ((capacitor.nets[0], capacitor.nets[1], 1), (capacitor.nets[1], capacitor.nets[0], -1)):
-            if near in rate:
-                rate[near] = added(rate[near], current, sign)
+            if near in stored:
+                stored[near] += sign * moved
                 if far == "vdd":
-                    tied[near] += sign * integral(time, current)
+                    tied[near] += sign * moved
             elif near == "vdd":
-                at_vdd = added(at_vdd, current, sign)
+                at_vdd += sign * moved
     swing = values["vafter"] - values["vbefore"]
-    stored = {net: integral(time, current) for net, current in rate.items()}
     stored[out] += load * swing
 
     # WHERE VDD'S CHANNEL CURRENT GOES
@@ -285,11 +284,11 @@ def split(circuit, vectors, values, output, inputs, rises, load, vdd, held):
     # What VSS let in goes first to the nodes that end low, then comes off the inner nodes, because it reaches the
     # output through them. Within each stage the rising nodes keep no more than VDD let in, and the excess is kept
     # apart so that closure judges it.
-    fed = {net for net in rate if voltage[net][-1] > vdd / 2 or voltage[net][-1] - voltage[net][0] > RISE * vdd}
+    fed = {net for net in stored if voltage[net][-1] > vdd / 2 or voltage[net][-1] - voltage[net][0] > RISE * vdd}
     short = back = bounded = 0.0
     taken = {out: 0.0, "inner": 0.0}
     for stage in sorted(set(stage_of.values())):
-        members = [net for net in rate if stage_of.get(net) == stage]
+        members = [net for net in stored if stage_of.get(net) == stage]
         current, sunk = pulled.get(stage, zero), pushed.get(stage, zero)
         through = integral(time, [min(max(a, 0.0), max(b, 0.0)) for a, b in zip(current, sunk)])
         short += through
@@ -315,7 +314,7 @@ def split(circuit, vectors, values, output, inputs, rises, load, vdd, held):
     leaked = -values["ibefore"] * middle + held * (time[-1] - middle)
     inner_tied = sum(charge for net, charge in tied.items() if net != out)
     return Split(load=loaded, output=taken[out] - tied[out] - loaded, internal=taken["inner"] - inner_tied, short=short,
-                 coupling=integral(time, at_vdd) + sum(tied.values()) + back, leakage=held * INTERVAL,
+                 coupling=at_vdd + sum(tied.values()) + back, leakage=held * INTERVAL,
                  total=-values["qvdd"] - leaked, pin=-values["qpin"], bounded=bounded)
 
 

@@ -95,14 +95,12 @@ class Figures:
     rails: float = None                              # A
 
 
-def job_list(subjects, work, points=False):
-    """(subject, corner, kind, argument) for every run, in a fixed order; points asks for the typical timing points alone."""
+def job_list(subjects, work):
+    """(subject, corner, kind, argument) for every run, in a fixed order."""
     found = []
-    for corner in corners()[:1] if points else corners():
+    for corner in corners():
         for subject in subjects:
-            if points:
-                found += [(subject.name, corner, "point", job) for job in measure.arcs(subject, corner, work)]
-            elif subject.inputs:
+            if subject.inputs:
                 found.append((subject.name, corner, "transfer", subject))
                 found += [(subject.name, corner, "point", job) for job in measure.arcs(subject, corner, work)]
                 found.append((subject.name, corner, "leakage", measure.leakage_job(subject, corner, work)))
@@ -133,9 +131,9 @@ def _run(packed):
     return run(*packed)
 
 
-def collect(subjects, work, cores, points=False):
+def collect(subjects, work, cores):
     """{(subject name, corner name): Figures}"""
-    entries = job_list(subjects, work, points)
+    entries = job_list(subjects, work)
     with multiprocessing.get_context("fork").Pool(cores) as pool:
         done = pool.map(_run, [(entry, work) for entry in entries], chunksize=1)
     failed = [error for _, error in done if error]

@@ -54,7 +54,7 @@ The venv takes every package at the version in `constraints.txt`, so two clean i
 
 `make block` builds our platform under `build/platform/` and places and routes the block in `block/` with OpenROAD-flow-scripts (`doc/block.rst`), and `python -m cistack.block` prints its cell count by cell and its utilisation. `make block-kit` routes the same block on the kit's ORFS platform, outside `make all`, and `make block-table` prints both runs side by side.
 
-`make energy` writes the energy table into `build/energy/` (`energy.rst` and its figure `energy.svg`), and `make views` copies both into `doc/`. Each row is taken from the same run as the datasheets' timing point of that pin, side state and edge, on the extracted netlist with a probe of 0 V on every device terminal, so the table's own energy equals the datasheets' switching energy, which a unit test holds. A row whose parts miss the run's supply charge by more than 3 % is marked in the table and stands in `signoff/pending`.
+`make energy` writes the energy table into `build/energy/` (`energy.rst` and its figure `energy.svg`), and `make views` copies both into `doc/`. The datasheet command writes it from its own runs, so `make energy` and `make datasheets` are one step. Each row is the run of the datasheets' timing point of that pin, side state and edge, on the extracted netlist with a probe of 0 V on every device terminal, so the table's own energy equals the datasheets' switching energy, which a unit test holds. A row whose parts miss the run's supply charge by more than 3 % is marked in the table and stands in `signoff/pending`.
 
 `make datasheets` writes a datasheet for every cell into `build/datasheets/`, and `make views` copies the pages over the committed ones in `doc/datasheets/`. It also prints each datasheet to an A4 PDF in `build/pdf/` with rst2pdf. The PDFs are never committed and stay outside `build/datasheets/`, because a PDF carries its creation time and never equals a rebuilt one, and a unit test counts their pages. The figures are measured with ngspice on the netlists that `signoff extract` writes, for our cells and for the kit's cells of the same function alike. The kit's cells are extracted from the kit's GDS by `signoff extract signoff/kit.toml`, a configuration that lists them and is used for nothing else, so nothing of the kit is copied into the project. Each page names the last commit that changed the sources of its figures (`cells/`, `cistack/`, `signoff/kit.toml` and the locked limits), so a change there needs a new page in a following commit, and signoff's `rebuilt` check holds the committed pages to the rebuilt ones.
 
