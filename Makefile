@@ -134,9 +134,11 @@ build/datasheets/index.rst $(ENERGY) &: build/datasheet-commit $(EXTRACTED) $(KI
 build/pdf/%.pdf: build/datasheets/index.rst cistack/datasheet/a4.yaml cistack/datasheet/printed.py
 	$(PY) -m cistack.datasheet.printed build/datasheets/$*.rst --out build/pdf
 
-# The threshold bench covers every logic cell of the library; it is committed, so it is written on request
+# The threshold bench covers every logic cell of the library and the leakage bench every low-leakage variant;
+# both are committed, so they are written on request
 bench: $(VENV)/done
 	$(PY) -m cistack.threshold --deck
+	$(PY) -m cistack.lowleak --deck
 
 test: $(VENV)/done
 	@TIMEFORMAT="stage test: %0R s"; time $(PY) -m pytest -q tests

@@ -40,3 +40,47 @@ module ctrl_pick (
   OAI211_X1 gate (.A1(a1), .A2(a2), .B(b), .C(c), .Y(y));
 
 endmodule
+
+// IDLE PART
+// The low-leakage variants, which only ctrl_idle uses. The platform puts them in DONT_USE_CELLS, which keeps ABC
+// and the resizer from using them in the ordinary logic.
+
+// Idle inverter: INV_X1_LL, y = !a
+module ctrl_idle_inv (
+  input  logic a,
+  output logic y
+);
+
+  INV_X1_LL inverter (.A(a), .Y(y));
+
+endmodule
+
+// Idle NAND: NAND3_X1_LL, y = !(a & b & c)
+module ctrl_idle_nand3 (
+  input  logic a, b, c,
+  output logic y
+);
+
+  NAND3_X1_LL gate (.A(a), .B(b), .C(c), .Y(y));
+
+endmodule
+
+// Idle NOR: NOR3_X1_LL, y = !(a | b | c)
+module ctrl_idle_nor3 (
+  input  logic a, b, c,
+  output logic y
+);
+
+  NOR3_X1_LL gate (.A(a), .B(b), .C(c), .Y(y));
+
+endmodule
+
+// Idle AND-OR-invert: AOI21_X1_LL, y = !((a1 & a2) | b)
+module ctrl_idle_aoi21 (
+  input  logic a1, a2, b,
+  output logic y
+);
+
+  AOI21_X1_LL gate (.A1(a1), .A2(a2), .B(b), .Y(y));
+
+endmodule

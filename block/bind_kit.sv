@@ -41,3 +41,46 @@ module ctrl_pick (
   assign y = ~((a1 | a2) & b & c);
 
 endmodule
+
+// IDLE PART
+// The kit has no low-leakage set, so the idle part takes the kit's cells of the same function.
+
+// Idle inverter: sg13g2_inv_1, y = !a
+module ctrl_idle_inv (
+  input  logic a,
+  output logic y
+);
+
+  sg13g2_inv_1 inverter (.A(a), .Y(y));
+
+endmodule
+
+// Idle NAND: sg13g2_nand3_1, y = !(a & b & c)
+module ctrl_idle_nand3 (
+  input  logic a, b, c,
+  output logic y
+);
+
+  sg13g2_nand3_1 gate (.A(a), .B(b), .C(c), .Y(y));
+
+endmodule
+
+// Idle NOR: sg13g2_nor3_1, y = !(a | b | c)
+module ctrl_idle_nor3 (
+  input  logic a, b, c,
+  output logic y
+);
+
+  sg13g2_nor3_1 gate (.A(a), .B(b), .C(c), .Y(y));
+
+endmodule
+
+// Idle AND-OR-invert: sg13g2_a21oi_1, y = !((a1 & a2) | b)
+module ctrl_idle_aoi21 (
+  input  logic a1, a2, b,
+  output logic y
+);
+
+  sg13g2_a21oi_1 gate (.A1(a1), .A2(a2), .B1(b), .Y(y));
+
+endmodule

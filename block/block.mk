@@ -46,6 +46,11 @@ $(BLOCK_PLATFORM)/config.mk: block/platform.mk $(BLOCK_SCRIPTS) $(KIT_TECH_LEF) 
 # The run folder is removed first, because ORFS does not redo a stage when only the platform's scripts or the
 # design config change. Yosys's ABC hangs where TMPDIR is long or TERM is unset, so both are set. The commit,
 # command and wall time of the run are kept in run.txt, which every figure report of the run repeats.
+# ORFS runs to synthesis first and then on to finish, so that $4, a command on the results folder, can stop the
+# run before the floorplan.
+orfs-stage = TMPDIR=/tmp TERM=$${TERM:-dumb} $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/$1 WORK_HOME=$(CURDIR)/$2 NUM_CORES=$(BLOCK_CORES) $3
+
 define orfs-run
 	rm -rf $1
 	mkdir -p $1
@@ -53,14 +58,24 @@ define orfs-run
 	{ echo "run commit $$commit$${changes:+ with uncommitted changes}"; \
 	  echo "run command make $(or $(MAKECMDGOALS),all) BLOCK_CORES=$(BLOCK_CORES)"; } > $1/run.txt
 	begun=$$(date +%s) && \
-	TMPDIR=/tmp TERM=$${TERM:-dumb} $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-		DESIGN_CONFIG=$(CURDIR)/$2 WORK_HOME=$(CURDIR)/$1 NUM_CORES=$(BLOCK_CORES) finish && \
+	$(call orfs-stage,$2,$1,synth) && \
+	$(if $4,$4 &&) \
+	$(call orfs-stage,$2,$1,finish) && \
 	seconds=$$(($$(date +%s) - begun)) && echo "run wall_time $$seconds s" >> $1/run.txt && \
 	echo "stage $3: $$seconds s"
 endef
 
-$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: $(BLOCK_PLATFORM)/config.mk $(BLOCK_SOURCES)
-	$(call orfs-run,$(BLOCK_WORK),block/config.mk,block)
+# NETLIST CHECKS
+# Signoff's routed check wants an instance of every row cell, so a netlist that lacks one stops the flow after
+# synthesis, before anything is placed, and again after finish. The same check refuses an _LL instance outside
+# the idle part. The final netlist is checked as well, because the floorplan's timing repair in ORFS does not
+# read DONT_USE_CELLS.
+block-netlist-check = $(PY) -m cistack.block --netlist $1
+
+$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: $(BLOCK_PLATFORM)/config.mk $(BLOCK_SOURCES) cistack/block.py \
+		$(VENV)/done
+	$(call orfs-run,$(BLOCK_WORK),block/config.mk,block,$(call block-netlist-check,$(BLOCK_RESULTS)/1_2_yosys.v))
+	$(call block-netlist-check,$(BLOCK_RESULTS)/6_final.v)
 
 # The kit's run uses the kit's ORFS platform where it is installed. It stays out of 'make all'.
 block-kit: $(KIT_RESULTS)/6_final.odb $(KIT_RESULTS)/6_final.gds $(KIT_FIGURES)

@@ -2,7 +2,8 @@
 // The two NAND4 gates of valid's OR tree, three OAI211 gates of the encoder, the AOI22 of parity's last stage and
 // the output drivers are library cells, instantiated by name through ctrl_nand4, ctrl_pick, ctrl_choose and
 // ctrl_drive, which bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves
-// through ctrl_drive, an inverting X4 driver, so the logic computes the complement of each output.
+// through ctrl_drive, an inverting X4 driver, so the logic computes the complement of each output. The standby
+// status is built by ctrl_idle from the low-leakage cells alone.
 
 module cistack_ctrl (
   input  logic [15:0] request,
@@ -10,6 +11,7 @@ module cistack_ctrl (
   output logic [3:0]  index,     // lowest asserted request
   output logic [15:0] grant,     // one-hot of index, zero when no request
   output logic        parity,    // even parity over request
+  output logic        standby,   // no grant among requests 12 to 15
   output logic [3:0]  identity   // fixed field
 );
 
@@ -78,15 +80,42 @@ module cistack_ctrl (
   ctrl_choose last (.select(half_parity[0]), .select_n(~half_parity[0]), .a(~half_parity[1]), .b(half_parity[1]),
                     .y(parity_n));
 
-  // OUTPUT DRIVERS
-  logic [21:0] complement, driven;
-  assign complement = {~valid_logic, ~index_logic, ~grant_logic, parity_n};
-  assign {valid, index, grant, parity} = driven;
+  // STANDBY
+  // The requesters of the last quad (12 to 15) may stay idle while none of them is granted, that is while the
+  // quad holds no request or a lower quad holds one.
+  logic standby_n;
 
-  for (genvar bit_index = 0; bit_index < 22; bit_index++) begin : drivers
+  ctrl_idle idle (.request(request[15:12]), .lower_n(quad_n), .standby_n(standby_n));
+
+  // OUTPUT DRIVERS
+  // standby takes the top driver, so the drivers of the other outputs keep their indices
+  logic [22:0] complement, driven;
+  assign complement = {standby_n, ~valid_logic, ~index_logic, ~grant_logic, parity_n};
+  assign {standby, valid, index, grant, parity} = driven;
+
+  for (genvar bit_index = 0; bit_index < 23; bit_index++) begin : drivers
     ctrl_drive driver (.a(complement[bit_index]), .y(driven[bit_index]));
   end
 
   assign identity = IDENTITY;
+
+endmodule
+
+// Standby of the last quad, made of the low-leakage cells alone. The platform keeps ABC off them, so each is
+// instantiated by name here, and the flow's netlist check refuses an _LL instance outside this module's instance.
+module ctrl_idle (
+  input  logic [3:0] request,    // requests 12 to 15
+  input  logic [2:0] lower_n,    // no request in quads 0, 1 and 2
+  output logic       standby_n   // a request of the quad is granted
+);
+
+  logic upper_n;               // none of requests 13 to 15
+  logic first_n;               // request 12 clear
+  logic lower;                 // some request in quads 0 to 2
+
+  ctrl_idle_nor3 upper (.a(request[1]), .b(request[2]), .c(request[3]), .y(upper_n));
+  ctrl_idle_inv first (.a(request[0]), .y(first_n));
+  ctrl_idle_nand3 below (.a(lower_n[0]), .b(lower_n[1]), .c(lower_n[2]), .y(lower));
+  ctrl_idle_aoi21 status (.a1(upper_n), .a2(first_n), .b(lower), .y(standby_n));
 
 endmodule

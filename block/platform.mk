@@ -13,7 +13,10 @@ export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 # CELL ROLES
 export PLACE_SITE = cistack_12t
 export FILL_CELLS ?= FILL_X4 FILL_X2 FILL_X1
-export DONT_USE_CELLS = TAP $(FILL_CELLS)
+# The low-leakage variants are 1.9 to 3.3 times slower, so they are kept from ABC and the resizer and reach the
+# block only by name in its idle part. Their names come from the GDS folder, which holds every cell with a LEF.
+LOW_LEAKAGE_CELLS = $(sort $(patsubst %.gds,%,$(notdir $(wildcard $(PLATFORM_DIR)/gds/*_LL.gds))))
+export DONT_USE_CELLS = TAP $(FILL_CELLS) $(LOW_LEAKAGE_CELLS)
 export TIEHI_CELL_AND_PORT = TIE HI
 export TIELO_CELL_AND_PORT = TIE LO
 export MIN_BUF_CELL_AND_PORTS = BUF_X4 A X

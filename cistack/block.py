@@ -6,9 +6,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cistack import kit
-from cistack.cells import CELLS
+from cistack.cells import CELLS, LOGIC
 
-FINAL_DEF = "build/block/results/ihp-sg13g2/cistack_ctrl/base/6_final.def"
+RESULTS = "build/block/results/ihp-sg13g2/cistack_ctrl/base"
+FINAL_DEF = f"{RESULTS}/6_final.def"
+SYNTHESISED = f"{RESULTS}/1_2_yosys.v"
+FINAL_NETLIST = f"{RESULTS}/6_final.v"
 OURS_TYPICAL = "build/block/figures_typ_1p20V_25C.rpt"
 OURS_SLOW = "build/block/figures_slow_1p08V_125C.rpt"
 KIT_TYPICAL = "build/block-kit/figures_typ_1p20V_25C.rpt"
@@ -159,6 +162,111 @@ def figures(def_path, lef_folder="lef", site=("cistack_12t", 0.48, 5.04)):
     cell_area = sum(count * known[cell][0] * known[cell][1] for cell, count in counts.items() if cell not in fillers)
     core_area = sum(across * high * width * height for _, across, high in rows)
     return Figures(counts, cell_area, core_area)
+
+
+# NETLISTS
+# Yosys's netlist after synthesis and OpenROAD's final one, both flat, with the RTL's hierarchy in the names
+IDLE_PART = "idle."           # ctrl_idle's instance in cistack_ctrl
+LOW_LEAKAGE = "_LL"
+DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1", "assign", "parameter",
+                "localparam", "defparam"}
+TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d*'[sS]?[bodhBODH][0-9a-fA-FxXzZ_?]+|\d+|\S")
+REMARK = re.compile(r"//[^\n]*|/\*.*?\*/|\(\*.*?\*\)", re.S)
+
+
+def read_netlist(path):
+    """[(instance, master)] of every cell instance of a flat structural Verilog netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise BlockError(f"{path}: missing; run 'make block' first") from None
+
+    # Comments and attributes are blanked, keeping their line breaks for the line numbers
+    text = REMARK.sub(lambda match: re.sub(r"[^\n]", " ", match.group()), text)
+    tokens = [(match.group(), text.count("\n", 0, match.start()) + 1) for match in TOKEN.finditer(text)]
+    position = 0
+
+    def take():
+        nonlocal position
+        if position == len(tokens):
+            raise BlockError(f"{path}: ends inside a module")
+        position += 1
+        return tokens[position - 1]
+
+    def fail(token, line):
+        raise BlockError(f"{path}:{line}: can't read '{token}'")
+
+    def balanced():
+        depth = 1
+        while depth:
+            token, _ = take()
+            depth += {"(": 1, ")": -1}.get(token, 0)
+
+    def until_semicolon():
+        while take()[0] != ";":
+            pass
+
+    def identifier(token, line):
+        if not re.fullmatch(r"\\\S+|[A-Za-z_][\w$]*", token):
+            fail(token, line)
+        return token.removeprefix("\\")
+
+    modules, instances = [], []
+    while position < len(tokens):
+        token, line = take()
+        if token != "module":
+            fail(token, line)
+        modules.append(identifier(*take()))
+        until_semicolon()
+        while (token := take())[0] != "endmodule":
+            word, line = token
+            if word in DECLARATIONS:
+                until_semicolon()
+                continue
+            master = identifier(word, line)
+            name, line = take()
+            if name == "#":
+                if take()[0] != "(":
+                    fail(name, line)
+                balanced()
+                name, line = take()
+            name = identifier(name, line)
+            if (opening := take())[0] != "(":
+                fail(*opening)
+            balanced()
+            if (closing := take())[0] != ";":
+                fail(*closing)
+            instances.append((name, master))
+    if not modules:
+        raise BlockError(f"{path}: no module")
+    if len(modules) > 1:
+        raise BlockError(f"{path}: {len(modules)} modules ({' '.join(modules)}), not one flat netlist")
+    if not instances:
+        raise BlockError(f"{path}: no cell instance")
+    return instances
+
+
+def netlist_faults(instances, cells=None):
+    """Why a netlist of the block would fail signoff's routed check: a row cell with no instance, or a low-leakage
+    instance outside the idle part. The row cells are those with a logic function, TIE included because Yosys
+    maps the constants onto it. TAP and the fillers are placed later by the flow."""
+    masters = {master for _, master in instances}
+    missing = [name for name in (LOGIC if cells is None else cells) if name not in masters]
+    stray = sorted(f"{name} ({master})" for name, master in instances
+                   if master.endswith(LOW_LEAKAGE) and not name.startswith(IDLE_PART))
+    faults = []
+    if missing:
+        faults.append(f"no instance of {' '.join(missing)}")
+    if stray:
+        faults.append(f"{LOW_LEAKAGE} cells outside the idle part ({IDLE_PART}*): {', '.join(stray)}")
+    return faults
+
+
+def check_netlist(path, cells=None):
+    instances = read_netlist(path)
+    if faults := netlist_faults(instances, cells):
+        raise BlockError(f"{path}: {'; '.join(faults)}")
+    return instances
 
 
 # FIGURE REPORT OF block/figures.tcl
@@ -424,10 +532,17 @@ def main(argv=None):
     parser.add_argument("--ours", default=OURS_TYPICAL)
     parser.add_argument("--ours-slow", default=OURS_SLOW)
     parser.add_argument("--kit", default=KIT_TYPICAL)
+    parser.add_argument("--netlist", help="fail unless the netlist holds every row cell, and _LL cells only in the idle part")
     options = parser.parse_args(argv)
     try:
         if options.table:
             print("\n".join(compare(options.ours, options.ours_slow, options.kit, options.lef)))
+            return 0
+        if options.netlist:
+            instances = check_netlist(options.netlist)
+            low_leakage = sum(master.endswith(LOW_LEAKAGE) for _, master in instances)
+            print(f"{options.netlist}: {len(instances)} instances, every one of the {len(LOGIC)} row cells with "
+                  f"logic, {low_leakage} {LOW_LEAKAGE} instances, all in the idle part")
             return 0
         found = figures(options.def_file, options.lef)
     except (BlockError, kit.KitError) as error:

@@ -192,21 +192,26 @@ def variant(source, width):
 def study(name, widths, corner_name, work, cells="cells"):
     """{width: {sweep: threshold}} of the schematic at every width, from one ngspice run."""
     source = schematics.read(Path(cells) / f"{name}.spice")
-    ports, found = sweeps(name, cells)
     folder = Path(work) / corner_name / name
     folder.mkdir(parents=True, exist_ok=True)
-    entries, includes = [], []
+    subcircuits = {}
     for width in widths:
         subcircuit, text = variant(source, width)
         (folder / f"{subcircuit}.spice").write_text(text)
-        includes.append(f".include {subcircuit}.spice")
-        entries.append((subcircuit, ports, [Sweep(subcircuit, s.pin, s.side, s.output, s.index) for s in found]))
-    text = deck(entries, includes + models(corner(corner_name)))
-    output = simulate(folder, "study", text)
+        subcircuits[width] = subcircuit
+    return study_subcircuits(name, subcircuits, corner_name, folder, [f".include {s}.spice" for s in subcircuits.values()], cells)
+
+
+def study_subcircuits(name, subcircuits, corner_name, folder, includes, cells="cells"):
+    """{key: {sweep: threshold}} for copies of a cell's schematic, each a subcircuit of subcircuits[key], in one run."""
+    ports, found = sweeps(name, cells)
+    entries = [(subcircuit, ports, [Sweep(subcircuit, s.pin, s.side, s.output, s.index) for s in found])
+               for subcircuit in subcircuits.values()]
+    output = simulate(folder, "study", deck(entries, list(includes) + models(corner(corner_name))))
     result = {}
-    for width, (subcircuit, _, variant_sweeps) in zip(widths, entries):
-        values = read(output, variant_sweeps, folder / "study.log")
-        result[width] = {original: values[copy] for original, copy in zip(found, variant_sweeps)}
+    for key, (subcircuit, _, variant_sweeps) in zip(subcircuits, entries):
+        values = read(output, variant_sweeps, Path(folder) / "study.log")
+        result[key] = {original: values[copy] for original, copy in zip(found, variant_sweeps)}
     return result
 
 

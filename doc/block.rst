@@ -1,16 +1,17 @@
 Routed block
 ============
 
-``cistack_ctrl`` is a small combinational control block that we place and route with our own cells, so that every row cell is proved in a routed layout. It takes a vector of 16 requests and gives the lowest asserted request as an index, the one-hot grant of that index, the parity of the requests and a fixed identity field. The identity field is tied to ``0110``, so the block holds TIE cells. The RTL is ``block/cistack_ctrl.sv``.
+``cistack_ctrl`` is a small combinational control block that we place and route with our own cells, so that every row cell is proved in a routed layout. It takes a vector of 16 requests and gives the lowest asserted request as an index, the one-hot grant of that index, the parity of the requests, a standby status of the last four requests and a fixed identity field. The identity field is tied to ``0110``, so the block holds TIE cells. The RTL is ``block/cistack_ctrl.sv``.
 
-Every logic output leaves through a strong inverter, as the outputs of our users' control blocks do, and the logic computes the complement of each output. Four parts of the logic are library cells that the RTL instantiates by name through small modules:
+Every logic output leaves through a strong inverter, as the outputs of our users' control blocks do, and the logic computes the complement of each output. Five parts of the logic are library cells that the RTL instantiates by name through small modules:
 
 - ``valid`` is an OR tree, a NOR over each pair of requests and a NAND4 over each half of the pairs (``ctrl_nand4``).
 - Bit 1 of ``index`` is set where the lowest request is the third or fourth of its quad. For quads 1 to 3 that case is one OAI211 (``ctrl_pick``) of the quad's upper pair, the NOR of its lower pair and the emptiness of every lower quad.
 - The last stage of ``parity`` is an XNOR of the halves' parities, drawn as an AOI22 that picks the upper half's parity or its complement by the lower half's (``ctrl_choose``).
 - Every output leaves through an X4 inverter (``ctrl_drive``).
+- ``standby`` is built from the four low-leakage cells alone, in the idle part ``ctrl_idle`` (see below).
 
-``block/bind.sv`` binds these modules to NAND4_X1, OAI211_X1, AOI22_X1 and INV_X4, and ``block/bind_kit.sv`` binds them to the kit's ``sg13g2_nand4_1``, ``sg13g2_a22oi_1`` and ``sg13g2_inv_4``. The kit has no OAI211, so its ``ctrl_pick`` holds the function and synthesis maps it onto the kit's cells. Both runs therefore route one RTL. ABC in area mode left NAND4_X1 and AOI22_X1 out of free mappings of this block, and used OAI211_X1 once in one run and not at all in another, so the RTL names all three. The grant is found from the requests, not decoded from ``index``, which keeps it off the encoder's path. An encoder that chose between the halves' encodings with three AOI22 (the block of commit 251b511) kept 0.382 ns of slack at the slow corner, but its logic took 2168 um² and drew 1.39 times the power of this one, so it was dropped. The rest of the logic is mapped by ABC. ``tests/test_block_rtl.py`` flattens the RTL with each binding in Yosys and simulates every one of the 65536 request vectors with Icarus Verilog, on our cells' Verilog models and on the kit's. No output differs from the behaviour in the table below, and a NAND4 model that gives the AND, an AOI22 model with its pairs crossed and an OAI211 model with A1 and B swapped each make the bench count wrong outputs.
+``block/bind.sv`` binds these modules to NAND4_X1, OAI211_X1, AOI22_X1, INV_X4 and the idle part's INV_X1_LL, NAND3_X1_LL, NOR3_X1_LL and AOI21_X1_LL, and ``block/bind_kit.sv`` binds them to the kit's ``sg13g2_nand4_1``, ``sg13g2_a22oi_1``, ``sg13g2_inv_4``, ``sg13g2_inv_1``, ``sg13g2_nand3_1``, ``sg13g2_nor3_1`` and ``sg13g2_a21oi_1``. The kit has no OAI211, so its ``ctrl_pick`` holds the function and synthesis maps it onto the kit's cells. Both runs therefore route one RTL. ABC in area mode left NAND4_X1 and AOI22_X1 out of free mappings of this block, and used OAI211_X1 once in one run and not at all in another, so the RTL names all three. The grant is found from the requests, not decoded from ``index``, which keeps it off the encoder's path. An encoder that chose between the halves' encodings with three AOI22 (the block of commit 251b511) kept 0.382 ns of slack at the slow corner, but its logic took 2168 um² and drew 1.39 times the power of this one, so it was dropped. The rest of the logic is mapped by ABC. ``tests/test_block_rtl.py`` flattens the RTL with each binding in Yosys and simulates every one of the 65536 request vectors with Icarus Verilog, on our cells' Verilog models and on the kit's. No output differs from the behaviour in the table below, and a NAND4 model that gives the AND, an AOI22 model with its pairs crossed and an OAI211 model with A1 and B swapped each make the bench count wrong outputs.
 
 .. list-table::
    :header-rows: 1
@@ -40,12 +41,45 @@ Every logic output leaves through a strong inverter, as the outputs of our users
      - output
      - 1
      - XOR of all requests (even parity bit)
+   * - ``standby``
+     - output
+     - 1
+     - asserted when none of requests 12 to 15 is granted
    * - ``identity``
      - output
      - 4
      - constant ``0110``
 
 The block has no register, so ``block/constraint.sdc`` bounds every path with a virtual clock of 5 ns and input and output delays of 1 ns each. Every output carries 6 fF, about four INV_X1 inputs and their wire. Every input has a transition of 0.02 ns, which is what a four-unit buffer gives into one port buffer and its wire (about 5 fF) at the typical corner. At 5 fF the transition tables give 0.018 ns to 0.019 ns for our BUF_X4 and 0.019 ns to 0.023 ns for the kit's sg13g2_buf_4 (fall and rise). The value lies just above the least input transition of both tables (0.0186 ns), so no delay is extrapolated. The SDC names no library cell, because the kit's run reads the same file and the kit's Liberty has no BUF_X4 (``set_driving_cell -lib_cell BUF_X4`` stops OpenROAD there with STA-0453).
+
+Idle part
+~~~~~~~~~
+
+The low-leakage cells are 1.9 to 3.3 times slower than the standard cells and no smaller, so a free mapping has no reason to use them, and signoff's ``routed`` check would then fail for want of them. The block therefore holds an idle part, ``ctrl_idle`` (instance ``idle``), that instantiates each of them by name. It drives ``standby``, which is asserted while no request of the last quad (12 to 15) is granted, that is while the quad holds no request or a lower quad holds one. The requesters of that quad can stay idle while it is asserted. The idle part gives the complement, and ``ctrl_drive`` inverts it like every other output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Instance
+     - Cell
+     - Output
+   * - ``idle.upper.gate``
+     - NOR3_X1_LL
+     - none of requests 13 to 15
+   * - ``idle.first.inverter``
+     - INV_X1_LL
+     - request 12 clear
+   * - ``idle.below.gate``
+     - NAND3_X1_LL
+     - a request in quads 0 to 2, from the encoder's ``quad_n``
+   * - ``idle.status.gate``
+     - AOI21_X1_LL
+     - complement of ``standby``
+
+The platform's ``DONT_USE_CELLS`` holds every ``_LL`` cell that has a GDS in ``build/platform/gds/``, beside TAP and the fillers. ABC, and the resizer in placement, clock tree and routing, therefore do not put one into the ordinary logic. The floorplan's timing repair in this ORFS does not read ``DONT_USE_CELLS``, so the final netlist is checked as well (see Flow).
+
+The idle instances are not marked ``dont_touch``. In a trial with ``set_dont_touch`` on them in a ``PRE_FLOORPLAN_TCL`` hook, ``buffer_ports`` left ``request[12]`` to ``request[15]`` without a port buffer (RSZ-0085, a dont-touch instance in the fanout) and inserted 12 buffers instead of 16.
 
 Platform
 --------
@@ -83,8 +117,10 @@ A cell added to ``lef/`` therefore reaches the platform without a change in ``bl
      - OAI211_X1
    * - Last stage of ``parity``, by name in the RTL
      - AOI22_X1
-   * - Kept from synthesis
-     - TAP and the fillers
+   * - Idle part, by name in the RTL
+     - INV_X1_LL, NAND3_X1_LL, NOR3_X1_LL, AOI21_X1_LL
+   * - Kept from synthesis and resizing (``DONT_USE_CELLS``)
+     - TAP, the fillers and every ``_LL`` cell
    * - Logic
      - every other cell of the Liberty
 
@@ -105,7 +141,7 @@ Taps and power
 Flow
 ----
 
-``make block`` builds the platform and then runs ORFS to ``finish`` with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk``. Everything that the flow writes goes under ``build/block/`` (``WORK_HOME``), and the final database and GDS are ``build/block/results/ihp-sg13g2/cistack_ctrl/base/6_final.odb`` and ``6_final.gds``. ``make all`` includes the block.
+``make block`` builds the platform and then runs ORFS with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk``, first to ``synth`` and then to ``finish``. Everything that the flow writes goes under ``build/block/`` (``WORK_HOME``), and the final database and GDS are ``build/block/results/ihp-sg13g2/cistack_ctrl/base/6_final.odb`` and ``6_final.gds``. ``make all`` includes the block.
 
 - The settings that the kit's run shares (RTL, SDC, front end, ABC script, port buffering, ``PLACE_DENSITY`` and ``OR_SEED``) are in ``block/design.mk``, which ``block/config.mk`` includes. ``block/config.mk`` adds our platform folder, the floorplan and ``bind.sv``.
 - The run folder is deleted before every run, because ORFS does not redo a stage when only the platform's scripts or the design config change.
@@ -116,6 +152,17 @@ Flow
 - The floorplan is square at 40 % utilisation with a 5.04 um margin. ORFS then puts a BUF_X4 on every input port, which raises the utilisation. The outputs leave through the RTL's X4 inverters, so ``BUFFER_PORTS_ARGS = -inputs`` keeps the resizer from putting a buffer behind each of them.
 - Fillers go into every gap after routing. A trial of the platform on a hand-written netlist of INV_X1, NAND3_X1 and NOR3_X1, before the fillers were drawn, routed without a violation, but the kit's DRC found NW.b and NW.b1 between NWells a few sites apart, LU.a in NWell islands that held no TAP and pSD.a across a rail, and LVS found those islands untied.
 - The flow writes the commit, the command and its own wall time into ``build/block/run.txt``.
+
+Between the two ORFS runs, ``python -m cistack.block --netlist`` reads the Yosys netlist (``1_2_yosys.v``, from which this ORFS builds ``1_synth.odb``) and stops the flow before the floorplan if a row cell has no instance there, naming every such cell. It also fails on any ``_LL`` instance whose path does not begin with ``idle.``. The cells expected after synthesis are those of the cell table with a logic function, TIE included, because Yosys's ``hilomap`` maps the constants. TAP and the fillers are not expected, because ``tapcell`` and the filler placement add them after the floorplan. The same check runs on ``6_final.v`` after ``finish``, where it catches a cell that the resizer removed or swapped and an ``_LL`` cell that the floorplan's repair put into the logic. ``make block-kit`` runs the same two stages without the check, since the kit's cells are not ours.
+
+These runs exercised the check before the ``_LL`` views were in ``lef/`` and ``lib/``:
+
+- On the netlists of the routed run in ``build/block/`` (commit d0f6c7bb3a34 with uncommitted changes, before the idle part), it fails on both ``1_2_yosys.v`` and ``6_final.v`` with ``no instance of INV_X1_LL NAND3_X1_LL NOR3_X1_LL AOI21_X1_LL``.
+- ORFS's ``synth`` on the present RTL and platform, with the idle wrappers bound to INV_X1, NAND3_X1, NOR3_X1 and AOI21_X1 in a scratch binding, fails the check with the same four names.
+- With ``block/bind.sv`` on a platform without the ``_LL`` Liberty, Yosys stops at elaboration, so ``make block`` cannot pass synthesis until those views exist.
+- A trial platform held INV_X1, NAND3_X1, NOR3_X1 and AOI21_X1 copied under the ``_LL`` names in LEF, Liberty and GDS, so that only ``DONT_USE_CELLS`` told the copies apart. The check passed after synthesis (187 instances) and on the final netlist (180 instances, the four ``_LL`` cells in ``idle``), and the run on 2 cores took 85 s with no routing violation. The copies have the standard cells' timing, so the trial says nothing about the slack of ``standby`` on the real variants. With the ``_LL`` names left out of ``DONT_USE_CELLS``, ABC mapped 13 inverters onto INV_X1_LL and one gate onto NOR3_X1_LL, and the check named all 14.
+
+``tests/test_block_idle.py`` holds the check to netlists in ``tests/cases/``: one with every row cell passes, one without NOR2_X2 fails naming it, missing, truncated, garbled and hierarchical netlists fail, and an ``_LL`` instance outside ``idle`` fails, after synthesis and in a final netlist. It also reads ``DONT_USE_CELLS`` through ORFS from a platform folder with a GDS of every cell of the table.
 
 The flow extracts the routed layout with OpenRCX and times it at the typical corner only. The flow's own ``make lvs`` and its density fill are not used, and ``signoff`` checks the layout.
 
@@ -136,7 +183,7 @@ OpenSTA uses the same 0.1 where no activity is set, and ORFS's own final report 
 Results
 -------
 
-The figures below come from ``make block BLOCK_CORES=5`` on commit b2bff06d9aab, after ``make gds lef liberty`` on the sources of commit 0e6975b.
+The figures below predate the idle part and ``standby``, and the block has not been routed again since. They come from ``make block BLOCK_CORES=5`` on commit b2bff06d9aab, after ``make gds lef liberty`` on the sources of commit 0e6975b.
 
 .. list-table::
    :header-rows: 1
@@ -285,4 +332,4 @@ The flow of ``make block BLOCK_CORES=5`` took 81 s and that of ``make block-kit 
 Checks
 ------
 
-``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit b2bff06d9aab), the check found every cell in use, no DRC violation, and 770 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.
+``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check, after the flow's own netlist checks above. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit b2bff06d9aab), the check found every cell in use, no DRC violation, and 770 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.

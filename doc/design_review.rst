@@ -131,8 +131,8 @@ The findings below come from the design review of the architecture, which looked
    * - 24
      - Low-leakage target: splitting every NMOS into a series pair gains 3.7 times only where a lone NMOS is off. NAND3 with every input low already has three off NMOS in series, so its variant leaks 68.6 against 81.1 pA there, 1.18 times less.
      - high
-     - The target is the mean over input states at 125 °C, with the worst state reported. An NMOS already in a stack is not split, the study picks the PMOS length and width by least mean leakage among the sizes that pass the window, and a variant short of three times is a listed miss.
-     - The option set's study table and its leakage rows at ss come with the option set. Pending (``option:low_leakage``).
+     - The target is the mean over input states at 125 °C, with the worst state reported. An NMOS already in a stack is not split, the study keeps the PMOS length and width (and the split of a lone NMOS) with the least mean leakage among the candidates that pass the window, and a variant short of three times is a listed miss.
+     - The study's candidate tables in ``doc/lowleak/`` and ``doc/sizing.rst``, whose NAND3_X1_LL keeps no split and gains 1.26 times on the schematic, and the rows ``leakage_CELL`` that ``signoff run signoff/cistack.toml`` judges at ss on ``benches/leakage.sp``. All four variants fall short of three times and stand in ``signoff/pending`` with their measured ratios. ``tests/test_lowleak.py`` holds the choice and the split, and ``tests/test_hand_checks.py`` holds the bench to the off currents.
    * - 25
      - Hold near zero: a transmission-gate flip-flop holds within 4 ps of zero at every corner, so signoff's test that the cell is disturbed 30 % short of the constraint moves the data edge by about 1 ps and cannot pass except by noise.
      - high
@@ -146,8 +146,8 @@ The findings below come from the design review of the architecture, which looked
    * - 27
      - Low-leakage cells in the block: the variants are 1.9 to 3.3 times slower and no smaller, so Yosys never maps onto them and ``routed`` fails for unused row cells.
      - medium
-     - The block holds an idle part that instantiates each ``_LL`` cell by name, and a block of the option set alone puts the standard cells in ``DONT_USE_CELLS``.
-     - Signoff ``routed``, with the option set and the block. Pending (``option:low_leakage``).
+     - The block holds an idle part, ``ctrl_idle`` (instance ``idle``), that instantiates INV_X1_LL, NAND3_X1_LL, NOR3_X1_LL and AOI21_X1_LL by name and drives the output ``standby``. The platform puts every ``_LL`` cell in ``DONT_USE_CELLS``, and the netlist check refuses an ``_LL`` instance outside the idle part after synthesis and in the final netlist. A block of the option set alone would put the standard cells in ``DONT_USE_CELLS`` instead.
+     - Signoff ``routed`` on the block with the idle part. ``tests/test_block_rtl.py`` checks ``standby`` over all 65536 request vectors on both bindings, and counts wrong outputs with an AOI21_X1_LL model whose A1 and B are swapped. ``tests/test_block_idle.py`` holds ``DONT_USE_CELLS`` and fails a stray ``_LL`` instance after synthesis and in the final netlist. On a trial platform with renamed copies of the standard cells, ABC put 14 ``_LL`` cells into the logic without ``DONT_USE_CELLS`` and none with it.
    * - 28
      - Flip-flop threshold: a DC sweep of D leaves Q at a rail at either clock level, so a threshold row for a flip-flop has no figure and fails.
      - low
@@ -161,8 +161,8 @@ The findings below come from the design review of the architecture, which looked
    * - 30
      - With NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1 in the Liberty, ABC maps the block without NOR2_X2 and BUF_X4, and ``routed`` fails for each unused row cell.
      - high
-     - The block's idle part instantiates by name every row cell that the mapping leaves out, and a check after synthesis names any row cell still missing before routing.
-     - Pending: the five cells come after the flip-flops (``cell:NAND2_X1``, ``cell:NOR2_X1``, ``cell:XOR2_X1``, ``cell:XNOR2_X1``, ``cell:BUF_X1``), and the check after synthesis comes with the idle part of the option set (``block:synthesis_check``). Today ``signoff run signoff/cistack.toml``: ``routed`` finds every row cell in the block, and ``python -m cistack.block`` counts each in the final DEF.
+     - The block's idle part instantiates by name every row cell that the mapping leaves out (today the four ``_LL`` cells). ``make block`` runs ORFS to ``synth``, and ``python -m cistack.block --netlist`` on ``1_2_yosys.v`` stops the flow before the floorplan, naming each cell of the table with a logic function (TIE included) that has no instance. The same check runs on ``6_final.v``.
+     - ``tests/test_block_idle.py``: a netlist with every row cell passes, one without NOR2_X2 fails and names it, one without the four ``_LL`` cells names all four, and a missing, truncated or garbled netlist fails. On the netlists of the block before the idle part, and on ORFS ``synth`` of the present RTL with the idle part bound to standard cells, the check failed with ``no instance of INV_X1_LL NAND3_X1_LL NOR3_X1_LL AOI21_X1_LL``. The five cells of the next step are pending (``cell:NAND2_X1`` to ``cell:BUF_X1``).
    * - 31
      - One page can't hold AOI22_X1 as the pages were written, with every pin, input state, side state and both corners (37 cm of A4 at 6 pt without figures), and INV_X1 ran to three pages with the default style.
      - medium
@@ -181,8 +181,8 @@ The findings below come from the design review of the architecture, which looked
    * - 34
      - With BUF_X1 as the port buffer, BUF_X4 lives only in the block's idle part, and global placement's ``remove_buffers`` deletes it, so the check after synthesis passes and ``routed`` fails.
      - high
-     - Every instance of the idle part is marked ``set_dont_touch`` in a ``PRE_FLOORPLAN_TCL`` hook, and the ``_LL`` cells stay in ``DONT_USE_CELLS``.
-     - Signoff ``routed`` with BUF_X1 as the port buffer, and a flow test in which a placed idle BUF_X4 survives. Pending: BUF_X1 and the idle part come with the more cells and the option set (``cell:BUF_X1``, ``option:low_leakage``, ``block:synthesis_check``). Today the resizer's buffers are BUF_X4, and ``routed`` finds every row cell in the block.
+     - Every instance of the idle part is marked ``set_dont_touch`` in a ``PRE_FLOORPLAN_TCL`` hook, and the ``_LL`` cells stay in ``DONT_USE_CELLS``. A trial with the option set's idle part showed that such a hook also stops ``buffer_ports`` from buffering the inputs that feed a marked instance (RSZ-0085, 12 port buffers instead of 16), so the hook is left for the step that brings BUF_X1, where the idle inputs must come from internal nets or the mark must follow ``buffer_ports``.
+     - Signoff ``routed`` with BUF_X1 as the port buffer, and a flow test in which a placed idle BUF_X4 survives. Pending: BUF_X1 comes with the more cells (``cell:BUF_X1``). Today the resizer's buffers are BUF_X4, the final-netlist check of ``make block`` fails a removed idle cell, and ``routed`` finds every row cell in the block.
    * - 35
      - The plan's rate of parity toggles under simulated activity was wrong: with each of 16 inputs toggling with probability 0.1 a cycle, parity toggles 0.486 times a cycle, not 3.2e8 times a second at 5 ns.
      - medium

@@ -429,6 +429,74 @@ The schematic column comes from the study runs. The extracted columns come from 
 - The spread between pins is 6.7 mV for NAND3_X1 and 13.4 mV for NOR3_X1, so every pin can lie inside the window with room on both sides. Neighbouring widths move the range by 0.5 to 0.7 mV for each 5 nm step.
 - ``tests/test_hand_checks.py`` runs NAND3_X1 pin B again with a 1 us ramp in a transient on the same extracted netlist. The output starts high and ends low, and the crossing lies at 0.6016 V against 0.6012 V from the DC sweep.
 
+Low-leakage option set
+----------------------
+
+INV_X1_LL, NAND3_X1_LL, NOR3_X1_LL and AOI21_X1_LL have the function and pins of the cell they replace and are sized for logic that sits idle at the slow corner (1.08 V, 125 °C), where leakage is what it spends. The NMOS stays at 0.30 um, and the levers are the PMOS length and width, and a lone NMOS, one that joins the output to VSS on its own, split into a series pair on the same gate. A longer NMOS is no lever, because the kit's lv NMOS leaks more as it gets longer. An NMOS that already sits in a series stack is not split.
+
+``python -m cistack.lowleak --size CELL --table FOLDER`` writes every candidate of the standard cell's schematic: PMOS lengths of 130 nm and 150 to 1500 nm in 50 nm steps, PMOS widths of 300 to 800 nm in 20 nm steps, each with the lone NMOS kept and split where the cell has one. It runs each length's candidates in their own folder, with the thresholds from the DC bench above at the typical corner and the leakage of every input state at slow_1p08V_125C, each state an instance on its own supply in one operating point. Of the candidates whose thresholds all lie in the window of the variant's row ``threshold_CELL``, the one with the least mean leakage over the input states is kept. The tables below list every candidate with its lowest and highest threshold and its mean and worst-state leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 12 16 12 12 10 16
+
+   * - Variant
+     - NMOS split
+     - PMOS l / w (um)
+     - Thresholds (V)
+     - Mean (pW)
+     - Standard (pW)
+     - Ratio
+     - Candidates in the window
+   * - INV_X1_LL
+     - yes
+     - 0.80 / 0.30
+     - 0.5729
+     - 36.82
+     - 104.57
+     - 2.84
+     - 772 of 1508
+   * - NAND3_X1_LL
+     - no
+     - 0.20 / 0.30
+     - 0.5759 to 0.5804
+     - 58.53
+     - 73.80
+     - 1.26
+     - 259 of 754
+   * - NOR3_X1_LL
+     - yes
+     - 0.40 / 0.30
+     - 0.5740 to 0.5952
+     - 87.62
+     - 191.67
+     - 2.19
+     - 391 of 1508
+   * - AOI21_X1_LL
+     - yes
+     - 0.20 / 0.30
+     - 0.5720 to 0.6065
+     - 94.04
+     - 159.42
+     - 1.70
+     - 299 of 1508
+
+The figures are schematic values at slow_1p08V_125C from the study runs, and the standard cells' means come from the same bench on their committed schematics. No variant reaches the target of three times less mean leakage than its standard cell. Every kept candidate has the least PMOS width, 0.30 um, and its lowest threshold sits near the window's lower edge of 0.57 V. A longer or narrower PMOS weakens the pull-up, which lowers the threshold, so the window and not the leakage ends each search.
+
+- INV_X1_LL comes closest (2.84 times). With its input high the PMOS is off and leaks 56.9 pW even at 0.80 um, because 0.30 um is the least contacted width and a longer PMOS pulls the threshold below 0.57 V. Splitting the NMOS cuts the input-low state from 39 to 14 pW and lets the PMOS grow longer, since the weaker pull-down raises the threshold.
+- NAND3_X1_LL gains least (1.26 times). Its worst state has all inputs high and three PMOS off in parallel (299 against 422 pW). The three series NMOS already pull the threshold low, so the PMOS can only reach 0.20 um before the lowest threshold leaves the window. Design-review finding 24 foresaw this cell as the weak one.
+- NOR3_X1_LL and AOI21_X1_LL gain 2.19 and 1.70 times. The split of each lone NMOS helps the states where it is off, and the PMOS stack of NOR3_X1_LL is long enough at 0.40 um for the states with the output low.
+
+The shortfall stands in ``signoff/pending`` as a row for each variant, ``leakage_CELL``, with the value on the extracted netlists that signoff measures with ``benches/leakage.sp``.
+
+.. include:: lowleak/INV_X1_LL.rst
+
+.. include:: lowleak/NAND3_X1_LL.rst
+
+.. include:: lowleak/NOR3_X1_LL.rst
+
+.. include:: lowleak/AOI21_X1_LL.rst
+
 Placement
 ---------
 
@@ -496,6 +564,7 @@ The other central cells have generators of their own, and each reads its devices
   - AOI22_X1: the NMOS strip holds VSS, the A2 and A1 pair, the output, the B1 and B2 pair and VSS again. The PMOS strip holds the common node of the two parallel pairs, VDD, the common node, the output and the common node. The VDD column blocks a strap above the strip on the left and the output column one below it on the right, so the common node is strapped below the strip between its first two columns and above it between its last two. The upper strap runs between the PMOS contacts and the pads of B1 and B2, which lie above the PMOS because the right VSS column crosses the row under the NMOS. A PMOS wider than 635 nm leaves no room for it.
   - OAI211_X1: the NMOS strip holds the output, B and C in the schematic's order, the pair's common node, VSS and the common node again. The two common-node columns are strapped above the NMOS, over the VSS column, and the output lane runs one track higher and joins the output column of the NMOS with both of the PMOS. The PMOS strip holds VDD, B, the output, C, VDD, A1, the pair's inner node and A2 to the output. The pads of B, C and A2 lie under the NMOS. A1's pad lies above the PMOS, because the VSS column crosses the lower row next to its gate. Where the output pin's Via1 landing stands closer than M1.b to the last output column, the landing is widened to the column.
 - ``cistack.cells.wide`` draws NOR2_X2 and BUF_X4 in six sites each. NOR2_X2 has four gates (B, A, A, B) over an NMOS strip of parallel fingers and two PMOS chains that share VDD in the middle. The two A gates are joined by a poly bar under the NMOS and the two B gates by Metal1 above the output lane. BUF_X4 has the first stage's gate and the three output fingers in one strip, with the inner node in the end column and a poly bar joining the output gates between the strips.
+- ``cistack.cells.lowleak`` draws the low-leakage variants. Their PMOS is longer than their NMOS, and a split NMOS puts two gates where the PMOS strip has one, so no gate runs straight through both strips. Each input's gates in both strips are joined by a poly bar in the gap between the bands, and the strips are placed so that the gates of one input stand over each other. In NAND3_X1_LL the inner columns of the NMOS stack are widened to the PMOS pitch (``_g450`` at a PMOS of 0.20 um), so each NMOS gate stands under its PMOS. In NOR3_X1_LL the PMOS stack's inner columns are widened to the pitch of the NMOS pairs, and each PMOS gate stands over the middle of its pair. The cells take more sites than the ones they replace: INV_X1_LL four against three, NAND3_X1_LL six against five, NOR3_X1_LL seven against five and AOI21_X1_LL six against five. The generator refuses an input whose poly would come nearer than Gat.b to its neighbour's in the gap, and picks each pin's Metal2 track so that the pin keeps M1.b from the rail columns.
 - In every new cell a contact column that is not on a rail keeps M1.b from the rail, so strips are moved inwards from the band edges where the rails would come too near.
 - TIE (``cistack.cells.tie``, three sites) holds one NMOS and one PMOS whose gates are held by each other's drains, so no gate meets a rail. FILL_X1, FILL_X2 and FILL_X4 (``cistack.cells.fill``) hold the rails, NWell and pSD over one, two and four sites, and nothing else.
 

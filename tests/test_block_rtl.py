@@ -12,6 +12,8 @@ BENCH = Path("tests/cases/block_ctrl_bench.v").resolve()
 
 def wrong_outputs(tmp_path, bind, models, liberty=None):
     """The bench's count of wrong outputs over every request, on the RTL flattened by Yosys with its cells' models."""
+    absent = [name for name in models if not Path(name).exists()]
+    assert not absent, f"no model {' '.join(absent)}"
     netlist = tmp_path / "ctrl.v"
     read = f"read_liberty -lib {liberty}; " if liberty else ""
     sources = " ".join(str(Path(name).resolve()) for name in ["block/cistack_ctrl.sv", bind, *models])
@@ -30,7 +32,8 @@ def wrong_outputs(tmp_path, bind, models, liberty=None):
 
 
 # The Verilog models of the cells that bind.sv names
-MODELS = {name: f"verilog/{name}.v" for name in ("INV_X4", "NAND4_X1", "AOI22_X1", "OAI211_X1")}
+MODELS = {name: f"verilog/{name}.v" for name in ("INV_X4", "NAND4_X1", "AOI22_X1", "OAI211_X1",
+                                                 "INV_X1_LL", "NAND3_X1_LL", "NOR3_X1_LL", "AOI21_X1_LL")}
 
 
 def models(**replaced):
@@ -48,7 +51,8 @@ def test_every_request_on_the_kit_cells_gives_the_specified_outputs(tmp_path):
 
 
 @pytest.mark.parametrize("name, model", [("NAND4_X1", "tests/cases/nand4_and.v"), ("AOI22_X1", "tests/cases/aoi22_crossed.v"),
-                                         ("OAI211_X1", "tests/cases/oai211_swapped.v")])
+                                         ("OAI211_X1", "tests/cases/oai211_swapped.v"),
+                                         ("AOI21_X1_LL", "tests/cases/aoi21_ll_swapped.v")])
 def test_a_wrong_cell_model_is_counted(tmp_path, name, model):
     assert wrong_outputs(tmp_path, "block/bind.sv", models(**{name: model})) > 0
 

@@ -20,7 +20,8 @@ def region(layout, name):
 
 
 @pytest.mark.parametrize("name, contacted", [("INV_X1", 4), ("INV_X4", 4 * 3 + 4 * 4), ("NAND3_X1", 6), ("NAND4_X1", 2 + 5), ("NOR3_X1", 6), ("AOI21_X1", 7),
-                                             ("AOI22_X1", 3 + 5), ("OAI211_X1", 4 + 4), ("NOR2_X2", 5 * 2 + 3 * 3), ("BUF_X4", 5 * 3 + 5 * 4)])
+                                             ("AOI22_X1", 3 + 5), ("OAI211_X1", 4 + 4), ("NOR2_X2", 5 * 2 + 3 * 3), ("BUF_X4", 5 * 3 + 5 * 4),
+                                             ("INV_X1_LL", 4), ("NAND3_X1_LL", 2 + 4), ("NOR3_X1_LL", 4 + 2), ("AOI21_X1_LL", 3 + 4)])
 def test_contacts_keep_exactly_cnt_f_from_the_gate(name, contacted):
     layout = drawn(f"cells/{name}.spice", name)
     active, poly, contacts = region(layout, "Activ"), region(layout, "GatPoly"), region(layout, "Cont")
@@ -46,13 +47,15 @@ def test_least_width_is_drawn(cases):
 
 def test_cells_fill_whole_sites():
     for name, sites in (("INV_X1", 3), ("INV_X4", 5), ("NAND3_X1", 5), ("NAND4_X1", 6), ("NOR3_X1", 5), ("AOI21_X1", 5), ("AOI22_X1", 6), ("OAI211_X1", 6),
-                        ("NOR2_X2", 6), ("BUF_X4", 6), ("TAP", 2), ("FILL_X1", 1), ("FILL_X2", 2), ("FILL_X4", 4)):
+                        ("NOR2_X2", 6), ("BUF_X4", 6), ("INV_X1_LL", 4), ("NAND3_X1_LL", 6), ("NOR3_X1_LL", 7), ("AOI21_X1_LL", 6),
+                        ("TAP", 2), ("FILL_X1", 1), ("FILL_X2", 2), ("FILL_X4", 4)):
         layout = drawn(f"cells/{name}.spice", name)
         outline = kdb.Region(layout.top_cell().shapes(layout.layer(*tech.outline_layer())))
         assert outline.bbox() == kdb.Box(0, 0, sites * T.site_width, T.height)
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1", "AOI21_X1", "AOI22_X1", "OAI211_X1", "NOR2_X2", "BUF_X4"])
+@pytest.mark.parametrize("name", ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1", "AOI21_X1", "AOI22_X1", "OAI211_X1", "NOR2_X2", "BUF_X4",
+                                  "INV_X1_LL", "NAND3_X1_LL", "NOR3_X1_LL", "AOI21_X1_LL"])
 def test_signal_pins_hold_a_via1_on_a_track_crossing(name):
     layout = drawn(f"cells/{name}.spice", name)
     metal = region(layout, "Metal1").merged()
@@ -157,3 +160,36 @@ def test_wide_nor_puts_the_inputs_at_vdd_in_the_middle():
 def test_new_generators_refuse(cases, case, name, words):
     with pytest.raises(schematic.SchematicError, match=words):
         drawn(cases / case, name)
+
+
+# LOW-LEAKAGE VARIANTS
+@pytest.mark.parametrize("case, name, words", [
+    ("lowleak_nand_short_pmos.spice", "NAND3_X1_LL", "the PMOS is as long as the NMOS or longer"),
+    ("lowleak_nor_mixed_paths.spice", "NOR3_X1_LL", "every pull-down path of a NOR is one device, or every one a pair"),
+    ("lowleak_inv_pair_on_two_gates.spice", "INV_X1_LL", "N0: a device at Y reaches VSS alone or through one more on its gate"),
+    ("lowleak_aoi21_pmos_540.spice", "AOI21_X1_LL", "the poly of A1 and B come 175 nm apart in the gap, under Gat.b"),
+])
+def test_low_leakage_generators_refuse(cases, case, name, words):
+    with pytest.raises(schematic.SchematicError, match=words):
+        drawn(cases / case, name)
+
+
+def test_low_leakage_aoi21_at_the_longest_pmos_keeps_gat_b_and_m1_b(cases):
+    # 10 nm shorter than the refused case: A1's and B's poly stand exactly Gat.b apart
+    layout = drawn(cases / "lowleak_aoi21_pmos_530.spice", "AOI21_X1_LL")
+    poly, metal = region(layout, "GatPoly").merged(), region(layout, "Metal1").merged()
+    assert poly.space_check(tech.rule("Gat.b")).count() == 0
+    assert not poly.space_check(tech.rule("Gat.b") + tech.GRID).is_empty()
+    assert metal.space_check(tech.rule("M1.b")).count() == 0
+
+
+@pytest.mark.parametrize("name, inputs", [("INV_X1_LL", ["A"]), ("NAND3_X1_LL", ["C", "B", "A"]), ("NOR3_X1_LL", ["A", "B", "C"]),
+                                          ("AOI21_X1_LL", ["A2", "A1", "B"])])
+def test_low_leakage_gates_of_one_input_are_one_poly_shape(name, inputs):
+    layout = drawn(f"cells/{name}.spice", name)
+    active, poly = region(layout, "Activ"), region(layout, "GatPoly").merged()
+    assert poly.count() == len(inputs)
+    cell = schematic.read(f"cells/{name}.spice")
+    for shape in poly.each():
+        gates = (kdb.Region(shape) & active).count()
+        assert gates in {sum(1 for device in cell.devices if device.gate == net) for net in inputs}

@@ -287,3 +287,11 @@ def test_rows_that_miss_closure_stand_in_pending():
     marked = set(re.findall(r"``(energy:closure:[^`]+)``", text))
     pending = {line.split()[0] for line in Path("signoff/pending").read_text().splitlines() if line.startswith("energy:closure:")}
     assert marked == pending
+
+
+def test_a_measure_cut_short_by_the_window_is_rerun_and_other_errors_stop():
+    # ngspice's words when an output edge has not crossed its level by the stop time
+    assert charge.SHORT_WINDOW.search("Error: measure  outb  when(WHEN) : out of interval")
+    assert charge.SHORT_WINDOW.search("Error: measure  out50  when(WHEN) : out of interval")
+    assert not charge.SHORT_WINDOW.search("Error: measure  qvdd  integ(INTEG) : out of interval")
+    assert not charge.SHORT_WINDOW.search("Error: no such vector out50")

@@ -414,3 +414,34 @@ def test_inverter_short_circuit_matches_the_growth_of_the_supply_charge(tmp_path
     grown = (energies[slow] - energies[SLEWS[0]]) / conditions.vdd
     measured = energy_points(CELL, slew=slow, work="build/test_hand_checks/slow")["A.rise"].split.short
     assert abs(measured / grown - 1) <= 0.15, f"short-circuit {measured * 1e15:.4f} fC, growth of the supply charge {grown * 1e15:.4f} fC"
+
+
+# LOW-LEAKAGE BENCH
+def test_leakage_bench_matches_the_off_currents(tmp_path):
+    """A plain inverter, both devices 0.30/0.13 um, at tt, 1.2 V, 125 C, against the plan's table of off currents."""
+    from cistack import lowleak, schematic
+    from cistack.characterise import Corner
+
+    cell = tmp_path / "INV_HAND.spice"
+    cell.write_text("* INV_HAND: inverter at the width of the table of off currents\n"
+                    ".subckt INV_HAND Y A VDD VSS\n*.PININFO Y:O A:I VDD:B VSS:B\n"
+                    "XN0 Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1\n"
+                    "XP0 Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1\n.ends INV_HAND\n")
+    source = schematic.read(cell)
+    conditions = Corner("hand", "tt", 1.2, 125)
+    deck = lowleak.deck([("inv_hand", "INV_HAND", source.ports, source.pins("INPUT"))], [f".include {cell}", *models(conditions)])
+    mean, worst, states = lowleak.read(simulate(tmp_path / "run", "leakage", deck), {"inv_hand": 2}, "hand")["inv_hand"]
+
+    # The hand figure is VDD times the off drain current of the one device that is off: the NMOS with A low
+    # (378 pA) and the PMOS with A high (754 pA), both at W = 0.30 um, VDS = 1.2 V, tt, 125 C. It leaves out
+    # the gate leakage of the device that is on. Single-device operating points at this corner put that at
+    # 5.7 pA (PMOS) and 8.9 pA (NMOS), 1.5 % and 1.2 % of the off currents, so 3 % holds it and the table's
+    # rounding.
+    off = {0: 378e-12, 1: 754e-12}
+    hand = {level: current * conditions.vdd for level, current in off.items()}
+    assert len(states) == 2
+    for level, watts in hand.items():
+        assert abs(states[level] / watts - 1) <= 0.03, f"A={level}: bench {states[level] * 1e12:.1f} pW, hand {watts * 1e12:.1f} pW"
+    figure = (hand[0] + hand[1]) / 2
+    assert abs(mean / figure - 1) <= 0.03, f"mean: bench {mean * 1e12:.1f} pW, hand {figure * 1e12:.1f} pW"
+    assert abs(worst / hand[1] - 1) <= 0.03, f"worst: bench {worst * 1e12:.1f} pW, hand {hand[1] * 1e12:.1f} pW"

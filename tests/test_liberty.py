@@ -27,7 +27,8 @@ def test_committed_library_reads():
     library = liberty.read(TYPICAL)
     assert liberty.name(library) == "cistack_typ_1p20V_25C"
     assert [liberty.name(cell) for cell in library.get_groups("cell")] == ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1",
-                                                                          "AOI21_X1", "AOI22_X1", "OAI211_X1", "NOR2_X2", "BUF_X4", "TIE", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"]
+                                                                          "AOI21_X1", "AOI22_X1", "OAI211_X1", "NOR2_X2", "BUF_X4",
+                                                                          "INV_X1_LL", "NAND3_X1_LL", "NOR3_X1_LL", "AOI21_X1_LL", "TIE", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"]
     inverter = liberty.cell(library, "INV_X1")
     output, driven = liberty.pins(inverter)
     assert output == ("Y", "output", "!A", None) and driven[:3] == ("A", "input", None)

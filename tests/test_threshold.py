@@ -71,7 +71,8 @@ def test_nor3_holds_the_others_low():
 def test_cells_without_inputs_are_left_out_of_the_bench():
     names = threshold.logic_cells()
     assert "TIE" not in names and "TAP" not in names and "FILL_X1" not in names
-    assert names == ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1", "AOI21_X1", "AOI22_X1", "OAI211_X1", "NOR2_X2", "BUF_X4"]
+    assert names == ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1", "AOI21_X1", "AOI22_X1", "OAI211_X1", "NOR2_X2", "BUF_X4",
+                     "INV_X1_LL", "NAND3_X1_LL", "NOR3_X1_LL", "AOI21_X1_LL"]
 
 
 def test_aoi21_pin_b_is_swept_in_three_side_states():

@@ -20,6 +20,7 @@ TERMINALS = ("d", "g", "s", "b")
 PARTS = ("load", "output", "internal", "short", "coupling", "leakage")
 CLOSURE = 0.03            # share of the total that the dynamic parts may miss
 RISE = 0.05               # share of VDD by which a node must rise to count as charged from VDD
+SHORT_WINDOW = re.compile(r"error: measure\s+(out50|outa|outb)\s+when\(WHEN\) : out of interval", re.I)
 MEASURED = ("out50", "outa", "outb", "qvdd", "qpin", "ibefore", "iafter", "vbefore", "vafter")
 
 
@@ -342,7 +343,8 @@ def run(job):
         path.unlink(missing_ok=True)
         text, names = deck(job, circuit, plan, path.name)
         log = spice.run(folder, stem, text)
-        if said := spice.errors(log):
+        # A measure that the window cut short leaves its value out, and judge plans a longer run for it
+        if said := [line for line in spice.errors(log) if not SHORT_WINDOW.search(line)]:
             raise ChargeError(f"{folder / stem}.log: {said[0]}")
         found = spice.blocks(log, folder / f"{stem}.log")
         values = found.get(f"{plan.slew}.{plan.load}", {})

@@ -83,6 +83,7 @@ class Page:
         self.sizes = sizes                   # {cell: (width, height) um}
         self.kit, self.pins = kit, pins      # the kit cell and {our pin: its pin}
         self.context = None                  # the page of the kit's nearest cell, where it has none of this function
+        self.standard = None                 # our cell that a low-leakage variant replaces
         self.input_order = []
 
     def mine(self, corner):
@@ -208,7 +209,8 @@ class Page:
             lines += [f"Every figure is at {CORNER_NAMES[typical.name]}. The Kit columns give {self.kit} in the same pin and"
                       " side state.", ""]
         lines += self.pin_summary(typical) + self.timing_summary(typical)
-        lines += self.leakage_summary(typical)
+        # A variant's leakage beside the kit's stands in its section beside the standard cell, with every input state
+        lines += self.standard_section(site_width) if self.standard else self.leakage_summary(typical)
         if self.context:
             lines += self.context_section(typical)
         lines += heading("What the figures mean", "-")
@@ -335,6 +337,58 @@ class Page:
             rows[1] += [significant(their_worst[1] * 1e12), logic.when({back[pin]: level for pin, level in their_worst[0].items()}),
                         ratio(worst[1], their_worst[1])]
         return heading("Leakage", "-") + table(header, rows, [16, 9, 14, 9, 14, 8] if self.kit else [20, 10, 16])
+
+    # LOW-LEAKAGE VARIANT
+    def standard_section(self, site_width):
+        """The variant beside the standard cell it replaces: timing and energy at tt, leakage of every input state at both corners."""
+        typical = self.corners[0]
+        width, height = self.sizes[self.name]
+        standard_width, standard_height = self.sizes[self.standard]
+        lines = heading(f"Beside {self.standard}", "-")
+        lines += [f"{self.name} takes {round(width / site_width)} sites against {round(standard_width / site_width)} for {self.standard},"
+                  f" an area ratio of {ratio(width * height, standard_width * standard_height)}. The ratios are {self.name} over"
+                  f" {self.standard}. Delay is the output's rise and fall at {CORNER_NAMES[typical.name]} in the slowest side state,"
+                  " and energy per cycle is taken in the side state of the slower rise.", ""]
+        header = ["Pin", "Rise (ps)", self.standard, "Ratio", "Fall (ps)", self.standard, "Ratio", "Per cycle (fJ)", self.standard, "Ratio"]
+        slowest = {(pin, out_edge): point for pin, out_edge, label, point in self.extreme_points(typical) if label != "fastest"}
+        rows = []
+        for pin in self.inputs():
+            row = [pin]
+            for out_edge in ("rise", "fall"):
+                sweep, edge = slowest[pin, out_edge]
+                delay = self.mine(typical).points[sweep, edge].delay * 1e12
+                standard_delay = self.figures[self.standard, typical.name].points[sweep, edge].delay * 1e12
+                row += [significant(delay), significant(standard_delay), ratio(delay, standard_delay)]
+            sweep, _ = slowest[pin, "rise"]
+            cycle, standard_cycle = self.cycle(self.name, typical, sweep) * 1e15, self.cycle(self.standard, typical, sweep) * 1e15
+            rows.append(row + [significant(cycle), significant(standard_cycle), ratio(cycle, standard_cycle)])
+        lines += table(header, rows, [4, 7, 8, 6, 7, 8, 6, 9, 8, 6])
+        header = ["Input state"]
+        for corner in self.corners:
+            header += [f"{corner.process} (pW)", self.standard, "Ratio"] + (["Kit"] if self.kit else [])
+        rows = []
+        states = [state for state, _ in self.mine(typical).leakage]
+        for number, state in enumerate(states):
+            row = [logic.when(state)]
+            for corner in self.corners:
+                mine, theirs = self.mine(corner).leakage[number], self.figures[self.standard, corner.name].leakage[number]
+                if mine[0] != state or theirs[0] != state:
+                    raise DatasheetError(f"{self.name}: leakage states differ from {self.standard}'s")
+                row += [significant(mine[1] * 1e12), significant(theirs[1] * 1e12), ratio(mine[1], theirs[1])]
+                if self.kit:
+                    wanted = {self.pins[pin]: level for pin, level in state.items()}
+                    kit = [watts for found, watts in self.theirs(corner).leakage if found == wanted]
+                    row.append(significant(kit[0] * 1e12) if len(kit) == 1 else "--")
+            rows.append(row)
+        for label, pick in (("mean", lambda found: sum(w for _, w in found) / len(found)), ("worst", lambda found: worst_state(found)[1])):
+            row = [label]
+            for corner in self.corners:
+                mine, theirs = pick(self.mine(corner).leakage), pick(self.figures[self.standard, corner.name].leakage)
+                row += [significant(mine * 1e12), significant(theirs * 1e12), ratio(mine, theirs)]
+                if self.kit:
+                    row.append(significant(pick(self.theirs(corner).leakage) * 1e12))
+            rows.append(row)
+        return lines + table(header, rows)
 
     # EVERY STATE
     def states_page(self, input_order):

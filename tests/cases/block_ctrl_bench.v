@@ -2,9 +2,10 @@
 // prints the count of wrong outputs.
 `timescale 1ns / 1ps
 module tb;
-  reg [15:0] request; wire valid, parity; wire [3:0] index, identity; wire [15:0] grant;
+  reg [15:0] request; wire valid, parity, standby; wire [3:0] index, identity; wire [15:0] grant;
   integer i, errors, k, lowest;
-  cistack_ctrl dut (.request(request), .valid(valid), .index(index), .grant(grant), .parity(parity), .identity(identity));
+  cistack_ctrl dut (.request(request), .valid(valid), .index(index), .grant(grant), .parity(parity), .standby(standby),
+                    .identity(identity));
   initial begin
     errors = 0;
     for (i = 0; i < 65536; i = i + 1) begin
@@ -15,6 +16,7 @@ module tb;
       if (index !== (lowest < 0 ? 4'd0 : lowest[3:0])) errors = errors + 1;
       if (grant !== (lowest < 0 ? 16'd0 : (16'd1 << lowest))) errors = errors + 1;
       if (parity !== ^request) errors = errors + 1;
+      if (standby !== (lowest < 12)) errors = errors + 1;
       if (identity !== 4'b0110) errors = errors + 1;
     end
     $display("errors %0d", errors);
