@@ -13,7 +13,7 @@ export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 # CELL ROLES
 export PLACE_SITE = cistack_12t
 export FILL_CELLS ?= FILL_X4 FILL_X2 FILL_X1
-# The low-leakage variants are 1.9 to 3.3 times slower, so they are kept from ABC and the resizer and reach the
+# The low-leakage variants are slower on a rising output (1.8 to 6.7 times at 10 fF), so they are kept from ABC and the resizer and reach the
 # block only by name in its idle part. Their names come from the GDS folder, which holds every cell with a LEF.
 LOW_LEAKAGE_CELLS = $(sort $(patsubst %.gds,%,$(notdir $(wildcard $(PLATFORM_DIR)/gds/*_LL.gds))))
 export DONT_USE_CELLS = TAP $(FILL_CELLS) $(LOW_LEAKAGE_CELLS)

@@ -55,7 +55,7 @@ The block has no register, so ``block/constraint.sdc`` bounds every path with a 
 Idle part
 ~~~~~~~~~
 
-The low-leakage cells are 1.9 to 3.3 times slower than the standard cells and no smaller, so a free mapping has no reason to use them, and signoff's ``routed`` check would then fail for want of them. The block therefore holds an idle part, ``ctrl_idle`` (instance ``idle``), that instantiates each of them by name. It drives ``standby``, which is asserted while no request of the last quad (12 to 15) is granted, that is while the quad holds no request or a lower quad holds one. The requesters of that quad can stay idle while it is asserted. The idle part gives the complement, and ``ctrl_drive`` inverts it like every other output.
+The low-leakage cells are slower than the standard cells on a rising output, 1.8 times (NAND3_X1_LL) to 6.7 times (INV_X1_LL) at 18.6 ps and 10 fF in their datasheets, and one or two sites wider, so a free mapping has no reason to use them, and signoff's ``routed`` check would then fail for want of them. The block therefore holds an idle part, ``ctrl_idle`` (instance ``idle``), that instantiates each of them by name. It drives ``standby``, which is asserted while no request of the last quad (12 to 15) is granted, that is while the quad holds no request or a lower quad holds one. The requesters of that quad can stay idle while it is asserted. The idle part gives the complement, and ``ctrl_drive`` inverts it like every other output.
 
 .. list-table::
    :header-rows: 1
