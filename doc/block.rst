@@ -183,7 +183,7 @@ OpenSTA uses the same 0.1 where no activity is set, and ORFS's own final report 
 Results
 -------
 
-The figures below predate the idle part and ``standby``, and the block has not been routed again since. They come from ``make block BLOCK_CORES=5`` on commit b2bff06d9aab, after ``make gds lef liberty`` on the sources of commit 0e6975b.
+The figures below come from ``make block BLOCK_CORES=8`` on commit 20e73cdeedc0, after ``make views`` on the sources of commit 8c88d27.
 
 .. list-table::
    :header-rows: 1
@@ -191,20 +191,20 @@ The figures below predate the idle part and ``standby``, and the block has not b
 
    * - Figure
      - Value
-   * - Flow wall time, synthesis to GDS, 5 cores
-     - 81 s
+   * - Flow wall time, synthesis to GDS, 8 cores
+     - 64 s
    * - Cells after synthesis
-     - 181 (2247 um²)
+     - 187 (2274 um²)
    * - Die
-     - 85.04 x 85.04 um
+     - 85.48 x 85.48 um
    * - Core
-     - 74.40 x 70.56 um (5250 um²), 14 rows
+     - 74.88 x 70.56 um (5284 um²), 14 rows
    * - Cell area, TAP included, fillers left out
-     - 2431 um², 46 % of the core
+     - 2458 um², 46.5 % of the core
    * - Worst setup slack at 5 ns, typical corner, extracted
-     - 1.750 ns (``request[2]`` to ``grant[11]``)
+     - 1.606 ns (``request[11]`` to ``standby``)
    * - Worst setup slack at 5 ns, slow corner, extracted
-     - 0.960 ns (``request[2]`` to ``grant[11]``)
+     - 0.765 ns (``request[11]`` to ``standby``)
    * - Slew and capacitance violations, both corners
      - none
    * - Detailed routing violations
@@ -218,18 +218,18 @@ The figures below predate the idle part and ``standby``, and the block has not b
      - Instances
    * - NOR2_X2
      - 48
-   * - INV_X4
-     - 34
    * - INV_X1
-     - 26
+     - 37
+   * - INV_X4
+     - 25
    * - NOR3_X1
-     - 19
+     - 18
    * - NAND3_X1
      - 16
    * - BUF_X4
      - 16
    * - AOI21_X1
-     - 4
+     - 5
    * - TIE
      - 4
    * - NAND4_X1
@@ -238,18 +238,26 @@ The figures below predate the idle part and ``standby``, and the block has not b
      - 3
    * - AOI22_X1
      - 1
+   * - INV_X1_LL
+     - 1
+   * - NAND3_X1_LL
+     - 1
+   * - NOR3_X1_LL
+     - 1
+   * - AOI21_X1_LL
+     - 1
    * - TAP
      - 62
    * - FILL_X4
-     - 243
+     - 240
    * - FILL_X2
-     - 62
-   * - FILL_X1
      - 69
+   * - FILL_X1
+     - 70
 
-The cell area, core area and utilisation of ``python -m cistack.block`` equal ORFS's own report (``6_report.json``) to 0.01 um², which ``tests/test_block.py`` checks on every build of the block. The test also checks the port buffers and fill of the figure report against the report's timing repair buffers and fill cells, and it works out the switching power of one net by hand. The port buffer of ``request[0]`` drives 2.35 fF of wire (SPEF) and four inputs of 29.52 fF together (the greater of the rise and fall capacitance of each in the Liberty), 31.87 fF in all. At 1.2 V and 2 x 10\ :sup:`7` transitions a second that is 0.5 x 31.87 fF x 1.44 V² x 2 x 10\ :sup:`7` /s = 0.4590 uW, and ``report_power`` gives the buffer 0.4590 uW of switching power.
+The cell area, core area and utilisation of ``python -m cistack.block`` equal ORFS's own report (``6_report.json``) to 0.01 um², which ``tests/test_block.py`` checks on every build of the block. The test also checks the port buffers and fill of the figure report against the report's timing repair buffers and fill cells, and it works out the switching power of one net by hand. The port buffer of ``request[0]`` drives 1.95 fF of wire (SPEF) and four inputs of 29.52 fF together (the greater of the rise and fall capacitance of each in the Liberty), 31.47 fF in all. At 1.2 V and 2 x 10\ :sup:`7` transitions a second that is 0.5 x 31.47 fF x 1.44 V² x 2 x 10\ :sup:`7` /s = 0.4532 uW, and ``report_power`` gives the buffer 0.4532 uW of switching power.
 
-All 16 BUF_X4 are input port buffers, because ORFS removed the ones that ABC had placed before it buffered the ports. 22 of the 34 INV_X4 are the output drivers of the RTL, and ABC chose the other 12. ``repair_tie_fanout`` gives each constant output its own TIE.
+All 16 BUF_X4 are input port buffers, because ORFS removed the ones that ABC had placed before it buffered the ports. 23 of the 25 INV_X4 are the output drivers of the RTL, and ABC chose the other 2. The four ``_LL`` cells are the idle part's, one each. ``repair_tie_fanout`` gives each constant output its own TIE.
 
 Beside the kit's cells
 ----------------------
@@ -268,68 +276,72 @@ Beside the kit's cells
 ===================================  ======  =======  ============
 Figure                               Ours    Kit      Ours/kit
 ===================================  ======  =======  ============
-Logic cells                          158     110      1.44
-Logic cell area (um²)                1899.1  1059.6   1.79
+Logic cells                          164     115      1.43
+Logic cell area (um²)                1925.7  1126.7   1.71
 Port buffers                         16      16       1.00
 Port buffer area (um²)               232.2   116.1    2.00
 Taps                                 62      0        kit has none
 Tap area (um²)                       300.0   0.0      kit has none
-Fill cells                           374     834      0.45
-Fill area (um²)                      2818.4  9503.8   0.30
-Core area (um²)                      5249.7  10679.6  0.49
-Utilisation, fill left out (%)       46.3    11.0     4.21
-Worst path arrival, tt (ns)          2.250   1.827    1.23
-Worst slack, tt (ns)                 1.750   2.174    0.81
-Worst slack, ss (ns)                 0.960   not run  –
-Power, logic, tt (uW)                29.10   31.23    0.93
-Leakage, logic, tt (nW)              18.03   16.65    1.08
-Power, port buffers, tt (uW)         11.65   7.15     1.63
+Fill cells                           379     825      0.46
+Fill area (um²)                      2825.6  9436.7   0.30
+Core area (um²)                      5283.5  10679.6  0.49
+Utilisation, fill left out (%)       46.5    11.6     4.00
+Worst path arrival, tt (ns)          2.394   1.801    1.33
+Worst slack, tt (ns)                 1.606   2.199    0.73
+Worst slack, ss (ns)                 0.765   not run  –
+Power, logic, tt (uW)                26.88   32.63    0.82
+Leakage, logic, tt (nW)              16.25   17.57    0.93
+Power, port buffers, tt (uW)         10.78   7.51     1.44
 Leakage, port buffers, tt (nW)       4.79    1.77     2.71
 Power, taps, tt (uW)                 0.000   0.000    –
-Power, fill, tt (uW)                 0.000   0.575    0.00
-Power, total, tt (uW)                40.75   38.96    1.05
+Power, fill, tt (uW)                 0.000   0.572    0.00
+Power, total, tt (uW)                37.66   40.72    0.92
 Slew and capacitance violations, tt  0       0        –
 ===================================  ======  =======  ============
 
-=========  =====  ==========  ===============  =====  ==========
-Our cell   Count  Area (um²)  Kit cell         Count  Area (um²)
-=========  =====  ==========  ===============  =====  ==========
-NOR2_X2    48     696.7       sg13g2_inv_4     25     272.2
-INV_X4     34     411.3       sg13g2_xnor2_1   10     145.2
-NOR3_X1    19     229.8       sg13g2_nand2_1   19     137.9
-NAND3_X1   16     193.5       sg13g2_inv_1     12     65.3
-INV_X1     26     188.7       sg13g2_xor2_1    4      58.1
-AOI21_X1   4      48.4        sg13g2_nand4_1   5      54.4
-NAND4_X1   3      43.5        sg13g2_nor2_2    5      54.4
-OAI211_X1  3      43.5        sg13g2_nor2_1    7      50.8
-TIE        4      29.0        sg13g2_nand3_1   5      45.4
-AOI22_X1   1      14.5        sg13g2_nand2_2   3      32.7
-                              sg13g2_a21oi_1   3      27.2
-                              sg13g2_o21ai_1   3      27.2
-                              sg13g2_nand3b_1  2      25.4
-                              sg13g2_a22oi_1   2      21.8
-                              sg13g2_tiehi     2      14.5
-                              sg13g2_tielo     2      14.5
-                              sg13g2_nor2b_2   1      12.7
-=========  =====  ==========  ===============  =====  ==========
+===========  =====  ==========  ===============  =====  ==========
+Our cell     Count  Area (um²)  Kit cell         Count  Area (um²)
+===========  =====  ==========  ===============  =====  ==========
+NOR2_X2      48     696.7       sg13g2_inv_4     24     261.3
+INV_X4       25     302.4       sg13g2_xnor2_1   9      130.6
+INV_X1       37     268.5       sg13g2_nand2_2   10     108.9
+NOR3_X1      18     217.7       sg13g2_nand2_1   11     79.8
+NAND3_X1     16     193.5       sg13g2_xor2_1    5      72.6
+AOI21_X1     5      60.5        sg13g2_inv_1     13     70.8
+NAND4_X1     3      43.5        sg13g2_nand4_1   5      54.4
+OAI211_X1    3      43.5        sg13g2_nor2_2    5      54.4
+TIE          4      29.0        sg13g2_nor2_1    7      50.8
+NOR3_X1_LL   1      16.9        sg13g2_nand3_1   5      45.4
+AOI21_X1_LL  1      14.5        sg13g2_a21oi_1   4      36.3
+AOI22_X1     1      14.5        sg13g2_o21ai_1   3      27.2
+NAND3_X1_LL  1      14.5        sg13g2_nand3b_1  2      25.4
+INV_X1_LL    1      9.7         sg13g2_a22oi_1   2      21.8
+                                sg13g2_inv_2     2      14.5
+                                sg13g2_tiehi     2      14.5
+                                sg13g2_tielo     2      14.5
+                                sg13g2_a21o_1    1      12.7
+                                sg13g2_nor2b_2   1      12.7
+                                sg13g2_and2_1    1      9.1
+                                sg13g2_nor3_1    1      9.1
+===========  =====  ==========  ===============  =====  ==========
 
-- Ours: ``make block BLOCK_CORES=5`` on commit b2bff06d9aab, flow wall time 81 s, figures at activity 0.1 a 5 ns period
-- Kit: ``make block-kit BLOCK_CORES=3`` on commit b2bff06d9aab, flow wall time 121 s, figures at activity 0.1 a 5 ns period
+- Ours: ``make block BLOCK_CORES=8`` on commit 20e73cdeedc0, flow wall time 64 s, figures at activity 0.1 a 5 ns period
+- Kit: ``make block-kit BLOCK_CORES=8`` on commit 20e73cdeedc0, flow wall time 67 s, figures at activity 0.1 a 5 ns period
 
 The utilisation ratio says little, because the kit's core is set by its power ring and not by the cells. Where our block loses and where it wins:
 
-- Logic area is 1.79 times the kit's with 1.44 times the cells. NOR2_X2 is our only two-input gate, at X2 widths (14.5 um², twice the kit's ``sg13g2_nor2_1``), and its 48 instances hold 697 um², 37 % of our logic. Our library has no XOR, so ABC builds the parity from the cells it has and the AOI22 of the last stage, where the kit's run uses ten ``sg13g2_xnor2_1`` and four ``sg13g2_xor2_1``. Our rows are 5.04 um high against the kit's 3.78 um, so a cell a third higher takes a third more area for the same number of sites.
-- The 22 output drivers are the same in both runs. Our INV_X4 is five sites against the kit's six, so 34 of them take 411 um² against 272 um² for the kit's 25 ``sg13g2_inv_4``: 1.11 times the area each, where a cell a third taller and no wider would take 1.33 times.
-- Our only buffer is BUF_X4, so the 16 input port buffers take twice the area of the kit's ``sg13g2_buf_1``, leak 2.71 times as much and draw 1.63 times the power.
+- Logic area is 1.71 times the kit's with 1.43 times the cells. NOR2_X2 is our only two-input gate, at X2 widths (14.5 um², twice the kit's ``sg13g2_nor2_1``), and its 48 instances hold 697 um², 36 % of our logic. Our library has no XOR, so ABC builds the parity from the cells it has and the AOI22 of the last stage, where the kit's run uses nine ``sg13g2_xnor2_1`` and five ``sg13g2_xor2_1``. The idle part adds 56 um² of ``_LL`` cells on our side against 33 um² of ordinary kit cells on the kit's. Our rows are 5.04 um high against the kit's 3.78 um, so a cell a third higher takes a third more area for the same number of sites.
+- The 23 output drivers are the same in both runs. Our INV_X4 is five sites against the kit's six, so 25 of them take 302 um² against 261 um² for the kit's 24 ``sg13g2_inv_4``: 1.11 times the area each, where a cell a third taller and no wider would take 1.33 times.
+- Our only buffer is BUF_X4, so the 16 input port buffers take twice the area of the kit's ``sg13g2_buf_1``, leak 2.71 times as much and draw 1.44 times the power.
 - The 62 TAP cells take 300 um², a cost that the kit's cells do not have.
-- The worst path of both runs ends at a ``grant`` output. Ours arrives 0.424 ns later at the typical corner, so its slack is 0.81 times the kit's. Without the input delay of 1 ns, the path takes 1.250 ns through our cells and 0.827 ns through the kit's, 1.51 times as long. The stages of these paths were not reported in this run.
-- At the slow corner our worst slack is 0.960 ns on the same path. The flow times and repairs at the typical corner only, so nothing in it keeps the slow corner from going negative when the RTL changes. A trial without ``ctrl_pick`` and with the grant decoded from ``index``, run while the RTL was chosen and never committed, gave -0.008 ns there.
-- Our logic draws 0.93 times the kit's power and leaks 1.08 times as much. OpenSTA's propagation carries fewer transitions through our parity network than through the kit's XOR cells (see above), so the power figure favours our cells and this gain is not proved.
-- Our fillers hold no device and leak nothing. The kit's decap cells leak 0.575 uW, because the core that the ring needs is 89 % fill. In all our block draws 1.05 times the kit's power at this activity, where the input port buffers outweigh the gain in the logic.
+- Our worst path runs from ``request[11]`` through the idle part to ``standby``, so it goes through the slow ``_LL`` cells, while the kit's idle part is made of its ordinary cells and the kit's worst path ends at ``parity``. Ours arrives 0.593 ns later at the typical corner, so its slack is 0.73 times the kit's. Before the idle part (commit b2bff06d9aab) our worst path ended at ``grant[11]`` and took 1.250 ns without the input delay of 1 ns. The worst path through our ordinary cells alone was not reported in this run.
+- At the slow corner our worst slack is 0.765 ns on the same path to ``standby``. The flow times and repairs at the typical corner only, so nothing in it keeps the slow corner from going negative when the RTL changes. A trial without ``ctrl_pick`` and with the grant decoded from ``index``, run while the RTL was chosen and never committed, gave -0.008 ns there.
+- Our logic draws 0.82 times the kit's power and leaks 0.93 times as much. OpenSTA's propagation carries fewer transitions through our parity network than through the kit's XOR cells (see above), so the power figure favours our cells and this gain is not proved.
+- Our fillers hold no device and leak nothing. The kit's decap cells leak 0.572 uW, because the core that the ring needs is 88 % fill. In all our block draws 0.92 times the kit's power at this activity.
 
-The flow of ``make block BLOCK_CORES=5`` took 81 s and that of ``make block-kit BLOCK_CORES=3`` took 121 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran at the same time. Both are within the block budget of 5 min.
+The flow of ``make block BLOCK_CORES=8`` took 64 s and that of ``make block-kit BLOCK_CORES=8`` took 67 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran one after the other. Both are within the block budget of 5 min.
 
 Checks
 ------
 
-``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check, after the flow's own netlist checks above. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit b2bff06d9aab), the check found every cell in use, no DRC violation, and 770 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.
+``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check, after the flow's own netlist checks above. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit 20e73cdeedc0), the check found every cell in use, no DRC violation, and 799 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.

@@ -113,6 +113,28 @@ The kit writes ``max_capacitance`` 0.3 pF on every X1 output, but our X1 cells a
      - 1.2, the last load
      - 1.2
      - no arc reaches 2.5074 ns at either corner
+   * - INV_X1_LL
+     - 0.035412
+     - 0.021568
+     - 0.021568
+     - Y rising from A, ss
+   * - NAND3_X1_LL
+     - 0.112893
+     - 0.068748
+     - 0.068748
+     - Y falling from A, ss
+   * - NOR3_X1_LL
+     - 0.020252
+     - 0.011744
+     - 0.011744
+     - Y rising from B, ss
+   * - AOI21_X1_LL
+     - 0.056052
+     - 0.035774
+     - 0.035774
+     - Y rising from B with A1 = 1, A2 = 0, ss
+
+The rows of the low-leakage variants were read back from the committed tables of commit 8c88d27 in the same way. Their long, narrow PMOS make them weak drivers of a rising output. NOR3_X1_LL, with three PMOS of 0.40 um in series, reaches 2.5074 ns of output transition at 11.7 fF at the slow corner, about two X1 inputs and their wire, so the resizer will buffer any longer net that one of them drives.
 
 ``tests/test_hand_checks.py`` checks one limit by a second simulation. NOR3_X1 at ss, driven on C by a 2.5074 ns ramp (4.179 ns rail to rail) with A and B low and 0.059448 pF on Y, rises in 2.458 ns from 20 % to 80 %, 2.0 % under the bound and within the test's 5 %. ``tests/test_limits.py`` holds the rule itself with cases just at and below the bound, unequal corners and arcs in both orders, and missing or garbled rows. It also recomputes every committed limit from the committed tables of both corners, and reads each table 1 fF past the limit to see it leave the range.
 
@@ -322,3 +344,5 @@ The complete core has 80 jobs a corner with its side states (INV_X1 2, NAND3_X1 
 With INV_X4 and NAND4_X1 the library has 40 timing jobs a corner. The clean-clone CI run on commit d423120 (``.ci/run``, 8 cores) characterised the 13 cells in 76.0 s, and its jobs took 585 s of ngspice time over both corners. NAND4_X1 is the slowest cell: its eight jobs took 68.0 s at the typical corner and 107.3 s at the slow one, 8.5 and 13.4 s a job, while the four jobs of INV_X4 took 26.7 s. The same CI pinned to two cores (``taskset -c 0,1``) characterised them in 314.2 s, and its whole run took 902 s against the budget of 60 minutes.
 
 With AOI22_X1 (24 jobs) and OAI211_X1 (16) the library has the 80 timing jobs a corner of the plan. ``make liberty`` on commit 0e6975b characterised the 15 cells on 8 cores in 229.7 s. AOI22_X1 is now the slowest cell: its jobs took 221.6 s of ngspice time at the typical corner and 339.2 s at the slow one, 9.2 and 14.1 s a job, and those of OAI211_X1 took 159.3 and 250.0 s. The clean-clone CI on commit 4ed1500 characterised them in 213.3 s on 8 cores and in 829.7 s on 2 (``taskset -c 0,1``), against the plan's 7 and 25 minutes, and its whole run took 858 s and 1683 s against the budget of 60 minutes.
+
+The low-leakage variants add 24 timing jobs a corner (INV_X1_LL 2, NAND3_X1_LL 6, NOR3_X1_LL 6, AOI21_X1_LL 10). Their slow rising edges need long stop times, so they cost more than their standard cells. In ``make views`` on the sources of commit 8c88d27 (8 cores) their jobs took 22.1 and 28.3 s of ngspice time at the typical and the slow corner for INV_X1_LL, 52.8 and 76.1 s for NAND3_X1_LL, 208.0 and 321.1 s for NOR3_X1_LL and 115.2 and 163.2 s for AOI21_X1_LL, 987 s in all, against 367 s for INV_X1, NAND3_X1, NOR3_X1 and AOI21_X1 in the same run. NOR3_X1_LL's jobs take 35 and 54 s each.

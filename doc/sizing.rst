@@ -487,7 +487,7 @@ The figures are schematic values at slow_1p08V_125C from the study runs, and the
 - NAND3_X1_LL gains least (1.26 times). Its worst state has all inputs high and three PMOS off in parallel (299 against 422 pW). The three series NMOS already pull the threshold low, so the PMOS can only reach 0.20 um before the lowest threshold leaves the window. Design-review finding 24 foresaw this cell as the weak one.
 - NOR3_X1_LL and AOI21_X1_LL gain 2.19 and 1.70 times. The split of each lone NMOS helps the states where it is off, and the PMOS stack of NOR3_X1_LL is long enough at 0.40 um for the states with the output low.
 
-The shortfall stands in ``signoff/pending`` as a row for each variant, ``leakage_CELL``, with the value on the extracted netlists that signoff measures with ``benches/leakage.sp``.
+On the extracted netlists, ``signoff run signoff/cistack.toml`` on commit 20e73cd measured 2.85, 1.26, 2.19 and 1.70 times with ``benches/leakage.sp`` (rows ``leakage_CELL``), within 0.5 % of the schematic values. The shortfall stands in ``signoff/pending`` as a row for each variant with those values. The same run found every threshold of the variants in the window at the typical corner, the lowest 0.5720 V (AOI21_X1_LL, A2) and the highest 0.6065 V (AOI21_X1_LL, B with A1 = A2 = 0).
 
 .. include:: lowleak/INV_X1_LL.rst
 

@@ -146,6 +146,19 @@ def output_lane(schematic, drawing, output, lower, upper, lane, used, width):
     output_pin(schematic, drawing, output, wire, lane, used, width, upper_outputs[-1])
 
 
+def pull_up21(schematic, output, pmos_list, gates):
+    """The common node of an AOI21 pull-up: the pair's PMOS in parallel from VDD, then the lone input's PMOS to the output."""
+    lone_pmos = [device for device in pmos_list if output in (device.drain, device.source)]
+    if len(lone_pmos) != 1 or lone_pmos[0].gate != gates[2]:
+        schematic.fail(f"the pull-up needs one device from {output}, gated by {gates[2]}")
+    common = other(lone_pmos[0], output)
+    parallel = {device.gate: device for device in pmos_list if device is not lone_pmos[0]}
+    if sorted(parallel) != sorted(gates[:2]):
+        schematic.fail(f"the parallel PMOS gates {' '.join(sorted(parallel))} differ from the series NMOS gates {' '.join(sorted(gates[:2]))}")
+    joins(schematic, parallel.values(), ("VDD", common))
+    return common
+
+
 def aoi21(schematic):
     """Y = !((A1 & A2) | B) from its schematic: a series pair and a lone device in each network.
 
@@ -162,14 +175,7 @@ def aoi21(schematic):
         schematic.fail(f"the pull-down needs exactly one device from {output} to VSS")
     pair = list(reversed(chain(schematic, [d for d in nmos_list if d is not lone_nmos[0]], output, "VSS")))
     gates = [device.gate for device in pair] + [lone_nmos[0].gate]
-    lone_pmos = [device for device in pmos_list if output in (device.drain, device.source)]
-    if len(lone_pmos) != 1 or lone_pmos[0].gate != gates[2]:
-        schematic.fail(f"the pull-up needs one device from {output}, gated by {gates[2]}")
-    common = other(lone_pmos[0], output)
-    parallel = {device.gate: device for device in pmos_list if device is not lone_pmos[0]}
-    if sorted(parallel) != sorted(gates[:2]):
-        schematic.fail(f"the parallel PMOS gates {' '.join(sorted(parallel))} differ from the series NMOS gates {' '.join(sorted(gates[:2]))}")
-    joins(schematic, parallel.values(), ("VDD", common))
+    common = pull_up21(schematic, output, pmos_list, gates)
 
     # ROWS
     lane, strap_y = track(5), track(6)

@@ -1,5 +1,5 @@
 from cistack import mos
-from cistack.cells.aoi import highest_under, other, strap
+from cistack.cells.aoi import highest_under, other, pull_up21, strap
 from cistack.cells.gate import chain, one_width
 from cistack.cells.row import frame, input_pin, lane_pin, next_track, pad_half, pad_rows, rails, track, union, via_landing
 from cistack.drawing import Drawing
@@ -89,6 +89,17 @@ def pad_track(schematic, tracks, used, middle, row, blocked, net):
     if not free:
         schematic.fail(f"no Metal2 track for the pin of {net} keeps M1.b from the rail columns")
     return next_track(free, [], middle)
+
+
+def pad(schematic, drawing, gate, row, edge, net, tracks, used, blocked):
+    """A poly contact at the left of a gate on row, the gate's poly run to it from edge, and its pin on a free track."""
+    gate_left, gate_right = gate
+    middle = gate_left + pad_half()
+    reach = (row - pad_half(), edge) if row < edge else (edge, row + pad_half())
+    drawing.rect("GatPoly", (gate_left, reach[0], gate_right, reach[1]), net)
+    mos.poly_contact(drawing, middle, row, net)
+    used.append(pad_track(schematic, tracks, used, middle, row, blocked, net))
+    drawing.pin(net, input_pin(middle, row, used[-1]))
 
 
 def centre(box):
@@ -234,12 +245,8 @@ def nand(schematic):
         schematic.fail(f"the NMOS width {lower_request.w} leaves no room for the pads under it")
     row = max(rows)
     used = []
-    for (gate_left, gate_right), net in zip(lower.gates, inputs):
-        middle = gate_left + pad_half()
-        drawing.rect("GatPoly", (gate_left, row - pad_half(), gate_right, upper_bottom), net)
-        mos.poly_contact(drawing, middle, row, net)
-        used.append(pad_track(schematic, tracks, used, middle, row, rail_metal(lower, upper), net))
-        drawing.pin(net, input_pin(middle, row, used[-1]))
+    for gate, net in zip(lower.gates, inputs):
+        pad(schematic, drawing, gate, row, upper_bottom, net, tracks, used, rail_metal(lower, upper))
 
     free = [x for x in tracks if x not in used and x > max(used)]
     if not free:
@@ -341,12 +348,8 @@ def nor(schematic):
         schematic.fail(f"the PMOS width {upper_request.w} leaves no room for the pads above it")
     row = min(rows)
     used = []
-    for (gate_left, gate_right), net in zip(upper.gates, inputs):
-        middle = gate_left + pad_half()
-        drawing.rect("GatPoly", (gate_left, upper.active[3], gate_right, row + pad_half()), net)
-        mos.poly_contact(drawing, middle, row, net)
-        used.append(pad_track(schematic, tracks, used, middle, row, rail_metal(lower, upper), net))
-        drawing.pin(net, input_pin(middle, row, used[-1]))
+    for gate, net in zip(upper.gates, inputs):
+        pad(schematic, drawing, gate, row, upper.active[3], net, tracks, used, rail_metal(lower, upper))
 
     # OUTPUT
     lane = T.m1_tracks[4]
@@ -386,16 +389,7 @@ def aoi21(schematic):
     if pair[0].gate == pair[1].gate:
         schematic.fail("the series pair of an AOI21 takes two inputs")
     gates = [device.gate for device in pair] + [b_path[0].gate]
-    lone_pmos = [device for device in pmos_list if output in (device.drain, device.source)]
-    if len(lone_pmos) != 1 or lone_pmos[0].gate != gates[2]:
-        schematic.fail(f"the pull-up needs one device from {output}, gated by {gates[2]}")
-    common = other(lone_pmos[0], output)
-    parallel = {device.gate: device for device in pmos_list if device is not lone_pmos[0]}
-    if sorted(parallel) != sorted(gates[:2]):
-        schematic.fail(f"the parallel PMOS gates {' '.join(sorted(parallel))} differ from the series NMOS gates {' '.join(sorted(gates[:2]))}")
-    for device in parallel.values():
-        if {device.drain, device.source} != {"VDD", common}:
-            schematic.fail(f"{device.name} does not join VDD and {common}", device.line)
+    common = pull_up21(schematic, output, pmos_list, gates)
 
     # STRIPS
     nmos_l, pmos_l = nmos_list[0].l, pmos_list[0].l
@@ -446,19 +440,9 @@ def aoi21(schematic):
     if upper_row - landing_half - rule("M1.b") < upper_metal_top or upper_row - pad_half() - rule("Gat.d") < upper.active[3]:
         schematic.fail(f"PMOS width {upper_request.w} leaves no room for the pads under the VDD rail")
     used = []
-    for index, net in enumerate(gates):
-        if index < 2:
-            gate_left, gate_right = lower.gates[index]
-            row = lower_row
-            drawing.rect("GatPoly", (gate_left, row - pad_half(), gate_right, lower.active[1]), net)
-        else:
-            gate_left, gate_right = upper.gates[2]
-            row = upper_row
-            drawing.rect("GatPoly", (gate_left, upper.active[3], gate_right, row + pad_half()), net)
-        middle = gate_left + pad_half()
-        mos.poly_contact(drawing, middle, row, net)
-        used.append(pad_track(schematic, tracks, used, middle, row, rail_metal(lower, upper), net))
-        drawing.pin(net, input_pin(middle, row, used[-1]))
+    for index, net in enumerate(gates[:2]):
+        pad(schematic, drawing, lower.gates[index], lower_row, lower.active[1], net, tracks, used, rail_metal(lower, upper))
+    pad(schematic, drawing, upper.gates[2], upper_row, upper.active[3], gates[2], tracks, used, rail_metal(lower, upper))
 
     # OUTPUT
     half_wire = rule("M1.a") // 2
