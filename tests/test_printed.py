@@ -183,3 +183,47 @@ def test_context_row_gives_the_slowest_delay_and_the_costliest_cycle(reverse):
     row = text.split("   * - B1\n")[1].split("\n")[:5]
     # B1 rising makes Y fall, and its third state is the slowest on both edges and the costliest (16 fJ a cycle)
     assert [line.strip("- ").strip() for line in row[2:5]] == ["120", "121", "16.0"]
+
+
+# LOW-LEAKAGE VARIANT
+def variant_page(scale, standard_scale):
+    inputs = ("A1", "A2", "B")
+    cell = CELLS["AOI21_X1_LL"]
+    subjects = [Subject(name, ("Y", *inputs, "VDD", "VSS"), inputs, tuple(cell.functions.items()), "unused")
+                for name in ("AOI21_X1_LL", "AOI21_X1", "sg13g2_a21oi_1")]
+    figures = made_up_figures(subjects[0], scale) | made_up_figures(subjects[1], standard_scale) | made_up_figures(subjects[2], 2.1)
+    sizes = {"AOI21_X1_LL": (2.88, 5.04), "AOI21_X1": (2.40, 5.04), "sg13g2_a21oi_1": (2.40, 3.78)}
+    page = pages.Page("AOI21_X1_LL", figures, corners(), "000000000000", sizes, "sg13g2_a21oi_1", {pin: pin for pin in subjects[0].ports})
+    page.standard = "AOI21_X1"
+    return page, page.printed_page(SITE, inputs)
+
+
+def rows_of(text, first):
+    """The cells of every list-table row of a page that begins with first."""
+    rows, row = [], None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[7:])
+    return [row for row in rows if row[0] == first]
+
+
+@pytest.mark.parametrize("scale, standard_scale", [(0.5, 1.0), (1.0, 0.5)])
+def test_variant_page_gives_its_ratios_over_the_standard_cell(scale, standard_scale):
+    _, text = variant_page(scale, standard_scale)
+    assert "Beside AOI21_X1" in text and "\nLeakage\n" not in text
+    # Every input state at both corners: ours, the standard cell's, the ratio and the kit's
+    mean, = rows_of(text, "mean")
+    assert mean[3] == mean[7] == f"{scale / standard_scale:.2f}"
+    assert len(rows_of(text, "A1&A2&B")) == 1 and len(mean) == 1 + 2 * 4
+    pin, = rows_of(text, "B")[-1:]
+    assert pin[3] == pin[6] == pin[9] == f"{scale / standard_scale:.2f}"
+
+
+def test_variant_page_without_the_standard_cells_figures_fails():
+    page, _ = variant_page(0.5, 1.0)
+    page.figures = {key: value for key, value in page.figures.items() if key[0] != "AOI21_X1"}
+    with pytest.raises(KeyError):
+        page.printed_page(SITE, ("A1", "A2", "B"))

@@ -378,7 +378,9 @@ class Page:
                 if self.kit:
                     wanted = {self.pins[pin]: level for pin, level in state.items()}
                     kit = [watts for found, watts in self.theirs(corner).leakage if found == wanted]
-                    row.append(significant(kit[0] * 1e12) if len(kit) == 1 else "--")
+                    if len(kit) != 1:
+                        raise DatasheetError(f"{self.kit}: no leakage for {logic.when(wanted)}")
+                    row.append(significant(kit[0] * 1e12))
             rows.append(row)
         for label, pick in (("mean", lambda found: sum(w for _, w in found) / len(found)), ("worst", lambda found: worst_state(found)[1])):
             row = [label]
