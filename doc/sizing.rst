@@ -481,11 +481,11 @@ INV_X1_LL, NAND3_X1_LL, NOR3_X1_LL and AOI21_X1_LL have the function and pins of
      - 1.70
      - 299 of 1508
 
-The figures are schematic values at slow_1p08V_125C from the study runs, and the standard cells' means come from the same bench on their committed schematics. No variant reaches the target of three times less mean leakage than its standard cell. Every kept candidate has the least PMOS width, 0.30 um, and its lowest threshold sits near the window's lower edge of 0.57 V. A longer or narrower PMOS weakens the pull-up, which lowers the threshold, so the window and not the leakage ends each search.
+The figures are schematic values at slow_1p08V_125C from the study runs, and the standard cells' means come from the same bench on their committed schematics. No variant reaches the target of three times less mean leakage than its standard cell. Every kept candidate has the least PMOS width, 0.30 um, and its lowest threshold sits near the window's lower edge of 0.57 V. A longer PMOS weakens the pull-up, which lowers the threshold. Past the kept length, a candidate in the window needs a wider PMOS, and the width costs more leakage than the length saves (NAND3_X1_LL at 0.25 / 0.32 um leaks 58.80 pW against 58.53 pW).
 
-- INV_X1_LL comes closest (2.84 times). With its input high the PMOS is off and leaks 56.9 pW even at 0.80 um, because 0.30 um is the least contacted width and a longer PMOS pulls the threshold below 0.57 V. Splitting the NMOS cuts the input-low state from 39 to 14 pW and lets the PMOS grow longer, since the weaker pull-down raises the threshold.
-- NAND3_X1_LL gains least (1.26 times). Its worst state has all inputs high and three PMOS off in parallel (299 against 422 pW). The three series NMOS already pull the threshold low, so the PMOS can only reach 0.20 um before the lowest threshold leaves the window. Design-review finding 24 foresaw this cell as the weak one.
-- NOR3_X1_LL and AOI21_X1_LL gain 2.19 and 1.70 times. The split of each lone NMOS helps the states where it is off, and the PMOS stack of NOR3_X1_LL is long enough at 0.40 um for the states with the output low.
+- INV_X1_LL comes closest (2.84 times). With its input high the PMOS is off and leaks 56.9 pW even at 0.80 um, because 0.30 um is the least contacted width and a longer PMOS of that width pulls the threshold below 0.57 V. Splitting the NMOS cuts the input-low state from 39 to 16 pW and lets the PMOS grow longer, since the weaker pull-down raises the threshold.
+- NAND3_X1_LL gains least (1.26 times). Its worst state has all inputs high and three PMOS off in parallel (299 against 422 pW). The three series NMOS already pull the threshold low, so at 0.30 um the PMOS can only reach 0.20 um before the lowest threshold leaves the window. Design-review finding 24 foresaw this cell as the weak one.
+- NOR3_X1_LL and AOI21_X1_LL gain 2.19 and 1.70 times. In NOR3_X1_LL the split NMOS pairs cut the state with every input low (40.3 against 118 pW on the extracted netlists at ss, from the datasheets), and the 0.40 um PMOS stack the states with the output low (171 against 369 pW with A high alone). In AOI21_X1_LL only B's NMOS is split, and its worst state, A1 and A2 high with B low, still leaks 236 against 390 pW.
 
 On the extracted netlists, ``signoff run signoff/cistack.toml`` on commit 20e73cd measured 2.85, 1.26, 2.19 and 1.70 times with ``benches/leakage.sp`` (rows ``leakage_CELL``), within 0.5 % of the schematic values. The shortfall stands in ``signoff/pending`` as a row for each variant with those values. The same run found every threshold of the variants in the window at the typical corner, the lowest 0.5720 V (AOI21_X1_LL, A2) and the highest 0.6065 V (AOI21_X1_LL, B with A1 = A2 = 0).
 
