@@ -162,7 +162,7 @@ These runs exercised the check before the ``_LL`` views were in ``lef/`` and ``l
 - With ``block/bind.sv`` on a platform without the ``_LL`` Liberty, Yosys stops at elaboration, so ``make block`` cannot pass synthesis until those views exist.
 - A trial platform held INV_X1, NAND3_X1, NOR3_X1 and AOI21_X1 copied under the ``_LL`` names in LEF, Liberty and GDS, so that only ``DONT_USE_CELLS`` told the copies apart. The check passed after synthesis (187 instances) and on the final netlist (180 instances, the four ``_LL`` cells in ``idle``), and the run on 2 cores took 85 s with no routing violation. The copies have the standard cells' timing, so the trial says nothing about the slack of ``standby`` on the real variants. With the ``_LL`` names left out of ``DONT_USE_CELLS``, ABC mapped 13 inverters onto INV_X1_LL and one gate onto NOR3_X1_LL, and the check named all 14.
 
-``tests/test_block_idle.py`` holds the check to netlists in ``tests/cases/``: one with every row cell passes, one without NOR2_X2 fails naming it, missing, truncated, garbled and hierarchical netlists fail, and an ``_LL`` instance outside ``idle`` fails, after synthesis and in a final netlist. It also reads ``DONT_USE_CELLS`` through ORFS from a platform folder with a GDS of every cell of the table.
+``tests/test_block_idle.py`` holds the check to netlists in ``tests/cases/`` and to variants that the test makes of ``block_synth_every_cell.v``: that netlist passes, one without NOR2_X2 fails naming it, missing, truncated, garbled and hierarchical netlists fail, and an ``_LL`` instance outside ``idle`` fails, after synthesis and in a final netlist. It also reads ``DONT_USE_CELLS`` through ORFS from a platform folder with a GDS of every cell of the table.
 
 The flow extracts the routed layout with OpenRCX and times it at the typical corner only. The flow's own ``make lvs`` and its density fill are not used, and ``signoff`` checks the layout.
 

@@ -20,6 +20,35 @@ def test_synthesis_expects_every_cell_with_logic_and_no_physical_cell():
     assert not {"TAP", "FILL_X1", "FILL_X2", "FILL_X4"} & set(LOGIC)
 
 
+# VARIANTS OF THE ONE NETLIST
+def variant(cases, folder, name, change):
+    """block_synth_every_cell.v changed by change(text), written under name."""
+    path = folder / name
+    path.write_text(change((cases / "block_synth_every_cell.v").read_text()))
+    return path
+
+
+def without_nor2(text):
+    start = text.index("  NOR2_X2 _100_ (")
+    return text[:start] + text[text.index("  );\n", start) + len("  );\n"):]
+
+
+def with_stray_inverter(text):
+    # One more inverter mapped onto INV_X1_LL, as ABC does when the _LL cells are missing from DONT_USE_CELLS
+    text = text.replace("  wire _005_;\n", "  wire _005_;\n  wire _009_;\n", 1)
+    end = text.index("endmodule")
+    return text[:end] + "  INV_X1_LL _108_ (\n    .A(_005_),\n    .Y(_009_)\n  );\n" + text[end:]
+
+
+def garbled(text):
+    # The opening parenthesis of one instance's ports lost
+    return text.replace("  NOR3_X1 _101_ (\n    .A", "  NOR3_X1 _101_ .A", 1)
+
+
+def truncated(text):
+    return "\n".join(text.splitlines()[:94]) + "\n   "
+
+
 def test_netlist_with_every_row_cell_passes(cases):
     instances = block.check_netlist(cases / "block_synth_every_cell.v")
     assert ("idle.status.gate", "AOI21_X1_LL") in instances
@@ -27,9 +56,9 @@ def test_netlist_with_every_row_cell_passes(cases):
     assert {master for _, master in instances} == set(LOGIC)
 
 
-def test_netlist_without_a_row_cell_fails_and_names_it(cases):
+def test_netlist_without_a_row_cell_fails_and_names_it(cases, tmp_path):
     with pytest.raises(block.BlockError, match=r"block_synth_no_nor2\.v: no instance of NOR2_X2$"):
-        block.check_netlist(cases / "block_synth_no_nor2.v")
+        block.check_netlist(variant(cases, tmp_path, "block_synth_no_nor2.v", without_nor2))
 
 
 def test_netlist_without_the_low_leakage_cells_names_all_four(cases):
@@ -40,14 +69,18 @@ def test_netlist_without_the_low_leakage_cells_names_all_four(cases):
 
 @pytest.mark.parametrize("case, words", [
     ("block_synth_missing.v", "missing; run 'make block' first"),
-    ("block_synth_truncated.v", "ends inside a module"),
-    ("block_synth_garbled.v", r":43: can't read '\.'"),
     ("block_synth_two_modules.v", "2 modules .ctrl_idle cistack_ctrl., not one flat netlist"),
     ("block_macros.lef", ":1: can't read 'VERSION'"),
 ])
 def test_missing_or_garbled_netlist_fails(cases, case, words):
     with pytest.raises(block.BlockError, match=words):
         block.check_netlist(cases / case)
+
+
+@pytest.mark.parametrize("change, words", [(truncated, "ends inside a module"), (garbled, r":44: can't read '\.'")])
+def test_cut_or_garbled_netlist_fails(cases, tmp_path, change, words):
+    with pytest.raises(block.BlockError, match=words):
+        block.check_netlist(variant(cases, tmp_path, "changed.v", change))
 
 
 def test_empty_netlist_fails(tmp_path):
@@ -63,9 +96,9 @@ def test_module_without_cells_fails(tmp_path):
 
 
 # LOW-LEAKAGE CELLS ONLY IN THE IDLE PART
-def test_low_leakage_instance_after_synthesis_outside_the_idle_part_fails(cases):
+def test_low_leakage_instance_after_synthesis_outside_the_idle_part_fails(cases, tmp_path):
     with pytest.raises(block.BlockError, match=r"_LL cells outside the idle part \(idle\.\*\): _108_ \(INV_X1_LL\)$"):
-        block.check_netlist(cases / "block_synth_stray_low_leakage.v")
+        block.check_netlist(variant(cases, tmp_path, "stray.v", with_stray_inverter))
 
 
 def test_low_leakage_instance_in_the_final_netlist_outside_the_idle_part_fails(cases):
@@ -82,8 +115,8 @@ def test_the_idle_part_is_told_by_its_whole_instance_name():
                       "idle_n (INV_X1_LL), idleness.gate (NOR3_X1_LL)"]
 
 
-def test_command_names_the_missing_cell_and_fails(cases, capsys):
-    assert block.main(["--netlist", str(cases / "block_synth_no_nor2.v")]) == 1
+def test_command_names_the_missing_cell_and_fails(cases, tmp_path, capsys):
+    assert block.main(["--netlist", str(variant(cases, tmp_path, "block_synth_no_nor2.v", without_nor2))]) == 1
     assert capsys.readouterr().err.strip().endswith("no instance of NOR2_X2")
     assert block.main(["--netlist", str(cases / "block_synth_every_cell.v")]) == 0
 
