@@ -11,7 +11,7 @@ LOGIC := $(shell $(PYTHON) -m cistack.cells --logic)
 ifeq ($(CELLS),)
 $(error the cell table gave no cells: $(PYTHON) -m cistack.cells failed)
 endif
-CORNERS := typ_1p20V_25C slow_1p08V_125C
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SITE := cistack_12t
 CONFIGS := signoff/devices.toml signoff/cistack.toml
 # The block's figure reader and the finger study draw nothing that is built, so they are left out of the cells' sources

@@ -1,6 +1,6 @@
 import pytest
 
-from cistack.characterise import LOADS, SLEWS, CharacteriseError, arc, cell, corner, leakage, liberty, spice
+from cistack.characterise import LOADS, SLEWS, CharacteriseError, arc, cell, corner, corners, leakage, library_corners, liberty, spice
 from cistack.characterise.arc import LEAD, SETTLED, Arc, Plan, Table
 
 TYPICAL = corner("typ_1p20V_25C")
@@ -217,3 +217,29 @@ def test_aoi21_pin_b_is_faster_with_both_parallel_pmos_on(tmp_path, cases):
         results.append(table.delay[0][1])
     fastest, *others = results
     assert all(fastest < 0.9 * other for other in others), f"delays {results}"
+
+
+# LIBRARY CORNERS
+def test_configuration_adds_the_fast_corner_after_the_specifications():
+    found = library_corners()
+    assert [entry.name for entry in found] == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+    fast = found[-1]
+    assert (fast.process, fast.vdd, fast.temp, fast.res, fast.cap) == ("ff", 1.32, -40.0, "bcs", "bcs")
+    assert [entry.name for entry in corners()] == ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+
+@pytest.mark.parametrize("text, words", [
+    ('[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n', "given twice"),
+    ('[[corner]]\nname = "fast"\nprocess = "ff"\ntemp = -40\n', "can't be read"),
+    ('[[corner]\nname = "fast"\n', "can't be read"),
+])
+def test_unreadable_or_repeated_added_corner_fails(tmp_path, text, words):
+    config = tmp_path / "config.toml"
+    config.write_text(text)
+    with pytest.raises(CharacteriseError, match=words):
+        library_corners(config=config)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="can't be read"):
+        library_corners(config=tmp_path / "none.toml")

@@ -9,6 +9,7 @@ SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 SLEW_SPAN = 0.6          # 20 % to 80 % of a straight ramp
 LIMITS = "signoff/cistack.limits.toml"
+CONFIG = "signoff/cistack.toml"
 
 
 class CharacteriseError(RuntimeError):
@@ -34,6 +35,7 @@ class Corner:
 
 
 def corners(path=LIMITS):
+    """The specification's corners, at which the cells are sized and the datasheets compare them with the kit's."""
     try:
         entries = tomllib.loads(Path(path).read_text())["corner"]
         return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
@@ -42,8 +44,24 @@ def corners(path=LIMITS):
         raise CharacteriseError(f"{path}: no corners can be read ({error})") from None
 
 
-def corner(name, path=LIMITS):
-    for found in corners(path):
+def library_corners(limits=LIMITS, config=CONFIG):
+    """Every corner of the library: the specification's, then those that the configuration adds."""
+    found = corners(limits)
+    try:
+        entries = tomllib.loads(Path(config).read_text())["corner"]
+        added = [entry for entry in entries if "process" in entry]
+        found += [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                         entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")) for entry in added]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{config}: its corners can't be read ({error})") from None
+    names = [entry.name for entry in found]
+    if repeated := sorted({name for name in names if names.count(name) > 1}):
+        raise CharacteriseError(f"{config}: corner {' '.join(repeated)} is given twice")
+    return found
+
+
+def corner(name, path=LIMITS, config=CONFIG):
+    for found in library_corners(path, config):
         if found.name == name:
             return found
     raise CharacteriseError(f"{path}: no corner {name}")

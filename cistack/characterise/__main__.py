@@ -8,7 +8,8 @@ from pathlib import Path
 from cistack import kit, logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS
-from cistack.characterise import CharacteriseError, arc, corners, liberty
+from cistack.characterise import CharacteriseError, arc, liberty
+from cistack.characterise import library_corners as corners
 from cistack.characterise import corner as find_corner
 from cistack.characterise.cell import area_of, assemble, jobs, pins, run, share_limits
 
