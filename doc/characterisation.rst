@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Liberty for cistack comes only from our own ngspice runs on the netlist that ``signoff extract signoff/cistack.toml CELL`` writes to ``build/extracted/CELL.spice``. The decks load the kit's PSP models through the same corner sections that signoff uses (``cornerMOSlv.lib`` ``mos_tt`` or ``mos_ss``, and the passive, bipolar and diode sections of the corner), so the tables and signoff's own runs simulate the same transistors. Liberty is read back, ours and the kit's, with liberty-parser from PyPI behind the few functions of ``cistack.characterise.liberty``. ``make liberty`` runs ``python -m cistack.characterise`` and merges the per-cell files into ``build/lib/cistack_CORNER.lib``. ``make views`` copies them to ``lib/``, where they are committed.
+Liberty for cistack comes only from our own ngspice runs on the netlist that ``signoff extract signoff/cistack.toml CELL`` writes to ``build/extracted/CELL.spice``. The decks load the kit's PSP models through the same corner sections that signoff uses (``cornerMOSlv.lib`` ``mos_tt``, ``mos_ss`` or ``mos_ff``, and the passive, bipolar and diode sections of the corner), so the tables and signoff's own runs simulate the same transistors. Liberty is read back, ours and the kit's, with liberty-parser from PyPI behind the few functions of ``cistack.characterise.liberty``. ``make liberty`` runs ``python -m cistack.characterise`` and merges the per-cell files into ``build/lib/cistack_CORNER.lib``. ``make views`` copies them to ``lib/``, where they are committed.
 
 Method
 ------
@@ -13,7 +13,7 @@ Method
    * - Item
      - Choice
    * - Corners
-     - ``typ_1p20V_25C`` (tt) and ``slow_1p08V_125C`` (ss, wcs passives), read from ``signoff/cistack.limits.toml``
+     - ``typ_1p20V_25C`` (tt) and ``slow_1p08V_125C`` (ss, wcs passives) from ``signoff/cistack.limits.toml``, and ``fast_1p32V_m40C`` (ff, bcs passives), which ``signoff/cistack.toml`` adds
    * - Tables
      - 7 by 7 on the kit's index values: input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF for X1 cells, scaled with the drive of the cell table for X2 (to 0.6 pF) and X4 (to 1.2 pF) as the kit's ``sg13g2_inv_2`` and ``sg13g2_inv_4``, with the least load kept at 0.001 pF
    * - Input
@@ -27,7 +27,7 @@ Method
    * - Pin capacitance
      - input charge over VDD at the first table point, the mean over the pin's side states for each edge
    * - Output limit
-     - ``max_capacitance`` where the slowest output transition at the largest input transition reaches 2.5074 ns, the least over both corners, in both corners' files
+     - ``max_capacitance`` where the slowest output transition at the largest input transition reaches 2.5074 ns, the least over the corners, in every corner's file
 
 - A job is one input edge of one pin in one side state, and one process runs its whole table. Each ngspice run has its own folder under ``build/characterise/CORNER/CELL/`` and one thread, and a pool over every core that the process may run on takes the jobs in a fixed order, so a rebuild gives the same numbers.
 - The first column (the fastest input) runs first with short steps and long stop times. Its output transitions then set the step (a fifth of the faster of the input and output edges) and the stop time (the ramp, eight output transitions and 50 ps) of every other point.
@@ -334,6 +334,58 @@ Hand checks
 - The leakage check runs the same models and netlist, so it checks states, units and sign rather than the device physics.
 - At the 1 fF column the energy per cycle is 1.43 fJ against 1.67 fJ at 23.4 fF. At the kit inverter's widths the output overshot the rails by 70 to 90 mV on a fast edge there and handed part of the Miller charge back to the supplies, so the check uses the 23.4 fF column.
 
+Flip-flop benches
+-----------------
+
+``cistack.characterise.flop`` holds the benches of a rising-edge flip-flop. DFF_X1 is drawn and clean in DRC, LVS, abutment and LEF, but it is not in the cell table yet, so these benches have run on its schematic (``cells/DFF_X1.spice``) only and no Liberty of it is written.
+
+Every measured edge follows a clock pulse with 18.6 ps edges that stores the opposite of the value to be captured, so that Q moves on the measured edge. The pulse is high for 0.3 ns, and each later event waits 0.3 ns after the edge before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Bench
+     - Method
+   * - Clock to Q
+     - 7 by 7 tables on the clock's transition and Q's load, Q rising and falling, with the step, stop-time and rerun rules of the combinational tables. D moves 0.3 ns after the storing pulse and the measured clock edge follows 0.3 ns later. Energy is taken from the start of the measured clock edge.
+   * - Setup and hold
+     - 4 by 4 tables on the kit's ``CONSTRAINT_4x4`` index (0.0186, 0.51636, 1.263 and 2.5074 ns for D and for CLK), D rising and falling, with 1 fF on Q
+   * - Pulse width
+     - the clock's transition on the same index, a high pulse for the rise and a low pulse for the fall, the longer of the two captured values
+   * - Bound
+     - a trial passes when Q has crossed VDD/2 towards the captured value by 1.1 times the settled clock-to-Q after the clock's 50 % point and stands within 1 % of its rail at the end. The settled value comes from the bracket's passing end, with D 0.5 ns clear of both edges.
+   * - Bisection
+     - on the data edge (the pulse width for a pulse), inside one ngspice process a table, until the bracket is 1 ps wide. A point starts from a 0.2 ns bracket around the bound of the point before and widens to its full reach where either end misses. The constraint is the passing end.
+
+A point fails instead of giving a number when the settled run never captures, when the capture fails at the passing end, or when it holds at the failing end. The one exception is a pulse width that still captures at the failing end, a full-swing pulse no wider than the clock's own ramp. That pulse is written, because a narrower one cannot reach the rails. ``tests/test_flop.py`` holds these cases, runs a setup and a hold point on the schematic and checks that the capture fails one step (1 ps) past each bound, and runs a copy of the schematic whose slave never follows the master (``tests/cases/dff_stuck.spice``), which must fail. Its clock-to-Q at 18.6 ps and 10 fF matches a plain transient deck written apart from the characteriser within 2 %. In that run the characteriser gave 228.5 ps (Q rising) and 241.4 ps (Q falling), and the plain deck gave 228.2 and 241.3 ps. Because the two edges differ by 5 %, a swapped edge would fail the test.
+
+The schematic's tables at the typical corner show what the benches cost and give. They were run before the commit that added the benches, with the functions that ``python -m cistack.characterise.flop cells/DFF_X1.spice`` now calls, each table on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Seconds of one core
+     - At 18.6 ps D and CLK (ps)
+   * - setup, D rising / falling
+     - 59.2 / 54.2
+     - 64.8 / 68.8
+   * - hold, D rising / falling
+     - 62.2 / 59.8
+     - -28.1 / -4.7
+   * - pulse width, high (both values)
+     - 10.5 + 8.6
+     - 81.2
+   * - pulse width, low (both values)
+     - 10.5 + 10.0
+     - 125.0
+   * - clock to Q, Q rising / falling (7 by 7)
+     - 28.0 / 25.3
+     - 160.8 / 184.4 at 1 fF
+
+The four constraint tables cost 235 s of one core at the typical corner. A combinational table took 6.4 s at that corner in the fast-corner run below (669 s for 104 jobs), so one constraint table costs about nine of them, against the plan's estimate of 3.9. Before the bracket around the point before, a setup table took 75 to 84 s. A step cap of a fifth of the slower of the two ramps in place of the fastest edge took it to 79 s in one run, but it moved the slowest points by up to 3.7 ns, so it was dropped. At the slow and fast corners these tables would cost about 1.48 and 0.81 times as much. With all its tables at three corners, the flip-flop would add about 1,100 s of one core, about 9 minutes to the 2-core CI. That puts it past its 60 minutes, so the flip-flop joins the library only with the cut of the table cost that the plan places before the more cells.
+
 Run time
 --------
 
@@ -346,3 +398,5 @@ With INV_X4 and NAND4_X1 the library has 40 timing jobs a corner. The clean-clon
 With AOI22_X1 (24 jobs) and OAI211_X1 (16) the library has the 80 timing jobs a corner of the plan. ``make liberty`` on commit 0e6975b characterised the 15 cells on 8 cores in 229.7 s. AOI22_X1 is now the slowest cell: its jobs took 221.6 s of ngspice time at the typical corner and 339.2 s at the slow one, 9.2 and 14.1 s a job, and those of OAI211_X1 took 159.3 and 250.0 s. The clean-clone CI on commit 4ed1500 characterised them in 213.3 s on 8 cores and in 829.7 s on 2 (``taskset -c 0,1``), against the plan's 7 and 25 minutes, and its whole run took 858 s and 1683 s against the budget of 60 minutes.
 
 The low-leakage variants add 24 timing jobs a corner (INV_X1_LL 2, NAND3_X1_LL 6, NOR3_X1_LL 6, AOI21_X1_LL 10). Their slow rising edges need long stop times, so they cost more than their standard cells. In ``make views`` on the sources of commit 8c88d27 (8 cores) their jobs took 22.1 and 28.3 s of ngspice time at the typical and the slow corner for INV_X1_LL, 52.8 and 76.1 s for NAND3_X1_LL, 208.0 and 321.1 s for NOR3_X1_LL and 115.2 and 163.2 s for AOI21_X1_LL, 987 s in all, against 367 s for INV_X1, NAND3_X1, NOR3_X1 and AOI21_X1 in the same run. NOR3_X1_LL's jobs take 35 and 54 s each.
+
+The fast corner ``fast_1p32V_m40C`` adds a third table for every timing job. The run that made the committed ``lib/cistack_fast_1p32V_m40C.lib`` (``python -m cistack.characterise`` on 4 cores, the tree of commit 32b9dce with the corner added) characterised the 19 cells in 555.8 s. Its jobs took 669 s of ngspice time at the typical corner, 1000.5 s at the slow one and 542.6 s at the fast one, so a fast table costs 0.81 of a typical one. The typical and slow files of that run equal the committed ones byte for byte, and no output's ``max_capacitance`` moved, since the slow corner sets every limit.

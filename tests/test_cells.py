@@ -193,3 +193,53 @@ def test_low_leakage_gates_of_one_input_are_one_poly_shape(name, inputs):
     for shape in poly.each():
         gates = (kdb.Region(shape) & active).count()
         assert gates in {sum(1 for device in cell.devices if device.gate == net) for net in inputs}
+
+
+# FLIP-FLOP
+# DFF_X1 joins the cell table with its views; until then its generator is called by name
+def dff_drawn(path):
+    from cistack.cells import dff
+
+    return dff.draw(schematic.read(path)).export()
+
+
+def test_dff_takes_fifteen_sites_and_no_metal2():
+    layout = dff_drawn("cells/DFF_X1.spice")
+    assert width(layout) == 15 * T.site_width
+    assert region(layout, "Metal2").is_empty() and region(layout, "Via1").is_empty()
+
+
+def test_dff_pins_hold_a_via1_each_on_its_own_track():
+    layout = dff_drawn("cells/DFF_X1.spice")
+    metal, pins = region(layout, "Metal1").merged(), region(layout, "Metal1.pin")
+    via = tech.rule("V1.a") // 2
+    side, endcap = tech.rule("V1.c"), tech.rule("V1.c1")
+    tracks = {}
+    for label in layout.top_cell().each_shape(layout.layer(*tech.text_layer("Metal1.pin"))):
+        name = label.text.string
+        if name in ("VDD", "VSS"):
+            continue
+        point = label.text.position()
+        pin = pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
+        tracks[name] = {x for x in T.m2_tracks(width(layout)) for y in T.m1_tracks
+                        if (kdb.Region(kdb.Box(x - via - side, y - via - endcap, x + via + side, y + via + endcap)) - (pin & metal)).is_empty()}
+    assert sorted(tracks) == ["CLK", "D", "Q"]
+    assert all(tracks.values())
+    assert not (tracks["CLK"] & tracks["D"] or tracks["CLK"] & tracks["Q"] or tracks["D"] & tracks["Q"])
+
+
+def test_dff_draws_a_wider_output_pmos(cases):
+    layout = dff_drawn(cases / "dff_wide_output.spice")
+    gates = region(layout, "GatPoly") & region(layout, "Activ") & region(layout, "NWell")
+    assert sorted(gate.bbox().height() for gate in gates.each()) == [300] * 11 + [600]
+
+
+@pytest.mark.parametrize("case, words", [
+    ("dff_missing.spice", "the flip-flop has 12 sg13_lv_nmos and 12 sg13_lv_pmos"),
+    ("dff_miswired.spice", "the master's feedback needs one NMOS on mb between n1 and VSS"),
+    ("dff_falling.spice", "needs one NMOS on clkn at db; the generator draws a rising-edge flip-flop"),
+    ("dff_narrow_output.spice", ":27: P11: the output PMOS is as wide as the other PMOS or wider"),
+])
+def test_dff_generator_refuses(cases, case, words):
+    with pytest.raises(schematic.SchematicError, match=words):
+        dff_drawn(cases / case)

@@ -1,0 +1,447 @@
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from cistack.characterise import SLEWS, CharacteriseError, models, spice
+from cistack.characterise.arc import OPTIONS, SETTLED, SLOW_OHMS, STEPS_PER_EDGE, Table, node, ramp
+
+# Constraints are found on the kit's 4 x 4 index, data transition by clock transition
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+PUSHOUT = 1.1             # a capture counts while its clock-to-Q stays within this share of the settled value
+STOP_WIDTH = 1e-12        # the bisection ends when its bracket is this narrow
+CONSTRAINT_LOAD = 0.001   # pF on Q while a constraint is searched
+GUESS = 0.1e-9            # half the first bracket, around the bound of the point before
+MARGIN = 0.5e-9           # data settled this long before or after the clock edge at the ends of a bracket
+
+# Before every measured edge, a clock pulse with fast edges stores the opposite of the value to capture
+LEAD = 10e-12
+FAST = ramp(0)
+SETTLE = 0.3e-9
+ROUNDS = 4
+
+
+class FlopError(CharacteriseError):
+    pass
+
+
+@dataclass(frozen=True)
+class Flop:
+    """One run of a rising-edge flip-flop at one corner; level is the value captured, where the bench has one."""
+    cell: str
+    corner: object
+    kind: str                # launch, setup, hold, high or low
+    level: int
+    clock: str
+    data: str
+    output: str
+    ports: tuple
+    netlist: str
+    folder: str
+    loads: tuple = ()
+
+    @property
+    def name(self):
+        return f"{self.kind}.{self.level}"
+
+
+@dataclass
+class Point:
+    slew: int
+    load: int
+    step: float
+    settle: float            # the storing pulse's high time
+    stop: float              # after the measured edge begins
+
+
+KINDS = (("launch", (1, 0)), ("setup", (1, 0)), ("hold", (0, 1)), ("high", (1, 0)), ("low", (1, 0)))
+
+
+def jobs(cell, corner, clock, data, output, ports, netlist, folder, loads):
+    """Every run of one flip-flop at one corner, in a fixed order."""
+    base = Flop(cell, corner, "", 0, clock, data, output, tuple(ports), str(netlist), "", tuple(loads))
+    found = []
+    for kind, levels in KINDS:
+        for level in levels:
+            job = replace(base, kind=kind, level=level)
+            found.append(replace(job, folder=str(Path(folder) / job.name)))
+    return found
+
+
+# WAVEFORMS
+def pwl(points):
+    return " ".join(f"{time if isinstance(time, str) else format(time, '.6g')} {volts:.6g}" for time, volts in points)
+
+
+def storing(value, vdd, settle=SETTLE):
+    """Clock and data points that leave value stored, the clock low and D at value; and the time when they are done."""
+    low = LEAD + 2 * FAST + settle
+    clock = [(0, 0), (LEAD, 0), (LEAD + FAST, vdd), (LEAD + FAST + settle, vdd), (low, 0)]
+    return clock, [(0, vdd * value)], low + SETTLE
+
+
+def head(job, title, clock, data):
+    vdd = job.corner.vdd
+    return [f"* {job.cell} {title} at {job.corner.name}", *models(job.corner), f".include {Path(job.netlist).resolve()}",
+            f"xdut {' '.join(node(port) for port in job.ports)} {job.cell}", f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
+            f"v{node(job.clock)} {node(job.clock)} 0 pwl({pwl(clock)})", f"v{node(job.data)} {node(job.data)} 0 pwl({pwl(data)})"]
+
+
+def alter(pin, points):
+    return f"alter @v{node(pin)}[pwl] = [ {pwl(points)} ]"
+
+
+def run(job, stem, text):
+    said = None
+    try:
+        output = spice.run(job.folder, stem, text)
+    except CharacteriseError as error:
+        said = str(error)
+    if said:
+        raise FlopError(said)
+    return spice.blocks(output, Path(job.folder) / f"{stem}.log")
+
+
+# CLOCK TO Q
+LAUNCH_VALUES = ("out50", "outa", "outb", "qvdd", "ibefore", "iafter", "vbefore", "vafter")
+
+
+def launch_waves(job, point):
+    """Clock and data of one launch point, and the time at which the measured clock edge begins."""
+    vdd, value = job.corner.vdd, job.level
+    clock, data, free = storing(1 - value, vdd, point.settle)
+    data += [(free, vdd * (1 - value)), (free + FAST, vdd * value)]
+    begin = free + FAST + SETTLE
+    clock += [(begin, 0), (begin + ramp(point.slew), vdd)]
+    return clock, data, begin
+
+
+def launch_deck(job, points):
+    """Q goes to job.level on the measured rising edge, after a pulse that stored the other value."""
+    vdd, out = job.corner.vdd, node(job.output)
+    direction = "rise" if job.level else "fall"
+    first, second = (0.2, 0.8) if job.level else (0.8, 0.2)
+    clock, data, _ = launch_waves(job, points[0])
+    lines = head(job, f"clock to {job.output} {direction}", clock, data)
+    lines += [f"cload {out} 0 {job.loads[0]}p", OPTIONS, ".control"]
+    for point in points:
+        clock, data, begin = launch_waves(job, point)
+        end = begin + point.stop
+        lines += [alter(job.clock, clock), alter(job.data, data), f"alter cload = {job.loads[point.load] * 1e-12:g}",
+                  f"tran {point.step:.4g} {end:.6g} 0 {point.step:.4g}",
+                  f"meas tran out50 when v({out})={0.5 * vdd:.6g} {direction}=1 td={begin:.6g}",
+                  f"meas tran outa when v({out})={first * vdd:.6g} {direction}=1 td={begin:.6g}",
+                  f"meas tran outb when v({out})={second * vdd:.6g} {direction}=1 td={begin:.6g}",
+                  f"meas tran qvdd integ i(vvdd) from={begin:.6g} to={end:.6g}",
+                  f"meas tran ibefore find i(vvdd) at={begin - 5e-12:.6g}",
+                  f"meas tran iafter find i(vvdd) at={end - point.step / 2:.6g}",
+                  f"meas tran vbefore find v({out}) at={begin - 5e-12:.6g}",
+                  f"meas tran vafter find v({out}) at={end - point.step / 2:.6g}",
+                  f"echo @{point.slew}.{point.load}", *(f"print {name}" for name in LAUNCH_VALUES), "destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def launch_judge(job, point, values):
+    """(delay, transition, energy) of one launch point, or the point to run again."""
+    vdd, load = job.corner.vdd, job.loads[point.load] * 1e-12
+    target = vdd * job.level
+    if any(name not in values for name in LAUNCH_VALUES):
+        return None, replace(point, stop=2 * point.stop)
+    if abs(values["vbefore"] - (vdd - target)) > SETTLED * vdd:
+        return None, replace(point, settle=2 * point.settle)
+    if abs(values["vafter"] - target) > SETTLED * vdd:
+        return None, replace(point, stop=2 * point.stop)
+    transition = abs(values["outb"] - values["outa"])
+    faster = min(SLEWS[point.slew] * 1e-9, transition)
+    if point.step > faster / STEPS_PER_EDGE * 1.001:
+        return None, replace(point, step=faster / STEPS_PER_EDGE)
+
+    _, _, begin = launch_waves(job, point)
+    middle = values["out50"] - begin
+    leaked = -(values["ibefore"] * middle + values["iafter"] * (point.stop - middle))
+    energy = vdd * (-values["qvdd"] - leaked)
+    if job.level:
+        energy -= load * vdd * (values["vafter"] - values["vbefore"])
+    return (middle - ramp(point.slew) / 2, transition, energy), None
+
+
+def launch_first(job):
+    points = []
+    for load in range(len(job.loads)):
+        farads = job.loads[load] * 1e-12
+        wait = 1e-9 + farads * SLOW_OHMS
+        points.append(Point(0, load, min(SLEWS[0] * 1e-9, 1e-12 + farads * 100) / STEPS_PER_EDGE, wait, ramp(0) + wait))
+    return points
+
+
+def launch_rest(job, table):
+    points = []
+    for slew in range(1, len(SLEWS)):
+        for load in range(len(job.loads)):
+            output = table.transition[0][load]
+            points.append(Point(slew, load, min(SLEWS[slew] * 1e-9, output) / STEPS_PER_EDGE, 8 * output + SETTLE,
+                                ramp(slew) + 8 * output + 50e-12))
+    return points
+
+
+def launch(job):
+    table = Table(loads=job.loads)
+    for stage in ("first", "rest"):
+        points = launch_first(job) if stage == "first" else launch_rest(job, table)
+        for attempt in range(ROUNDS + 1):
+            found = run(job, f"{stage}{attempt}", launch_deck(job, points))
+            table.runs += 1
+            again = []
+            for point in points:
+                result, retry = launch_judge(job, point, found.get(f"{point.slew}.{point.load}", {}))
+                if retry:
+                    again.append(retry)
+                    continue
+                table.points += 1
+                for key, value in zip(("delay", "transition", "energy"), result):
+                    getattr(table, key)[point.slew][point.load] = value
+            points = again
+            if not points:
+                break
+        if points:
+            raise FlopError(f"{job.folder}: {job.cell} clock to {job.output} still missed after {ROUNDS} reruns")
+    return table
+
+
+# CONSTRAINTS
+# Each point is a bisection inside one ngspice process. A trial passes when Q has crossed VDD/2 towards the
+# captured value by PUSHOUT times the settled clock-to-Q after the clock's 50 % point, and ends within
+# SETTLED of that value. The settled value comes from the bracket's passing end. Every trial places its
+# first edge just after the storing pulse, so that the trials near the bound stay short.
+@dataclass(frozen=True)
+class Search:
+    """One bisection: waves whose named times the control lines work out from x, and the bracket in x."""
+    clock: list
+    data: list
+    times: list              # control lines that set every named time, edge and end from x
+    passing: float
+    failing: float
+    step: float
+    begin: float             # Q is watched for its crossing from here
+
+
+def later(name, first, second):
+    """Control lines that set name to the later of two expressions."""
+    return [f"let {name} = {first}", f"if ({second}) > {name}", f"let {name} = {second}", "end"]
+
+
+def constraint_search(job, data_slew, clock_slew):
+    """The Search of one point of a setup, hold or pulse-width table."""
+    vdd, value = job.corner.vdd, job.level
+    old, new = vdd * (1 - value), vdd * value
+    data_ramp, clock_ramp = ramp(data_slew, CONSTRAINT_SLEWS), ramp(clock_slew, CONSTRAINT_SLEWS)
+    clock, data, free = storing(1 - value, vdd)
+    step = min(data_ramp, clock_ramp, FAST) / STEPS_PER_EDGE
+    reach = data_ramp / 2 + clock_ramp / 2 + MARGIN
+    half_data, half_clock = f"{data_ramp / 2:.6g}", f"{clock_ramp / 2:.6g}"
+    clock_edge = [("$&ca", 0), ("$&cb", vdd)]
+    settle = f"{MARGIN:.6g}"
+    if job.kind == "setup":
+        # D reaches its 50 % point x before the clock's
+        start = f"{free:.6g}"
+        times = [*later("edge", f"{start} + {half_clock}", f"{start} + x + {half_data}"),
+                 f"let ta = edge - x - {half_data}", f"let tb = edge - x + {half_data}",
+                 *later("end", f"edge + {half_clock}", f"tb"), f"let end = end + {settle}"]
+        return Search(clock + clock_edge, data + [("$&ta", old), ("$&tb", new)], _clock_lines(times, half_clock),
+                      reach, -reach, step, free)
+    if job.kind == "hold":
+        # D holds the value from early in the low phase and leaves it x after the clock's 50 % point
+        data += [(free, old), (free + FAST, new)]
+        start = f"{free + FAST + SETTLE:.6g}"
+        times = [*later("edge", f"{start} + {half_clock}", f"{start} - x + {half_data}"),
+                 f"let ta = edge + x - {half_data}", f"let tb = edge + x + {half_data}",
+                 *later("end", f"edge + {half_clock}", "tb"), f"let end = end + {settle}"]
+        return Search(clock + clock_edge, data + [("$&ta", new), ("$&tb", old)], _clock_lines(times, half_clock),
+                      reach, -reach, step, free)
+    if job.kind == "high":
+        # a high pulse x wide between its 50 % points, D at the value since early in the low phase
+        data += [(free, old), (free + FAST, new)]
+        start = free + FAST + SETTLE
+        clock += [(start, 0), (start + clock_ramp, vdd), ("$&ta", vdd), ("$&tb", 0)]
+        times = [f"let edge = {start + clock_ramp / 2:.6g}", f"let ta = {start:.6g} + x", f"let tb = {start + clock_ramp:.6g} + x",
+                 f"let end = tb + {settle}"]
+        return Search(clock, data, times, clock_ramp + 1e-9, clock_ramp + STOP_WIDTH, step, free)
+    if job.kind == "low":
+        # the clock rises and stays high, D moves to the value, then a low pulse x wide
+        clock = [(0, 0), (LEAD, 0), (LEAD + FAST, vdd)]
+        data = [(0, old), (LEAD + FAST + SETTLE, old), (LEAD + 2 * FAST + SETTLE, new)]
+        start = LEAD + 2 * FAST + 2 * SETTLE
+        clock += [(start, vdd), (start + clock_ramp, 0), ("$&ta", 0), ("$&tb", vdd)]
+        times = [f"let ta = {start:.6g} + x", f"let tb = {start + clock_ramp:.6g} + x", f"let edge = ta + {half_clock}",
+                 f"let end = tb + {settle}"]
+        return Search(clock, data, times, clock_ramp + 1e-9, clock_ramp + STOP_WIDTH, step, start)
+    raise FlopError(f"{job.kind} is no constraint")
+
+
+def _clock_lines(times, half_clock):
+    return times + [f"let ca = edge - {half_clock}", f"let cb = edge + {half_clock}"]
+
+
+def placeholder(points):
+    """The same number of points at made-up rising times, for the netlist's source; every trial alters it."""
+    return [(index * 1e-12, volts) for index, (_, volts) in enumerate(points)]
+
+
+def trial(job, search, at, label):
+    """Control lines that run the waves with x = at and set ok_<label> to 1 where the capture holds."""
+    vdd, out = job.corner.vdd, node(job.output)
+    towards = ">" if job.level else "<"
+    final = (1 - SETTLED) * vdd if job.level else SETTLED * vdd
+    return [f"let x = {at}", *search.times, alter(job.clock, search.clock), alter(job.data, search.data),
+            f"tran {search.step:.4g} $&end 0 {search.step:.4g}", f"let check = edge + settled * {PUSHOUT}",
+            f"meas tran qcheck find v({out}) at=$&check", f"let last = end - {search.step / 2:.4g}",
+            f"meas tran qend find v({out}) at=$&last", f"let ok_{label} = 0",
+            f"if (qcheck {towards} {0.5 * vdd:.6g}) & (qend {towards} {final:.6g})", f"let ok_{label} = 1", "end", "destroy all"]
+
+
+NAMES = ("guess", "x", "ta", "tb", "ca", "cb", "edge", "end", "last", "check", "settled", "ok_passing", "ok_failing", "ok_middle",
+         "hi", "lo", "middle")
+
+
+def constraint_deck(job, grid):
+    """One bisection a point of grid, each printing its ends, the checks of the bracket and the settled clock-to-Q."""
+    vdd, out = job.corner.vdd, node(job.output)
+    direction = "rise" if job.level else "fall"
+    first = constraint_search(job, *grid[0])
+    lines = head(job, f"{job.kind} capturing {job.level}", placeholder(first.clock), placeholder(first.data))
+    # Vectors made before the first run live on in the constant plot, across 'destroy all'
+    lines += [f"cload {out} 0 {CONSTRAINT_LOAD}p", OPTIONS, ".control", *(f"let {name} = 0" for name in NAMES)]
+    for data_slew, clock_slew in grid:
+        search = constraint_search(job, data_slew, clock_slew)
+        lines += [f"let x = {search.passing:.6g}", *search.times, alter(job.clock, search.clock), alter(job.data, search.data),
+                  f"tran {search.step:.4g} $&end 0 {search.step:.4g}",
+                  f"meas tran qcross when v({out})={0.5 * vdd:.6g} {direction}=1 td={search.begin:.6g}",
+                  "let settled = qcross - edge", "destroy all"]
+        # The bracket starts around the last point's bound and widens to its full reach where that misses
+        lines += [*later("hi", f"guess + {GUESS:g}", f"{search.failing:.6g} + {2 * GUESS:g}"), f"let lo = hi - {2 * GUESS:g}",
+                  *trial(job, search, "hi", "passing"), *trial(job, search, "lo", "failing"),
+                  "if (ok_passing < 0.5) | (ok_failing > 0.5) | (hi > " + f"{search.passing:.6g})",
+                  f"let hi = {search.passing:.6g}", f"let lo = {search.failing:.6g}",
+                  *trial(job, search, "hi", "passing"), *trial(job, search, "lo", "failing"), "end",
+                  f"while (hi - lo > {STOP_WIDTH:g}) & (ok_failing < 0.5) & (ok_passing > 0.5)", "let middle = (hi + lo) / 2",
+                  *trial(job, search, "middle", "middle"), "if ok_middle > 0.5", "let hi = middle", "else", "let lo = middle", "end", "end",
+                  f"echo @{data_slew}.{clock_slew}", *(f"print {name}" for name in ("settled", "ok_passing", "ok_failing", "hi", "lo")),
+                  "let settled = 0", "let guess = hi"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def grid_of(kind):
+    if kind in ("setup", "hold"):
+        return [(data, clock) for data in range(len(CONSTRAINT_SLEWS)) for clock in range(len(CONSTRAINT_SLEWS))]
+    return [(0, clock) for clock in range(len(CONSTRAINT_SLEWS))]
+
+
+def bound(job, values, where):
+    """The constraint of one point from its printed search."""
+    if any(name not in values for name in ("ok_passing", "ok_failing", "hi", "lo")):
+        raise FlopError(f"{where}: the search printed no result")
+    if values.get("settled", 0) <= 0:
+        raise FlopError(f"{where}: the settled capture gave no clock-to-Q, so the cell never captured {job.level}")
+    if values["ok_passing"] < 0.5:
+        raise FlopError(f"{where}: the capture fails at the bracket's passing end")
+    if values["ok_failing"] > 0.5:
+        if job.kind in ("high", "low"):
+            return values["lo"]
+        raise FlopError(f"{where}: the capture holds at the bracket's failing end")
+    if values["hi"] - values["lo"] > STOP_WIDTH * 1.001:
+        raise FlopError(f"{where}: the bisection stopped {values['hi'] - values['lo']:.3g} s wide")
+    return values["hi"]
+
+
+def constraint(job):
+    """{(data slew index, clock slew index): seconds} of one table."""
+    grid = grid_of(job.kind)
+    found = run(job, "search", constraint_deck(job, grid))
+    return {(data, clock): bound(job, found.get(f"{data}.{clock}", {}), f"{job.folder}/search.log point {data}.{clock}")
+            for data, clock in grid}
+
+
+def capture(job, data_slew, clock_slew, at):
+    """Whether the cell captures with the searched time at 'at' (seconds), by the search's own trial."""
+    vdd, out = job.corner.vdd, node(job.output)
+    direction = "rise" if job.level else "fall"
+    search = constraint_search(job, data_slew, clock_slew)
+    lines = head(job, f"{job.kind} capturing {job.level} once", placeholder(search.clock), placeholder(search.data))
+    lines += [f"cload {out} 0 {CONSTRAINT_LOAD}p", OPTIONS, ".control", *(f"let {name} = 0" for name in NAMES),
+              f"let x = {search.passing:.6g}", *search.times, alter(job.clock, search.clock), alter(job.data, search.data),
+              f"tran {search.step:.4g} $&end 0 {search.step:.4g}",
+              f"meas tran qcross when v({out})={0.5 * vdd:.6g} {direction}=1 td={search.begin:.6g}",
+              "let settled = qcross - edge", "destroy all", *trial(job, search, f"{at:.6g}", "middle"),
+              "echo @once", "print settled", "print ok_middle"]
+    found = run(job, "once", "\n".join(lines + ["quit", ".endc", ".end", ""])).get("once", {})
+    if found.get("settled", 0) <= 0 or "ok_middle" not in found:
+        raise FlopError(f"{job.folder}/once.log: the settled capture gave no clock-to-Q, so the cell never captured {job.level}")
+    return found["ok_middle"] > 0.5
+
+
+# LIBERTY EDGES
+# A launch and a constraint take the edge of what moves: Q's edge for a launch, D's for setup and hold, and
+# the clock's first edge for a pulse width (rise for a high pulse).
+def edge_of(job):
+    if job.kind in ("launch", "setup"):
+        return "rise" if job.level else "fall"
+    if job.kind == "hold":
+        return "fall" if job.level else "rise"
+    if job.kind in ("high", "low"):
+        return "rise" if job.kind == "high" else "fall"
+    raise FlopError(f"{job.kind} has no edge")
+
+
+def by_edge(results, kind):
+    """{edge: result} of one kind; a pulse width keeps the longer of its two captured values at each point."""
+    found = {}
+    for job, result in results:
+        if job.kind != kind:
+            continue
+        edge = edge_of(job)
+        if kind in ("high", "low") and edge in found:
+            result = {point: max(found[edge][point], value) for point, value in result.items()}
+        elif edge in found:
+            raise FlopError(f"two {kind} results for the {edge} edge")
+        found[edge] = result
+    if sorted(found) != ["fall", "rise"] and kind not in ("high", "low"):
+        raise FlopError(f"{kind}: results for {' and '.join(sorted(found)) or 'no edge'}, not both edges")
+    return found
+
+
+# STUDY
+def main(argv=None):
+    import argparse
+    import sys
+    import time
+
+    from cistack import kit
+    from cistack.characterise import corner, loads
+
+    parser = argparse.ArgumentParser(prog="cistack.characterise.flop", description="a flip-flop's benches on one netlist, one table a line")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--cell", default="DFF_X1")
+    parser.add_argument("--corner", default="typ_1p20V_25C")
+    parser.add_argument("--kinds", default=",".join(kind for kind, _ in KINDS))
+    parser.add_argument("--work", default="build/flop", type=Path)
+    options = parser.parse_args(argv)
+    try:
+        kit.require(*kit.SIMULATION)
+        conditions = corner(options.corner)
+        ports = tuple(Path(options.netlist).read_text().split(f".subckt {options.cell} ", 1)[1].splitlines()[0].split())
+        for job in jobs(options.cell, conditions, "CLK", "D", "Q", ports, options.netlist, options.work / conditions.name, loads(1)):
+            if job.kind not in options.kinds.split(","):
+                continue
+            started = time.monotonic()
+            if job.kind == "launch":
+                table = launch(job)
+                first = f"{table.delay[0][0] * 1e12:.1f} ps at 18.6 ps and 1 fF"
+            else:
+                first = f"{constraint(job)[0, 0] * 1e12:.1f} ps at 18.6 ps"
+            print(f"{job.name}: {first}, {time.monotonic() - started:.1f} s")
+    except (kit.KitError, CharacteriseError, OSError, IndexError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
