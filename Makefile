@@ -114,7 +114,7 @@ PDFS := $(CELLS:%=build/pdf/%.pdf)
 datasheets: build/datasheets/index.rst $(PDFS)
 
 # Each page names the last commit of its sources, so the pages are made again when that commit or the tree changes
-FIGURE_SOURCES := cells cistack signoff/kit.toml signoff/cistack.limits.toml
+FIGURE_SOURCES := cells cistack lib signoff/kit.toml signoff/cistack.limits.toml
 
 build/datasheet-commit: FORCE
 	@mkdir -p $(@D)

@@ -84,3 +84,13 @@ module ctrl_idle_aoi21 (
   AOI21_X1_LL gate (.A1(a1), .A2(a2), .B(b), .Y(y));
 
 endmodule
+
+// Idle flip-flop: DFF_X1, q takes d at the rising edge of clock
+module ctrl_idle_flop (
+  input  logic clock, d,
+  output logic q
+);
+
+  DFF_X1 flop (.CLK(clock), .D(d), .Q(q));
+
+endmodule

@@ -84,3 +84,14 @@ module ctrl_idle_aoi21 (
   sg13g2_a21oi_1 gate (.A1(a1), .A2(a2), .B1(b), .Y(y));
 
 endmodule
+
+// Idle flip-flop: sg13g2_dfrbpq_1, q takes d at the rising edge of clock. The kit has no flip-flop without a
+// reset, so RESET_B is tied high.
+module ctrl_idle_flop (
+  input  logic clock, d,
+  output logic q
+);
+
+  sg13g2_dfrbpq_1 flop (.CLK(clock), .D(d), .RESET_B(1'b1), .Q(q));
+
+endmodule

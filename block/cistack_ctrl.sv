@@ -3,16 +3,19 @@
 // the output drivers are library cells, instantiated by name through ctrl_nand4, ctrl_pick, ctrl_choose and
 // ctrl_drive, which bind.sv and bind_kit.sv bind to our cells and to the kit's. Every logic output leaves
 // through ctrl_drive, an inverting X4 driver, so the logic computes the complement of each output. The standby
-// status is built by ctrl_idle from the low-leakage cells alone.
+// status is built by ctrl_idle from the low-leakage cells alone, and its one flip-flop holds the status of the
+// last rising edge of clock.
 
 module cistack_ctrl (
+  input  logic        clock,
   input  logic [15:0] request,
-  output logic        valid,     // any request asserted
-  output logic [3:0]  index,     // lowest asserted request
-  output logic [15:0] grant,     // one-hot of index, zero when no request
-  output logic        parity,    // even parity over request
-  output logic        standby,   // no grant among requests 12 to 15
-  output logic [3:0]  identity   // fixed field
+  output logic        valid,         // any request asserted
+  output logic [3:0]  index,         // lowest asserted request
+  output logic [15:0] grant,         // one-hot of index, zero when no request
+  output logic        parity,        // even parity over request
+  output logic        standby,       // no grant among requests 12 to 15
+  output logic        standby_held,  // standby at the last rising edge of clock
+  output logic [3:0]  identity       // fixed field
 );
 
   localparam logic [3:0] IDENTITY = 4'b0110;
@@ -84,16 +87,17 @@ module cistack_ctrl (
   // The requesters of the last quad (12 to 15) may stay idle while none of them is granted, that is while the
   // quad holds no request or a lower quad holds one.
   logic standby_n;
+  logic held_n;
 
-  ctrl_idle idle (.request(request[15:12]), .lower_n(quad_n), .standby_n(standby_n));
+  ctrl_idle idle (.clock(clock), .request(request[15:12]), .lower_n(quad_n), .standby_n(standby_n), .held_n(held_n));
 
   // OUTPUT DRIVERS
-  // standby takes the top driver, so the drivers of the other outputs keep their indices
-  logic [22:0] complement, driven;
-  assign complement = {standby_n, ~valid_logic, ~index_logic, ~grant_logic, parity_n};
-  assign {standby, valid, index, grant, parity} = driven;
+  // standby and standby_held take the top drivers, so the drivers of the other outputs keep their indices
+  logic [23:0] complement, driven;
+  assign complement = {held_n, standby_n, ~valid_logic, ~index_logic, ~grant_logic, parity_n};
+  assign {standby_held, standby, valid, index, grant, parity} = driven;
 
-  for (genvar bit_index = 0; bit_index < 23; bit_index++) begin : drivers
+  for (genvar bit_index = 0; bit_index < 24; bit_index++) begin : drivers
     ctrl_drive driver (.a(complement[bit_index]), .y(driven[bit_index]));
   end
 
@@ -101,12 +105,15 @@ module cistack_ctrl (
 
 endmodule
 
-// Standby of the last quad, made of the low-leakage cells alone. The platform keeps ABC off them, so each is
-// instantiated by name here, and the flow's netlist check refuses an _LL instance outside this module's instance.
+// Standby of the last quad, made of the low-leakage cells alone, and its registered copy. The platform keeps ABC
+// off the _LL cells, so each is instantiated by name here, and the flow's netlist check refuses an _LL or DFF_X1
+// instance outside this module's instance.
 module ctrl_idle (
+  input  logic       clock,
   input  logic [3:0] request,    // requests 12 to 15
   input  logic [2:0] lower_n,    // no request in quads 0, 1 and 2
-  output logic       standby_n   // a request of the quad is granted
+  output logic       standby_n,  // a request of the quad is granted
+  output logic       held_n      // standby_n at the last rising edge of clock
 );
 
   logic upper_n;               // none of requests 13 to 15
@@ -117,5 +124,6 @@ module ctrl_idle (
   ctrl_idle_inv first (.a(request[0]), .y(first_n));
   ctrl_idle_nand3 below (.a(lower_n[0]), .b(lower_n[1]), .c(lower_n[2]), .y(lower));
   ctrl_idle_aoi21 status (.a1(upper_n), .a2(first_n), .b(lower), .y(standby_n));
+  ctrl_idle_flop held (.clock(clock), .d(standby_n), .q(held_n));
 
 endmodule

@@ -60,8 +60,9 @@ foreach instance [$block getInsts] {
 }
 
 # WORST PATH
-# Times are in ns. The arrival includes the input delay of the SDC.
-set path [find_timing_paths -path_delay max -group_path_count 1]
+# Times are in ns. The arrival includes the input delay of the SDC. Each clock is a path group of its own, so the
+# worst path of every group is found and the one with the least slack is kept.
+set path [lindex [find_timing_paths -path_delay max -group_path_count 1 -sort_by_slack] 0]
 if {$path eq ""} {
   puts stderr "error: no constrained path"
   exit 1

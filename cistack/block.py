@@ -168,6 +168,7 @@ def figures(def_path, lef_folder="lef", site=("cistack_12t", 0.48, 5.04)):
 # Yosys's netlist after synthesis and OpenROAD's final one, both flat, with the RTL's hierarchy in the names
 IDLE_PART = "idle."           # ctrl_idle's instance in cistack_ctrl
 LOW_LEAKAGE = "_LL"
+IDLE_FLOP = "DFF_X1"          # the idle part's register
 DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1", "assign", "parameter",
                 "localparam", "defparam"}
 TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d*'[sS]?[bodhBODH][0-9a-fA-FxXzZ_?]+|\d+|\S")
@@ -248,17 +249,20 @@ def read_netlist(path):
 
 def netlist_faults(instances, cells=None):
     """Why a netlist of the block would fail signoff's routed check: a row cell with no instance, or a low-leakage
-    instance outside the idle part. The row cells are those with a logic function, TIE included because Yosys
-    maps the constants onto it. TAP and the fillers are placed later by the flow."""
+    instance or a DFF_X1 outside the idle part. The row cells are those with a logic function, TIE included because
+    Yosys maps the constants onto it. TAP and the fillers are placed later by the flow."""
     masters = {master for _, master in instances}
     missing = [name for name in (LOGIC if cells is None else cells) if name not in masters]
-    stray = sorted(f"{name} ({master})" for name, master in instances
-                   if master.endswith(LOW_LEAKAGE) and not name.startswith(IDLE_PART))
+    outside = [(name, master) for name, master in instances if not name.startswith(IDLE_PART)]
+    stray = sorted(f"{name} ({master})" for name, master in outside if master.endswith(LOW_LEAKAGE))
+    flops = sorted(name for name, master in outside if master == IDLE_FLOP)
     faults = []
     if missing:
         faults.append(f"no instance of {' '.join(missing)}")
     if stray:
         faults.append(f"{LOW_LEAKAGE} cells outside the idle part ({IDLE_PART}*): {', '.join(stray)}")
+    if flops:
+        faults.append(f"{IDLE_FLOP} outside the idle part ({IDLE_PART}*): {', '.join(flops)}")
     return faults
 
 
@@ -532,7 +536,7 @@ def main(argv=None):
     parser.add_argument("--ours", default=OURS_TYPICAL)
     parser.add_argument("--ours-slow", default=OURS_SLOW)
     parser.add_argument("--kit", default=KIT_TYPICAL)
-    parser.add_argument("--netlist", help="fail unless the netlist holds every row cell, and _LL cells only in the idle part")
+    parser.add_argument("--netlist", help="fail unless the netlist holds every row cell, and _LL cells and DFF_X1 only in the idle part")
     options = parser.parse_args(argv)
     try:
         if options.table:
@@ -541,8 +545,9 @@ def main(argv=None):
         if options.netlist:
             instances = check_netlist(options.netlist)
             low_leakage = sum(master.endswith(LOW_LEAKAGE) for _, master in instances)
+            flops = sum(master == IDLE_FLOP for _, master in instances)
             print(f"{options.netlist}: {len(instances)} instances, every one of the {len(LOGIC)} row cells with "
-                  f"logic, {low_leakage} {LOW_LEAKAGE} instances, all in the idle part")
+                  f"logic, {low_leakage} {LOW_LEAKAGE} and {flops} {IDLE_FLOP} instances, all in the idle part")
             return 0
         found = figures(options.def_file, options.lef)
     except (BlockError, kit.KitError) as error:

@@ -135,13 +135,18 @@ def differences(schematic_path, extracted_path):
 
     wanted = merged(wanted_devices)
     schematic_inner, layout_inner = inner(wanted_devices), inner(found_devices)
+
+    # An inner net that keeps its schematic name is paired by name; only the others are searched
+    named = {net: net for net in layout_inner if net in schematic_inner}
+    schematic_inner = [net for net in schematic_inner if net not in named]
+    layout_inner = [net for net in layout_inner if net not in named]
     if len(layout_inner) > MOST_INNER_NETS:
-        raise SizeError(f"{extracted_path}: {len(layout_inner)} inner nets, more than the {MOST_INNER_NETS} "
+        raise SizeError(f"{extracted_path}: {len(layout_inner)} inner nets without a schematic name, more than the {MOST_INNER_NETS} "
                         "that can be paired with the schematic's")
     unpaired = [f"{net} (layout)" for net in layout_inner[len(schematic_inner):]]
     best = None
     for targets in permutations(schematic_inner + unpaired, len(layout_inner)):
-        lines = compare(wanted, merged(found_devices, dict(zip(layout_inner, targets))))
+        lines = compare(wanted, merged(found_devices, named | dict(zip(layout_inner, targets))))
         if best is None or len(lines) < len(best):
             best = lines
         if not best:

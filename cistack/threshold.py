@@ -250,7 +250,8 @@ def main(argv=None):
 
 
 def combinational(name):
-    return any(logic.Expression(text).names for text in CELLS[name].functions.values())
+    """A cell whose output follows an input; a flip-flop's D does not move Q in a DC sweep, so it has no threshold."""
+    return not CELLS[name].sequential and any(logic.Expression(text).names for text in CELLS[name].functions.values())
 
 
 def logic_cells(config="signoff/cistack.toml"):

@@ -53,9 +53,56 @@ def paths(pin, output, found):
                     "`else", f"    ifnone ({pin} => {output}) = ({plain[0]:.4f}, {plain[1]:.4f});", "`endif"]
 
 
+def constraint_at(timing, kind):
+    """The larger of a constraint's rise and fall tables at the specify point, both pins at 18.6 ps."""
+    found = []
+    for edge in ("rise", "fall"):
+        group = liberty.table(timing, f"{edge}_constraint")
+        if group.get_attributes("index_2"):
+            found.append(liberty.lookup(group, SLEW_NS, SLEW_NS))
+        else:
+            index, values = liberty.numbers(group, "index_1")[0], liberty.numbers(group, "values")
+            if len(values) != 1 or len(values[0]) != len(index) or index[0] != SLEW_NS:
+                raise CharacteriseError(f"{kind}: a {edge} table that starts at {index[0]} ns or holds {len(values)} rows")
+            found.append(values[0][0])
+    return max(found)
+
+
+def flop_module(name, library, source, table):
+    """A behavioural rising-edge flip-flop whose delay and timing checks come from the Liberty."""
+    cell = liberty.cell(library, name)
+    output, clock, data = next(iter(table.functions)), table.clock, table.next_state
+    checks = {}
+    for pin in (output, clock, data):
+        for timing in liberty.timings(liberty.pin(cell, pin)):
+            kind = liberty.attribute(timing, "timing_type")
+            if kind in checks:
+                raise CharacteriseError(f"{name}: two {kind} groups")
+            checks[kind] = timing
+    missing = [kind for kind in ("rising_edge", "setup_rising", "hold_rising", "min_pulse_width") if kind not in checks]
+    if missing:
+        raise CharacteriseError(f"{name}: no {' '.join(missing)} group in the Liberty")
+    rise, fall = (liberty.lookup(liberty.table(checks["rising_edge"], kind), SLEW_NS, LOAD_PF) for kind in ("cell_rise", "cell_fall"))
+    setup, hold = constraint_at(checks["setup_rising"], "setup"), constraint_at(checks["hold_rising"], "hold")
+    widths = [liberty.numbers(liberty.table(checks["min_pulse_width"], f"{edge}_constraint"), "values")[0][0] for edge in ("rise", "fall")]
+    inputs = source.pins("INPUT")
+    lines = [HEADER, f"// {table.about}", "`timescale 1ns / 1ps", "", f"module {name} ({', '.join([output] + inputs)});",
+             f"  output reg {output};", *(f"  input {pin};" for pin in inputs), "  reg notifier;", "",
+             f"  always @(posedge {clock})", f"    {output} <= {data};", "", "  // A timing check that fails toggles notifier. Synthesis would take the block for a second driver",
+             "`ifndef YOSYS", "  always @(notifier)", f"    {output} <= 1'bx;", "`endif", "", "  specify", f"    (posedge {clock} => ({output} +: {data})) = ({rise:.4f}, {fall:.4f});",
+             "  // Yosys's read_verilog has neither $width nor a notifier, so it reads the setup and hold alone", "`ifdef YOSYS",
+             f"    $setuphold(posedge {clock}, {data}, {setup:.4f}, {hold:.4f});", "`else",
+             f"    $setuphold(posedge {clock}, {data}, {setup:.4f}, {hold:.4f}, notifier);",
+             f"    $width(posedge {clock}, {widths[0]:.4f}, 0, notifier);", f"    $width(negedge {clock}, {widths[1]:.4f}, 0, notifier);", "`endif",
+             "  endspecify", "endmodule", ""]
+    return "\n".join(lines)
+
+
 def module(name, library, schematic=None, cell=None):
     source = schematics.read(schematic or Path("cells") / f"{name}.spice")
     table = cell or CELLS[name]
+    if table.sequential:
+        return flop_module(name, library, source, table)
     outputs, inputs = source.pins("OUTPUT"), source.pins("INPUT")
     found = delays(library, name)
     lines = [HEADER, f"// {table.about}", "`timescale 1ns / 1ps", "", f"module {name} ({', '.join(outputs + inputs)});"]

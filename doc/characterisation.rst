@@ -337,54 +337,69 @@ Hand checks
 Flip-flop benches
 -----------------
 
-``cistack.characterise.flop`` holds the benches of a rising-edge flip-flop. DFF_X1 is drawn and clean in DRC, LVS, abutment and LEF, but it is not in the cell table yet, so these benches have run on its schematic (``cells/DFF_X1.spice``) only and no Liberty of it is written.
-
-Every measured edge follows a clock pulse with 18.6 ps edges that stores the opposite of the value to be captured, so that Q moves on the measured edge. The pulse is high for 0.3 ns, and each later event waits 0.3 ns after the edge before it.
+``cistack.characterise.flop`` characterises DFF_X1 on its extracted netlist at every corner, in the same pool as the combinational jobs. Every measured edge follows a clock pulse with 18.6 ps edges that stores the opposite of the value to be captured, so that Q moves on the measured edge. The pulse is high for 0.3 ns, and each later event waits 0.3 ns after the edge before it. A pulse of 0.2 ns with a 0.1 ns wait after it moved the setup of the first point at the slow corner from 86 to 132 ps, because the slave had not settled, so it was dropped. At 0.6 ns the same point moved by 1.6 ps, within the bisection's resolution.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 60
 
-   * - Bench
+   * - Group
      - Method
+   * - ``ff``
+     - ``clocked_on`` CLK, ``next_state`` D, Q is ``IQ``
    * - Clock to Q
-     - 7 by 7 tables on the clock's transition and Q's load, Q rising and falling, with the step, stop-time and rerun rules of the combinational tables. D moves 0.3 ns after the storing pulse and the measured clock edge follows 0.3 ns later. Energy is taken from the start of the measured clock edge.
+     - a ``rising_edge`` arc, ``non_unate``, 7 by 7 on the clock's transition and Q's load, Q rising and falling, with the step, stop-time and rerun rules of the combinational tables. D moves 0.3 ns after the storing pulse and the measured clock edge follows 0.3 ns later. Energy is taken from the start of the measured clock edge, less leakage and the load's charge on a rising Q
    * - Setup and hold
-     - 4 by 4 tables on the kit's ``CONSTRAINT_4x4`` index (0.0186, 0.51636, 1.263 and 2.5074 ns for D and for CLK), D rising and falling, with 1 fF on Q
+     - ``setup_rising`` and ``hold_rising`` on the kit's ``CONSTRAINT_4x4`` index (0.0186, 0.51636, 1.263 and 2.5074 ns for D and for CLK), rise and fall by D's edge, with 1 fF on Q
    * - Pulse width
-     - the clock's transition on the same index, a high pulse for the rise and a low pulse for the fall, the longer of the two captured values
-   * - Bound
-     - a trial passes when Q has crossed VDD/2 towards the captured value by 1.1 times the settled clock-to-Q after the clock's 50 % point and stands within 1 % of its rail at the end. The settled value comes from the bracket's passing end, with D 0.5 ns clear of both edges.
-   * - Bisection
-     - on the data edge (the pulse width for a pulse), inside one ngspice process a table, until the bracket is 1 ps wide. A point starts from a 0.2 ns bracket around the bound of the point before and widens to its full reach where either end misses. The constraint is the passing end.
+     - ``min_pulse_width`` on CLK's transition over the same index, a high pulse for the rise and a low pulse for the fall, the longer of the two captured values
+   * - CLK and D power
+     - each pin alone, the clock with D at the stored value and D with the clock low, so Q stays. The energy of each edge over its ramp and 0.5 ns, less leakage, on the 7 input transitions. The clock's energy is the mean over both stored values
+   * - Pin capacitance
+     - the pin's charge at 18.6 ps over VDD, from the same runs
+   * - Leakage
+     - the eight states of CLK, D and the stored Q, each held for 1 ms after its last edge so that the nodes between off devices settle, power from every source
 
-A point fails instead of giving a number when the settled run never captures, when the capture fails at the passing end, or when it holds at the failing end. The one exception is a pulse width that still captures at the failing end, a full-swing pulse no wider than the clock's own ramp. That pulse is written, because a narrower one cannot reach the rails. ``tests/test_flop.py`` holds these cases, runs a setup and a hold point on the schematic and checks that the capture fails one step (1 ps) past each bound, and runs a copy of the schematic whose slave never follows the master (``tests/cases/dff_stuck.spice``), which must fail. Its clock-to-Q at 18.6 ps and 10 fF matches a plain transient deck written apart from the characteriser within 2 %. In that run the characteriser gave 228.5 ps (Q rising) and 241.4 ps (Q falling), and the plain deck gave 228.2 and 241.3 ps. Because the two edges differ by 5 %, a swapped edge would fail the test.
+A constraint trial passes when Q has crossed VDD/2 towards the captured value by 1.1 times the settled clock-to-Q after the clock's 50 % point and stands within 1 % of its rail at the end, which comes at least twice the settled clock-to-Q after the clock edge. The settled clock-to-Q comes from the bracket's passing end, with D 0.5 ns clear of both edges, once for each clock transition of a table. The bisection runs on the data edge (the pulse width for a pulse) inside one ngspice process a table, until the bracket is 1 ps wide. A point starts from a 0.2 ns bracket around the bound of the point before (the first point of the row before, at a row's start) and widens to its full reach where either end misses. The constraint is the passing end. A point fails instead of giving a number when the settled run never captures, when the capture fails at the passing end, or when it holds at the failing end. The one exception is a pulse width that still captures at the failing end, a full-swing pulse no wider than the clock's own ramp. That pulse is written, because a narrower one cannot reach the rails.
 
-The schematic's tables at the typical corner show what the benches cost and give. They were run before the commit that added the benches, with the functions that ``python -m cistack.characterise.flop cells/DFF_X1.spice`` now calls, each table on one core.
+``tests/test_flop.py`` holds these cases. It runs a setup and a hold point on the schematic and checks that the capture fails one step (1 ps) past each bound, and it runs a copy of the schematic whose slave never follows the master (``tests/cases/dff_stuck.spice``), which must fail. Unequal results of the two levels keep their edges in either order, and a table without one of its edges is refused. Clock-to-Q at 18.6 ps and 10 fF matches a plain transient deck written apart from the characteriser within 2 %. On the schematic the characteriser gave 228.5 ps (Q rising) and 241.4 ps (Q falling), and the plain deck gave 228.2 and 241.3 ps. The two edges differ by 5 %, so a swapped edge fails the test.
+
+The committed tables at 18.6 ps on both pins and 10 fF on Q give these figures (ps).
 
 .. list-table::
    :header-rows: 1
 
-   * - Table
-     - Seconds of one core
-     - At 18.6 ps D and CLK (ps)
-   * - setup, D rising / falling
-     - 59.2 / 54.2
-     - 64.8 / 68.8
-   * - hold, D rising / falling
-     - 62.2 / 59.8
-     - -28.1 / -4.7
-   * - pulse width, high (both values)
-     - 10.5 + 8.6
-     - 81.2
-   * - pulse width, low (both values)
-     - 10.5 + 10.0
-     - 125.0
-   * - clock to Q, Q rising / falling (7 by 7)
-     - 28.0 / 25.3
-     - 160.8 / 184.4 at 1 fF
+   * - Corner
+     - Clock to Q rise / fall
+     - Setup, D rise / fall
+     - Hold, D rise / fall
+     - Pulse width high / low
+   * - tt
+     - 269.0 / 326.9
+     - 48.4 / 29.7
+     - -20.3 / 19.5
+     - 120.3 / 163.2
+   * - ss
+     - 438.7 / 545.1
+     - 85.9 / 48.4
+     - -33.6 / 41.4
+     - 203.9 / 268.1
+   * - ff
+     - 172.5 / 208.8
+     - 30.5 / 15.6
+     - -12.5 / 12.5
+     - 77.3 / 99.2
 
-The four constraint tables cost 235 s of one core at the typical corner. A combinational table took 6.4 s at that corner in the fast-corner run below (669 s for 104 jobs), so one constraint table costs about nine of them, against the plan's estimate of 3.9. Before the bracket around the point before, a setup table took 75 to 84 s. A step cap of a fifth of the slower of the two ramps in place of the fastest edge took it to 79 s in one run, but it moved the slowest points by up to 3.7 ns, so it was dropped. At the slow and fast corners these tables would cost about 1.48 and 0.81 times as much. With all its tables at three corners, the flip-flop would add about 1,100 s of one core, about 9 minutes to the 2-core CI. That puts it past its 60 minutes, so the flip-flop joins the library only with the cut of the table cost that the plan places before the more cells.
+The extracted clock-to-Q is 18 % (rise) and 35 % (fall) longer than the schematic's. Hold grows with the clock's transition, because the input gate closes when the cell's own clock inverters have switched, well after CLK's 50 % point on a slow edge. With D falling and a 2.5 ns clock edge it reaches 398 ps at tt and 620 ps at ss.
+
+``signoff run signoff/cistack.toml`` chooses its own grid point for each constraint and requires the cell to work at the table's value and to be disturbed short of it. In the run on the tables of the first characterisation (the tree of commit e403b7b with DFF_X1 added), ``arcs`` passed every constraint item of DFF_X1 at all three corners. It judged the hold where the hold is large: at tt the hold of a falling D at 18.6 ps D and 1.263 ns CLK (292.5 ps in the table, working at 307.1 ps and disturbed at 187.2 ps), and of a rising D at 1.263 ns D and 18.6 ps CLK (-196 ps). Signoff can judge the hold there, so no constraint needs a stand-in bench.
+
+Cost
+~~~~
+
+The constraint tables dominate. On the extracted netlist at tt, the four tables took 71 to 104 s each of one loaded core, the pulse widths 9 to 12 s each, the clock-to-Q tables 10 s each and the pin and leakage runs 1 to 3 s, 457 s in all (``python -m cistack.characterise DFF_X1`` on 6 cores, with other runs on the machine). A combinational table took 6.4 s at the same corner in the fast-corner run below (669 s for 104 jobs), so one constraint table costs 11 to 16 of them, against the plan's estimate of 3.9. Measuring the settled clock-to-Q once for each clock transition and starting each row from the first point of the row before brought the three corners from 1342 to 1146 s of ngspice time on the same machine, and moved no value by more than 0.9 ps. A step cap of 20 ps in place of a fifth of the fastest edge made a schematic table 35 % cheaper, but it moved the hold by up to 5 ps, so it was dropped.
+
+``python -m cistack.characterise.flop NETLIST`` runs the benches of one netlist outside the library, each table on one core, and ``--table`` prints every point.
 
 Run time
 --------

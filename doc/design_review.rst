@@ -192,7 +192,7 @@ The findings below come from the design review of the architecture, which looked
      - The 2-core CI projection was low: with the more cells and the flip-flops at three corners, characterisation takes about 47 min on 2 cores and the rest of CI 9 to 14 min, past 60 min.
      - high
      - The step that adds the more cells first cuts the cost of a table by a measured study, to a 2-core projection of 50 min or less, with constraint tables at 4 delay tables each.
-     - The 2-core clean-clone CI time, stage by stage, in each issue that adds cells or a corner. Pending: the study comes with the more cells (``cell:NAND2_X1`` and the other four). The energy table adds no runs of its own: it is written from the datasheets' typical-corner runs, which took 113 s of the 2056 s of a clean-clone CI of commit 13cc7aa on 2 cores when the table still ran them a second time.
+     - The 2-core clean-clone CI time, stage by stage, in each issue that adds cells or a corner. With the fast corner for every cell and before DFF_X1, a clean clone of commit e403b7b pinned to two cores was green in 2271 s (build 1928 s, test 155 s, signoff 185 s). The flip-flop's bisection cost is in ``doc/characterisation.rst`` (section Flip-flop benches): one constraint table costs 11 to 16 combinational tables at tt, not 4. Pending: the study comes with the more cells (``cell:NAND2_X1`` and the other four). The energy table adds no runs of its own: it is written from the datasheets' typical-corner runs, which took 113 s of the 2056 s of a clean-clone CI of commit 13cc7aa on 2 cores when the table still ran them a second time.
    * - 37
      - The kit's sg13g2_xor2_1 has a ``non_unate`` default arc beside its two conditional arcs, which the plan had left out, and the project's Verilog writer needs a default arc for each pin.
      - low

@@ -502,9 +502,9 @@ Flip-flop
 
 DFF_X1 is a static master-slave pair of transmission-gate latches with its own clock inverters (``cells/DFF_X1.spice``). The master is open while CLK is low and holds through a clocked inverter while CLK is high, and the slave is open while CLK is high. D enters through an inverter, so the pin is a gate and the data never drives a latch node directly. Q is driven from the slave's inverted node by an inverter of the X1 family, so the stored value is never loaded by the output. The feedback is clocked, so a transmission gate never fights the inverter that holds its node, and no device needs to be stronger than another for the cell to be written.
 
-Every device is 0.30 um wide, the least contacted width, except the output PMOS, which has INV_X1's 0.425 um so that Q drives as INV_X1 does. There is no threshold row, because D does not move Q in a DC sweep at either clock level. ``python -m cistack.characterise.flop cells/DFF_X1.spice`` runs its benches on the schematic (``doc/characterisation.rst``).
+Every device is 0.30 um wide, the least contacted width, except the output PMOS, which has INV_X1's 0.425 um so that Q drives as INV_X1 does. There is no threshold row, because D does not move Q in a DC sweep at either clock level. Its Liberty comes from the flip-flop benches (``doc/characterisation.rst``).
 
-``cistack.cells.dff`` draws it in 15 sites (7.20 x 5.04 um, 36.3 um²), against 12.96 x 3.78 um (49.0 um²) for the kit's sg13g2_dfrbpq_1, which also has a reset. Both networks have the same graph, so one order of columns serves both strips. The main strip holds the input inverter, the two latches and the slave's inverter, and a short strip after one diffusion break holds the output inverter and the second clock inverter. The four clock gates carry different nets on their NMOS and PMOS halves. Poly bars below the NMOS and above the PMOS carry clkn and clkp along the cell, and each clock crosses between the bands once on Metal1. The generator works out each net's role from how the devices connect, and it refuses a schematic that is not this flip-flop or that captures on the falling edge. The cell uses Metal1 and poly only, and its pins CLK, D and Q each hold a Via1 landing on their own Metal2 track. In a scratch run (``signoff run --only drc,lvs,abutment,lef`` on a configuration of DFF_X1 and TAP) it passes the kit's DRC, LVS (24 devices and 5 ports), abutment and the LEF check. The output PMOS is drawn as a 0.30 um strip device with an added active rectangle, because ``cistack.mos`` draws one width a strip, so the variant naming test never sees a 0.425 um request of it.
+``cistack.cells.dff`` draws it in 15 sites (7.20 x 5.04 um, 36.3 um²), against 12.96 x 3.78 um (49.0 um²) for the kit's sg13g2_dfrbpq_1, which also has a reset. Both networks have the same graph, so one order of columns serves both strips. The main strip holds the input inverter, the two latches and the slave's inverter, and a short strip after one diffusion break holds the output inverter and the second clock inverter. The four clock gates carry different nets on their NMOS and PMOS halves. Poly bars below the NMOS and above the PMOS carry clkn and clkp along the cell, and each clock crosses between the bands once on Metal1. The generator works out each net's role from how the devices connect, and it refuses a schematic that is not this flip-flop or that captures on the falling edge. The cell uses Metal1 and poly only, and its pins CLK, D and Q each hold a Via1 landing on their own Metal2 track. Before it joined the library, a scratch run (``signoff run --only drc,lvs,abutment,lef`` on a configuration of DFF_X1 and TAP) passed the kit's DRC, LVS (24 devices and 5 ports), abutment and the LEF check, and ``signoff run signoff/cistack.toml`` now judges it with the other cells. The output PMOS is drawn as a 0.30 um strip device with an added active rectangle, because ``cistack.mos`` draws one width a strip, so the variant naming test never sees a 0.425 um request of it.
 
 Placement
 ---------

@@ -176,7 +176,7 @@ def test_table_beside_the_kit_run(cases):
     assert lines[0].startswith(".. Printed by python -m cistack.block --table")
     assert re.search(r"^Port buffers\s+2\s+16\s+0\.12$", "\n".join(lines), re.M)
     assert re.search(r"^Worst slack, ss \(ns\)\s+1\.400\s+not run\s+–$", "\n".join(lines), re.M)
-    assert "- Kit: ``make block-kit BLOCK_CORES=8`` on commit " in "\n".join(lines)
+    assert re.search(r"^- Kit: ``make block-kit BLOCK_CORES=\d+`` on commit ", "\n".join(lines), re.M)
 
 
 # SWITCHING POWER BY HAND

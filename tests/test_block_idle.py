@@ -40,6 +40,13 @@ def with_stray_inverter(text):
     return text[:end] + "  INV_X1_LL _108_ (\n    .A(_005_),\n    .Y(_009_)\n  );\n" + text[end:]
 
 
+def with_stray_flop(text):
+    # One more register on DFF_X1 outside the idle part, as Yosys maps a flip-flop of the ordinary logic
+    text = text.replace("  wire _005_;\n", "  wire _005_;\n  wire _009_;\n", 1)
+    end = text.index("endmodule")
+    return text[:end] + "  DFF_X1 _108_ (\n    .CLK(clock),\n    .D(_005_),\n    .Q(_009_)\n  );\n" + text[end:]
+
+
 def garbled(text):
     # The opening parenthesis of one instance's ports lost
     return text.replace("  NOR3_X1 _101_ (\n    .A", "  NOR3_X1 _101_ .A", 1)
@@ -52,6 +59,7 @@ def truncated(text):
 def test_netlist_with_every_row_cell_passes(cases):
     instances = block.check_netlist(cases / "block_synth_every_cell.v")
     assert ("idle.status.gate", "AOI21_X1_LL") in instances
+    assert ("idle.held.flop", "DFF_X1") in instances
     assert ("drivers[22].driver.inverter", "INV_X4") in instances
     assert {master for _, master in instances} == set(LOGIC)
 
@@ -77,7 +85,7 @@ def test_missing_or_garbled_netlist_fails(cases, case, words):
         block.check_netlist(cases / case)
 
 
-@pytest.mark.parametrize("change, words", [(truncated, "ends inside a module"), (garbled, r":44: can't read '\.'")])
+@pytest.mark.parametrize("change, words", [(truncated, "ends inside a module"), (garbled, r":49: can't read '\.'")])
 def test_cut_or_garbled_netlist_fails(cases, tmp_path, change, words):
     with pytest.raises(block.BlockError, match=words):
         block.check_netlist(variant(cases, tmp_path, "changed.v", change))
@@ -95,7 +103,7 @@ def test_module_without_cells_fails(tmp_path):
         block.check_netlist(tmp_path / "bare.v")
 
 
-# LOW-LEAKAGE CELLS ONLY IN THE IDLE PART
+# LOW-LEAKAGE CELLS AND THE FLIP-FLOP ONLY IN THE IDLE PART
 def test_low_leakage_instance_after_synthesis_outside_the_idle_part_fails(cases, tmp_path):
     with pytest.raises(block.BlockError, match=r"_LL cells outside the idle part \(idle\.\*\): _108_ \(INV_X1_LL\)$"):
         block.check_netlist(variant(cases, tmp_path, "stray.v", with_stray_inverter))
@@ -105,6 +113,11 @@ def test_low_leakage_instance_in_the_final_netlist_outside_the_idle_part_fails(c
     with pytest.raises(block.BlockError, match=r"block_final_stray_low_leakage\.v: _LL cells outside the idle part "
                                                r"\(idle\.\*\): _101_ \(NOR3_X1_LL\)$"):
         block.check_netlist(cases / "block_final_stray_low_leakage.v")
+
+
+def test_flip_flop_outside_the_idle_part_fails(cases, tmp_path):
+    with pytest.raises(block.BlockError, match=r"stray_flop\.v: DFF_X1 outside the idle part \(idle\.\*\): _108_$"):
+        block.check_netlist(variant(cases, tmp_path, "stray_flop.v", with_stray_flop))
 
 
 def test_the_idle_part_is_told_by_its_whole_instance_name():

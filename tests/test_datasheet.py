@@ -1,11 +1,13 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
 
 from cistack import logic
 from cistack.characterise import CharacteriseError, corner, leakage, liberty, models, spice
-from cistack.datasheet import collect, measure, pages
+from cistack.datasheet import collect, flop, measure, pages
+from cistack.datasheet.__main__ import index, main
 from cistack.datasheet.measure import DatasheetError, Subject, Sweep
 
 TYPICAL = corner("typ_1p20V_25C")
@@ -285,3 +287,164 @@ def test_rail_current_is_zero_for_a_netlist_without_devices(name):
     lines = Path(subject.netlist).read_text().splitlines()
     assert not [line for line in lines if line[:1].upper() in "XM"]
     assert measure.rail_current(subject, TYPICAL, "build/test_datasheet/rails") == 0
+
+
+# FLIP-FLOP
+FLOP_CASE = Path("tests/cases/flop_pair.lib")
+KIT_FLOP = "sg13g2_dfrbpq_1"
+
+
+def flop_case(tmp_path, old=None, new=""):
+    """The case library, with old replaced by new once where given."""
+    text = FLOP_CASE.read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "flop_pair.lib"
+    path.write_text(text)
+    return path
+
+
+def test_flop_figures_are_read_at_the_specify_point():
+    library = flop.library(FLOP_CASE)
+    ours, kit = flop.read(library, "DFF_X1", FLOP_CASE), flop.read(library, "nokit_dfrbpq_1", FLOP_CASE)
+    # 10 fF lies 0.009 / 0.0224 of the way from the first load to the second
+    assert ours.launch == pytest.approx({"rise": 0.2 + 0.1 * 0.009 / 0.0224, "fall": 0.22 + 0.11 * 0.009 / 0.0224})
+    assert (ours.setup, ours.hold) == ({"rise": 0.05, "fall": 0.07}, {"rise": -0.02, "fall": -0.03})
+    assert ours.width == {"high": 0.08, "low": 0.09} and ours.capacitance == {"CLK": 0.0015, "D": 0.0012}
+    assert (ours.clock_energy, ours.clock_states, ours.controls) == (pytest.approx(0.010), (), ())
+    assert (ours.leakage, ours.worst) == (40, ("CLK&D&Q", 50))
+    assert kit.controls == (("reset", "RESET_B", 1),) and kit.worst == ("!CLK&D&RESET_B&!Q", 590)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_kit_clock_energy_takes_the_two_still_groups_in_either_order(reverse):
+    cell = liberty.cell(flop.library(FLOP_CASE), "nokit_dfrbpq_1")
+    if reverse:
+        liberty.pin(cell, "CLK").groups.reverse()
+    energy, states = flop.clock_energy(cell, "CLK", "D", "Q", {"RESET_B": 1})
+    # Not the pair with reset asserted, the one with D unlike Q, nor the group without a condition
+    assert energy == pytest.approx((0.011 + 0.021 + 0.012 + 0.022) / 2)
+    assert states == ("(D * RESET_B * Q)", "(!D * RESET_B * !Q)")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("(!D * RESET_B * !Q)", "(!D * !RESET_B * !Q)", "0 internal_power groups on pin CLK hold D and Q at 0"),
+    ("(D * RESET_B * !Q)", "(Q * D * RESET_B)", "2 internal_power groups on pin CLK hold D and Q at 1"),
+])
+def test_kit_clock_energy_needs_one_still_group_for_each_stored_value(tmp_path, old, new, words):
+    path = flop_case(tmp_path, old, new)
+    with pytest.raises(DatasheetError, match=re.escape(f"{path} nokit_dfrbpq_1: {words}")):
+        flop.read(flop.library(path), "nokit_dfrbpq_1", path)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("timing_type : hold_rising;", "timing_type : hold_falling;", "0 hold_rising timing groups on pin D"),
+    ('          values ("0.2, 0.3", "0.25, 0.35");\n', "", "cell_rise table: 0 values attributes"),
+    ('values ("0.2, 0.3", "0.25, 0.35")', 'values ("0.2, 0.3")', "cell_rise table: 1 rows for 2 by 2 indices"),
+    ('values ("0.08, 0.5")', 'values ("0.08")', "rise_constraint table: values of 1 for an index of 2"),
+    ('values ("0.004, 0.005")', 'values ("0.004, nan")', "rise_power is nan, not a figure"),
+    ("    cell_leakage_power : 40;\n", "", "no cell_leakage_power"),
+    ("      capacitance : 0.0015;\n", "", "the capacitance of pin CLK is None"),
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit is 1ps, not 1ns"),
+    ('      clocked_on : "CLK";\n', '      clocked_on : "!CLK";\n', "clocked_on is !CLK, not one input pin"),
+    ("related_pin : \"CLK\";\n        timing_type : setup_rising", "related_pin : \"D\";\n        timing_type : setup_rising",
+     "the setup_rising group of pin D is related to D, not CLK"),
+])
+def test_garbled_or_missing_flop_group_fails(tmp_path, old, new, words):
+    path = flop_case(tmp_path, old, new)
+    with pytest.raises(DatasheetError, match=re.escape(f"{path} DFF_X1: ") + ".*" + re.escape(words)):
+        flop.read(flop.library(path), "DFF_X1", path)
+
+
+def test_cut_short_flop_liberty_fails(tmp_path):
+    path = tmp_path / "flop_pair.lib"
+    path.write_text(FLOP_CASE.read_text()[:2000])
+    with pytest.raises(DatasheetError, match="liberty-parser refused it"):
+        flop.library(path)
+
+
+def test_broken_flop_liberty_writes_no_page(tmp_path, capsys):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    text = FLOP_CASE.read_text()
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
+        (folder / f"cistack_{corner}.lib").write_text(text.replace("timing_type : hold_rising;", "", 1) if corner.startswith("slow") else text)
+    out = tmp_path / "out"
+    assert main(["DFF_X1", "--lib", str(folder), "--out", str(out), "--work", str(tmp_path / "work"), "--cores", "1"]) == 1
+    assert "cistack_slow_1p08V_125C.lib DFF_X1: 0 hold_rising timing groups on pin D" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_combinational_runs_leave_the_flip_flop_out():
+    mine, theirs, pairs = collect.subjects(["INV_X1", "DFF_X1"])
+    assert [subject.name for subject in mine] == ["INV_X1"]
+    assert [subject.name for subject in theirs] == ["sg13g2_inv_1"] and list(pairs) == ["INV_X1"]
+
+
+def flop_page(liberty_folder="lib"):
+    found = flop.figures(["DFF_X1"], liberty_folder)
+    sizes = {"DFF_X1": collect.lef_size(Path("lef/DFF_X1.lef"), "DFF_X1"), KIT_FLOP: collect.lef_size(collect.kit_lef(), KIT_FLOP)}
+    return flop.FlopPage("DFF_X1", *found["DFF_X1"], "000000000000", sizes)
+
+
+def table_rows(text):
+    """The cells of every list-table row of a page."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line[7:])
+    return rows
+
+
+@pytest.fixture(scope="module")
+def flop_libraries():
+    ours = {corner: liberty.read(f"lib/cistack_{corner}.lib") for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")}
+    return ours, liberty.read(collect.kit_liberty(TYPICAL.name))
+
+
+def written_timing(library, cell, pin, kind, table_kind, first, second):
+    """One table of a Liberty file read at one point, apart from the datasheet's reader."""
+    groups = [group for group in liberty.timings(liberty.pin(liberty.cell(library, cell), pin)) if liberty.attribute(group, "timing_type") == kind]
+    assert len(groups) == 1
+    return liberty.lookup(liberty.table(groups[0], table_kind), first, second) * 1000
+
+
+def test_flip_flop_page_gives_the_liberty_figures(flop_libraries):
+    ours, kit = flop_libraries
+    text = flop_page().printed_page(0.48)
+    rows = {(row[0], row[1]): row[2:] for row in table_rows(text)}
+    slew, load = measure.SLEW_NS, measure.LOAD_PF
+    expected = {("Clock to Q", "Q rise"): ("Q", "rising_edge", "cell_rise", load), ("Clock to Q", "Q fall"): ("Q", "rising_edge", "cell_fall", load),
+                ("Setup of D", "D rise"): ("D", "setup_rising", "rise_constraint", slew), ("Setup of D", "D fall"): ("D", "setup_rising", "fall_constraint", slew),
+                ("Hold of D", "D rise"): ("D", "hold_rising", "rise_constraint", slew), ("Hold of D", "D fall"): ("D", "hold_rising", "fall_constraint", slew)}
+    for key, (pin, kind, table_kind, second) in expected.items():
+        mine = written_timing(ours["typ_1p20V_25C"], "DFF_X1", pin, kind, table_kind, slew, second)
+        theirs = written_timing(kit, KIT_FLOP, pin, kind, table_kind, slew, second)
+        assert rows[key][:2] == [pages.significant(mine), pages.significant(theirs)], key
+    # The hold at the other corners, where the kit's is not given
+    for corner, name in (("slow_1p08V_125C", "ss, 1.08 V, 125 °C"), ("fast_1p32V_m40C", "ff, 1.32 V, -40 °C")):
+        row = [row for row in table_rows(text) if row[0] == name]
+        holds = [pages.significant(written_timing(ours[corner], "DFF_X1", "D", "hold_rising", f"{edge}_constraint", slew, slew)) for edge in ("rise", "fall")]
+        assert row == [[name, holds[0], "--", holds[1], "--"]]
+    # Clock energy with D still: ours has one group, the kit's the mean of its two with D equal to Q and the reset inactive
+    clock = liberty.pin(liberty.cell(ours["typ_1p20V_25C"], "DFF_X1"), "CLK").get_groups("internal_power")
+    assert len(clock) == 1
+    mine = sum(liberty.numbers(liberty.table(clock[0], f"{edge}_power"), "values")[0][0] for edge in ("rise", "fall")) * 1000
+    chosen = [group for group in liberty.pin(liberty.cell(kit, KIT_FLOP), "CLK").get_groups("internal_power")
+              if liberty.attribute(group, "when") in ("(D * RESET_B * Q)", "(!D * RESET_B * !Q)")]
+    theirs = sum(liberty.numbers(liberty.table(group, f"{edge}_power"), "values")[0][0] for group in chosen for edge in ("rise", "fall")) * 1000 / 2
+    assert rows["Clock energy per cycle, D still (fJ)", pages.significant(mine)] == [pages.significant(theirs), pages.ratio(mine, theirs)]
+    assert "``(D * RESET_B * Q)``" in text and "``(!D * RESET_B * !Q)``" in text and "commit 000000000000" in text
+
+
+def test_flip_flop_index_row_gives_the_area_and_kit_cell():
+    page = flop_page()
+    text = index([page], TYPICAL)
+    (row,) = [row for row in table_rows(text) if row[0] == ":doc:`DFF_X1`"]
+    width, height = page.sizes["DFF_X1"]
+    kit_width, kit_height = page.sizes[KIT_FLOP]
+    assert row[:6] == [":doc:`DFF_X1`", "15", "7.20 × 5.04", KIT_FLOP, pages.ratio(width * height, kit_width * kit_height), "--"]
+    assert row[8:10] == ["--", "--"] and "   DFF_X1\n" in text and "DFF_X1_states" not in text

@@ -119,3 +119,39 @@ def test_clock_to_q_matches_a_plain_transient(tmp_path, level):
     table = flop.launch(launch)
     plain = plain_clock_to_q(tmp_path / "plain", level)
     assert abs(table.delay[0][1] / plain - 1) <= 0.02, f"characteriser {table.delay[0][1] * 1e12:.1f} ps, plain deck {plain * 1e12:.1f} ps"
+
+
+# LIBERTY GROUP
+def flop_data():
+    from cistack.characterise import liberty
+    from cistack.characterise.arc import Table
+    from cistack.characterise.liberty import FlopData, Limit
+
+    table = Table()
+    for name in ("delay", "transition", "energy"):
+        setattr(table, name, [[1e-10] * 7 for _ in range(7)])
+    grid = {(data, clock): 5e-11 for data in range(4) for clock in range(4)}
+    widths = {(0, clock): 1e-10 for clock in range(4)}
+    data = FlopData("DFF_X1", 36.288, "CLK", "D", "Q", "D", launch={"rise": table, "fall": table}, setup={"rise": grid, "fall": grid},
+                    hold={"rise": grid, "fall": grid}, width={"rise": widths, "fall": widths},
+                    clock_power={"rise": [1e-15] * 7, "fall": [2e-15] * 7}, data_power={"rise": [1e-15] * 7, "fall": [1e-15] * 7},
+                    inputs={"CLK": (1.2e-15, 1.3e-15), "D": (1.2e-15, 1.2e-15)},
+                    leakage=[({"CLK": 0, "D": 0, "Q": 0}, 1.4e-10)], limit=Limit(0.15, "slow_1p08V_125C", "Q rise from CLK", True))
+    return liberty, data
+
+
+def test_flop_group_holds_every_group():
+    liberty, data = flop_data()
+    text = liberty.flop_group(data)
+    for line in ("ff (IQ,IQN) {", 'clocked_on : "CLK";', 'next_state : "D";', "timing_type : rising_edge;", "timing_type : setup_rising;",
+                 "timing_type : hold_rising;", "timing_type : min_pulse_width;", "clock : true;", "nextstate_type : data;",
+                 'when : "!CLK&!D&!Q";', "max_capacitance : 0.15;"):
+        assert line in text
+
+
+@pytest.mark.parametrize("part", ["launch", "hold", "width", "clock_power"])
+def test_flop_group_without_an_edge_fails(part):
+    liberty, data = flop_data()
+    getattr(data, part).pop("fall")
+    with pytest.raises(Exception, match="not both edges|no pulse width"):
+        liberty.flop_group(data)

@@ -28,7 +28,8 @@ def test_committed_library_reads():
     assert liberty.name(library) == "cistack_typ_1p20V_25C"
     assert [liberty.name(cell) for cell in library.get_groups("cell")] == ["INV_X1", "INV_X4", "NAND3_X1", "NAND4_X1", "NOR3_X1",
                                                                           "AOI21_X1", "AOI22_X1", "OAI211_X1", "NOR2_X2", "BUF_X4",
-                                                                          "INV_X1_LL", "NAND3_X1_LL", "NOR3_X1_LL", "AOI21_X1_LL", "TIE", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"]
+                                                                          "INV_X1_LL", "NAND3_X1_LL", "NOR3_X1_LL", "AOI21_X1_LL", "DFF_X1", "TIE", "TAP", "FILL_X1",
+                                                                          "FILL_X2", "FILL_X4"]
     inverter = liberty.cell(library, "INV_X1")
     output, driven = liberty.pins(inverter)
     assert output == ("Y", "output", "!A", None) and driven[:3] == ("A", "input", None)
@@ -286,3 +287,69 @@ def test_verilog_of_a_constant_cell_has_no_specify_block():
     text = verilog.module("TIE", liberty.read(TYPICAL))
     assert "assign HI = 1'b1;" in text and "assign LO = 1'b0;" in text
     assert "specify" not in text
+
+
+# FLIP-FLOP
+def test_committed_flop_verilog_is_the_generated_text():
+    assert verilog.module("DFF_X1", liberty.read(TYPICAL)) == Path("verilog/DFF_X1.v").read_text()
+
+
+def test_flop_delay_and_checks_are_the_liberty_values_at_the_stated_point():
+    cell = liberty.cell(liberty.read(TYPICAL), "DFF_X1")
+    groups = {liberty.attribute(timing, "timing_type"): timing for pin in ("Q", "CLK", "D") for timing in liberty.timings(liberty.pin(cell, pin))}
+    rise, fall = (liberty.lookup(liberty.table(groups["rising_edge"], kind), 0.0186, 0.010) for kind in ("cell_rise", "cell_fall"))
+    setup = max(liberty.lookup(liberty.table(groups["setup_rising"], f"{edge}_constraint"), 0.0186, 0.0186) for edge in ("rise", "fall"))
+    hold = max(liberty.lookup(liberty.table(groups["hold_rising"], f"{edge}_constraint"), 0.0186, 0.0186) for edge in ("rise", "fall"))
+    text = Path("verilog/DFF_X1.v").read_text()
+    assert f"(posedge CLK => (Q +: D)) = ({rise:.4f}, {fall:.4f});" in text
+    assert f"$setuphold(posedge CLK, D, {setup:.4f}, {hold:.4f}, notifier);" in text
+
+
+def flop_without(tmp_path, kind):
+    text = Path(TYPICAL).read_text()
+    start = text.index("cell (DFF_X1)")
+    group = text.index(f"timing_type : {kind};", start)
+    text = text[:group] + "timing_type : combinational;" + text[group + len(f"timing_type : {kind};"):]
+    path = tmp_path / "flop.lib"
+    path.write_text(text)
+    return liberty.read(path)
+
+
+@pytest.mark.parametrize("kind", ["hold_rising", "min_pulse_width", "rising_edge"])
+def test_flop_verilog_without_a_check_fails(tmp_path, kind):
+    with pytest.raises(CharacteriseError, match=f"no {kind}"):
+        verilog.module("DFF_X1", flop_without(tmp_path, kind))
+
+
+def test_flop_model_captures_on_the_rising_edge_after_its_delay(tmp_path):
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module bench;
+  reg clk = 0, d = 1;
+  wire q;
+  DFF_X1 dut (q, clk, d);
+  initial begin
+    #1 clk = 1;
+    #0.2 if (q !== 1'bx) $display("early");
+    #0.2 if (q !== 1'b1) $display("late");
+    #0.6 clk = 0; d = 0;
+    #1 if (q !== 1'b1) $display("falling edge");
+    clk = 1;
+    #0.5 if (q !== 1'b0) $display("missed");
+    $display("done");
+    $finish;
+  end
+endmodule
+""")
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), "verilog/DFF_X1.v", str(bench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    # Q rises 0.269 ns after the edge at the specify point, so it is unknown at 0.2 ns and high at 0.4 ns
+    assert "done" in run.stdout.split() and not {"early", "late", "falling", "missed"} & set(run.stdout.split()), run.stdout
+
+
+def test_yosys_reads_the_flop_model(tmp_path):
+    script = "read_verilog -specify verilog/DFF_X1.v; hierarchy -top DFF_X1; select -assert-count 1 t:$specify3; select -assert-count 1 t:$specrule"
+    done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr

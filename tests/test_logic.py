@@ -80,7 +80,11 @@ def test_cell_table_functions_name_only_schematic_inputs():
     for name, cell in CELLS.items():
         inputs = schematic.read(f"cells/{name}.spice").pins("INPUT")
         for output, text in cell.functions.items():
-            assert set(logic.Expression(text).names) <= set(inputs), f"{name} {output}"
+            # A flip-flop's output is its stored state, which its clock and next state reach
+            names = {"IQ"} if cell.sequential else set(inputs)
+            assert set(logic.Expression(text).names) <= names, f"{name} {output}"
+        if cell.sequential:
+            assert {cell.clock, *logic.Expression(cell.next_state).names} == set(inputs), name
 
 
 def test_constants_become_verilog_literals_and_names_keep_their_digits():

@@ -7,7 +7,7 @@ from cistack import logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS, Cell
 from cistack.characterise import corners
-from cistack.datasheet import pages, printed
+from cistack.datasheet import collect, figures, flop, pages, printed
 from cistack.datasheet.collect import Figures
 from cistack.datasheet.measure import DatasheetError, Point, Subject, sweeps
 
@@ -73,6 +73,17 @@ def test_largest_cell_prints_on_one_page(tmp_path):
     assert len(page.extreme_points(typical)) == 16
     assert len({sweep for _, _, _, (sweep, _) in page.extreme_points(typical)}) == 12
     assert printed.page_count(printed.render(tmp_path / "AOI22_X1.rst", tmp_path / "AOI22_X1.pdf")) == 1
+
+
+# THE FLIP-FLOP
+def test_flip_flop_page_prints_on_one_page(tmp_path):
+    found = flop.figures(["DFF_X1"], "lib")
+    sizes = {"DFF_X1": collect.lef_size(Path("lef/DFF_X1.lef"), "DFF_X1"),
+             "sg13g2_dfrbpq_1": collect.lef_size(collect.kit_lef(), "sg13g2_dfrbpq_1")}
+    page = flop.FlopPage("DFF_X1", *found["DFF_X1"], "000000000000 with uncommitted changes", sizes)
+    (tmp_path / "DFF_X1.rst").write_text(page.printed_page(SITE))
+    (tmp_path / "DFF_X1_layout.svg").write_text(figures.layout(Path("build/gds/DFF_X1.gds"), "DFF_X1"))
+    assert printed.page_count(printed.render(tmp_path / "DFF_X1.rst", tmp_path / "DFF_X1.pdf")) == 1
 
 
 # RENDERING AND COUNTING

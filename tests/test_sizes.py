@@ -65,8 +65,20 @@ def test_inner_nets_are_paired_up_to_the_limit(tmp_path):
 
 def test_one_inner_net_past_the_limit_fails(tmp_path):
     count = sizes.MOST_INNER_NETS + 1
-    with pytest.raises(sizes.SizeError, match=f"{count} inner nets, more than the {count - 1}"):
+    with pytest.raises(sizes.SizeError, match=f"{count} inner nets without a schematic name, more than the {count - 1}"):
         sizes.differences(chain(tmp_path / "s.spice", "STACK", count, "n"), chain(tmp_path / "e.spice", "STACK", count, "net_"))
+
+
+def test_inner_nets_that_keep_their_names_pair_past_the_limit(tmp_path):
+    count = 2 * sizes.MOST_INNER_NETS
+    assert sizes.differences(chain(tmp_path / "s.spice", "STACK", count, "n"), chain(tmp_path / "e.spice", "STACK", count, "n")) == []
+
+
+def test_a_size_difference_between_named_nets_is_found(tmp_path):
+    count = 2 * sizes.MOST_INNER_NETS
+    extracted = chain(tmp_path / "e.spice", "STACK", count, "n")
+    extracted.write_text(extracted.read_text().replace("X3 n2 A n3 VSS sg13_lv_nmos w=0.30u", "X3 n2 A n3 VSS sg13_lv_nmos w=0.35u"))
+    assert sizes.differences(chain(tmp_path / "s.spice", "STACK", count, "n"), extracted) != []
 
 
 # PROJECT

@@ -14,6 +14,12 @@ class Cell:
     kit: str = ""                                    # the kit's cell of the same function, for the datasheets
     context: str = ""                                # where the kit has none, its nearest cell, given without ratios
     connects: str = ""                               # what a cell without logic joins
+    clock: str = ""                                  # a flip-flop's clock, stored on its rising edge
+    next_state: str = ""                             # what the flip-flop stores
+
+    @property
+    def sequential(self):
+        return bool(self.clock)
 
     @property
     def physical(self):
@@ -49,6 +55,8 @@ CELLS = {
     "NAND3_X1_LL": Cell("lowleak.nand", "Low-leakage three-input NAND with one unit of drive.", {"Y": "!(A&B&C)"}, kit="sg13g2_nand3_1"),
     "NOR3_X1_LL": Cell("lowleak.nor", "Low-leakage three-input NOR with one unit of drive.", {"Y": "!(A|B|C)"}, kit="sg13g2_nor3_1"),
     "AOI21_X1_LL": Cell("lowleak.aoi21", "Low-leakage AND-OR-invert with one unit of drive.", {"Y": "!((A1&A2)|B)"}, kit="sg13g2_a21oi_1"),
+    "DFF_X1": Cell("dff.draw", "Rising-edge D flip-flop with one unit of drive, without scan or reset.", {"Q": "IQ"},
+                   kit="sg13g2_dfrbpq_1", clock="CLK", next_state="D"),
     "TIE": Cell("tie.draw", "Constant high and low outputs.", {"HI": "1", "LO": "0"}),
     "TAP": Cell("tap.draw", "Well and substrate tie.", lef_class="CORE WELLTAP",
                 connects="VDD to the NWell through an ntap in the PMOS band, and VSS to the substrate through a ptap in the NMOS band"),

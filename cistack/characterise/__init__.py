@@ -7,6 +7,7 @@ from cistack.kit import NGSPICE, root
 # The kit's own index values: 20 % to 80 % input transition in ns, output load in pF
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)   # the kit's 4 x 4 constraint index, data by clock
 SLEW_SPAN = 0.6          # 20 % to 80 % of a straight ramp
 LIMITS = "signoff/cistack.limits.toml"
 CONFIG = "signoff/cistack.toml"

@@ -36,15 +36,15 @@ def characterise(names, netlists, lef, work, out, cores):
         for corner, results, data in assembled:
             path = Path(out) / corner.name / f"{name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(liberty.cell_group(data))
-            points = sum(result.points for job, result in results if isinstance(job, arc.Arc))
+            path.write_text(liberty.flop_group(data) if CELLS[name].sequential else liberty.cell_group(data))
+            points = sum(result.points for job, result in results if isinstance(job, arc.Arc) or getattr(job, "kind", "") == "launch")
             seconds = sum(took for (cell, corner_name, _), (_, _, _, took) in zip(queue, done) if cell == name and corner_name == corner.name)
             print(f"{path}: {points} table points, {seconds:.1f} s of ngspice jobs")
-        for output in assembled[0][2].outputs:
+        for output in ([assembled[0][2]] if CELLS[name].sequential else assembled[0][2].outputs):
             if output.limit:
                 limit = output.limit
                 how = f"set at {limit.corner} by {limit.arc}" if limit.reached else "the last load, since no arc reaches the bound at any corner"
-                print(f"{name} {output.name} max_capacitance {liberty.number(limit.load)} pF, {how}")
+                print(f"{name} {getattr(output, 'output', output.name)} max_capacitance {liberty.number(limit.load)} pF, {how}")
     print(f"characterised {' '.join(names)} on {cores} cores in {time.monotonic() - started:.1f} s")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 from cistack import logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS
-from cistack.characterise import CharacteriseError, arc, leakage, liberty, loads
+from cistack.characterise import CharacteriseError, arc, flop, leakage, liberty, loads
 from cistack.characterise.liberty import CellData, Output, Timing
 
 
@@ -49,6 +49,8 @@ def jobs(name, corner, netlists, work):
         raise CharacteriseError(f"{name}: the schematic's outputs {' '.join(outputs)} are not the cell table's {' '.join(table.functions)}")
     folder = Path(work) / corner.name / name
     index = loads(table.drive)
+    if table.sequential:
+        return flop.jobs(name, corner, table.clock, table.next_state, outputs[0], ports, netlist, folder, index)
     found = []
     for output in outputs:
         function = logic.Expression(table.functions[output])
@@ -67,7 +69,10 @@ def jobs(name, corner, netlists, work):
 def run(job):
     started = time.monotonic()
     try:
-        result = arc.characterise(job) if isinstance(job, arc.Arc) else leakage.characterise(job)
+        if isinstance(job, flop.Flop):
+            result = flop.characterise(job)
+        else:
+            result = arc.characterise(job) if isinstance(job, arc.Arc) else leakage.characterise(job)
     except CharacteriseError as error:
         return job, None, str(error), time.monotonic() - started
     return job, result, None, time.monotonic() - started
@@ -75,6 +80,8 @@ def run(job):
 
 def assemble(name, inputs, functions, corner, results, area):
     """The Liberty data of one cell at one corner from its finished jobs."""
+    if CELLS[name].sequential:
+        return flop.assemble(CELLS[name], name, corner, results, area)
     data = CellData(name, area)
     arcs = [(job, result) for job, result in results if isinstance(job, arc.Arc)]
     inputs = list(inputs)
@@ -112,6 +119,11 @@ def assemble(name, inputs, functions, corner, results, area):
 
 def share_limits(corners):
     """Each output's least limit over the corners, written into every corner's data; corners are CellData of one cell."""
+    if corners and isinstance(corners[0], liberty.FlopData):
+        least = min((data.limit for data in corners), key=lambda limit: limit.load)
+        for data in corners:
+            data.limit = least
+        return corners
     names = {output.name for data in corners for output in data.outputs if output.limit}
     for name in sorted(names):
         outputs = [output for data in corners for output in data.outputs if output.name == name]

@@ -1,15 +1,14 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from cistack.characterise import SLEWS, CharacteriseError, models, spice
+from cistack.characterise import CONSTRAINT_SLEWS, SLEWS, CharacteriseError, models, spice
 from cistack.characterise.arc import OPTIONS, SETTLED, SLOW_OHMS, STEPS_PER_EDGE, Table, node, ramp
 
-# Constraints are found on the kit's 4 x 4 index, data transition by clock transition
-CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 PUSHOUT = 1.1             # a capture counts while its clock-to-Q stays within this share of the settled value
 STOP_WIDTH = 1e-12        # the bisection ends when its bracket is this narrow
 CONSTRAINT_LOAD = 0.001   # pF on Q while a constraint is searched
 GUESS = 0.1e-9            # half the first bracket, around the bound of the point before
+SETTLED_RUN = 1e-9        # more time after the bracket's passing end, where the settled clock-to-Q is measured
 MARGIN = 0.5e-9           # data settled this long before or after the clock edge at the ends of a bracket
 
 # Before every measured edge, a clock pulse with fast edges stores the opposite of the value to capture
@@ -28,7 +27,7 @@ class Flop:
     """One run of a rising-edge flip-flop at one corner; level is the value captured, where the bench has one."""
     cell: str
     corner: object
-    kind: str                # launch, setup, hold, high or low
+    kind: str                # launch, setup, hold, high, low, clock, data or leakage
     level: int
     clock: str
     data: str
@@ -52,7 +51,10 @@ class Point:
     stop: float              # after the measured edge begins
 
 
-KINDS = (("launch", (1, 0)), ("setup", (1, 0)), ("hold", (0, 1)), ("high", (1, 0)), ("low", (1, 0)))
+KINDS = (("launch", (1, 0)), ("setup", (1, 0)), ("hold", (0, 1)), ("high", (1, 0)), ("low", (1, 0)), ("clock", (0, 1)),
+         ("data", (0,)), ("leakage", (0,)))
+QUIET = 1e-3              # s that a leakage state is held, so that the stack nodes between off devices settle
+WINDOW = 0.5e-9           # after a pin's ramp, within which a passive edge's charge is taken
 
 
 def jobs(cell, corner, clock, data, output, ports, netlist, folder, loads):
@@ -290,14 +292,15 @@ def trial(job, search, at, label):
     vdd, out = job.corner.vdd, node(job.output)
     towards = ">" if job.level else "<"
     final = (1 - SETTLED) * vdd if job.level else SETTLED * vdd
-    return [f"let x = {at}", *search.times, alter(job.clock, search.clock), alter(job.data, search.data),
+    # Q must reach its rail within 1 %, so a slow corner's capture is given twice its settled clock-to-Q
+    return [f"let x = {at}", *search.times, *later("end", "end", "edge + 2 * settled"), alter(job.clock, search.clock), alter(job.data, search.data),
             f"tran {search.step:.4g} $&end 0 {search.step:.4g}", f"let check = edge + settled * {PUSHOUT}",
             f"meas tran qcheck find v({out}) at=$&check", f"let last = end - {search.step / 2:.4g}",
             f"meas tran qend find v({out}) at=$&last", f"let ok_{label} = 0",
             f"if (qcheck {towards} {0.5 * vdd:.6g}) & (qend {towards} {final:.6g})", f"let ok_{label} = 1", "end", "destroy all"]
 
 
-NAMES = ("guess", "x", "ta", "tb", "ca", "cb", "edge", "end", "last", "check", "settled", "ok_passing", "ok_failing", "ok_middle",
+NAMES = ("guess", "row_guess", *(f"settled_{slew}" for slew in range(len(CONSTRAINT_SLEWS))), "x", "ta", "tb", "ca", "cb", "edge", "end", "last", "check", "settled", "ok_passing", "ok_failing", "ok_middle",
          "hi", "lo", "middle")
 
 
@@ -309,12 +312,21 @@ def constraint_deck(job, grid):
     lines = head(job, f"{job.kind} capturing {job.level}", placeholder(first.clock), placeholder(first.data))
     # Vectors made before the first run live on in the constant plot, across 'destroy all'
     lines += [f"cload {out} 0 {CONSTRAINT_LOAD}p", OPTIONS, ".control", *(f"let {name} = 0" for name in NAMES)]
+    measured = set()
     for data_slew, clock_slew in grid:
         search = constraint_search(job, data_slew, clock_slew)
-        lines += [f"let x = {search.passing:.6g}", *search.times, alter(job.clock, search.clock), alter(job.data, search.data),
-                  f"tran {search.step:.4g} $&end 0 {search.step:.4g}",
-                  f"meas tran qcross when v({out})={0.5 * vdd:.6g} {direction}=1 td={search.begin:.6g}",
-                  "let settled = qcross - edge", "destroy all"]
+        # The settled clock-to-Q depends on the clock's transition alone, so each is measured once a table
+        if clock_slew in measured:
+            lines += [f"let settled = settled_{clock_slew}"]
+        else:
+            measured.add(clock_slew)
+            lines += [f"let x = {search.passing:.6g}", *search.times, f"let end = end + {SETTLED_RUN:g}", alter(job.clock, search.clock),
+                      alter(job.data, search.data),
+                      f"tran {search.step:.4g} $&end 0 {search.step:.4g}",
+                      f"meas tran qcross when v({out})={0.5 * vdd:.6g} {direction}=1 td={search.begin:.6g}",
+                      f"let settled_{clock_slew} = qcross - edge", f"let settled = settled_{clock_slew}", "destroy all"]
+        if clock_slew == 0:
+            lines += ["let guess = row_guess"]
         # The bracket starts around the last point's bound and widens to its full reach where that misses
         lines += [*later("hi", f"guess + {GUESS:g}", f"{search.failing:.6g} + {2 * GUESS:g}"), f"let lo = hi - {2 * GUESS:g}",
                   *trial(job, search, "hi", "passing"), *trial(job, search, "lo", "failing"),
@@ -324,7 +336,7 @@ def constraint_deck(job, grid):
                   f"while (hi - lo > {STOP_WIDTH:g}) & (ok_failing < 0.5) & (ok_passing > 0.5)", "let middle = (hi + lo) / 2",
                   *trial(job, search, "middle", "middle"), "if ok_middle > 0.5", "let hi = middle", "else", "let lo = middle", "end", "end",
                   f"echo @{data_slew}.{clock_slew}", *(f"print {name}" for name in ("settled", "ok_passing", "ok_failing", "hi", "lo")),
-                  "let settled = 0", "let guess = hi"]
+                  "let settled = 0", "let guess = hi", *(["let row_guess = hi"] if clock_slew == 0 else [])]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -366,7 +378,8 @@ def capture(job, data_slew, clock_slew, at):
     search = constraint_search(job, data_slew, clock_slew)
     lines = head(job, f"{job.kind} capturing {job.level} once", placeholder(search.clock), placeholder(search.data))
     lines += [f"cload {out} 0 {CONSTRAINT_LOAD}p", OPTIONS, ".control", *(f"let {name} = 0" for name in NAMES),
-              f"let x = {search.passing:.6g}", *search.times, alter(job.clock, search.clock), alter(job.data, search.data),
+              f"let x = {search.passing:.6g}", *search.times, f"let end = end + {SETTLED_RUN:g}", alter(job.clock, search.clock),
+              alter(job.data, search.data),
               f"tran {search.step:.4g} $&end 0 {search.step:.4g}",
               f"meas tran qcross when v({out})={0.5 * vdd:.6g} {direction}=1 td={search.begin:.6g}",
               "let settled = qcross - edge", "destroy all", *trial(job, search, f"{at:.6g}", "middle"),
@@ -407,6 +420,150 @@ def by_edge(results, kind):
     return found
 
 
+# PASSIVE EDGES
+# The clock with D still (D equal to the stored value, so Q stays) and D with the clock low (the master
+# follows D, Q stays): each edge's energy over its window, less leakage, and the pin's charge.
+PASSIVE_VALUES = ("qvdd", "qpin", "ibefore", "iafter")
+
+
+def passive_waves(job, slew):
+    """Waves of one passive point and the two windows (start, end) of the pin's rise and fall."""
+    vdd = job.corner.vdd
+    clock, data, free = storing(job.level, vdd)
+    edge = ramp(slew)
+    rise = (free, free + edge + WINDOW)
+    fall = (rise[1], rise[1] + edge + WINDOW)
+    moving = clock if job.kind == "clock" else data
+    level = moving[-1][1]
+    moving += [(rise[0], level), (rise[0] + edge, vdd), (fall[0], vdd), (fall[0] + edge, 0)]
+    return clock, data, rise, fall
+
+
+def passive_deck(job):
+    pin = job.clock if job.kind == "clock" else job.data
+    clock, data, _, _ = passive_waves(job, 0)
+    lines = head(job, f"{pin} alone, {job.level} stored", placeholder(clock), placeholder(data))
+    lines += [f"cload {node(job.output)} 0 {CONSTRAINT_LOAD}p", OPTIONS, ".control"]
+    for slew in range(len(SLEWS)):
+        clock, data, rise, fall = passive_waves(job, slew)
+        step = min(ramp(slew), FAST) / STEPS_PER_EDGE
+        lines += [alter(job.clock, clock), alter(job.data, data), f"tran {step:.4g} {fall[1]:.6g} 0 {step:.4g}"]
+        for edge, (start, end) in (("rise", rise), ("fall", fall)):
+            lines += [f"meas tran qvdd integ i(vvdd) from={start:.6g} to={end:.6g}",
+                      f"meas tran qpin integ i(v{node(pin)}) from={start:.6g} to={end:.6g}",
+                      f"meas tran ibefore find i(vvdd) at={start - 5e-12:.6g}",
+                      f"meas tran iafter find i(vvdd) at={end - step:.6g}",
+                      f"echo @{slew}.{edge}", *(f"print {name}" for name in PASSIVE_VALUES)]
+        lines.append("destroy all")
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def passive(job):
+    """{edge: ([joules a slew], coulombs of the pin at the fastest slew)}."""
+    found = run(job, "passive", passive_deck(job))
+    vdd = job.corner.vdd
+    result = {}
+    for edge in ("rise", "fall"):
+        energies = []
+        for slew in range(len(SLEWS)):
+            values = found.get(f"{slew}.{edge}", {})
+            if any(name not in values for name in PASSIVE_VALUES):
+                raise FlopError(f"{job.folder}/passive.log: no charge of the {edge} at slew {SLEWS[slew]} ns")
+            _, _, rise, fall = passive_waves(job, slew)
+            start, end = rise if edge == "rise" else fall
+            split = ramp(slew) / 2
+            leaked = -(values["ibefore"] * split + values["iafter"] * (end - start - split))
+            energies.append(vdd * (-values["qvdd"] - leaked))
+        result[edge] = (energies, abs(found[f"0.{edge}"]["qpin"]))
+    return result
+
+
+# LEAKAGE
+def leakage_waves(job, clock_level, data_level, stored):
+    vdd = job.corner.vdd
+    clock, data, free = storing(stored, vdd)
+    clock += [(free, 0), (free + FAST, vdd * clock_level)]
+    data += [(free + FAST + SETTLE, vdd * stored), (free + 2 * FAST + SETTLE, vdd * data_level)]
+    return clock, data
+
+
+def states(job):
+    return [{job.clock: clock, job.data: data, job.output: stored} for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
+
+
+def leakage_deck(job):
+    vdd, out = job.corner.vdd, node(job.output)
+    clock, data = leakage_waves(job, 0, 0, 0)
+    lines = head(job, "leakage", placeholder(clock), placeholder(data)) + [OPTIONS, ".control"]
+    for number, state in enumerate(states(job)):
+        clock, data = leakage_waves(job, state[job.clock], state[job.data], state[job.output])
+        lines += [alter(job.clock, clock), alter(job.data, data), f"tran 10p {QUIET:g} 0 {QUIET / 50:g}",
+                  *(f"meas tran {name} find {what} at={QUIET * 0.999:g}" for name, what in (
+                      ("ivdd", "i(vvdd)"), ("iclock", f"i(v{node(job.clock)})"), ("idata", f"i(v{node(job.data)})"))),
+                  f"let power = -({vdd:g} * ivdd + {vdd * state[job.clock]:g} * iclock + {vdd * state[job.data]:g} * idata)",
+                  f"meas tran held find v({out}) at={QUIET * 0.999:g}", f"echo @{number}", "print power", "print held", "destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def leakage(job):
+    """[(state, watts)] with Q as the stored value, in counting order of CLK, D and Q."""
+    found = run(job, "leakage", leakage_deck(job))
+    vdd, result = job.corner.vdd, []
+    for number, state in enumerate(states(job)):
+        values = found.get(str(number), {})
+        if "power" not in values or "held" not in values:
+            raise FlopError(f"{job.folder}/leakage.log: state {number} gave no power")
+        if abs(values["held"] - vdd * state[job.output]) > 0.1 * vdd:
+            raise FlopError(f"{job.folder}/leakage.log: Q stands at {values['held']:.3g} V, not {vdd * state[job.output]:g} V, in state {number}")
+        result.append((state, values["power"]))
+    return result
+
+
+def characterise(job):
+    if job.kind == "launch":
+        return launch(job)
+    if job.kind in ("clock", "data"):
+        return passive(job)
+    if job.kind == "leakage":
+        return leakage(job)
+    return constraint(job)
+
+
+# ASSEMBLY
+def assemble(table, name, corner, results, area):
+    """The Liberty data of one flip-flop at one corner from its finished jobs; table is its row of the cell table."""
+    from cistack.characterise import liberty
+
+    output = next(iter(table.functions))
+    data = liberty.FlopData(name, area, table.clock, table.next_state, output, table.next_state)
+    for kind, found in (("setup", data.setup), ("hold", data.hold), ("high", data.width), ("low", data.width)):
+        found.update(by_edge(results, kind))
+    for job, result in results:
+        if job.kind == "launch":
+            data.launch[edge_of(job)] = result
+        elif job.kind == "leakage":
+            data.leakage = result
+    if sorted(data.launch) != ["fall", "rise"]:
+        raise FlopError(f"{name}: clock to {output} for {' and '.join(sorted(data.launch)) or 'no edge'}, not both edges")
+
+    # The clock's energy and charge are the mean over both stored values
+    passives = {kind: [result for job, result in results if job.kind == kind] for kind in ("clock", "data")}
+    if not all(passives.values()):
+        raise FlopError(f"{name}: no run of the clock or of D alone")
+    for kind, pin, target in (("clock", table.clock, data.clock_power), ("data", table.next_state, data.data_power)):
+        runs = passives[kind]
+        for edge in ("rise", "fall"):
+            target[edge] = [sum(found[edge][0][slew] for found in runs) / len(runs) for slew in range(len(SLEWS))]
+        data.inputs[pin] = tuple(sum(found[edge][1] for found in runs) / len(runs) / corner.vdd for edge in ("rise", "fall"))
+
+    curves = []
+    for edge, found in data.launch.items():
+        curves.append((corner.name, liberty.arc_label(output, edge, table.clock), found.loads,
+                       [float(liberty.number(value * 1e9)) for value in found.transition[-1]]))
+    data.limit = liberty.output_limit(curves)
+    return data
+
+
 # STUDY
 def main(argv=None):
     import argparse
@@ -422,6 +579,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ_1p20V_25C")
     parser.add_argument("--kinds", default=",".join(kind for kind, _ in KINDS))
     parser.add_argument("--work", default="build/flop", type=Path)
+    parser.add_argument("--table", action="store_true", help="print every point of each table")
     options = parser.parse_args(argv)
     try:
         kit.require(*kit.SIMULATION)
@@ -431,12 +589,18 @@ def main(argv=None):
             if job.kind not in options.kinds.split(","):
                 continue
             started = time.monotonic()
+            if job.kind in ("clock", "data", "leakage"):
+                continue
             if job.kind == "launch":
                 table = launch(job)
                 first = f"{table.delay[0][0] * 1e12:.1f} ps at 18.6 ps and 1 fF"
+                points = {(slew, load): table.delay[slew][load] for slew in range(len(SLEWS)) for load in range(len(job.loads))}
             else:
-                first = f"{constraint(job)[0, 0] * 1e12:.1f} ps at 18.6 ps"
+                points = constraint(job)
+                first = f"{points[0, 0] * 1e12:.1f} ps at 18.6 ps"
             print(f"{job.name}: {first}, {time.monotonic() - started:.1f} s")
+            if options.table:
+                print("  " + " ".join(f"{at[0]}.{at[1]}={value * 1e12:.2f}" for at, value in points.items()))
     except (kit.KitError, CharacteriseError, OSError, IndexError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

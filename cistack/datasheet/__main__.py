@@ -8,7 +8,7 @@ from cistack import kit, logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS, Cell
 from cistack.characterise import CharacteriseError, corners
-from cistack.datasheet import collect, energy, figures, pages
+from cistack.datasheet import collect, energy, figures, flop, pages
 from cistack.datasheet.measure import DatasheetError
 from cistack.lowleak import SUFFIX
 from cistack.template import TEMPLATE
@@ -44,6 +44,9 @@ def index(pages_written, corner):
     for page in pages_written:
         width, height = page.sizes[page.name]
         row = [f":doc:`{page.name}`", str(round(width / TEMPLATE.site_width * 1000)), f"{width:.2f} × {height:.2f}"]
+        if page.cell.sequential:
+            rows.append(row + page.index_row())
+            continue
         if not page.cell.functions or not page.kit:
             row += [page.kit or "--"] + ["--"] * 8
             if page.cell.functions and page.mine(corner).transfer:
@@ -67,7 +70,12 @@ def index(pages_written, corner):
              f" {pages.CORNER_NAMES[corner.name]}. A delay or energy ratio is of the means over every pin and side state at"
              f" {pages.SLEW_NS * 1000:g} ps and {pages.LOAD_PF * 1000:g} fF, on the output edge named. Leakage is the mean over the input"
              " states, and input capacitance the sum over the pins. A ratio below 1 is in our favour, except for area, where a"
-             " 12-track cell is 4/3 as tall as the kit's.", "", ".. toctree::", "   :hidden:", ""]
+             " 12-track cell is 4/3 as tall as the kit's."]
+    flops = [page for page in pages_written if page.cell.sequential]
+    if flops:
+        lines[-1] += (f" {' and '.join(page.name for page in flops)} is compared with a kit cell that has a reset. Its delays are"
+                      " clock to Q, and its figures on both sides are read from the Liberty files, as its page explains.")
+    lines += ["", ".. toctree::", "   :hidden:", ""]
     for page in pages_written:
         lines += [f"   {page.name}"] + ([f"   {page.name}_states"] if page.input_order else [])
     lines += [""]
@@ -90,6 +98,26 @@ def means(page, corner, name, edge):
     return sum(mine) / len(mine), sum(theirs) / len(theirs)
 
 
+def logic_page(subject, found, theirs, pairs, standards, source, all_sizes, out):
+    """The page of a cell that is simulated here, with its states page and transfer curves written beside it."""
+    counterpart, pins = pairs.get(subject.name, (None, None))
+    page = pages.Page(subject.name, found, corners(), source, all_sizes, counterpart, pins)
+    page.standard = standards.get(subject.name)
+    if CELLS[subject.name].context:
+        nearest = next(other for other in theirs if other.name == CELLS[subject.name].context)
+        page.context = pages.Page(nearest.name, found, corners(), source, all_sizes, cell=Cell(None, "", dict(nearest.functions)))
+        page.context.input_order = list(nearest.inputs)
+    if subject.inputs:
+        text = page.printed_page(TEMPLATE.site_width / 1000, subject.inputs)
+        (out / f"{subject.name}_states.rst").write_text(page.states_page(subject.inputs))
+        write_svg(out / f"{subject.name}_transfer.svg", figures.transfer(transfer_panels(page, corners()[0]), corners()[0].vdd))
+    elif subject.functions:
+        text = page.tie_page(TEMPLATE.site_width / 1000)
+    else:
+        text = page.rails_page(TEMPLATE.site_width / 1000)
+    return page, text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cistack.datasheet")
     parser.add_argument("cells", nargs="*", help="cells of the table (default: every cell)")
@@ -98,6 +126,7 @@ def main(argv=None):
     parser.add_argument("--energy", default="doc", help="folder of the energy table, written with every cell's pages")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--lef", default="lef")
+    parser.add_argument("--lib", default="lib", help="folder of our Liberty files, which the flip-flops' pages read")
     parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(argv)
     started = time.monotonic()
@@ -108,38 +137,31 @@ def main(argv=None):
         if unknown:
             raise DatasheetError(f"not in the cell table: {' '.join(unknown)}")
         source = collect.commit()
+        # The flip-flops' pages are read from Liberty, before the minutes of simulation that the others take
+        flops = flop.figures(names, options.lib)
         standards = {name: name.removesuffix(SUFFIX) for name in names if name.endswith(SUFFIX)}
         mine, theirs, pairs = collect.subjects(names + [name for name in standards.values() if name not in names])
         found = collect.collect(mine + theirs, options.work, options.cores)
-        all_sizes = sizes([subject.name for subject in mine], [subject.name for subject in theirs], options.lef)
+        all_sizes = sizes([subject.name for subject in mine] + list(flops),
+                          [subject.name for subject in theirs] + [kit_flop.name for _, kit_flop in flops.values()], options.lef)
         out = Path(options.out)
         out.mkdir(parents=True, exist_ok=True)
         written = []
-        for subject in (subject for subject in mine if subject.name in names):
-            counterpart, pins = pairs.get(subject.name, (None, None))
-            page = pages.Page(subject.name, found, corners(), source, all_sizes, counterpart, pins)
-            page.standard = standards.get(subject.name)
-            if CELLS[subject.name].context:
-                nearest = next(other for other in theirs if other.name == CELLS[subject.name].context)
-                page.context = pages.Page(nearest.name, found, corners(), source, all_sizes,
-                                          cell=Cell(None, "", dict(nearest.functions)))
-                page.context.input_order = list(nearest.inputs)
-            if subject.inputs:
-                text = page.printed_page(TEMPLATE.site_width / 1000, subject.inputs)
-                (out / f"{subject.name}_states.rst").write_text(page.states_page(subject.inputs))
-                write_svg(out / f"{subject.name}_transfer.svg", figures.transfer(transfer_panels(page, corners()[0]), corners()[0].vdd))
-            elif subject.functions:
-                text = page.tie_page(TEMPLATE.site_width / 1000)
+        by_name = {subject.name: subject for subject in mine}
+        for name in names:
+            if name in flops:
+                page = flop.FlopPage(name, *flops[name], source, all_sizes)
+                text = page.printed_page(TEMPLATE.site_width / 1000)
             else:
-                text = page.rails_page(TEMPLATE.site_width / 1000)
-            (out / f"{subject.name}.rst").write_text(text)
-            write_svg(out / f"{subject.name}_layout.svg", figures.layout(Path(options.gds) / f"{subject.name}.gds", subject.name))
+                page, text = logic_page(by_name[name], found, theirs, pairs, standards, source, all_sizes, out)
+            (out / f"{name}.rst").write_text(text)
+            write_svg(out / f"{name}_layout.svg", figures.layout(Path(options.gds) / f"{name}.gds", name))
             written.append(page)
-            print(out / f"{subject.name}.rst")
+            print(out / f"{name}.rst")
         if not options.cells:
             (out / "index.rst").write_text(index(written, corners()[0]))
             print(out / "index.rst")
-            logic_pages = [page for page in written if page.input_order]
+            logic_pages = [page for page in written if page.input_order and not page.cell.sequential]
             for key, closure in energy.write(options.energy, logic_pages, corners()[0], source):
                 print(f"{key}: the parts miss the total by {closure * 100:+.1f} %")
             print(Path(options.energy) / "energy.rst")

@@ -15,7 +15,7 @@ from cistack.datasheet.measure import DatasheetError, Subject, Sweep
 NETLISTS = "build/extracted"
 RAILS = ("VDD", "VSS")
 # The figures follow these sources; a page names the last commit that changed any of them
-SOURCES = ("cells", "cistack", "signoff/kit.toml", "signoff/cistack.limits.toml")
+SOURCES = ("cells", "cistack", "lib", "signoff/kit.toml", "signoff/cistack.limits.toml")
 
 
 def commit():
@@ -60,9 +60,10 @@ def theirs(name, library, netlists=NETLISTS):
 
 
 def subjects(names):
-    """Our subjects and the kit's, and for each of ours its kit cell and pin pairing."""
-    mine = [ours(name) for name in names]
-    kits = sorted({CELLS[name].kit or CELLS[name].context for name in names if CELLS[name].kit or CELLS[name].context})
+    """Our subjects and the kit's, and for each of ours its kit cell and pin pairing; flip-flops take no part."""
+    mine = [ours(name) for name in names if not CELLS[name].sequential]
+    kits = sorted({CELLS[subject.name].kit or CELLS[subject.name].context for subject in mine
+                   if CELLS[subject.name].kit or CELLS[subject.name].context})
     library = liberty.read(kit_liberty(corners()[0].name)) if kits else None
     found = {name: theirs(name, library) for name in kits}
     pairs = {subject.name: (CELLS[subject.name].kit, pairing(subject, found[CELLS[subject.name].kit]))

@@ -2,13 +2,17 @@
 // outside it (_101_), as a resizer that may pick the _LL cells would leave it
 module cistack_ctrl (parity,
     standby,
+    standby_held,
     valid,
     identity,
+    clock,
     request);
  output parity;
  output standby;
+ output standby_held;
  output valid;
  output [3:0] identity;
+ input clock;
  input [15:0] request;
 
  wire _000_;
@@ -25,6 +29,7 @@ module cistack_ctrl (parity,
  wire \idle.first_n ;
  wire \idle.lower ;
  wire \drivers[22].driver.a ;
+ wire \drivers[23].driver.a ;
 
  BUF_X4 input1 (.A(request[0]),
     .X(net1));
@@ -78,12 +83,17 @@ module cistack_ctrl (parity,
     .A1(\idle.upper_n ),
     .A2(\idle.first_n ),
     .B(\idle.lower ));
+ DFF_X1 \idle.held.flop  (.Q(\drivers[23].driver.a ),
+    .CLK(clock),
+    .D(\drivers[22].driver.a ));
  INV_X4 \drivers[0].driver.inverter  (.Y(parity),
     .A(_008_));
  INV_X4 \drivers[21].driver.inverter  (.Y(valid),
     .A(_005_));
  INV_X4 \drivers[22].driver.inverter  (.Y(standby),
     .A(\drivers[22].driver.a ));
+ INV_X4 \drivers[23].driver.inverter  (.Y(standby_held),
+    .A(\drivers[23].driver.a ));
  TIE _238__1 (.LO(identity[0]));
  TIE _239__3 (.HI(identity[1]));
  TIE _240__4 (.HI(identity[2]));

@@ -1,9 +1,11 @@
-// One instance of every row cell with logic, the _LL cells in the idle part, laid out as Yosys writes the block
-// after synthesis (attributes, escaped names, one port a line)
+// One instance of every row cell with logic, the _LL cells and DFF_X1 in the idle part, laid out as Yosys writes the
+// block after synthesis (attributes, escaped names, one port a line)
 
 (* top =  1  *)
 (* src = "block/cistack_ctrl.sv:7.8" *)
-module cistack_ctrl(request, valid, parity, standby, identity);
+module cistack_ctrl(clock, request, valid, parity, standby, standby_held, identity);
+  input clock;
+  wire clock;
   (* hdlname = "request" *)
   input [15:0] request;
   wire [15:0] request;
@@ -13,6 +15,8 @@ module cistack_ctrl(request, valid, parity, standby, identity);
   wire parity;
   output standby;
   wire standby;
+  output standby_held;
+  wire standby_held;
   output [3:0] identity;
   wire [3:0] identity;
   wire _000_;
@@ -28,6 +32,7 @@ module cistack_ctrl(request, valid, parity, standby, identity);
   wire \idle.first_n ;
   wire \idle.lower ;
   wire \drivers[22].driver.a ;
+  wire \drivers[23].driver.a ;
   (* src = "block/bind.sv:16.12" *)
   NAND4_X1 \halves[0].gate.gate  (
     .A(_000_),
@@ -109,6 +114,12 @@ module cistack_ctrl(request, valid, parity, standby, identity);
     .B(\idle.lower ),
     .Y(\drivers[22].driver.a )
   );
+  (* hdlname = "idle held flop" *)
+  DFF_X1 \idle.held.flop  (
+    .CLK(clock),
+    .D(\drivers[22].driver.a ),
+    .Q(\drivers[23].driver.a )
+  );
   INV_X4 \drivers[0].driver.inverter  (
     .A(_008_),
     .Y(parity)
@@ -120,6 +131,10 @@ module cistack_ctrl(request, valid, parity, standby, identity);
   INV_X4 \drivers[22].driver.inverter  (
     .A(\drivers[22].driver.a ),
     .Y(standby)
+  );
+  INV_X4 \drivers[23].driver.inverter  (
+    .A(\drivers[23].driver.a ),
+    .Y(standby_held)
   );
   TIE _106_ (
     .HI(identity[1])

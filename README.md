@@ -22,11 +22,12 @@ The library is signed off by the `signoff` command. Only a run whose last line i
 | NAND3_X1_LL | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | NOR3_X1_LL | 7 | 3.36 x 5.04 | schematic, GDS, LEF, Liberty, Verilog with `specify` |
 | AOI21_X1_LL | 6 | 2.88 x 5.04 | schematic, GDS, LEF, Liberty with an arc for each side state, Verilog with conditional `specify` paths |
+| DFF_X1 | 15 | 7.20 x 5.04 | schematic, GDS, LEF, Liberty with an `ff` group, clock-to-Q, setup, hold and pulse-width tables, behavioural Verilog with `$setuphold` and `$width` |
 | TIE | 3 | 1.44 x 5.04 | schematic, GDS, LEF, Liberty, Verilog (outputs HI and LO) |
 | TAP | 2 | 0.96 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 | FILL_X1, FILL_X2, FILL_X4 | 1, 2, 4 | 0.48, 0.96, 1.92 x 5.04 | schematic, GDS, LEF, Liberty (area and supplies) |
 
-In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical, slow and fast corners (the fast corner, fast_1p32V_m40C, is added in `signoff/cistack.toml`), and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swaps of A1 and B in the AOI21_X1 and OAI211_X1 schematics fail `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function (the kit has no OAI211, so OAI211_X1's page gives sg13g2_o21ai_1 on its own for context), and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. `doc/block.rst` sets the block routed on our cells beside the same RTL routed on the kit's cells by the same flow and constraints (`make block-kit`), with area, power, leakage and the worst path of both. `doc/energy.rst` splits the charge that each logic cell and its kit cell draw from VDD on each output edge into the load, the output node, the inner nodes, the current straight through both networks, the gates' coupling to VDD and the leakage until the next edge, at the datasheets' timing point. The low-leakage option set (INV_X1_LL, NAND3_X1_LL, NOR3_X1_LL and AOI21_X1_LL) is in the same Liberty, sized by the sizing study's leakage mode (`python -m cistack.lowleak`, `doc/sizing.rst`) and used by name in the block's idle part, which the platform keeps from synthesis (`DONT_USE_CELLS`). Its target of three times less mean leakage than the standard cell at slow_1p08V_125C is judged by signoff on `benches/leakage.sp` and is not met by any variant (1.26 to 2.85 times on the extracted netlists), so the four rows stand in `signoff/pending`. `make block` stops after synthesis when a row cell of the table has no instance in the netlist, or an `_LL` cell sits outside the idle part. DFF_X1 is drawn (`cistack/cells/dff.py`) and its benches run on its schematic (`python -m cistack.characterise.flop`), but it is not in the library yet. DFFR_X1 and the more cells of the plan (NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1) are not built yet, and `signoff/pending` lists each of them.
+In `signoff run signoff/cistack.toml` every cell passes the kit's DRC (main and extra rules), abutment in every flip, LVS, extraction, the LEF check and the rebuilt-view check. The logic cells pass `logic`, `liberty` and `arcs` at the typical, slow and fast corners (the fast corner, fast_1p32V_m40C, is added in `signoff/cistack.toml`), and the switching thresholds of every pin in every side state (`benches/threshold.sp`) lie in the window of 0.57 V to 0.63 V at the typical corner. The benches of TAP (`benches/tap.sp`) and of the fillers (`benches/fill.sp`) stand in for their logic. The widths come from the sizing study (`doc/sizing.rst`). The planted swaps of A1 and B in the AOI21_X1 and OAI211_X1 schematics fail `logic`. The routed block (`block/`, `doc/block.rst`) uses every row cell, and `routed` judges its GDS with the kit's DRC and LVS. Every cell has a datasheet in `doc/datasheets/` (index in `doc/datasheets/index.rst`) that prints on one A4 page, with its figures after extraction at the typical corner beside the kit's cell of the same function (the kit has no OAI211, so OAI211_X1's page gives sg13g2_o21ai_1 on its own for context), and each logic cell has a companion page (`NAME_states.rst`) with every side state and input state at both corners. `doc/block.rst` sets the block routed on our cells beside the same RTL routed on the kit's cells by the same flow and constraints (`make block-kit`), with area, power, leakage and the worst path of both. `doc/energy.rst` splits the charge that each logic cell and its kit cell draw from VDD on each output edge into the load, the output node, the inner nodes, the current straight through both networks, the gates' coupling to VDD and the leakage until the next edge, at the datasheets' timing point. The low-leakage option set (INV_X1_LL, NAND3_X1_LL, NOR3_X1_LL and AOI21_X1_LL) is in the same Liberty, sized by the sizing study's leakage mode (`python -m cistack.lowleak`, `doc/sizing.rst`) and used by name in the block's idle part, which the platform keeps from synthesis (`DONT_USE_CELLS`). Its target of three times less mean leakage than the standard cell at slow_1p08V_125C is judged by signoff on `benches/leakage.sp` and is not met by any variant (1.26 to 2.85 times on the extracted netlists), so the four rows stand in `signoff/pending`. `make block` stops after synthesis when a row cell of the table has no instance in the netlist, or an `_LL` cell sits outside the idle part. DFF_X1, a scan-free rising-edge flip-flop, is in the same library with clock-to-Q, setup, hold and pulse-width tables (`cistack/characterise/flop.py`), passes the same checks as the logic cells at all three corners, its timing constraints included, and holds the block's registered idle status. DFFR_X1 and the more cells of the plan (NAND2_X1, NOR2_X1, XOR2_X1, XNOR2_X1 and BUF_X1) are not built yet, and `signoff/pending` lists each of them.
 
 The device generators are signed off on their own sweep of 68 transistors and 6 ties (`doc/devices.rst`). `signoff run signoff/devices.toml` ends `SIGNOFF PASS`: the kit's DRC and LVS are clean, the drive of every extracted variant is within 1e-7 of the kit model's at tt, ss and ff, and both of its planted faults are caught.
 
