@@ -197,7 +197,7 @@ OpenSTA uses the same 0.1 where no activity is set, and ORFS's own final report 
 Results
 -------
 
-The figures below come from ``make block BLOCK_CORES=3`` on commit e403b7b7a691 with uncommitted changes, which add DFF_X1's views and the idle part's flip-flop.
+The figures below come from ``make block BLOCK_CORES=8`` on commit a1d2b77724d2, which added DFF_X1 and the idle part's flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +205,8 @@ The figures below come from ``make block BLOCK_CORES=3`` on commit e403b7b7a691 
 
    * - Figure
      - Value
-   * - Flow wall time, synthesis to GDS, 3 cores
-     - 105 s
+   * - Flow wall time, synthesis to GDS, 8 cores
+     - 54 s
    * - Cells after synthesis
      - 189 (2318 um²)
    * - Die
@@ -343,8 +343,8 @@ INV_X1_LL    1      9.7         sg13g2_a22oi_1   2      21.8
                                 sg13g2_nor3_1    1      9.1
 ===========  =====  ==========  ===============  =====  ==========
 
-- Ours: ``make block BLOCK_CORES=3`` on commit e403b7b7a691 with uncommitted changes, flow wall time 105 s, figures at activity 0.1 a 5 ns period
-- Kit: ``make block-kit BLOCK_CORES=3`` on commit e403b7b7a691 with uncommitted changes, flow wall time 98 s, figures at activity 0.1 a 5 ns period
+- Ours: ``make block BLOCK_CORES=8`` on commit a1d2b77724d2, flow wall time 54 s, figures at activity 0.1 a 5 ns period
+- Kit: ``make block-kit BLOCK_CORES=8`` on commit a1d2b77724d2, flow wall time 58 s, figures at activity 0.1 a 5 ns period
 
 The utilisation ratio says little, because the kit's core is set by its power ring and not by the cells. Where our block loses and where it wins:
 
@@ -357,9 +357,9 @@ The utilisation ratio says little, because the kit's core is set by its power ri
 - Our logic draws 0.68 times the kit's power and leaks 0.89 times as much. Most of the gap is the flip-flop's clock pin, which draws 3.17 uW in our DFF_X1 and 10.86 uW in the kit's ``sg13g2_dfrbpq_1``. Without the flip-flops our logic draws 0.81 times the kit's power. OpenSTA's propagation carries fewer transitions through our parity network than through the kit's XOR cells (see above), so the power figure favours our cells and this gain is not proved.
 - Our fillers hold no device and leak nothing. The kit's decap cells leak 0.564 uW, because the core that the ring needs is 88 % fill. In all our block draws 0.78 times the kit's power at this activity.
 
-The flow of ``make block BLOCK_CORES=3`` took 105 s and that of ``make block-kit BLOCK_CORES=3`` took 98 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran one after the other. Both are within the block budget of 5 min.
+The flow of ``make block BLOCK_CORES=8`` took 54 s and that of ``make block-kit BLOCK_CORES=8`` took 58 s, synthesis to GDS, as each run's ``run.txt`` records. The two ran one after the other. Both are within the block budget of 5 min.
 
 Checks
 ------
 
-``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check, after the flow's own netlist checks above. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit e403b7b7a691 with uncommitted changes), the check found every cell in use, DFF_X1 included, no DRC violation, and 825 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.
+``signoff run signoff/cistack.toml`` judges the block in its ``routed`` check, after the flow's own netlist checks above. It requires an instance of every row cell, as the cell is now drawn in ``build/gds/``, and runs the kit's KLayout DRC (main and extra rules) and an LVS of the flattened GDS against the database's netlist over the cells' schematics. Signoff draws the pins from the database itself, so the flow's GDS needs no pin layer of its own. Density, timing and antennas are not checked there. On the block of the run above (commit a1d2b77724d2), the check found every cell in use, DFF_X1 included, no DRC violation, and 825 devices matched in LVS. The kit's block is not signed off, because it is a comparison of our cells with the kit's and none of its cells are ours.
