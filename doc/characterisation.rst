@@ -399,6 +399,8 @@ Cost
 
 The constraint tables dominate. On the extracted netlist at tt, the four tables took 71 to 104 s each of one loaded core, the pulse widths 9 to 12 s each, the clock-to-Q tables 10 s each and the pin and leakage runs 1 to 3 s, 457 s in all (``python -m cistack.characterise DFF_X1`` on 6 cores, with other runs on the machine). A combinational table took 6.4 s at the same corner in the fast-corner run below (669 s for 104 jobs), so one constraint table costs 11 to 16 of them, against the plan's estimate of 3.9. Measuring the settled clock-to-Q once for each clock transition and starting each row from the first point of the row before brought the three corners from 1342 to 1146 s of ngspice time on the same machine, and moved no value by more than 0.9 ps. A step cap of 20 ps in place of a fifth of the fastest edge made a schematic table 35 % cheaper, but it moved the hold by up to 5 ps, so it was dropped.
 
+The pool takes the flip-flop's jobs before the others, because its constraint searches are the longest jobs. In the clean-clone CI of commit 9e83e4c on 8 cores, where they came last, the library took 557 s to characterise, and the cores waited on them at the end.
+
 ``python -m cistack.characterise.flop NETLIST`` runs the benches of one netlist outside the library, each table on one core, and ``--table`` prints every point.
 
 Run time

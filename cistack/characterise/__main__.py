@@ -19,6 +19,8 @@ def characterise(names, netlists, lef, work, out, cores):
     everything = [(name, corner) for name in names for corner in corners()]
     queue = [(name, corner.name, job) for name, corner in everything if not CELLS[name].physical
              for job in jobs(name, corner, netlists, work)]
+    # A flip-flop's constraint searches are the longest jobs, so they start first and no core waits on them at the end
+    queue.sort(key=lambda entry: not CELLS[entry[0]].sequential)
     with multiprocessing.get_context("fork").Pool(cores) as pool:
         done = pool.map(run, [job for _, _, job in queue], chunksize=1)
     failed = [error for _, _, error, _ in done if error]
