@@ -155,3 +155,53 @@ def test_flop_group_without_an_edge_fails(part):
     getattr(data, part).pop("fall")
     with pytest.raises(Exception, match="not both edges|no pulse width"):
         liberty.flop_group(data)
+
+
+# LEAKAGE, PIN POWER AND LIMITS FROM THEIR PRINTED RESULTS
+def printed(monkeypatch, found):
+    monkeypatch.setattr(flop, "run", lambda job, stem, text: found)
+
+
+def test_leakage_reads_every_state(monkeypatch, tmp_path):
+    found = {str(number): {"power": 1e-10 * (number + 1), "held": TYPICAL.vdd * state["Q"]}
+             for number, state in enumerate(flop.states(job(tmp_path, "leakage", 0)))}
+    printed(monkeypatch, found)
+    result = flop.leakage(job(tmp_path, "leakage", 0))
+    assert len(result) == 8 and result[5][1] == pytest.approx(6e-10)
+    assert result[5][0] == {"CLK": 1, "D": 0, "Q": 1}
+
+
+@pytest.mark.parametrize("change, words", [("power", "gave no power"), ("held", "gave no power"), ("flipped", "Q stands at")])
+def test_leakage_with_a_missing_state_or_a_lost_value_fails(monkeypatch, tmp_path, change, words):
+    found = {str(number): {"power": 1e-10, "held": TYPICAL.vdd * state["Q"]}
+             for number, state in enumerate(flop.states(job(tmp_path, "leakage", 0)))}
+    if change == "flipped":
+        found["3"]["held"] = TYPICAL.vdd - found["3"]["held"]
+    else:
+        del found["3"][change]
+    printed(monkeypatch, found)
+    with pytest.raises(FlopError, match=words):
+        flop.leakage(job(tmp_path, "leakage", 0))
+
+
+def test_passive_edge_without_its_charge_fails(monkeypatch, tmp_path):
+    found = {f"{slew}.{edge}": {"qvdd": -1e-15, "qpin": -1e-15, "ibefore": -1e-11, "iafter": -1e-11}
+             for slew in range(7) for edge in ("rise", "fall")}
+    del found["4.fall"]["qvdd"]
+    printed(monkeypatch, found)
+    with pytest.raises(FlopError, match="no charge of the fall at slew 0.6408 ns"):
+        flop.passive(job(tmp_path, "clock", 0))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_output_limit_over_the_corners_is_kept_in_either_order(reverse):
+    from cistack.characterise import cell
+    from cistack.characterise.liberty import Limit
+
+    _, slow = flop_data()
+    _, typical = flop_data()
+    slow.limit = Limit(0.153, "slow_1p08V_125C", "Q rise from CLK", True)
+    typical.limit = Limit(0.3, "typ_1p20V_25C", "no arc reaches the bound", False)
+    corners = [typical, slow][::-1] if reverse else [typical, slow]
+    cell.share_limits(corners)
+    assert typical.limit.load == slow.limit.load == 0.153
