@@ -8,7 +8,7 @@ from pathlib import Path
 from cistack import kit, logic
 from cistack import schematic as schematics
 from cistack.cells import CELLS
-from cistack.characterise import CharacteriseError, arc, liberty
+from cistack.characterise import CharacteriseError, arc, flop, liberty
 from cistack.characterise import library_corners as corners
 from cistack.characterise import corner as find_corner
 from cistack.characterise.cell import area_of, assemble, jobs, pins, run, share_limits
@@ -39,7 +39,7 @@ def characterise(names, netlists, lef, work, out, cores):
             path = Path(out) / corner.name / f"{name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(liberty.flop_group(data) if CELLS[name].sequential else liberty.cell_group(data))
-            points = sum(result.points for job, result in results if isinstance(job, arc.Arc) or getattr(job, "kind", "") == "launch")
+            points = sum(result.points for job, result in results if isinstance(job, arc.Arc) or (isinstance(job, flop.Flop) and job.kind == "launch"))
             seconds = sum(took for (cell, corner_name, _), (_, _, _, took) in zip(queue, done) if cell == name and corner_name == corner.name)
             print(f"{path}: {points} table points, {seconds:.1f} s of ngspice jobs")
         for output in ([assembled[0][2]] if CELLS[name].sequential else assembled[0][2].outputs):

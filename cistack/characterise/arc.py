@@ -148,14 +148,14 @@ def other_columns(table):
     return plans
 
 
-def simulate(arc, plans, table, stem):
-    """Run the plans in one ngspice process; return those to run again."""
-    text = spice.run(arc.folder, stem, deck(arc, plans))
+def simulate(arc, plans, table, stem, bench=deck, verdict=judge):
+    """Run the plans in one ngspice process; return those to run again. bench writes the deck and verdict reads each point."""
+    text = spice.run(arc.folder, stem, bench(arc, plans))
     table.runs += 1
     found = spice.blocks(text, Path(arc.folder) / f"{stem}.log")
     again = []
     for plan in plans:
-        result, retry = judge(arc, plan, found.get(f"{plan.slew}.{plan.load}", {}))
+        result, retry = verdict(arc, plan, found.get(f"{plan.slew}.{plan.load}", {}))
         if retry:
             again.append(retry)
             continue
@@ -165,9 +165,9 @@ def simulate(arc, plans, table, stem):
     return again, text
 
 
-def stage(arc, plans, table, name):
+def stage(arc, plans, table, name, bench=deck, verdict=judge):
     for attempt in range(ROUNDS + 1):
-        plans, text = simulate(arc, plans, table, f"{name}{attempt}")
+        plans, text = simulate(arc, plans, table, f"{name}{attempt}", bench, verdict)
         if not plans:
             return
     missed = ", ".join(f"slew {arc.slews[plan.slew]} ns load {arc.loads[plan.load]} pF" for plan in plans[:3])

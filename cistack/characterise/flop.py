@@ -1,7 +1,7 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from cistack.characterise import CONSTRAINT_SLEWS, SLEWS, CharacteriseError, models, spice
+from cistack.characterise import CONSTRAINT_SLEWS, SLEWS, CharacteriseError, arc, models, spice
 from cistack.characterise.arc import OPTIONS, SETTLED, SLOW_OHMS, STEPS_PER_EDGE, Table, node, ramp
 
 PUSHOUT = 1.1             # a capture counts while its clock-to-Q stays within this share of the settled value
@@ -15,7 +15,6 @@ MARGIN = 0.5e-9           # data settled this long before or after the clock edg
 LEAD = 10e-12
 FAST = ramp(0)
 SETTLE = 0.3e-9
-ROUNDS = 4
 
 
 class FlopError(CharacteriseError):
@@ -36,6 +35,7 @@ class Flop:
     netlist: str
     folder: str
     loads: tuple = ()
+    slews: tuple = SLEWS
 
     @property
     def name(self):
@@ -92,14 +92,7 @@ def alter(pin, points):
 
 
 def run(job, stem, text):
-    said = None
-    try:
-        output = spice.run(job.folder, stem, text)
-    except CharacteriseError as error:
-        said = str(error)
-    if said:
-        raise FlopError(said)
-    return spice.blocks(output, Path(job.folder) / f"{stem}.log")
+    return spice.blocks(spice.run(job.folder, stem, text), Path(job.folder) / f"{stem}.log")
 
 
 # CLOCK TO Q
@@ -185,26 +178,10 @@ def launch_rest(job, table):
 
 
 def launch(job):
+    """Both columns' stages of the combinational tables, on the launch bench; a point's verdict gives no charge."""
     table = Table(loads=job.loads)
-    for stage in ("first", "rest"):
-        points = launch_first(job) if stage == "first" else launch_rest(job, table)
-        for attempt in range(ROUNDS + 1):
-            found = run(job, f"{stage}{attempt}", launch_deck(job, points))
-            table.runs += 1
-            again = []
-            for point in points:
-                result, retry = launch_judge(job, point, found.get(f"{point.slew}.{point.load}", {}))
-                if retry:
-                    again.append(retry)
-                    continue
-                table.points += 1
-                for key, value in zip(("delay", "transition", "energy"), result):
-                    getattr(table, key)[point.slew][point.load] = value
-            points = again
-            if not points:
-                break
-        if points:
-            raise FlopError(f"{job.folder}: {job.cell} clock to {job.output} still missed after {ROUNDS} reruns")
+    arc.stage(job, launch_first(job), table, "first", launch_deck, launch_judge)
+    arc.stage(job, launch_rest(job, table), table, "rest", launch_deck, launch_judge)
     return table
 
 
@@ -241,23 +218,20 @@ def constraint_search(job, data_slew, clock_slew):
     half_data, half_clock = f"{data_ramp / 2:.6g}", f"{clock_ramp / 2:.6g}"
     clock_edge = [("$&ca", 0), ("$&cb", vdd)]
     settle = f"{MARGIN:.6g}"
-    if job.kind == "setup":
-        # D reaches its 50 % point x before the clock's
+    if job.kind in ("setup", "hold"):
+        # Setup: D reaches its 50 % point x before the clock's. Hold: D holds the value from early in the low
+        # phase and leaves it x after the clock's 50 % point.
+        ahead, towards = ("-", "+") if job.kind == "setup" else ("+", "-")
         start = f"{free:.6g}"
-        times = [*later("edge", f"{start} + {half_clock}", f"{start} + x + {half_data}"),
-                 f"let ta = edge - x - {half_data}", f"let tb = edge - x + {half_data}",
-                 *later("end", f"edge + {half_clock}", f"tb"), f"let end = end + {settle}"]
-        return Search(clock + clock_edge, data + [("$&ta", old), ("$&tb", new)], _clock_lines(times, half_clock),
-                      reach, -reach, step, free)
-    if job.kind == "hold":
-        # D holds the value from early in the low phase and leaves it x after the clock's 50 % point
-        data += [(free, old), (free + FAST, new)]
-        start = f"{free + FAST + SETTLE:.6g}"
-        times = [*later("edge", f"{start} + {half_clock}", f"{start} - x + {half_data}"),
-                 f"let ta = edge + x - {half_data}", f"let tb = edge + x + {half_data}",
+        moves = [("$&ta", old), ("$&tb", new)]
+        if job.kind == "hold":
+            data += [(free, old), (free + FAST, new)]
+            start = f"{free + FAST + SETTLE:.6g}"
+            moves = [("$&ta", new), ("$&tb", old)]
+        times = [*later("edge", f"{start} + {half_clock}", f"{start} {towards} x + {half_data}"),
+                 f"let ta = edge {ahead} x - {half_data}", f"let tb = edge {ahead} x + {half_data}",
                  *later("end", f"edge + {half_clock}", "tb"), f"let end = end + {settle}"]
-        return Search(clock + clock_edge, data + [("$&ta", new), ("$&tb", old)], _clock_lines(times, half_clock),
-                      reach, -reach, step, free)
+        return Search(clock + clock_edge, data + moves, _clock_lines(times, half_clock), reach, -reach, step, free)
     if job.kind == "high":
         # a high pulse x wide between its 50 % points, D at the value since early in the low phase
         data += [(free, old), (free + FAST, new)]
