@@ -53,19 +53,9 @@ def paths(pin, output, found):
                     "`else", f"    ifnone ({pin} => {output}) = ({plain[0]:.4f}, {plain[1]:.4f});", "`endif"]
 
 
-def constraint_at(timing, kind):
+def constraint_at(timing):
     """The larger of a constraint's rise and fall tables at the specify point, both pins at 18.6 ps."""
-    found = []
-    for edge in ("rise", "fall"):
-        group = liberty.table(timing, f"{edge}_constraint")
-        if group.get_attributes("index_2"):
-            found.append(liberty.lookup(group, SLEW_NS, SLEW_NS))
-        else:
-            index, values = liberty.numbers(group, "index_1")[0], liberty.numbers(group, "values")
-            if len(values) != 1 or len(values[0]) != len(index) or index[0] != SLEW_NS:
-                raise CharacteriseError(f"{kind}: a {edge} table that starts at {index[0]} ns or holds {len(values)} rows")
-            found.append(values[0][0])
-    return max(found)
+    return max(liberty.lookup(liberty.table(timing, f"{edge}_constraint"), SLEW_NS, SLEW_NS) for edge in ("rise", "fall"))
 
 
 def flop_module(name, library, source, table):
@@ -83,8 +73,8 @@ def flop_module(name, library, source, table):
     if missing:
         raise CharacteriseError(f"{name}: no {' '.join(missing)} group in the Liberty")
     rise, fall = (liberty.lookup(liberty.table(checks["rising_edge"], kind), SLEW_NS, LOAD_PF) for kind in ("cell_rise", "cell_fall"))
-    setup, hold = constraint_at(checks["setup_rising"], "setup"), constraint_at(checks["hold_rising"], "hold")
-    widths = [liberty.numbers(liberty.table(checks["min_pulse_width"], f"{edge}_constraint"), "values")[0][0] for edge in ("rise", "fall")]
+    setup, hold = constraint_at(checks["setup_rising"]), constraint_at(checks["hold_rising"])
+    widths = [liberty.lookup_one(liberty.table(checks["min_pulse_width"], f"{edge}_constraint"), SLEW_NS) for edge in ("rise", "fall")]
     inputs = source.pins("INPUT")
     lines = [HEADER, f"// {table.about}", "`timescale 1ns / 1ps", "", f"module {name} ({', '.join([output] + inputs)});",
              f"  output reg {output};", *(f"  input {pin};" for pin in inputs), "  reg notifier;", "",

@@ -353,3 +353,17 @@ def test_yosys_reads_the_flop_model(tmp_path):
     script = "read_verilog -specify verilog/DFF_X1.v; hierarchy -top DFF_X1; select -assert-count 1 t:$specify3; select -assert-count 1 t:$specrule"
     done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_one_variable_lookup_at_between_and_outside_its_points():
+    cell = liberty.cell(liberty.read(TYPICAL), "DFF_X1")
+    (width,) = [timing for timing in liberty.timings(liberty.pin(cell, "CLK")) if liberty.attribute(timing, "timing_type") == "min_pulse_width"]
+    table = liberty.table(width, "rise_constraint")
+    index, values = liberty.numbers(table, "index_1")[0], liberty.numbers(table, "values")[0]
+    assert liberty.lookup_one(table, index[1]) == pytest.approx(values[1])
+    halfway = (index[1] + index[2]) / 2
+    assert liberty.lookup_one(table, halfway) == pytest.approx((values[1] + values[2]) / 2)
+    with pytest.raises(CharacteriseError, match="lies outside"):
+        liberty.lookup_one(table, index[-1] * 1.01)
+    with pytest.raises(CharacteriseError, match="two indices where one was expected"):
+        liberty.lookup_one(inverter_rise(), 0.0186)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from cistack import mos, tech
 from cistack.cells.aoi import other
 from cistack.cells.gate import one_width
-from cistack.cells.row import frame, input_pin, pad_half, union, via_landing
+from cistack.cells.row import contact_metal, frame, input_pin, pad_half, union, via_landing
 from cistack.drawing import Drawing
 from cistack.tech import rule
 from cistack.template import TEMPLATE as T
@@ -156,11 +156,6 @@ def flat_metal(x, y):
     """Metal1 over a poly contact at (x, y) with its endcaps at the sides, so it is no taller than the contact."""
     cut, endcap = rule("Cnt.a") // 2, rule("M1.c1")
     return (x - cut - endcap, y - cut, x + cut + endcap, y + cut)
-
-
-def upright_metal(x, y):
-    cut, endcap = rule("Cnt.a") // 2, rule("M1.c1")
-    return (x - cut, y - cut - endcap, x + cut, y + cut + endcap)
 
 
 def square(x, y):
@@ -330,7 +325,7 @@ def draw(schematic):
         pad_x = feedback[0] + pad
         for row in (lower_pad, upper_pad):
             mos.poly_contact(drawing, pad_x, row, output)
-            metal.wire(upright_metal(pad_x, row), output)
+            metal.wire(contact_metal(pad_x, row), output)
             metal.wire(union(square(pad_x, row), (column_box[0], row - cut, column_box[2], row + cut)), output)
         gate_poly(feedback, nmos_top, lower_pad, output)
         gate_poly(feedback, upper_pad, pmos_bottom, output)
@@ -344,7 +339,7 @@ def draw(schematic):
     sb_pad = output_gate[1] - pad
     mos.poly_contact(drawing, sb_pad, inner_pad, flop.sb)
     gate_poly(output_gate, inner_pad - pad, pmos_end, flop.sb)
-    metal.wire(upright_metal(sb_pad, inner_pad), flop.sb)
+    metal.wire(contact_metal(sb_pad, inner_pad), flop.sb)
     metal.wire(union(square(middle(sb_column), inner_pad), square(sb_pad, inner_pad)), flop.sb)
     metal.wire(union(square(middle(sb_column), inner_pad), upper.metal_of(flop.sb)[0]), flop.sb)
 

@@ -533,3 +533,22 @@ def lookup(group, first, second):
     v = (second - index_2[j]) / (index_2[j + 1] - index_2[j])
     return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def lookup_one(group, at):
+    """Linear interpolation in a table of one variable (a pulse width or a passive energy)."""
+    if group.get_attributes("index_2"):
+        raise CharacteriseError(f"{group.group_name} table: two indices where one was expected")
+    index = numbers(group, "index_1")
+    rows = numbers(group, "values")
+    if len(index) != 1 or len(index[0]) < 2:
+        raise CharacteriseError(f"{group.group_name} table: index_1 is not one list of two values or more")
+    if len(rows) != 1 or len(rows[0]) != len(index[0]):
+        shape = " by ".join(str(len(row)) for row in rows)
+        raise CharacteriseError(f"{group.group_name} table: values of {shape} for an index of {len(index[0])}")
+    index, values = index[0], rows[0]
+    if not index[0] <= at <= index[-1]:
+        raise CharacteriseError(f"{group.group_name}: {at} lies outside {index[0]} to {index[-1]}")
+    low = min(max(i for i, x in enumerate(index) if x <= at), len(index) - 2)
+    share = (at - index[low]) / (index[low + 1] - index[low])
+    return values[low] + share * (values[low + 1] - values[low])

@@ -57,23 +57,7 @@ def number(group, key):
 
 
 def along(group, at):
-    """Linear interpolation in a table of one variable (a pulse width or a passive energy)."""
-    if group.get_attributes("index_2"):
-        raise CharacteriseError(f"{group.group_name} table: two indices where one was expected")
-    index = liberty.numbers(group, "index_1")
-    rows = liberty.numbers(group, "values")
-    if len(index) != 1 or len(index[0]) < 2:
-        raise CharacteriseError(f"{group.group_name} table: index_1 is not one list of two values or more")
-    if len(rows) != 1 or len(rows[0]) != len(index[0]):
-        shape = " by ".join(str(len(row)) for row in rows)
-        raise CharacteriseError(f"{group.group_name} table: values of {shape} for an index of {len(index[0])}")
-    index, values = index[0], rows[0]
-    if not index[0] <= at <= index[-1]:
-        raise CharacteriseError(f"{group.group_name}: {at} lies outside {index[0]} to {index[-1]}")
-    for low in range(len(index) - 1):
-        if index[low] <= at <= index[low + 1]:
-            share = (at - index[low]) / (index[low + 1] - index[low])
-            return finite(values[low] + share * (values[low + 1] - values[low]), group.group_name)
+    return finite(liberty.lookup_one(group, at), group.group_name)
 
 
 def looked_up(group, kind, first, second):
