@@ -13,7 +13,7 @@ Method
    * - Item
      - Choice
    * - Corners
-     - ``typ_1p20V_25C`` (tt) and ``slow_1p08V_125C`` (ss, wcs passives) from ``signoff/cistack.limits.toml``, and ``fast_1p32V_m40C`` (ff, bcs passives), which ``signoff/cistack.toml`` adds
+     - ``typ_1p20V_25C`` (tt) and ``slow_1p08V_125C`` (ss, wcs passives) from ``signoff/cistack.limits.toml``, and ``fast_1p32V_m40C`` (ff, bcs passives), which ``signoff/cistack.toml`` adds. These are the only conditions characterised. They do not bound slow transistors at 1.08 V and -40 °C, where DFF_X1 needs a longer setup and hold than the slow Liberty gives, so a design used there must be timed at a corner of its own.
    * - Tables
      - 7 by 7 on the kit's index values: input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF for X1 cells, scaled with the drive of the cell table for X2 (to 0.6 pF) and X4 (to 1.2 pF) as the kit's ``sg13g2_inv_2`` and ``sg13g2_inv_4``, with the least load kept at 0.001 pF
    * - Input
